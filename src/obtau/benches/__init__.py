@@ -1,0 +1,1 @@
+"""ngspice benches: one control-script template per bench, a short and a full form."""

@@ -1,0 +1,100 @@
+"""Run ngspice in batch on a generated deck and read its `wrdata` tables.
+
+ngspice is run directly (vlsirtools cannot read ngspice 45 raw files); each deck
+lives in its own folder under build/ with the kit's `combined/spinit` copied
+beside it as `.spiceinit`.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+from typing import Callable, Iterable
+
+import numpy as np
+
+from ..specification import REPO
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+BUILD = Path(os.environ.get("OBTAU_BUILD", REPO / "build"))
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def pdk_lib() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK", "sky130A")
+    return Path(root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def spinit() -> Path:
+    return pdk_lib().parent / "spinit"
+
+
+def render(template: str, **values) -> str:
+    """Fill a bench template; a missing value is an error, not a silent blank."""
+    text = (TEMPLATES / template).read_text()
+    return Template(text).substitute(**values)
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    deck: str
+
+
+def run(r: Run, timeout: float = 3600.0) -> Path:
+    """Write the deck, run ngspice -b, raise with the log tail on failure."""
+    r.folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spinit(), r.folder / ".spiceinit")
+    deck = r.folder / "deck.spice"
+    deck.write_text(r.deck)
+    log = r.folder / "ngspice.log"
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=r.folder, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = p.returncode != 0 or "Error" in text and "simulation(s) aborted" in text
+    if bad or not (r.folder / "done").exists():
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimError(f"ngspice failed for {r.name} (exit {p.returncode}) in {r.folder}:\n{tail}")
+    return r.folder
+
+
+def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[str], None] = print) -> list[Path]:
+    """Run decks in parallel over all cores, printing `k/n name` as each finishes."""
+    runs = list(runs)
+    jobs = jobs or os.cpu_count() or 1
+    out: list[Path] = [Path()] * len(runs)
+    done = 0
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(run, r): i for i, r in enumerate(runs)}
+        from concurrent.futures import as_completed
+
+        for fut in as_completed(futs):
+            i = futs[fut]
+            out[i] = fut.result()
+            done += 1
+            progress(f"  [{done}/{len(runs)}] {runs[i].name}")
+    return out
+
+
+def read_table(path: Path) -> np.ndarray:
+    """A `wrdata` file: columns as written (x, y pairs), header-free."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimError(f"empty table {path}")
+    return data
+
+
+def read_complex(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """wrdata of one complex vector from an AC run: freq, re, im per line."""
+    d = read_table(path)
+    return d[:, 0], d[:, 1] + 1j * d[:, 2]

@@ -1,0 +1,26 @@
+* obtau AC bench ($form form): group delay, linearity, ripple, band edge
+* generated from src/obtau/benches/templates/ac.spice -- do not edit
+$models
+.include $dut
+
+* ideal bench sources: supply, enable, common mode and a balun
+vdd vdd 0 $vdd
+vss vss 0 0
+ven en 0 $vdd
+vcm cm 0 $vcm
+vinp inp cm dc 0 ac 0.5
+vinn inn cm dc 0 ac 0.5 180
+xdut inp inn outp outn vdd vss en $dut_name
+$options
+.temp $temp
+
+.control
+set wr_singlescale
+set wr_vecnames=false
+option numdgt=12
+ac lin $points $fstart $fstop
+let vout = v(outp) - v(outn)
+wrdata ac.dat vout
+echo done > done
+.endc
+.end

@@ -1,0 +1,90 @@
+"""Command line: `obtau synth --slope A --tau0 T --order N [--json]` and friends."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+from .synthesis import SynthesisError, synthesize
+
+EXIT_BAD_INPUT = 2
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse that reports a bad command line in one line, exit status 2."""
+
+    def error(self, message: str) -> None:  # noqa: D401
+        sys.stderr.write(f"obtau: error: {message}\n")
+        sys.exit(EXIT_BAD_INPUT)
+
+
+def _number(text: str) -> float:
+    try:
+        v = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(v):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text!r}")
+    return v
+
+
+def _integer(text: str) -> int:
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not an integer: {text!r}") from None
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _print_text(res) -> None:
+    print(f"target   tau_g(W) = {res.slope:g}*W + {res.tau0:g}, order {res.order}")
+    print("E(s)     " + " ".join(_fmt(c) for c in res.E) + "   (monic, highest power first)")
+    print("roots    " + ", ".join(f"{r.real:.6g}{r.imag:+.6g}j" for r in res.roots))
+    for k, (a, b) in enumerate(res.biquads, 1):
+        print(f"biquad {k} s^2 + {_fmt(a)} s + {_fmt(b)}")
+    for c in res.first_order:
+        print(f"first    s + {_fmt(c)}")
+    print(f"hurwitz  {'yes' if res.hurwitz else 'no'}")
+    print(f"phase error max at prescribed points: {res.phase_error_max:.3e} rad")
+
+
+def cmd_synth(args: argparse.Namespace) -> int:
+    try:
+        res = synthesize(args.slope, args.tau0, args.order)
+    except SynthesisError as exc:
+        sys.stderr.write(f"obtau: error: {exc}\n")
+        return EXIT_BAD_INPUT
+    if args.json:
+        print(json.dumps(res.to_dict()))
+    else:
+        _print_text(res)
+    return 0
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = _Parser(prog="obtau", description="obtau all-pass delay filter tools")
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    s = sub.add_parser("synth", help="synthesise E(s) for tau_g = slope*W + tau0")
+    s.add_argument("--slope", type=_number, required=True, help="A in tau_g = A*W + tau0")
+    s.add_argument("--tau0", type=_number, required=True, help="tau0 in tau_g = A*W + tau0")
+    s.add_argument("--order", type=_integer, required=True, help="filter order N, 1..12")
+    s.add_argument("--json", action="store_true", help="print one JSON object")
+    s.set_defaults(func=cmd_synth)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    np.seterr(all="ignore")
+    args = build_parser().parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

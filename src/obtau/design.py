@@ -1,0 +1,47 @@
+"""Design choices of the filter, with their reasons in docs/hand_analysis.md.
+
+These are the designer's numbers (not limits): the unit transconductance, the
+node scaling and the transconductor operating point that the hand analysis
+sizes.  Limits, corners and seeds live in specification/obtau.toml.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import lru_cache
+
+from . import specification
+from .synthesis import Synthesis, synthesize
+from .synthesis.gmc import Network, SectionValues, network, section_values
+
+
+@dataclass(frozen=True)
+class FilterDesign:
+    g_unit: float = 120e-6  # S, half-circuit gm of the g1 and g2 input pairs
+    v2_peak: float = 1.0  # peak |V2/Vin| over the band (node scaling of the lowpass integrators)
+    gm_id_pair: float = 8.0  # 1/V, input pairs: strong inversion for linearity
+    gm_id_load: float = 5.0  # 1/V, PMOS current-source loads: low gm for low noise
+    gamma: float = 0.8  # channel thermal-noise factor (short-ish channel, moderate-strong inversion)
+    cmfb_overhead: float = 0.2  # CMFB current as a fraction of the cell's pair current
+    bias_current: float = 30e-6  # A, constant-gm core, start-up and enable logic
+    dc_gain_min: float = 150.0  # required gm/gout of every input pair (43.5 dB)
+    f_pole_min: float = 1.0e9  # Hz, required first parasitic pole of every transconductor
+    c_node_par: float = 40e-15  # F, expected parasitic capacitance per integrating node and side
+    mim_density: float = 2.0e-15  # F/um^2, cap_mim_m3_1 area capacitance (kit nominal `ca`)
+    trim_bits: int = 4
+    trim_range: float = 0.32  # +/- fraction of gm/C the trim covers
+
+
+@lru_cache(maxsize=None)
+def synthesis() -> Synthesis:
+    t = specification.target()
+    return synthesize(t["slope"], t["tau0"], int(t["order"]))
+
+
+def sections(d: FilterDesign = FilterDesign()) -> list[SectionValues]:
+    t = specification.target()
+    return [section_values(a, b, t["f_norm_hz"], d.g_unit, d.v2_peak) for a, b in synthesis().biquads]
+
+
+def filter_network(d: FilterDesign = FilterDesign()) -> Network:
+    return network(sections(d))
