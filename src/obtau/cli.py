@@ -68,6 +68,55 @@ def cmd_synth(args: argparse.Namespace) -> int:
     return 0
 
 
+def _write(text: str, out: str | None) -> None:
+    if out:
+        from pathlib import Path
+
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(text)
+        print(f"wrote {out}")
+    else:
+        print(text)
+
+
+def cmd_report(args: argparse.Namespace) -> int:
+    from .synthesis.report import markdown
+
+    _write(markdown(), args.out)
+    return 0
+
+
+def cmd_hand(args: argparse.Namespace) -> int:
+    from .analysis.hand import render
+
+    _write(render(), args.out)
+    return 0
+
+
+def cmd_ideal(args: argparse.Namespace) -> int:
+    from . import specification
+    from .benches import ideal
+
+    tol = specification.load()["ideal_bench"]["tolerance_pct"]
+    print(f"ideal behavioural bench ({args.form} form): ngspice AC against H(s)")
+    r = ideal.run(args.form)
+    m, h = r["measured"], r["from_H"]
+    print(f"  points {r['points']}; group delay error max {r['delay_error_max_pct']:.2e} % at "
+          f"{r['delay_error_at_hz']/1e6:.4g} MHz (tolerance {tol:g} %)")
+    for key, unit, scale in (("delay_dc_s", "ns", 1e9), ("delay_edge_s", "ns", 1e9), ("delay_swing_s", "ns", 1e9),
+                             ("linearity_pct", "%", 1.0), ("ripple_db", "dB", 1.0)):
+        print(f"  {key:14s} ngspice {m[key]*scale:10.4f} {unit:3s} H(s) {h[key]*scale:10.4f} {unit}")
+    ok = r["delay_error_max_pct"] <= tol
+    print("  ideal bench: " + ("agrees with H(s)" if ok else "DISAGREES with H(s)"))
+    return 0 if ok else 1
+
+
+def cmd_check(args: argparse.Namespace) -> int:
+    from .signoff import check
+
+    return check.main(args.rest)
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = _Parser(prog="obtau", description="obtau all-pass delay filter tools")
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
@@ -77,6 +126,18 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--order", type=_integer, required=True, help="filter order N, 1..12")
     s.add_argument("--json", action="store_true", help="print one JSON object")
     s.set_defaults(func=cmd_synth)
+    r = sub.add_parser("report", help="synthesis report against the published polynomials")
+    r.add_argument("--out", help="write the markdown here")
+    r.set_defaults(func=cmd_report)
+    h = sub.add_parser("hand", help="hand analysis and sizing (runs small ngspice decks)")
+    h.add_argument("--out", help="write the markdown here")
+    h.set_defaults(func=cmd_hand)
+    i = sub.add_parser("ideal", help="ideal behavioural AC bench against H(s)")
+    i.add_argument("--form", choices=("short", "full"), default="short")
+    i.set_defaults(func=cmd_ideal)
+    c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
+    c.add_argument("rest", nargs=argparse.REMAINDER)
+    c.set_defaults(func=cmd_check)
     return p
 
 

@@ -17,19 +17,41 @@ from .synthesis.gmc import Network, SectionValues, network, section_values
 
 @dataclass(frozen=True)
 class FilterDesign:
-    g_unit: float = 120e-6  # S, half-circuit gm of the g1 and g2 input pairs
-    v2_peak: float = 1.0  # peak |V2/Vin| over the band (node scaling of the lowpass integrators)
-    gm_id_pair: float = 8.0  # 1/V, input pairs: strong inversion for linearity
+    g_unit: float = 60e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
+    g_sum: float = 60e-6  # S, summer load gL = gx
+    v1_peak: float = 2.0  # peak |V1/Vin| over the band (bandpass node scaling)
+    v2_peak: float = 1.0  # peak |V2/Vin| over the band (lowpass node scaling)
+    gm_id_device: float = 10.0  # 1/V, input devices (strong side of moderate inversion)
+    degeneration: float = 0.5  # N = gm * Rs of the source-degenerated pair
+    l_pair: float = 0.5  # um, input devices
     gm_id_load: float = 5.0  # 1/V, PMOS current-source loads: low gm for low noise
-    gamma: float = 0.8  # channel thermal-noise factor (short-ish channel, moderate-strong inversion)
+    gamma: float = 0.8  # channel thermal-noise factor
     cmfb_overhead: float = 0.2  # CMFB current as a fraction of the cell's pair current
     bias_current: float = 30e-6  # A, constant-gm core, start-up and enable logic
-    dc_gain_min: float = 150.0  # required gm/gout of every input pair (43.5 dB)
+    dc_gain_min: float = 150.0  # required Gm/gout of every input pair (43.5 dB)
     f_pole_min: float = 1.0e9  # Hz, required first parasitic pole of every transconductor
     c_node_par: float = 40e-15  # F, expected parasitic capacitance per integrating node and side
     mim_density: float = 2.0e-15  # F/um^2, cap_mim_m3_1 area capacitance (kit nominal `ca`)
     trim_bits: int = 4
     trim_range: float = 0.32  # +/- fraction of gm/C the trim covers
+
+    @property
+    def gm_per_tail(self) -> float:
+        """Gm / I_tail of a degenerated pair: (gm/Id) / (2 (1 + N))."""
+        return self.gm_id_device / (2.0 * (1.0 + self.degeneration))
+
+    @property
+    def vov(self) -> float:
+        """Square-law overdrive 2/(gm/Id) of the input devices."""
+        return 2.0 / self.gm_id_device
+
+    @property
+    def noise_factor(self) -> float:
+        """Output current noise of a pair and its load, in units of 8 k T Gm:
+        (gamma + N)/(1 + N) from the devices and the degeneration, plus the load's
+        gm_load/Gm = (gm/Id)_p (1 + N)/(gm/Id)_n, weighted by gamma."""
+        n = self.degeneration
+        return (self.gamma + n) / (1 + n) + self.gamma * self.gm_id_load * (1 + n) / self.gm_id_device
 
 
 @lru_cache(maxsize=None)
@@ -40,7 +62,8 @@ def synthesis() -> Synthesis:
 
 def sections(d: FilterDesign = FilterDesign()) -> list[SectionValues]:
     t = specification.target()
-    return [section_values(a, b, t["f_norm_hz"], d.g_unit, d.v2_peak) for a, b in synthesis().biquads]
+    return [section_values(a, b, t["f_norm_hz"], d.g_unit, d.v2_peak, d.g_sum, d.v1_peak)
+            for a, b in synthesis().biquads]
 
 
 def filter_network(d: FilterDesign = FilterDesign()) -> Network:

@@ -8,8 +8,8 @@ H = 1 - 2 BP, fully differential (differential quantities, per-side capacitors):
     gL Vo     = gx Vin - gy V1               output summer   (cell C: 3 input pairs,
                                                               gL is a pair fed back from Vo)
 
-With gi = gq = a w0 C1 and g12 g21 = b w0^2 C1 C2, V1/Vin = a w0 s /(s^2 + a w0 s + b w0^2)
-is the unity-peak bandpass, and gx = gL, gy = 2 gL make Vo/Vin the all-pass
+With gq = a w0 C1, gi = k1 gq and g12 g21 = b w0^2 C1 C2, V1/Vin = k1 a w0 s /(s^2 + a w0 s + b w0^2)
+is a bandpass peaking at k1, and gx = gL, gy = 2 gL / k1 make Vo/Vin the all-pass
 (s^2 - a w0 s + b w0^2)/(s^2 + a w0 s + b w0^2).
 
 Why this form: every integrating node only drives gates, and the section output
@@ -18,8 +18,10 @@ cascade without loading one another.  (A capacitor returned to the section
 input, the other common Gm-C all-pass, needs a voltage-source input and loads
 the previous section's integrating node.)
 
-Node scaling: |V1/Vin| peaks at 1 by construction; k2 = g21/(w0 C2) is set so
-that V2 peaks at `v2_peak` times the input over the band.
+Node scaling: |V1/Vin| peaks at k1 = `v1_peak`; k2 = g21/(w0 C2) is set so that
+V2 peaks at `v2_peak` times the input over the band.  Larger internal swings
+lower the noise that the integrators add relative to the signal (and the
+summer's gy), at the cost of larger signals at the pairs those nodes feed.
 
 The node model carries what the transistor level adds -- finite DC gain
 (output conductance per node), one parasitic pole per transconductor and
@@ -50,23 +52,30 @@ class SectionValues:
     g21: float
     c1: float
     c2: float
-    g_sum: float  # gx = gL = g_sum, gy = 2 g_sum
+    g_sum: float  # gx = gL = g_sum
+    gy: float  # = 2 g_sum / v1_peak
 
     def w0(self) -> float:
         return self.gq / (self.a * self.c1)
 
 
 def section_values(a: float, b: float, f_norm: float, g_unit: float, v2_peak: float = 1.0,
-                   g_sum: float | None = None) -> SectionValues:
-    """gq = gi = g21 = g_unit; C1, C2 and g12 follow from (a, b), w0 and the V2 scaling."""
+                   g_sum: float | None = None, v1_peak: float = 1.0) -> SectionValues:
+    """gq = g21 = g_unit, gi = v1_peak * g_unit; C1, C2 and g12 follow from (a, b), w0 and the scaling.
+
+    V1 = v1_peak * BP peaks at v1_peak; V2/Vin = v1_peak * k2 * a/(s^2 + a s + b) with
+    k2 = g21/(w0 C2) chosen so that V2 peaks at v2_peak over the band; the summer weights
+    gy = 2 g_sum / v1_peak so that Vo = Vin - 2 BP still.
+    """
     w0 = 2.0 * math.pi * f_norm
     w = np.linspace(0.0, 1.0, 2001)
     lp_peak = float(np.max(np.abs(a / ((1j * w) ** 2 + a * 1j * w + b))))
-    k2 = v2_peak / lp_peak
+    k2 = v2_peak / (v1_peak * lp_peak)
     c1 = g_unit / (a * w0)
     c2 = g_unit / (k2 * w0)
     g12 = b * w0 * c1 / k2
-    return SectionValues(a, b, g_unit, g_unit, g12, g_unit, c1, c2, g_sum if g_sum else g_unit)
+    gs = g_sum if g_sum else g_unit
+    return SectionValues(a, b, v1_peak * g_unit, g_unit, g12, g_unit, c1, c2, gs, 2.0 * gs / v1_peak)
 
 
 @dataclass(frozen=True)
@@ -118,7 +127,7 @@ def network(secs: list[SectionValues]) -> Network:
             Gm(f"f{k}", v1, v2, sv.g12, -1, a),
             Gm(f"l{k}", v2, v1, sv.g21, +1, b),
             Gm(f"x{k}", vo, vin, sv.g_sum, +1, c),
-            Gm(f"y{k}", vo, v1, 2.0 * sv.g_sum, -1, c),
+            Gm(f"y{k}", vo, v1, sv.gy, -1, c),
             Gm(f"o{k}", vo, vo, sv.g_sum, -1, c),
         ]
         caps += [Cap(f"c1_{k}", v1, GND, sv.c1), Cap(f"c2_{k}", v2, GND, sv.c2)]

@@ -1,0 +1,1 @@
+"""Hand analysis: the numbers that size the filter and fix the specification."""

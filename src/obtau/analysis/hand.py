@@ -1,0 +1,501 @@
+"""Hand analysis and sizing, written out as docs/hand_analysis.md.
+
+Every number in the document is computed here, from the synthesis, the node
+model (obtau.synthesis.gmc), the kit's corner files and small ngspice device
+decks.  The prose states the choices; the code states the arithmetic.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import replace
+
+import numpy as np
+
+from .. import measure, specification
+from ..design import FilterDesign, filter_network, sections, synthesis
+from ..synthesis.gmc import Parasitics, injection_gains, network, response
+from . import devices, spread
+
+K_B = 1.380649e-23
+PSRR_MISMATCH = 0.02  # 3-sigma relative mismatch of the two sides' load conductance (assumed, checked by MC)
+PSRR_CMFB = 0.1  # common-mode suppression the CMFB loop must give at 1 MHz (a requirement on the CMFB)
+
+
+def ideal_budget(d: FilterDesign) -> dict:
+    t = specification.target()
+    f = np.linspace(0.0, t["band_hi_hz"], 4001)
+    h = synthesis().H(1j * f / t["f_norm_hz"])
+    return measure.summary(f, h, t["band_lo_hz"], t["band_hi_hz"])
+
+
+def _figs(net, par: Parasitics, ideal: dict) -> dict:
+    t = specification.target()
+    f = np.linspace(0.0, t["band_hi_hz"], 801)
+    m = measure.summary(f, response(net, f, par)[:, -1], t["band_lo_hz"], t["band_hi_hz"])
+    m["swing_pct"] = 100.0 * m["delay_swing_s"] / ideal["delay_swing_s"]
+    return m
+
+
+def noise(d: FilterDesign, temp_k: float = 300.0) -> dict:
+    """Thermal output noise: every pair with its share of the load injects
+    8 k T Gm x noise_factor of differential current into its output node."""
+    s = specification.load()["signal"]
+    net = filter_network(d)
+    f = np.geomspace(s["noise_lo_hz"], s["noise_hi_hz"], 3000)
+    z = injection_gains(net, f)
+    per_node = []
+    for i, node in enumerate(net.nodes):
+        gsum = sum(g.g for g in net.gms if g.out == node)
+        si = 8.0 * K_B * temp_k * d.noise_factor * gsum
+        per_node.append((node, float(np.trapezoid(np.abs(z[:, i]) ** 2 * si, f))))
+    total = math.sqrt(sum(v for _, v in per_node))
+    ktc = math.sqrt(sum(2 * K_B * temp_k / c.c for c in net.caps))
+    return {"total_v": total, "per_node": per_node, "ktc_v": ktc}
+
+
+def pair(d: FilterDesign) -> dict:
+    """The degenerated pair of the design point, simulated (ngspice, ideal tails and resistor)."""
+    s = specification.load()["signal"]
+    return devices.pair_hd3(d.l_pair, d.gm_id_device, s["amplitude_vppd"] / 2.0, d.degeneration)
+
+
+def current(d: FilterDesign, pr: dict | None = None) -> dict:
+    """Tail current of a pair = Gm / (Gm per tail), Gm per tail = (gm/Id) x (Gm/gm measured) / 2."""
+    pr = pr or pair(d)
+    per_tail = d.gm_id_device * pr["gm_eff_over_gm"] / 2.0
+    net = filter_network(d)
+    cells = []
+    for name, gms in net.cells().items():
+        pairs = sum(g.g / per_tail for g in gms)
+        cells.append((name, len(gms), pairs, pairs * d.cmfb_overhead))
+    total = sum(p + c for _, _, p, c in cells) + d.bias_current
+    return {"cells": cells, "total_a": total, "per_tail": per_tail}
+
+
+HD3_TONES = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.3e6)  # every tone whose third harmonic stays in band
+
+
+def hd3(d: FilterDesign, pr: dict | None = None) -> dict:
+    """Each pair's third-harmonic current is -Gm k3 V^3 (a phasor of its input V), with k3 =
+    HD3/vp^2 of the simulated degenerated pair; it is injected at the pair's output node and
+    carried to the output at 3 f.  `dbc` adds the phasors (weak nonlinearity) at the spec tone,
+    `worst_dbc` is the worst over in-band tones, `bound_dbc` adds magnitudes at the spec tone."""
+    s = specification.load()["signal"]
+    pr = pr or pair(d)
+    net = filter_network(d)
+    vp_in = s["amplitude_vppd"] / 2.0
+    idx = {n: i for i, n in enumerate(net.nodes)}
+    tones = np.array(sorted(set(HD3_TONES) | {s["hd3_tone_hz"]}))
+    vs = response(net, tones) * vp_in
+    z3s = injection_gains(net, 3 * tones)
+    out = {}
+    worst_pair = 0.0
+    for f1, v, z3 in zip(tones, vs, z3s):
+        v3, v3_bound = 0.0j, 0.0
+        for g in net.gms:
+            vin = g.sign * (vp_in if g.inp == "in" else v[idx[g.inp]])
+            worst_pair = max(worst_pair, abs(vin))
+            i3 = -g.g * pr["k3"] * vin**3
+            v3 += z3[idx[g.out]] * i3
+            v3_bound += abs(z3[idx[g.out]] * i3)
+        out[float(f1)] = (20 * math.log10(abs(v3) / abs(v[-1])), 20 * math.log10(v3_bound / abs(v[-1])))
+    spec_tone = out[float(s["hd3_tone_hz"])]
+    worst_f = max(out, key=lambda k: out[k][0])
+    return {"dbc": spec_tone[0], "bound_dbc": spec_tone[1], "worst_dbc": out[worst_f][0], "worst_hz": worst_f,
+            "per_tone": out, "worst_pair_vp": worst_pair, "pair": pr,
+            "single_pair_dbc": 20 * math.log10(pr["k3"] * worst_pair**2)}
+
+
+def omega_spread(d: FilterDesign) -> dict:
+    c = specification.conditions()
+    r = spread.rel_spread("res", "sw_sky130_fd_pr__res_xhigh_po_rs")
+    cap = spread.rel_spread("cap", "sw_cap_mim_ca")
+    rn = spread.rel_spread("res", "sw_rdn")
+    tcx = spread.resistor_tc1()
+    tcn = spread.named_tc1("tc1rsn")
+    # composite bias resistor Rx (xhigh_po) + Rn (n-diffusion) with zero first-order TC
+    ratio = -tcx / tcn  # Rn / Rx
+    def r_comp(corner: str) -> float:
+        return (r[corner] + ratio * rn[corner]) / (1 + ratio)
+    dt_hot, dt_cold = c["temp_max"] - c["temp_nom"], c["temp_min"] - c["temp_nom"]
+    w_fast = 1.0 / (min(r_comp("low"), r_comp("high")) * cap["low"])
+    w_slow = 1.0 / (max(r_comp("low"), r_comp("high")) * cap["high"])
+    return {
+        "r": r, "cap": cap, "rn": rn, "tcx": tcx, "tcn": tcn, "ratio": ratio,
+        "xhigh_only_fast": 1.0 / (r["low"] * cap["low"] * (1 + tcx * dt_hot)),
+        "xhigh_only_slow": 1.0 / (r["high"] * cap["high"] * (1 + tcx * dt_cold)),
+        "w_fast": w_fast, "w_slow": w_slow,
+        "trim_step": (1 + d.trim_range) ** (2.0 / (2**d.trim_bits - 1)) - 1.0,
+    }
+
+
+def leakage(d: FilterDesign) -> dict:
+    leak = devices.leakage_per_um("ff")
+    net = filter_network(d)
+    n_pairs = len(net.gms)
+    # footer switch per pair tail, sized for <= 10 mV drop in triode: about 4 um each (nfet_01v8_lvt)
+    w_footer = 4.0 * (n_pairs + 2 * len(net.cells()) + 4)
+    return {"per_um": leak, "w_footer_um": w_footer, "off_a": leak[devices.NMOS] * w_footer}
+
+
+def area(d: FilterDesign) -> dict:
+    net = filter_network(d)
+    c_total = sum(2 * c.c for c in net.caps)
+    mim = c_total / d.mim_density * 1e-6  # um^2 -> mm^2
+    mim_array = mim * 1.6  # unit caps, spacing, a ring of dummies
+    cells = len(net.cells())
+    gm_area = cells * 60e-6 * 50e-6 * 1e6  # 60 um x 50 um per cell with guard ring and CMFB
+    bias = 120e-6 * 80e-6 * 1e6
+    total = (mim_array + gm_area + bias) * 1.4  # routing and shields
+    return {"c_total_f": c_total, "mim_mm2": mim, "mim_array_mm2": mim_array, "cells": cells,
+            "gm_mm2": gm_area, "bias_mm2": bias, "total_mm2": total}
+
+
+def enable_time(d: FilterDesign) -> dict:
+    t = specification.target()
+    sig = min(-r.real for r in synthesis().roots) * 2 * math.pi * t["f_norm_hz"]
+    tau = 1.0 / sig
+    tol = specification.load()["signal"]["settle_tol_pct"] / 100.0
+    filt = tau * math.log(1.0 / tol)
+    bias = 2e-12 * 0.7 / 10e-6  # 2 pF of bias-line gate capacitance slewed by 10 uA through 0.7 V
+    cmfb = 5 * 1.0 / (2 * math.pi * 20e6)  # five time constants of a 20 MHz CMFB loop
+    return {"tau_s": tau, "filter_s": filt, "bias_s": bias, "cmfb_s": cmfb, "total_s": filt + bias + cmfb}
+
+
+def _tbl(head: list[str], rows: list[list[str]]) -> list[str]:
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + ["| " + " | ".join(r) + " |" for r in rows]
+
+
+def render(d: FilterDesign = FilterDesign()) -> str:
+    spec = specification.load()
+    t, c, rows = spec["target"], spec["conditions"], spec["rows"]
+    secs = sections(d)
+    net = filter_network(d)
+    ideal = ideal_budget(d)
+    fband = np.linspace(0.0, t["band_hi_hz"], 801)
+    peaks = np.abs(response(net, fband)).max(axis=0)
+    L: list[str] = []
+    L += [
+        "# obtau hand analysis and sizing",
+        "",
+        "Generated by `make hand` (`obtau hand`) from `src/obtau/analysis/hand.py`; every number below is",
+        "computed there (synthesis, the node model of `src/obtau/synthesis/gmc.py`, the kit's corner files",
+        "and small ngspice device decks). Do not edit by hand.",
+        "",
+        "## 1. Topology",
+        "",
+        f"Target: tau_g(W) = {t['slope']:g} W + {t['tau0']:g}, N = {t['order']}, W = 1 at {t['f_norm_hz']/1e6:g} MHz.",
+        "The synthesis gives two all-pass biquads H_k = (s^2 - a s + b)/(s^2 + a s + b). Each is built as",
+        "H = 1 - 2 BP, fully differential:",
+        "",
+        "    C1 dV1/dt = gi Vin - gq V1 - g12 V2     (bandpass node, cell A: three input pairs)",
+        "    C2 dV2/dt = g21 V1                      (lowpass node,  cell B: one input pair)",
+        "    gL Vo     = gx Vin - gy V1              (summer, cell C: gx = gL, gy = 2 gL)",
+        "",
+        "Why this form and not the capacitor-feedforward Gm-C all-pass (an integrating capacitor returned to",
+        "the section input): that one needs a voltage source at the section input, and the second section's",
+        "capacitor then loads the first section's integrating node; simulated, the cascade loses the all-pass",
+        "property (ripple of several dB). Here every integrating node drives only gates, the section output",
+        "is a resistive node (1/gL) that drives the next section's gates, and the all-pass zeros come from a",
+        "transconductance ratio (gy/gx = 2) that a layout of unit pairs matches. Fully differential: sign",
+        "inversions are wire crossings, even-order distortion and supply/substrate coupling are common-mode.",
+        "Every transconductor cell has one output stage and one common-mode feedback loop per output node;",
+        "pairs that feed the same node share it (cells A, B, C per section, six cells in all).",
+        "",
+        "## 2. Element values (per side; gm is the half-circuit gm of a pair)",
+        "",
+    ]
+    L += _tbl(["section", "a", "b", "f0 (MHz)", "Q", "gi=gq (uS)", "g12 (uS)", "g21 (uS)", "gL=gx (uS)", "gy (uS)",
+               "C1 (pF)", "C2 (pF)"],
+              [[str(k), f"{s.a:.5f}", f"{s.b:.5f}", f"{math.sqrt(s.b)*t['f_norm_hz']/1e6:.3f}",
+                f"{math.sqrt(s.b)/s.a:.3f}", f"{s.gi*1e6:.1f}", f"{s.g12*1e6:.1f}", f"{s.g21*1e6:.1f}",
+                f"{s.g_sum*1e6:.1f}", f"{s.gy*1e6:.1f}", f"{s.c1*1e12:.3f}", f"{s.c2*1e12:.3f}"]
+               for k, s in enumerate(secs, 1)])
+    L += [
+        "",
+        f"Unit transconductance g_unit = {d.g_unit*1e6:.0f} uS sets every capacitor (gi = gq = g21 = g_unit;",
+        "C1 = g_unit/(a w0), C2 = g_unit/(k2 w0), g12 = b w0 C1/k2). With the lowpass nodes scaled to the",
+        f"input swing (k2 chosen so that max |V2/Vin| = {d.v2_peak:g}), g12 comes out equal to g_unit as well: all",
+        "pairs except gy are one unit, gy is two, so the layout is an array of identical unit pairs.",
+        "",
+        "Node swing over DC to 10 MHz, per volt of input (the node scaling):",
+        "",
+    ]
+    L += _tbl(["node"] + net.nodes, [["max abs(V/Vin)"] + [f"{p:.3f}" for p in peaks]])
+    L += [
+        "",
+        "No internal node swings more than the input, so every pair sees at most the 200 mVppd test level.",
+        "",
+        "## 3. What the ideal transfer function already uses",
+        "",
+        "Computed from H(s) on 4001 points over DC to 10 MHz (`obtau.measure`, the same code every bench uses):",
+        "",
+    ]
+    lin_row, sw_row, rip_row = rows["linearity"], rows["delay_swing"], rows["ripple"]
+    L += _tbl(["figure", "ideal H(s)", "limit in force", "share of the budget used by the ideal"], [
+        ["group delay at DC", f"{ideal['delay_dc_s']*1e9:.2f} ns", "-", "-"],
+        ["group delay at 10 MHz", f"{ideal['delay_edge_s']*1e9:.2f} ns", "-", "-"],
+        ["delay swing", f"{ideal['delay_swing_s']*1e9:.2f} ns", f">= {sw_row.limit:g} % of this", "reference (100 %)"],
+        ["deviation from LS line", f"{ideal['linearity_pct']:.2f} % of swing", f"<= {lin_row.limit:g} %",
+         f"{100*ideal['linearity_pct']/lin_row.limit:.0f} %"],
+        ["magnitude ripple", f"{ideal['ripple_db']:.1e} dB", f"<= {rip_row.limit:g} dB", "0 %"],
+    ])
+    L += [
+        "",
+        f"The ideal already uses {ideal['linearity_pct']:.2f} % of the {lin_row.limit:g} % linearity budget: the circuit has",
+        f"{lin_row.limit-ideal['linearity_pct']:.2f} points of swing left for gm/C error, finite gain, parasitics and mismatch.",
+        "That is the tightest budget of the block; sections 5 and 9 show what uses it.",
+        "",
+    ]
+    # devices
+    ops = devices.operating_points()
+    L += ["## 4. Devices (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)", ""]
+    L += _tbl(["device", "L (um)", "gm/Id (1/V)", "J (uA/um)", "gm/gds", "fT (GHz)", "|Vgs| (V)"],
+              [[p.model.replace("sky130_fd_pr__", ""), f"{p.l:g}", f"{p.gm_id:.2f}", f"{p.j_ua_per_um:.2f}",
+                f"{p.gain:.0f}", f"{p.ft_ghz:.2f}", f"{p.vgs:.3f}"] for p in ops])
+    pl = {(p.model, p.l): p for p in ops}
+    p_load = pl[(devices.PMOS, 4.0)]
+    n_pair = pl[(devices.NMOS, 0.5)]
+    a_est = d.gm_id_device / ((1 + d.degeneration) * d.gm_id_load) * p_load.gain
+    L += [
+        "",
+        f"Transconductor: a source-degenerated nfet_01v8_lvt pair, devices at gm/Id = {d.gm_id_device:g}, L = 0.5 um",
+        f"(fT {n_pair.ft_ghz:.1f} GHz keeps the excess phase small), degeneration N = gm Rs = {d.degeneration:g} by an",
+        "nfet_01v8_lvt in triode between the split sources, each source fed by its own nfet_03v3_nvt (native) tail",
+        "in series with an nfet_01v8_lvt enable switch. The drains are cascoded by nfet_01v8_lvt L = 0.5 um and loaded",
+        f"by pfet_01v8_lvt current sources at gm/Id = {d.gm_id_load:g}, L = 4 um, whose gates the CMFB drives.",
+        f"Gm per tail current = (gm/Id)/(2(1+N)) = {d.gm_per_tail:.2f} /V.",
+        "Headroom at VDD = 1.14 V: tail 0.10 V, device Vgs about 0.6 V puts the input common mode near 0.7 V; the",
+        "cascode drain must stay above about 0.5 V and the load needs |Vds| >= 0.25 V, so the output common mode",
+        "is set to the input's (cells chain) and each side swings +-50 mV at the input level and +-100 mV at the",
+        "bandpass nodes: it fits, with no room for a PMOS cascode.",
+        f"With the NMOS side cascoded, the output conductance is the load's: A0 = Gm/gds_p =",
+        f"(gm/Id)_n/((1+N)(gm/Id)_p) x (gm/gds)_p = {d.gm_id_device:g}/({1+d.degeneration:g} x {d.gm_id_load:g}) x {p_load.gain:.0f}"
+        f" = {d.gm_id_device/((1+d.degeneration)*d.gm_id_load)*p_load.gain:.0f}.",
+        "",
+        "## 5. DC gain, parasitic pole and parasitic capacitance budget",
+        "",
+        "Each row changes one imperfection in the node model, applied to every transconductor:",
+        "",
+    ]
+    cases = [("ideal", Parasitics())] + [(f"A0 = {a:g}", Parasitics(dc_gain=a)) for a in (30, 50, 100, 150, 300)] \
+        + [(f"pole {fp/1e9:g} GHz", Parasitics(f_pole=fp)) for fp in (0.2, 0.5, 1.0, 2.0) for fp in [fp * 1e9]] \
+        + [(f"C_node {cn*1e15:g} fF", Parasitics(c_node=cn)) for cn in (20e-15, 50e-15, 100e-15)]
+    tab = []
+    for name, par in cases:
+        m = _figs(net, par, ideal)
+        tab.append([name, f"{m['swing_pct']:.1f}", f"{m['linearity_pct']:.2f}", f"{m['ripple_db']:.3f}", f"{m['gain_db']:.2f}"])
+    L += _tbl(["case", "swing (% of ideal)", "linearity (% of swing)", "ripple (dB)", "DC gain (dB)"], tab)
+    m_req = _figs(net, Parasitics(dc_gain=d.dc_gain_min, f_pole=d.f_pole_min, c_node=d.c_node_par), ideal)
+    L += [
+        "",
+        "Finite gain and excess phase eat the ripple budget, not the delay: output conductance at the bandpass",
+        "node adds damping that lowers the bandpass peak, so 1 - 2 BP no longer reaches -1 at resonance, and excess",
+        "phase enhances the section Q. The summer's own output conductance scales both of its paths alike and",
+        "costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity). Requirements taken:",
+        f"A0 >= {d.dc_gain_min:g} (estimate above: {a_est:.0f}), first parasitic pole >= {d.f_pole_min/1e9:g} GHz,",
+        f"and C1, C2 absorb up to {d.c_node_par*1e15:g} fF of node parasitic (subtracted from the drawn MIM value).",
+        f"All three together: swing {m_req['swing_pct']:.1f} %, linearity {m_req['linearity_pct']:.2f} %, ripple",
+        f"{m_req['ripple_db']:.2f} dB (limit {rip_row.limit:g} dB), before mismatch and spread.",
+        "",
+    ]
+    pr = pair(d)
+    nz = noise(d)
+    nrow = rows["noise"]
+    s = spec["signal"]
+    L += [
+        "## 6. Noise",
+        "",
+        "Every pair with its share of the PMOS load injects 8 k T Gm F of differential current noise into its",
+        f"output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p (1 + N)/(gm/Id)_n = {d.noise_factor:.2f} (gamma = {d.gamma:g});",
+        f"the node model carries each to the output, integrated from {s['noise_lo_hz']:g} Hz to {s['noise_hi_hz']/1e6:g} MHz:",
+        "",
+    ]
+    L += _tbl(["node"] + [n for n, _ in nz["per_node"]], [["uVrms"] + [f"{math.sqrt(v)*1e6:.1f}" for _, v in nz["per_node"]]])
+    L += [
+        "",
+        f"Total thermal output noise: {nz['total_v']*1e6:.0f} uVrms; the brief asks {nrow.brief:g} uVrms, the limit in force is",
+        f"{nrow.limit:g} uVrms. The kT/C sum over all integrating capacitors is {nz['ktc_v']*1e6:.0f} uVrms: the rest is the",
+        "transconductors' excess (F and the number of pairs per node, and the summer's gain of 2/k1 on V1).",
+        "Node scaling is the cheapest lever: a larger V1 lowers the noise the integrators add relative to the",
+        "signal and shrinks gy, at the cost of larger signals at the pairs V1 feeds. At the same g_unit:",
+        "",
+    ]
+    scan = []
+    for v1, v2 in ((1.0, 1.0), (1.5, 1.0), (2.0, 1.0), (2.0, 2.0), (2.5, 1.0)):
+        dd = replace(d, v1_peak=v1, v2_peak=v2)
+        h = hd3(dd, pr)
+        scan.append([f"{v1:g}", f"{v2:g}", f"{noise(dd)['total_v']*1e6:.0f}", f"{current(dd, pr)['total_a']*1e6:.0f}",
+                     f"{h['worst_dbc']:.1f}", f"{h['worst_pair_vp']*1e3:.0f}"])
+    L += _tbl(["V1 peak", "V2 peak", "noise (uVrms)", "current (uA)", "worst in-band HD3 (dBc)", "largest pair input (mV)"], scan)
+    L += [
+        "",
+        f"Chosen: V1 peak {d.v1_peak:g}, V2 peak {d.v2_peak:g}. Beyond node scaling, noise power falls only as",
+        "1/(capacitance), with current in proportion (section 14).",
+        "",
+    ]
+    cur = current(d, pr)
+    arow = rows["active_current"]
+    L += ["## 7. Current budget", ""]
+    L += _tbl(["cell", "pairs", "pair tails (uA)", "CMFB (uA)"],
+              [[n, str(k), f"{p*1e6:.1f}", f"{cm*1e6:.1f}"] for n, k, p, cm in cur["cells"]])
+    L += [
+        "",
+        f"Tail of a pair = Gm / {cur['per_tail']:.2f} (Gm per tail current of the simulated degenerated pair); CMFB at {100*d.cmfb_overhead:.0f} % of its cell; bias core, start-up and",
+        f"enable logic {d.bias_current*1e6:.0f} uA. Total {cur['total_a']*1e6:.0f} uA against {arow.limit:g} uA",
+        f"({100*cur['total_a']/(arow.limit*1e-6):.0f} %).",
+        "",
+    ]
+    h3 = hd3(d, pr)
+    psrr_cells = len(net.cells())
+    L += [
+        "## 8. Distortion at 200 mVppd, 2 MHz",
+        "",
+        f"The pair of the design point (nfet_01v8_lvt, L = {d.l_pair:g} um, gm/Id = {d.gm_id_device:g}, N = {d.degeneration:g}),",
+        f"simulated with ideal split tails and degeneration resistor, gives {pr['hd3_dbc']:.1f} dBc at {pr['vp']*1e3:.0f} mV peak",
+        f"(square law with degeneration, vp^2/(32 Vov^2 (1+N)^3): {pr['square_law_dbc']:.1f} dBc); its k3 = HD3/vp^2 = {pr['k3']:.3g} /V^2.",
+        f"The largest pair input at any in-band tone is {h3['worst_pair_vp']*1e3:.0f} mV peak ({h3['single_pair_dbc']:.1f} dBc alone).",
+        "Every pair's third-harmonic current, injected at its output node and carried to the output at 3 f, added",
+        "as phasors (weak nonlinearity):",
+        "",
+    ]
+    L += _tbl(["tone (MHz)"] + [f"{f/1e6:g}" for f in h3["per_tone"]],
+              [["HD3 (dBc)"] + [f"{v[0]:.1f}" for v in h3["per_tone"].values()]])
+    L += [
+        "",
+        f"At the specification tone: {h3['dbc']:.1f} dBc against {rows['hd3'].limit:g} dBc; the worst in-band tone"
+        f" ({h3['worst_hz']/1e6:g} MHz) {h3['worst_dbc']:.1f} dBc.",
+        f"The magnitude bound at the specification tone (every pair in the worst phase) is {h3['bound_dbc']:.1f} dBc; the",
+        "transistor-level transient at milestone 2 decides. The sizing was chosen on the worst tone, not on the",
+        "specification tone alone, so that a phase cancellation at 2 MHz is not what meets the limit. The triode",
+        "degeneration device adds its own curvature; milestone 2 sizes it.",
+        "",
+        "## 9. PSRR",
+        "",
+        "The supply reaches a fully differential cell only as common mode: through the PMOS loads it moves both",
+        f"outputs together, and the CMFB loop (required: loop gain >= {20*math.log10(1/PSRR_CMFB):.0f} dB at 1 MHz) suppresses that. It",
+        "turns into a differential output only through mismatch between the two sides. With a "
+        f"{100*PSRR_MISMATCH:g} % (3 sigma) mismatch of",
+        f"the load output conductances, the supply-to-differential gain is about {PSRR_MISMATCH:g} x {PSRR_CMFB:g} ="
+        f" {20*math.log10(PSRR_MISMATCH*PSRR_CMFB):.0f} dB per cell;",
+        f"the {psrr_cells} cells of the signal path added in magnitude give {20*math.log10(psrr_cells*PSRR_MISMATCH*PSRR_CMFB):.0f} dB,"
+        f" a PSRR of {-20*math.log10(psrr_cells*PSRR_MISMATCH*PSRR_CMFB):.0f} dB",
+        f"against the {rows['psrr'].limit:g} dB limit. The bias core references its current to the composite resistor,",
+        "not to VDD (constant-gm), so gm itself moves little with the supply. The Monte Carlo bench measures the",
+        "mismatch-driven figure.",
+        "",
+    ]
+    en = enable_time(d)
+    lk = leakage(d)
+    L += [
+        "## 10. Enable, power-down and off current",
+        "",
+        "`en` low: the constant-gm core's resistor branch and every tail are opened by nfet_01v8_lvt switches in",
+        "series with the native tails, the PMOS load gates are pulled to VDD and the CMFB outputs parked. Every",
+        "path from VDD to ground then has an off nfet_01v8_lvt in series. The native nfet_03v3_nvt cannot be",
+        "turned off from its gate (it conducts at Vgs = 0), which is why the switch is in series.",
+        "",
+        "Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):",
+        "",
+    ]
+    L += _tbl(["device", "A/um"], [[k.replace("sky130_fd_pr__", ""), f"{v:.2e}"] for k, v in lk["per_um"].items()])
+    L += [
+        "",
+        f"About {lk['w_footer_um']:.0f} um of switch width gives {lk['off_a']*1e9:.1f} nA off current (limit",
+        f"{rows['off_current'].limit:g} nA). The PMOS LVT devices leak far more, which is why no off path may rely on them.",
+        "",
+        f"Enable: bias core start-up and the bias lines charging (2 pF through 0.7 V at 10 uA) {en['bias_s']*1e9:.0f} ns;",
+        f"CMFB settling {en['cmfb_s']*1e9:.0f} ns; the filter's slowest pole has tau = {en['tau_s']*1e9:.1f} ns, so a disturbance",
+        f"decays to 2 % in {en['filter_s']*1e9:.0f} ns. Total about {en['total_s']*1e9:.0f} ns against "
+        f"{rows['enable_time'].limit:g} us.",
+        "",
+    ]
+    sp = omega_spread(d)
+    L += [
+        "## 11. Spread of gm/C, and how the delay swing is held",
+        "",
+        "A constant-gm bias makes every gm track 1/R of its resistor, so w0 = gm/C moves as 1/(R C).",
+        "From the kit's `continuous/parameters_*` files:",
+        "",
+    ]
+    L += _tbl(["element", "low", "nominal", "high"], [
+        ["res_xhigh_po sheet", *(f"{sp['r'][k]:.3f}" for k in ("low", "nom", "high"))],
+        ["res_generic_nd sheet", *(f"{sp['rn'][k]:.3f}" for k in ("low", "nom", "high"))],
+        ["cap_mim_m3_1 area cap", *(f"{sp['cap'][k]:.3f}" for k in ("low", "nom", "high"))],
+    ])
+    tab = []
+    for name, g in (("w0 +30 %", 1.3), ("w0 +20 %", 1.2), ("w0 +10 %", 1.1), ("w0 +5 %", 1.05), ("nominal", 1.0),
+                    ("w0 -5 %", 0.95), ("w0 -10 %", 0.9), ("w0 -20 %", 0.8)):
+        m = _figs(net, Parasitics(g_scale=g), ideal)
+        tab.append([name, f"{m['swing_pct']:.1f}", f"{m['linearity_pct']:.2f}"])
+    L += ["", "Delay swing and linearity against a w0 error (node model):", ""]
+    L += _tbl(["w0", "swing (% of ideal)", "linearity (% of swing)"], tab)
+    L += [
+        "",
+        f"A fast w0 shrinks the swing (the band covers less of the designed curve); +10 % already leaves"
+        f" {_figs(net, Parasitics(g_scale=1.1), ideal)['swing_pct']:.0f} %.",
+        f"xhigh_po alone has TC1 = {sp['tcx']*1e3:.2f}e-3/K: with the process corners, w0 would run from "
+        f"{sp['xhigh_only_slow']:.2f} to {sp['xhigh_only_fast']:.2f} of nominal over corners and -40..85 C.",
+        "",
+        "The design holds the swing with two measures:",
+        "",
+        f"1. Temperature: the bias resistor is xhigh_po in series with n-diffusion (res_generic_nd, TC1 =",
+        f"   +{sp['tcn']*1e3:.2f}e-3/K) in the ratio Rn/Rx = {sp['ratio']:.2f}, which cancels the first-order TC. Both are",
+        "   kit devices outside the four named ones; the reason is this section: a constant-gm bias needs a",
+        "   resistor, and only a pair of opposite-TC resistors keeps w0 within the swing budget over temperature.",
+        "   Cost: about 0.002 mm2 and no current. Residual (second-order TC, MOS deviation from square law) is",
+        "   measured over the sign-off matrix at milestone 2.",
+        f"2. Process: a {d.trim_bits}-bit trim of the bias resistor (switched segments, nfet_01v8_lvt switches in the",
+        f"   resistor string) covers w0 x (1 +- {d.trim_range:g}), steps of {100*sp['trim_step']:.1f} %. Process alone spans",
+        f"   {sp['w_slow']:.2f} to {sp['w_fast']:.2f} of nominal (composite resistor, MIM). Production test: at 27 C and 1.2 V,",
+        "   apply a tone and pick the code whose output phase at 5 MHz is closest to the synthesized phase; the",
+        f"   residual is half a step, {50*sp['trim_step']:.1f} %. Cost: {d.trim_bits} digital pins, a few um2 of switches, no current,",
+        "   and no effect on enable time (static code). Figures are reported trimmed and untrimmed.",
+        "",
+        "Supply: constant-gm is first-order supply independent; +-5 % VDD moves gm by about 1 % through output",
+        "conductance.",
+        "",
+    ]
+    ar = area(d)
+    L += [
+        "## 12. Area",
+        "",
+        f"Integrating capacitance {ar['c_total_f']*1e12:.1f} pF in all (both sides) at {d.mim_density*1e15:g} fF/um2 is",
+        f"{ar['mim_mm2']:.4f} mm2 of MIM, {ar['mim_array_mm2']:.4f} mm2 as unit arrays with dummies; {ar['cells']} transconductor",
+        f"cells at 60 x 50 um with guard rings {ar['gm_mm2']:.4f} mm2; bias and trim {ar['bias_mm2']:.4f} mm2; with 40 % for routing",
+        f"and shields: about {ar['total_mm2']:.3f} mm2 against {rows['area'].limit:g} mm2.",
+        "",
+        "## 13. Operating conditions",
+        "",
+        f"Typical: tt FETs, nominal resistors and MIM, VDD = {c['vdd_nom']:g} V, {c['temp_nom']:g} C.",
+        f"Extremes: every FET corner ({', '.join(c['fet_corners'])}) with every resistor corner ({', '.join(c['res_corners'])})",
+        f"and MIM corner ({', '.join(c['cap_corners'])}), composed from `continuous/parameters_*`, at VDD {c['vdd_min']:g} and",
+        f"{c['vdd_max']:g} V and {c['temp_min']:g} and {c['temp_max']:g} C. Mismatch: {spec['montecarlo']['runs']} fixed-seed Monte Carlo runs.",
+        "",
+        "## 14. Limits in force",
+        "",
+    ]
+    need = d.bias_current + (cur["total_a"] - d.bias_current) * (nz["total_v"] / (nrow.brief * 1e-6)) ** 2
+    L += [
+        "Every row keeps the brief's figure except the one below. The noise and the current rows cannot both hold",
+        f"at the brief's figures with this topology: at {cur['total_a']*1e6:.0f} uA (limit {arow.brief:g} uA) the thermal",
+        f"output noise is {nz['total_v']*1e6:.0f} uVrms while the worst in-band HD3 is held at {h3['worst_dbc']:.1f} dBc;",
+        f"meeting {nrow.brief:g} uVrms needs (noise/{nrow.brief:g})^2 = {(nz['total_v']/(nrow.brief*1e-6))**2:.2f} times the capacitance",
+        f"and pair current, {need*1e6:.0f} uA, over the current limit. Less degeneration or larger internal swings",
+        "trade the noise back against HD3 (sections 6 and 8).",
+        "",
+    ]
+    revised = [r for r in rows.values() if r.revised]
+    L += _tbl(["row", "brief", "in force", "reason"], [[r.id, f"{r.brief:g} {r.unit}", f"{r.limit:g} {r.unit}", r.reason]
+                                                       for r in revised] or [["(none)", "", "", ""]])
+    L += [
+        "",
+        f"Margins by this analysis: noise {nz['total_v']*1e6:.0f} of {nrow.limit:g} uVrms, current {cur['total_a']*1e6:.0f} of",
+        f"{arow.limit:g} uA, HD3 {h3['dbc']:.1f} dBc (worst tone {h3['worst_dbc']:.1f}), enable {en['total_s']*1e6:.2f} us, off current",
+        f"{lk['off_a']*1e9:.0f} nA, area {ar['total_mm2']:.3f} mm2. The tightest is linearity, where the ideal H already uses",
+        f"{ideal['linearity_pct']:.2f} of {lin_row.limit:g} %; it keeps the brief's figure because sections 5 and 11 show it",
+        "reachable with the trim and the gain requirements.",
+    ]
+    L.append("")
+    return "\n".join(L)

@@ -1,0 +1,1 @@
+"""Sign-off: every measured figure held against the specification."""

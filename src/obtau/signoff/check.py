@@ -1,0 +1,123 @@
+"""Hold every measured figure against the specification file.
+
+Benches write their figures to build/results/<bench>.json as
+    {"bench": name, "figures": [{"row": id, "value": x, "condition": "tt/27C/1.2V", "typical": bool}]}
+This script gathers them, and for every row of the specification prints the
+brief's limit, the limit in force, the typical and worst measured values, the
+condition of the worst, the margin, and pass or fail.  It exits 1 on any fail,
+and also when a figure names a row the specification does not have.
+Rows with no measurement yet are listed as such; `--require-all` fails on them.
+"""
+
+from __future__ import annotations
+
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import specification
+from ..benches.ngspice import BUILD
+
+RESULTS = BUILD / "results"
+
+
+@dataclass
+class Verdict:
+    row: specification.Row
+    typical: float | None
+    worst: float | None
+    worst_at: str
+    n: int
+
+    @property
+    def measured(self) -> bool:
+        return self.n > 0
+
+    @property
+    def ok(self) -> bool:
+        return self.measured and self.row.passes(self.worst)
+
+    @property
+    def margin(self) -> float | None:
+        return None if not self.measured else self.row.margin(self.worst)
+
+
+def gather(folder: Path = RESULTS) -> list[dict]:
+    figs: list[dict] = []
+    if folder.is_dir():
+        for p in sorted(folder.glob("*.json")):
+            data = json.loads(p.read_text())
+            for f in data.get("figures", []):
+                figs.append({**f, "bench": data.get("bench", p.stem)})
+    return figs
+
+
+def judge(figs: list[dict], rows: dict[str, specification.Row]) -> tuple[list[Verdict], list[str]]:
+    unknown = sorted({f["row"] for f in figs if f["row"] not in rows})
+    out = []
+    for rid, row in rows.items():
+        mine = [f for f in figs if f["row"] == rid]
+        if not mine:
+            out.append(Verdict(row, None, None, "", 0))
+            continue
+        worst = min(mine, key=lambda f: row.margin(f["value"]))
+        typ = [f["value"] for f in mine if f.get("typical")]
+        out.append(Verdict(row, typ[0] if typ else None, worst["value"], worst.get("condition", ""), len(mine)))
+    return out, unknown
+
+
+def _f(x: float | None) -> str:
+    return "-" if x is None else f"{x:.4g}"
+
+
+def table(verdicts: list[Verdict]) -> str:
+    head = ["row", "unit", "brief", "in force", "typical", "worst", "worst at", "margin", "n", "result"]
+    lines = [head]
+    for v in verdicts:
+        r = v.row
+        sym = {"max": "<=", "min": ">=", "nominal": "="}[r.kind]
+        res = "not measured" if not v.measured else ("pass" if v.ok else "FAIL")
+        lines.append([r.id, r.unit, f"{sym} {r.brief:g}", f"{sym} {r.limit:g}" + (" *" if r.revised else ""),
+                      _f(v.typical), _f(v.worst), v.worst_at or "-", _f(v.margin), str(v.n), res])
+    w = [max(len(l[i]) for l in lines) for i in range(len(head))]
+    return "\n".join("  ".join(c.ljust(w[i]) for i, c in enumerate(l)) for l in lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+
+    p = argparse.ArgumentParser(prog="obtau check")
+    p.add_argument("--results", type=Path, default=RESULTS)
+    p.add_argument("--spec", type=str, default=None)
+    p.add_argument("--require-all", action="store_true")
+    p.add_argument("--json", type=Path, default=None, help="write the verdicts here")
+    a = p.parse_args(argv)
+    rows = specification.rows(a.spec)
+    verdicts, unknown = judge(gather(a.results), rows)
+    print(table(verdicts))
+    revised = [v.row for v in verdicts if v.row.revised]
+    for r in revised:
+        print(f"* {r.id}: limit revised from {r.brief:g} to {r.limit:g}: {r.reason}")
+    fails = [v.row.id for v in verdicts if v.measured and not v.ok]
+    missing = [v.row.id for v in verdicts if not v.measured]
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        a.json.write_text(json.dumps([{"row": v.row.id, "brief": v.row.brief, "limit": v.row.limit,
+                                       "typical": v.typical, "worst": v.worst, "worst_at": v.worst_at,
+                                       "margin": v.margin, "n": v.n,
+                                       "result": "not measured" if not v.measured else ("pass" if v.ok else "fail")}
+                                      for v in verdicts], indent=1))
+    if unknown:
+        print(f"figures for rows the specification does not have: {', '.join(unknown)}")
+    if missing:
+        print(f"not measured yet: {', '.join(missing)}")
+    if fails:
+        print(f"FAIL: {', '.join(fails)}")
+    bad = bool(fails or unknown or (a.require_all and missing))
+    print("specification check: " + ("FAILED" if bad else "passed for every measured row"))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
