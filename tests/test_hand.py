@@ -44,3 +44,10 @@ def test_kit_corner_values_are_read():
 def test_ideal_budget_uses_part_of_linearity(spec):
     b = hand.ideal_budget(FilterDesign())
     assert 0 < b["linearity_pct"] < spec["rows"]["linearity"].limit
+
+
+def test_chosen_load_fits_the_headroom():
+    d = FilterDesign()
+    hr = hand.headroom(d)
+    assert hr["vds_p"] > 0
+    assert d.gm_id_load >= hr["gm_id_load_min"]

@@ -24,7 +24,8 @@ class FilterDesign:
     gm_id_device: float = 10.0  # 1/V, input devices (strong side of moderate inversion)
     degeneration: float = 0.5  # N = gm * Rs of the source-degenerated pair
     l_pair: float = 0.5  # um, input devices
-    gm_id_load: float = 5.0  # 1/V, PMOS current-source loads: low gm for low noise
+    gm_id_load: float = 8.5  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
+    v_tail: float = 0.10  # V, drain-source voltage left to the native tail and its enable switch
     gamma: float = 0.8  # channel thermal-noise factor
     cmfb_overhead: float = 0.2  # CMFB current as a fraction of the cell's pair current
     bias_current: float = 30e-6  # A, constant-gm core, start-up and enable logic

@@ -22,6 +22,20 @@ PSRR_MISMATCH = 0.02  # 3-sigma relative mismatch of the two sides' load conduct
 PSRR_CMFB = 0.1  # common-mode suppression the CMFB loop must give at 1 MHz (a requirement on the CMFB)
 
 
+def headroom(d: FilterDesign, ops: list | None = None) -> dict:
+    """Stack at vdd_min: tail + pair Vgs sets the common mode, the largest per-side swing rides on
+    it, and what is left is the PMOS load's |Vds|; its saturation voltage 2/(gm/Id)_p must fit."""
+    c = specification.conditions()
+    s = specification.load()["signal"]
+    ops = ops or devices.operating_points(((devices.NMOS, d.gm_id_device, (d.l_pair,)),))
+    vgs = next(p.vgs for p in ops if p.model == devices.NMOS and p.l == d.l_pair
+               and abs(p.gm_id - d.gm_id_device) < 0.3)
+    vcm = d.v_tail + vgs
+    swing = max(d.v1_peak, d.v2_peak, 1.0) * s["amplitude_vppd"] / 4.0  # per side, peak
+    vds_p = c["vdd_min"] - vcm - swing
+    return {"vgs": vgs, "vcm": vcm, "swing": swing, "vds_p": vds_p, "gm_id_load_min": 2.0 / vds_p}
+
+
 def ideal_budget(d: FilterDesign) -> dict:
     t = specification.target()
     f = np.linspace(0.0, t["band_hi_hz"], 4001)
@@ -249,14 +263,15 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "",
     ]
     # devices
-    ops = devices.operating_points()
-    L += ["## 4. Devices (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)", ""]
+    ops = devices.operating_points(devices.CANDIDATES + ((devices.NMOS, d.gm_id_device, (d.l_pair,)),
+                                                         (devices.PMOS, d.gm_id_load, (4.0,))))
+    hr = headroom(d, ops)
+    L += ["## 4. Devices, transconductor and headroom (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)", ""]
     L += _tbl(["device", "L (um)", "gm/Id (1/V)", "J (uA/um)", "gm/gds", "fT (GHz)", "|Vgs| (V)"],
               [[p.model.replace("sky130_fd_pr__", ""), f"{p.l:g}", f"{p.gm_id:.2f}", f"{p.j_ua_per_um:.2f}",
                 f"{p.gain:.0f}", f"{p.ft_ghz:.2f}", f"{p.vgs:.3f}"] for p in ops])
-    pl = {(p.model, p.l): p for p in ops}
-    p_load = pl[(devices.PMOS, 4.0)]
-    n_pair = pl[(devices.NMOS, 0.5)]
+    p_load = next(p for p in ops if p.model == devices.PMOS and p.l == 4.0 and abs(p.gm_id - d.gm_id_load) < 0.3)
+    n_pair = next(p for p in ops if p.model == devices.NMOS and p.l == d.l_pair and abs(p.gm_id - d.gm_id_device) < 0.3)
     a_est = d.gm_id_device / ((1 + d.degeneration) * d.gm_id_load) * p_load.gain
     L += [
         "",
@@ -266,10 +281,12 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "in series with an nfet_01v8_lvt enable switch. The drains are cascoded by nfet_01v8_lvt L = 0.5 um and loaded",
         f"by pfet_01v8_lvt current sources at gm/Id = {d.gm_id_load:g}, L = 4 um, whose gates the CMFB drives.",
         f"Gm per tail current = (gm/Id)/(2(1+N)) = {d.gm_per_tail:.2f} /V.",
-        "Headroom at VDD = 1.14 V: tail 0.10 V, device Vgs about 0.6 V puts the input common mode near 0.7 V; the",
-        "cascode drain must stay above about 0.5 V and the load needs |Vds| >= 0.25 V, so the output common mode",
-        "is set to the input's (cells chain) and each side swings +-50 mV at the input level and +-100 mV at the",
-        "bandpass nodes: it fits, with no room for a PMOS cascode.",
+        f"Headroom at VDD = {spec['conditions']['vdd_min']:g} V: tail and switch {d.v_tail:g} V, pair Vgs {hr['vgs']:.2f} V put the common",
+        f"mode at {hr['vcm']:.2f} V (cells chain, so every node sits there); the largest per-side swing is {hr['swing']*1e3:.0f} mV",
+        f"(the bandpass nodes), which leaves {hr['vds_p']:.2f} V for the PMOS load. Its saturation voltage 2/(gm/Id)_p must fit:",
+        f"(gm/Id)_p >= {hr['gm_id_load_min']:.1f}, chosen {d.gm_id_load:g}. This, not noise, sets the load: a load at gm/Id = 5",
+        "would add less noise but does not fit 1.14 V. No PMOS cascode fits; the NMOS cascode sits between the",
+        "pair drains (about Vcm - Vt) and the output.",
         f"With the NMOS side cascoded, the output conductance is the load's: A0 = Gm/gds_p =",
         f"(gm/Id)_n/((1+N)(gm/Id)_p) x (gm/gds)_p = {d.gm_id_device:g}/({1+d.degeneration:g} x {d.gm_id_load:g}) x {p_load.gain:.0f}"
         f" = {d.gm_id_device/((1+d.degeneration)*d.gm_id_load)*p_load.gain:.0f}.",

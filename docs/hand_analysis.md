@@ -60,7 +60,7 @@ The ideal already uses 6.04 % of the 8 % linearity budget: the circuit has
 1.96 points of swing left for gm/C error, finite gain, parasitics and mismatch.
 That is the tightest budget of the block; sections 5 and 9 show what uses it.
 
-## 4. Devices (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)
+## 4. Devices, transconductor and headroom (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)
 
 | device | L (um) | gm/Id (1/V) | J (uA/um) | gm/gds | fT (GHz) | |Vgs| (V) |
 |---|---|---|---|---|---|---|
@@ -70,19 +70,23 @@ That is the tightest budget of the block; sections 5 and 9 show what uses it.
 | pfet_01v8_lvt | 1 | 5.00 | 5.17 | 35 | 0.72 | 0.890 |
 | pfet_01v8_lvt | 2 | 5.01 | 2.41 | 63 | 0.17 | 0.900 |
 | pfet_01v8_lvt | 4 | 5.00 | 1.13 | 100 | 0.04 | 0.900 |
+| nfet_01v8_lvt | 0.5 | 9.95 | 9.86 | 56 | 6.04 | 0.690 |
+| pfet_01v8_lvt | 4 | 8.55 | 0.26 | 231 | 0.02 | 0.675 |
 
 Transconductor: a source-degenerated nfet_01v8_lvt pair, devices at gm/Id = 10, L = 0.5 um
-(fT 7.3 GHz keeps the excess phase small), degeneration N = gm Rs = 0.5 by an
+(fT 6.0 GHz keeps the excess phase small), degeneration N = gm Rs = 0.5 by an
 nfet_01v8_lvt in triode between the split sources, each source fed by its own nfet_03v3_nvt (native) tail
 in series with an nfet_01v8_lvt enable switch. The drains are cascoded by nfet_01v8_lvt L = 0.5 um and loaded
-by pfet_01v8_lvt current sources at gm/Id = 5, L = 4 um, whose gates the CMFB drives.
+by pfet_01v8_lvt current sources at gm/Id = 8.5, L = 4 um, whose gates the CMFB drives.
 Gm per tail current = (gm/Id)/(2(1+N)) = 3.33 /V.
-Headroom at VDD = 1.14 V: tail 0.10 V, device Vgs about 0.6 V puts the input common mode near 0.7 V; the
-cascode drain must stay above about 0.5 V and the load needs |Vds| >= 0.25 V, so the output common mode
-is set to the input's (cells chain) and each side swings +-50 mV at the input level and +-100 mV at the
-bandpass nodes: it fits, with no room for a PMOS cascode.
+Headroom at VDD = 1.14 V: tail and switch 0.1 V, pair Vgs 0.69 V put the common
+mode at 0.79 V (cells chain, so every node sits there); the largest per-side swing is 100 mV
+(the bandpass nodes), which leaves 0.25 V for the PMOS load. Its saturation voltage 2/(gm/Id)_p must fit:
+(gm/Id)_p >= 8.0, chosen 8.5. This, not noise, sets the load: a load at gm/Id = 5
+would add less noise but does not fit 1.14 V. No PMOS cascode fits; the NMOS cascode sits between the
+pair drains (about Vcm - Vt) and the output.
 With the NMOS side cascoded, the output conductance is the load's: A0 = Gm/gds_p =
-(gm/Id)_n/((1+N)(gm/Id)_p) x (gm/gds)_p = 10/(1.5 x 5) x 100 = 134.
+(gm/Id)_n/((1+N)(gm/Id)_p) x (gm/gds)_p = 10/(1.5 x 8.5) x 231 = 181.
 
 ## 5. DC gain, parasitic pole and parasitic capacitance budget
 
@@ -108,7 +112,7 @@ Finite gain and excess phase eat the ripple budget, not the delay: output conduc
 node adds damping that lowers the bandpass peak, so 1 - 2 BP no longer reaches -1 at resonance, and excess
 phase enhances the section Q. The summer's own output conductance scales both of its paths alike and
 costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity). Requirements taken:
-A0 >= 150 (estimate above: 134), first parasitic pole >= 1 GHz,
+A0 >= 150 (estimate above: 181), first parasitic pole >= 1 GHz,
 and C1, C2 absorb up to 40 fF of node parasitic (subtracted from the drawn MIM value).
 All three together: swing 101.5 %, linearity 7.76 %, ripple
 0.75 dB (limit 1 dB), before mismatch and spread.
@@ -116,26 +120,26 @@ All three together: swing 101.5 %, linearity 7.76 %, ripple
 ## 6. Noise
 
 Every pair with its share of the PMOS load injects 8 k T Gm F of differential current noise into its
-output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p (1 + N)/(gm/Id)_n = 1.47 (gamma = 0.8);
+output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p (1 + N)/(gm/Id)_n = 1.89 (gamma = 0.8);
 the node model carries each to the output, integrated from 1000 Hz to 10 MHz:
 
 | node | v1_1 | v2_1 | vo_1 | v1_2 | v2_2 | vo_2 |
 |---|---|---|---|---|---|---|
-| uVrms | 168.8 | 54.4 | 155.9 | 152.4 | 79.9 | 155.9 |
+| uVrms | 191.5 | 61.7 | 176.8 | 172.8 | 90.6 | 176.8 |
 
-Total thermal output noise: 331 uVrms; the brief asks 250 uVrms, the limit in force is
-360 uVrms. The kT/C sum over all integrating capacitors is 148 uVrms: the rest is the
+Total thermal output noise: 376 uVrms; the brief asks 250 uVrms, the limit in force is
+400 uVrms. The kT/C sum over all integrating capacitors is 148 uVrms: the rest is the
 transconductors' excess (F and the number of pairs per node, and the summer's gain of 2/k1 on V1).
 Node scaling is the cheapest lever: a larger V1 lowers the noise the integrators add relative to the
 signal and shrinks gy, at the cost of larger signals at the pairs V1 feeds. At the same g_unit:
 
 | V1 peak | V2 peak | noise (uVrms) | current (uA) | worst in-band HD3 (dBc) | largest pair input (mV) |
 |---|---|---|---|---|---|
-| 1 | 1 | 476 | 396 | -41.3 | 100 |
-| 1.5 | 1 | 380 | 412 | -42.1 | 140 |
-| 2 | 1 | 331 | 442 | -43.0 | 186 |
-| 2 | 2 | 315 | 396 | -30.4 | 200 |
-| 2.5 | 1 | 302 | 479 | -36.6 | 233 |
+| 1 | 1 | 539 | 396 | -41.3 | 100 |
+| 1.5 | 1 | 431 | 412 | -42.1 | 140 |
+| 2 | 1 | 376 | 442 | -43.0 | 186 |
+| 2 | 2 | 357 | 396 | -30.4 | 200 |
+| 2.5 | 1 | 342 | 479 | -36.6 | 233 |
 
 Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 1/(capacitance), with current in proportion (section 14).
@@ -270,16 +274,16 @@ and MIM corner (nom, low, high), composed from `continuous/parameters_*`, at VDD
 
 Every row keeps the brief's figure except the one below. The noise and the current rows cannot both hold
 at the brief's figures with this topology: at 442 uA (limit 500 uA) the thermal
-output noise is 331 uVrms while the worst in-band HD3 is held at -43.0 dBc;
-meeting 250 uVrms needs (noise/250)^2 = 1.75 times the capacitance
-and pair current, 753 uA, over the current limit. Less degeneration or larger internal swings
+output noise is 376 uVrms while the worst in-band HD3 is held at -43.0 dBc;
+meeting 250 uVrms needs (noise/250)^2 = 2.26 times the capacitance
+and pair current, 960 uA, over the current limit. Less degeneration or larger internal swings
 trade the noise back against HD3 (sections 6 and 8).
 
 | row | brief | in force | reason |
 |---|---|---|---|
-| noise | 250 uVrms | 360 uVrms | Hand analysis sections 6, 7, 8 and 14: with HD3 held at -43 dBc over every in-band tone, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 331 uVrms (kT/C floor about 150 uVrms); 250 uVrms would need about 1.75x the capacitance and pair current (about 750 uA). The sensor node's current is kept, noise is relaxed: 360 uVrms leaves 18 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49 to 46 dB. |
+| noise | 250 uVrms | 400 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 8 to stay saturated, and HD3 is held at -43 dBc over every in-band tone; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 376 uVrms (kT/C floor about 150 uVrms). 250 uVrms would need about 2.3x the capacitance and pair current (about 960 uA). The sensor node's current is kept and noise is relaxed: 400 uVrms leaves 13 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49 to 45 dB. |
 
-Margins by this analysis: noise 331 of 360 uVrms, current 442 of
+Margins by this analysis: noise 376 of 400 uVrms, current 442 of
 500 uA, HD3 -45.8 dBc (worst tone -43.0), enable 0.31 us, off current
 4 nA, area 0.068 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
