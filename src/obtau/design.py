@@ -17,18 +17,20 @@ from .synthesis.gmc import Network, SectionValues, network, section_values
 
 @dataclass(frozen=True)
 class FilterDesign:
-    g_unit: float = 60e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
-    g_sum: float = 60e-6  # S, summer load gL = gx
+    g_unit: float = 70e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
+    g_sum: float = 80e-6  # S, summer load gL = gx
     v1_peak: float = 2.0  # peak |V1/Vin| over the band (bandpass node scaling)
     v2_peak: float = 1.0  # peak |V2/Vin| over the band (lowpass node scaling)
-    gm_id_device: float = 10.0  # 1/V, input devices (strong side of moderate inversion)
-    degeneration: float = 0.5  # N = gm * Rs of the source-degenerated pair
-    l_pair: float = 0.5  # um, input devices
-    gm_id_load: float = 8.5  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
-    v_tail: float = 0.10  # V, drain-source voltage left to the native tail and its enable switch
+    # pseudo-differential pair: reference device and its triode source degeneration (scaled by m)
+    l_pair: float = 0.5  # um, nfet_01v8_lvt input device length
+    w_pair: float = 2.0  # um, reference input device width
+    w_deg: float = 4.0  # um, reference degeneration (enable) device width
+    l_deg: float = 1.0  # um, degeneration device length
+    vcm: float = 0.72  # V, common mode of every node (the CMFB reference)
+    gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
     cmfb_overhead: float = 0.2  # CMFB current as a fraction of the cell's pair current
-    bias_current: float = 30e-6  # A, constant-gm core, start-up and enable logic
+    bias_current: float = 30e-6  # A, constant-gm core, replica, start-up and enable logic
     dc_gain_min: float = 150.0  # required Gm/gout of every input pair (43.5 dB)
     f_pole_min: float = 1.0e9  # Hz, required first parasitic pole of every transconductor
     c_node_par: float = 40e-15  # F, expected parasitic capacitance per integrating node and side
@@ -36,23 +38,10 @@ class FilterDesign:
     trim_bits: int = 4
     trim_range: float = 0.32  # +/- fraction of gm/C the trim covers
 
-    @property
-    def gm_per_tail(self) -> float:
-        """Gm / I_tail of a degenerated pair: (gm/Id) / (2 (1 + N))."""
-        return self.gm_id_device / (2.0 * (1.0 + self.degeneration))
-
-    @property
-    def vov(self) -> float:
-        """Square-law overdrive 2/(gm/Id) of the input devices."""
-        return 2.0 / self.gm_id_device
-
-    @property
-    def noise_factor(self) -> float:
-        """Output current noise of a pair and its load, in units of 8 k T Gm:
-        (gamma + N)/(1 + N) from the devices and the degeneration, plus the load's
-        gm_load/Gm = (gm/Id)_p (1 + N)/(gm/Id)_n, weighted by gamma."""
-        n = self.degeneration
-        return (self.gamma + n) / (1 + n) + self.gamma * self.gm_id_load * (1 + n) / self.gm_id_device
+    def noise_factor(self, n: float, gm_per_itot: float) -> float:
+        """Output current noise of a pair and its load, in units of 8 k T Gm: (gamma + N)/(1 + N)
+        from the device and its degeneration, plus gamma gm_load/Gm = gamma (gm/Id)_p / (2 Gm/Itot)."""
+        return (self.gamma + n) / (1 + n) + self.gamma * self.gm_id_load / (2.0 * gm_per_itot)
 
 
 @lru_cache(maxsize=None)

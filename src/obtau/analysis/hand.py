@@ -22,18 +22,15 @@ PSRR_MISMATCH = 0.02  # 3-sigma relative mismatch of the two sides' load conduct
 PSRR_CMFB = 0.1  # common-mode suppression the CMFB loop must give at 1 MHz (a requirement on the CMFB)
 
 
-def headroom(d: FilterDesign, ops: list | None = None) -> dict:
-    """Stack at vdd_min: tail + pair Vgs sets the common mode, the largest per-side swing rides on
-    it, and what is left is the PMOS load's |Vds|; its saturation voltage 2/(gm/Id)_p must fit."""
+def headroom(d: FilterDesign) -> dict:
+    """Stack at vdd_min: the pseudo-differential pair has no tail, so the common mode is vcm; the
+    largest per-side swing rides on it and what is left is the PMOS load's |Vds|, which its
+    saturation voltage 2/(gm/Id)_p must fit."""
     c = specification.conditions()
     s = specification.load()["signal"]
-    ops = ops or devices.operating_points(((devices.NMOS, d.gm_id_device, (d.l_pair,)),))
-    vgs = next(p.vgs for p in ops if p.model == devices.NMOS and p.l == d.l_pair
-               and abs(p.gm_id - d.gm_id_device) < 0.3)
-    vcm = d.v_tail + vgs
     swing = max(d.v1_peak, d.v2_peak, 1.0) * s["amplitude_vppd"] / 4.0  # per side, peak
-    vds_p = c["vdd_min"] - vcm - swing
-    return {"vgs": vgs, "vcm": vcm, "swing": swing, "vds_p": vds_p, "gm_id_load_min": 2.0 / vds_p}
+    vds_p = c["vdd_min"] - d.vcm - swing
+    return {"vcm": d.vcm, "swing": swing, "vds_p": vds_p, "gm_id_load_min": 2.0 / vds_p}
 
 
 def ideal_budget(d: FilterDesign) -> dict:
@@ -51,33 +48,35 @@ def _figs(net, par: Parasitics, ideal: dict) -> dict:
     return m
 
 
-def noise(d: FilterDesign, temp_k: float = 300.0) -> dict:
+def noise(d: FilterDesign, pr: dict | None = None, temp_k: float = 300.0) -> dict:
     """Thermal output noise: every pair with its share of the load injects
     8 k T Gm x noise_factor of differential current into its output node."""
     s = specification.load()["signal"]
+    pr = pr or pair(d)
+    fac = d.noise_factor(pr["n"], pr["gm_per_itot"])
     net = filter_network(d)
     f = np.geomspace(s["noise_lo_hz"], s["noise_hi_hz"], 3000)
     z = injection_gains(net, f)
     per_node = []
     for i, node in enumerate(net.nodes):
         gsum = sum(g.g for g in net.gms if g.out == node)
-        si = 8.0 * K_B * temp_k * d.noise_factor * gsum
+        si = 8.0 * K_B * temp_k * fac * gsum
         per_node.append((node, float(np.trapezoid(np.abs(z[:, i]) ** 2 * si, f))))
     total = math.sqrt(sum(v for _, v in per_node))
     ktc = math.sqrt(sum(2 * K_B * temp_k / c.c for c in net.caps))
-    return {"total_v": total, "per_node": per_node, "ktc_v": ktc}
+    return {"total_v": total, "per_node": per_node, "ktc_v": ktc, "factor": fac}
 
 
 def pair(d: FilterDesign) -> dict:
-    """The degenerated pair of the design point, simulated (ngspice, ideal tails and resistor)."""
+    """The pseudo-differential pair of the design point, simulated (ngspice, drains held)."""
     s = specification.load()["signal"]
-    return devices.pair_hd3(d.l_pair, d.gm_id_device, s["amplitude_vppd"] / 2.0, d.degeneration)
+    return devices.pseudo_pair(d.l_pair, d.w_pair, d.w_deg, d.l_deg, d.vcm, s["amplitude_vppd"] / 2.0)
 
 
 def current(d: FilterDesign, pr: dict | None = None) -> dict:
-    """Tail current of a pair = Gm / (Gm per tail), Gm per tail = (gm/Id) x (Gm/gm measured) / 2."""
+    """Pair current = Gm / (Gm per total current) of the simulated pair."""
     pr = pr or pair(d)
-    per_tail = d.gm_id_device * pr["gm_eff_over_gm"] / 2.0
+    per_tail = pr["gm_per_itot"]
     net = filter_network(d)
     cells = []
     for name, gms in net.cells().items():
@@ -144,13 +143,17 @@ def omega_spread(d: FilterDesign) -> dict:
     }
 
 
-def leakage(d: FilterDesign) -> dict:
+def leakage(d: FilterDesign, pr: dict | None = None) -> dict:
+    """Off current: every path from VDD to ground has an off nfet_01v8_lvt in series (the input
+    devices' degeneration/enable devices, the CMFB and bias switches); their total width times
+    the hot, fast leakage per um."""
+    pr = pr or pair(d)
     leak = devices.leakage_per_um("ff")
     net = filter_network(d)
-    n_pairs = len(net.gms)
-    # footer switch per pair tail, sized for <= 10 mV drop in triode: about 4 um each (nfet_01v8_lvt)
-    w_footer = 4.0 * (n_pairs + 2 * len(net.cells()) + 4)
-    return {"per_um": leak, "w_footer_um": w_footer, "off_a": leak[devices.NMOS] * w_footer}
+    w_deg = sum(2.0 * d.w_deg * g.g / pr["gm"] for g in net.gms)
+    w_other = 2.0 * 2.0 * len(net.cells()) + 20.0  # CMFB tail switches (2 x 2 um per cell), bias switches
+    w = w_deg + w_other
+    return {"per_um": leak, "w_footer_um": w, "off_a": leak[devices.NMOS] * w}
 
 
 def area(d: FilterDesign) -> dict:
@@ -262,34 +265,38 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "That is the tightest budget of the block; sections 5 and 9 show what uses it.",
         "",
     ]
-    # devices
-    ops = devices.operating_points(devices.CANDIDATES + ((devices.NMOS, d.gm_id_device, (d.l_pair,)),
-                                                         (devices.PMOS, d.gm_id_load, (4.0,))))
-    hr = headroom(d, ops)
     L += ["## 4. Devices, transconductor and headroom (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)", ""]
+    ops = devices.operating_points(devices.CANDIDATES + ((devices.PMOS, d.gm_id_load, (4.0,)),))
+    hr = headroom(d)
+    pr = pair(d)
     L += _tbl(["device", "L (um)", "gm/Id (1/V)", "J (uA/um)", "gm/gds", "fT (GHz)", "|Vgs| (V)"],
               [[p.model.replace("sky130_fd_pr__", ""), f"{p.l:g}", f"{p.gm_id:.2f}", f"{p.j_ua_per_um:.2f}",
                 f"{p.gain:.0f}", f"{p.ft_ghz:.2f}", f"{p.vgs:.3f}"] for p in ops])
     p_load = next(p for p in ops if p.model == devices.PMOS and p.l == 4.0 and abs(p.gm_id - d.gm_id_load) < 0.3)
-    n_pair = next(p for p in ops if p.model == devices.NMOS and p.l == d.l_pair and abs(p.gm_id - d.gm_id_device) < 0.3)
-    a_est = d.gm_id_device / ((1 + d.degeneration) * d.gm_id_load) * p_load.gain
+    a_est = 2.0 * pr["gm_per_itot"] / d.gm_id_load * p_load.gain
     L += [
         "",
-        f"Transconductor: a source-degenerated nfet_01v8_lvt pair, devices at gm/Id = {d.gm_id_device:g}, L = 0.5 um",
-        f"(fT {n_pair.ft_ghz:.1f} GHz keeps the excess phase small), degeneration N = gm Rs = {d.degeneration:g} by an",
-        "nfet_01v8_lvt in triode between the split sources, each source fed by its own nfet_03v3_nvt (native) tail",
-        "in series with an nfet_01v8_lvt enable switch. The drains are cascoded by nfet_01v8_lvt L = 0.5 um and loaded",
-        f"by pfet_01v8_lvt current sources at gm/Id = {d.gm_id_load:g}, L = 4 um, whose gates the CMFB drives.",
-        f"Gm per tail current = (gm/Id)/(2(1+N)) = {d.gm_per_tail:.2f} /V.",
-        f"Headroom at VDD = {spec['conditions']['vdd_min']:g} V: tail and switch {d.v_tail:g} V, pair Vgs {hr['vgs']:.2f} V put the common",
-        f"mode at {hr['vcm']:.2f} V (cells chain, so every node sits there); the largest per-side swing is {hr['swing']*1e3:.0f} mV",
-        f"(the bandpass nodes), which leaves {hr['vds_p']:.2f} V for the PMOS load. Its saturation voltage 2/(gm/Id)_p must fit:",
-        f"(gm/Id)_p >= {hr['gm_id_load_min']:.1f}, chosen {d.gm_id_load:g}. This, not noise, sets the load: a load at gm/Id = 5",
-        "would add less noise but does not fit 1.14 V. No PMOS cascode fits; the NMOS cascode sits between the",
-        "pair drains (about Vcm - Vt) and the output.",
-        f"With the NMOS side cascoded, the output conductance is the load's: A0 = Gm/gds_p =",
-        f"(gm/Id)_n/((1+N)(gm/Id)_p) x (gm/gds)_p = {d.gm_id_device:g}/({1+d.degeneration:g} x {d.gm_id_load:g}) x {p_load.gain:.0f}"
-        f" = {d.gm_id_device/((1+d.degeneration)*d.gm_id_load)*p_load.gain:.0f}.",
+        "Transconductor: a pseudo-differential nfet_01v8_lvt pair (no tail). Each input device's source goes to",
+        "ground through an nfet_01v8_lvt in triode whose gate is the enable: it is the source degeneration when",
+        "`en` is high and the power-down switch when `en` is low. Why no tail: at 1.14 V a tail costs 0.1 V that",
+        "the PMOS load needs (below), and a pseudo-differential pair of square-law devices is linear in the",
+        "differential signal: i1 - i2 = 2 K (Vcm - Vt) vd, so its residual HD3 comes from mobility degradation",
+        "and the degeneration, not from the pair. The common mode, which a tail would have rejected, is held by",
+        "each cell's CMFB, and the device current is set by the common-mode level, which the bias generates as",
+        "the gate voltage of a replica device carrying the reference current (a replica bias).",
+        "",
+        f"Reference pair (W = {d.w_pair:g} um, L = {d.l_pair:g} um, degeneration W/L = {d.w_deg:g}/{d.l_deg:g} um, gates at",
+        f"{d.vcm:g} V), simulated: {pr['i_dev']*1e6:.1f} uA per device, Gm = {pr['gm']*1e6:.1f} uS, Gm per total current",
+        f"{pr['gm_per_itot']:.2f} /V, degeneration N = gm Rs = {pr['n']:.2f} (source at {pr['vs']*1e3:.0f} mV).",
+        "Larger Gm are made of m reference pairs.",
+        "",
+        f"Headroom at VDD = {spec['conditions']['vdd_min']:g} V: the common mode is {hr['vcm']:g} V; the largest per-side swing is",
+        f"{hr['swing']*1e3:.0f} mV (the bandpass nodes), which leaves {hr['vds_p']:.2f} V for the PMOS load. Its saturation",
+        f"voltage 2/(gm/Id)_p must fit: (gm/Id)_p >= {hr['gm_id_load_min']:.1f}, chosen {d.gm_id_load:g}. The headroom, not",
+        "the noise, sets the load. No PMOS cascode fits; an nfet_01v8_lvt cascode sits between the input drains",
+        "and the output, its gate from the bias.",
+        f"The output conductance is then the load's: A0 = Gm/gds_p = 2 (Gm/Itot)/(gm/Id)_p x (gm/gds)_p",
+        f"= 2 x {pr['gm_per_itot']:.2f}/{d.gm_id_load:g} x {p_load.gain:.0f} = {a_est:.0f} (PMOS L = 4 um).",
         "",
         "## 5. DC gain, parasitic pole and parasitic capacitance budget",
         "",
@@ -317,15 +324,14 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         f"{m_req['ripple_db']:.2f} dB (limit {rip_row.limit:g} dB), before mismatch and spread.",
         "",
     ]
-    pr = pair(d)
-    nz = noise(d)
+    nz = noise(d, pr)
     nrow = rows["noise"]
     s = spec["signal"]
     L += [
         "## 6. Noise",
         "",
         "Every pair with its share of the PMOS load injects 8 k T Gm F of differential current noise into its",
-        f"output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p (1 + N)/(gm/Id)_n = {d.noise_factor:.2f} (gamma = {d.gamma:g});",
+        f"output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p/(2 Gm/Itot) = {nz['factor']:.2f} (gamma = {d.gamma:g}, N = {pr['n']:.2f});",
         f"the node model carries each to the output, integrated from {s['noise_lo_hz']:g} Hz to {s['noise_hi_hz']/1e6:g} MHz:",
         "",
     ]
@@ -343,7 +349,7 @@ def render(d: FilterDesign = FilterDesign()) -> str:
     for v1, v2 in ((1.0, 1.0), (1.5, 1.0), (2.0, 1.0), (2.0, 2.0), (2.5, 1.0)):
         dd = replace(d, v1_peak=v1, v2_peak=v2)
         h = hd3(dd, pr)
-        scan.append([f"{v1:g}", f"{v2:g}", f"{noise(dd)['total_v']*1e6:.0f}", f"{current(dd, pr)['total_a']*1e6:.0f}",
+        scan.append([f"{v1:g}", f"{v2:g}", f"{noise(dd, pr)['total_v']*1e6:.0f}", f"{current(dd, pr)['total_a']*1e6:.0f}",
                      f"{h['worst_dbc']:.1f}", f"{h['worst_pair_vp']*1e3:.0f}"])
     L += _tbl(["V1 peak", "V2 peak", "noise (uVrms)", "current (uA)", "worst in-band HD3 (dBc)", "largest pair input (mV)"], scan)
     L += [
@@ -359,7 +365,8 @@ def render(d: FilterDesign = FilterDesign()) -> str:
               [[n, str(k), f"{p*1e6:.1f}", f"{cm*1e6:.1f}"] for n, k, p, cm in cur["cells"]])
     L += [
         "",
-        f"Tail of a pair = Gm / {cur['per_tail']:.2f} (Gm per tail current of the simulated degenerated pair); CMFB at {100*d.cmfb_overhead:.0f} % of its cell; bias core, start-up and",
+        f"Current of a pair = Gm / {cur['per_tail']:.2f} /V (the simulated reference pair); CMFB at {100*d.cmfb_overhead:.0f} % of its cell; bias core,",
+        "replica, start-up and "
         f"enable logic {d.bias_current*1e6:.0f} uA. Total {cur['total_a']*1e6:.0f} uA against {arow.limit:g} uA",
         f"({100*cur['total_a']/(arow.limit*1e-6):.0f} %).",
         "",
@@ -369,9 +376,8 @@ def render(d: FilterDesign = FilterDesign()) -> str:
     L += [
         "## 8. Distortion at 200 mVppd, 2 MHz",
         "",
-        f"The pair of the design point (nfet_01v8_lvt, L = {d.l_pair:g} um, gm/Id = {d.gm_id_device:g}, N = {d.degeneration:g}),",
-        f"simulated with ideal split tails and degeneration resistor, gives {pr['hd3_dbc']:.1f} dBc at {pr['vp']*1e3:.0f} mV peak",
-        f"(square law with degeneration, vp^2/(32 Vov^2 (1+N)^3): {pr['square_law_dbc']:.1f} dBc); its k3 = HD3/vp^2 = {pr['k3']:.3g} /V^2.",
+        f"The reference pseudo-differential pair (section 4), simulated, gives {pr['hd3_dbc']:.1f} dBc at {pr['vp']*1e3:.0f} mV peak;",
+        f"its k3 = HD3/vp^2 = {pr['k3']:.3g} /V^2 carries it to other amplitudes (weak nonlinearity).",
         f"The largest pair input at any in-band tone is {h3['worst_pair_vp']*1e3:.0f} mV peak ({h3['single_pair_dbc']:.1f} dBc alone).",
         "Every pair's third-harmonic current, injected at its output node and carried to the output at 3 f, added",
         "as phasors (weak nonlinearity):",
@@ -385,8 +391,7 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         f" ({h3['worst_hz']/1e6:g} MHz) {h3['worst_dbc']:.1f} dBc.",
         f"The magnitude bound at the specification tone (every pair in the worst phase) is {h3['bound_dbc']:.1f} dBc; the",
         "transistor-level transient at milestone 2 decides. The sizing was chosen on the worst tone, not on the",
-        "specification tone alone, so that a phase cancellation at 2 MHz is not what meets the limit. The triode",
-        "degeneration device adds its own curvature; milestone 2 sizes it.",
+        "specification tone alone, so that a phase cancellation at 2 MHz is not what meets the limit.",
         "",
         "## 9. PSRR",
         "",
@@ -404,14 +409,15 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "",
     ]
     en = enable_time(d)
-    lk = leakage(d)
+    lk = leakage(d, pr)
     L += [
         "## 10. Enable, power-down and off current",
         "",
-        "`en` low: the constant-gm core's resistor branch and every tail are opened by nfet_01v8_lvt switches in",
-        "series with the native tails, the PMOS load gates are pulled to VDD and the CMFB outputs parked. Every",
-        "path from VDD to ground then has an off nfet_01v8_lvt in series. The native nfet_03v3_nvt cannot be",
-        "turned off from its gate (it conducts at Vgs = 0), which is why the switch is in series.",
+        "`en` low: the input devices' degeneration devices (their gate is `en`) open, the CMFB pairs' native",
+        "tails and the bias core's branches are opened by nfet_01v8_lvt switches in series, and the PMOS load",
+        "gates are pulled to VDD. Every path from VDD to ground then has an off nfet_01v8_lvt in series. The",
+        "native nfet_03v3_nvt cannot be turned off from its gate (it conducts at Vgs = 0), which is why its",
+        "switch is in series.",
         "",
         "Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):",
         "",
@@ -499,7 +505,7 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         f"at the brief's figures with this topology: at {cur['total_a']*1e6:.0f} uA (limit {arow.brief:g} uA) the thermal",
         f"output noise is {nz['total_v']*1e6:.0f} uVrms while the worst in-band HD3 is held at {h3['worst_dbc']:.1f} dBc;",
         f"meeting {nrow.brief:g} uVrms needs (noise/{nrow.brief:g})^2 = {(nz['total_v']/(nrow.brief*1e-6))**2:.2f} times the capacitance",
-        f"and pair current, {need*1e6:.0f} uA, over the current limit. Less degeneration or larger internal swings",
+        f"and pair current, {need*1e6:.0f} uA, over the current limit. Larger internal swings",
         "trade the noise back against HD3 (sections 6 and 8).",
         "",
     ]

@@ -1,0 +1,1 @@
+"""Transistor-level cells (Hdl21 generators): devices, transconductor, bias, biquad, top."""

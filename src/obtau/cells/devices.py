@@ -1,0 +1,61 @@
+"""The kit's single devices as Hdl21 external modules, sizes as plain numbers in um.
+
+The kit sets `.option scale=1u`, so w and l are written as plain numbers; only
+`m` multiplies a device in ngspice (`mult`/`mf` do not), so every device takes m.
+"""
+
+from __future__ import annotations
+
+import hdl21 as h
+
+
+@h.paramclass
+class MosParams:
+    w = h.Param(dtype=float, desc="width of one finger, um")
+    l = h.Param(dtype=float, desc="length, um")
+    nf = h.Param(dtype=int, desc="fingers", default=1)
+    m = h.Param(dtype=int, desc="multiplier", default=1)
+
+
+@h.paramclass
+class MimParams:
+    w = h.Param(dtype=float, desc="width, um")
+    l = h.Param(dtype=float, desc="length, um")
+    m = h.Param(dtype=int, desc="multiplier (parallel unit capacitors)", default=1)
+
+
+@h.paramclass
+class ResParams:
+    w = h.Param(dtype=float, desc="width, um")
+    l = h.Param(dtype=float, desc="length, um")
+    m = h.Param(dtype=int, desc="multiplier", default=1)
+
+
+def _mos(name: str) -> h.ExternalModule:
+    return h.ExternalModule(name=name, port_list=[h.Inout(name=p) for p in ("d", "g", "s", "b")],
+                            paramtype=MosParams, desc=f"kit device {name}")
+
+
+NLVT = _mos("sky130_fd_pr__nfet_01v8_lvt")
+PLVT = _mos("sky130_fd_pr__pfet_01v8_lvt")
+NNAT = _mos("sky130_fd_pr__nfet_03v3_nvt")
+MIM = h.ExternalModule(name="sky130_fd_pr__cap_mim_m3_1", port_list=[h.Inout(name="c0"), h.Inout(name="c1")],
+                       paramtype=MimParams, desc="MIM capacitor, metal3 bottom plate (c1) to capm top plate (c0)")
+RXHIGH = h.ExternalModule(name="sky130_fd_pr__res_xhigh_po", port_list=[h.Inout(name=p) for p in ("r0", "r1", "sub")],
+                          paramtype=ResParams, desc="xhigh_po poly resistor (bias, negative TC)")
+RND = h.ExternalModule(name="sky130_fd_pr__res_generic_nd", port_list=[h.Inout(name=p) for p in ("t1", "t2", "b")],
+                       paramtype=ResParams, desc="n-diffusion resistor (bias, positive TC)")
+
+MIM_DENSITY_FF_UM2 = 2.0  # kit nominal area capacitance of cap_mim_m3_1 (sw_cap_mim_ca)
+
+
+def nlvt(w: float, l: float, m: int = 1, nf: int = 1):
+    return NLVT(MosParams(w=w, l=l, nf=nf, m=m))
+
+
+def plvt(w: float, l: float, m: int = 1, nf: int = 1):
+    return PLVT(MosParams(w=w, l=l, nf=nf, m=m))
+
+
+def nnat(w: float, l: float, m: int = 1, nf: int = 1):
+    return NNAT(MosParams(w=w, l=l, nf=nf, m=m))

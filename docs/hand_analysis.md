@@ -28,10 +28,10 @@ pairs that feed the same node share it (cells A, B, C per section, six cells in 
 
 | section | a | b | f0 (MHz) | Q | gi=gq (uS) | g12 (uS) | g21 (uS) | gL=gx (uS) | gy (uS) | C1 (pF) | C2 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.96164 | 0.23199 | 4.816 | 0.501 | 120.0 | 120.0 | 60.0 | 60.0 | 60.0 | 0.993 | 7.917 |
-| 2 | 1.15516 | 0.67471 | 8.214 | 0.711 | 120.0 | 120.0 | 60.0 | 60.0 | 60.0 | 0.827 | 3.270 |
+| 1 | 0.96164 | 0.23199 | 4.816 | 0.501 | 140.0 | 140.0 | 70.0 | 80.0 | 80.0 | 1.159 | 9.236 |
+| 2 | 1.15516 | 0.67471 | 8.214 | 0.711 | 140.0 | 140.0 | 70.0 | 80.0 | 80.0 | 0.964 | 3.815 |
 
-Unit transconductance g_unit = 60 uS sets every capacitor (gi = gq = g21 = g_unit;
+Unit transconductance g_unit = 70 uS sets every capacitor (gi = gq = g21 = g_unit;
 C1 = g_unit/(a w0), C2 = g_unit/(k2 w0), g12 = b w0 C1/k2). With the lowpass nodes scaled to the
 input swing (k2 chosen so that max |V2/Vin| = 1), g12 comes out equal to g_unit as well: all
 pairs except gy are one unit, gy is two, so the layout is an array of identical unit pairs.
@@ -70,23 +70,29 @@ That is the tightest budget of the block; sections 5 and 9 show what uses it.
 | pfet_01v8_lvt | 1 | 5.00 | 5.17 | 35 | 0.72 | 0.890 |
 | pfet_01v8_lvt | 2 | 5.01 | 2.41 | 63 | 0.17 | 0.900 |
 | pfet_01v8_lvt | 4 | 5.00 | 1.13 | 100 | 0.04 | 0.900 |
-| nfet_01v8_lvt | 0.5 | 9.95 | 9.86 | 56 | 6.04 | 0.690 |
-| pfet_01v8_lvt | 4 | 8.55 | 0.26 | 231 | 0.02 | 0.675 |
+| pfet_01v8_lvt | 4 | 6.59 | 0.54 | 179 | 0.03 | 0.770 |
 
-Transconductor: a source-degenerated nfet_01v8_lvt pair, devices at gm/Id = 10, L = 0.5 um
-(fT 6.0 GHz keeps the excess phase small), degeneration N = gm Rs = 0.5 by an
-nfet_01v8_lvt in triode between the split sources, each source fed by its own nfet_03v3_nvt (native) tail
-in series with an nfet_01v8_lvt enable switch. The drains are cascoded by nfet_01v8_lvt L = 0.5 um and loaded
-by pfet_01v8_lvt current sources at gm/Id = 8.5, L = 4 um, whose gates the CMFB drives.
-Gm per tail current = (gm/Id)/(2(1+N)) = 3.33 /V.
-Headroom at VDD = 1.14 V: tail and switch 0.1 V, pair Vgs 0.69 V put the common
-mode at 0.79 V (cells chain, so every node sits there); the largest per-side swing is 100 mV
-(the bandpass nodes), which leaves 0.25 V for the PMOS load. Its saturation voltage 2/(gm/Id)_p must fit:
-(gm/Id)_p >= 8.0, chosen 8.5. This, not noise, sets the load: a load at gm/Id = 5
-would add less noise but does not fit 1.14 V. No PMOS cascode fits; the NMOS cascode sits between the
-pair drains (about Vcm - Vt) and the output.
-With the NMOS side cascoded, the output conductance is the load's: A0 = Gm/gds_p =
-(gm/Id)_n/((1+N)(gm/Id)_p) x (gm/gds)_p = 10/(1.5 x 8.5) x 231 = 181.
+Transconductor: a pseudo-differential nfet_01v8_lvt pair (no tail). Each input device's source goes to
+ground through an nfet_01v8_lvt in triode whose gate is the enable: it is the source degeneration when
+`en` is high and the power-down switch when `en` is low. Why no tail: at 1.14 V a tail costs 0.1 V that
+the PMOS load needs (below), and a pseudo-differential pair of square-law devices is linear in the
+differential signal: i1 - i2 = 2 K (Vcm - Vt) vd, so its residual HD3 comes from mobility degradation
+and the degeneration, not from the pair. The common mode, which a tail would have rejected, is held by
+each cell's CMFB, and the device current is set by the common-mode level, which the bias generates as
+the gate voltage of a replica device carrying the reference current (a replica bias).
+
+Reference pair (W = 2 um, L = 0.5 um, degeneration W/L = 4/1 um, gates at
+0.72 V), simulated: 17.4 uA per device, Gm = 136.9 uS, Gm per total current
+3.94 /V, degeneration N = gm Rs = 0.25 (source at 24 mV).
+Larger Gm are made of m reference pairs.
+
+Headroom at VDD = 1.14 V: the common mode is 0.72 V; the largest per-side swing is
+100 mV (the bandpass nodes), which leaves 0.32 V for the PMOS load. Its saturation
+voltage 2/(gm/Id)_p must fit: (gm/Id)_p >= 6.3, chosen 6.6. The headroom, not
+the noise, sets the load. No PMOS cascode fits; an nfet_01v8_lvt cascode sits between the input drains
+and the output, its gate from the bias.
+The output conductance is then the load's: A0 = Gm/gds_p = 2 (Gm/Itot)/(gm/Id)_p x (gm/gds)_p
+= 2 x 3.94/6.6 x 179 = 214 (PMOS L = 4 um).
 
 ## 5. DC gain, parasitic pole and parasitic capacitance budget
 
@@ -104,42 +110,42 @@ Each row changes one imperfection in the node model, applied to every transcondu
 | pole 0.5 GHz | 100.0 | 6.02 | 0.738 | 0.00 |
 | pole 1 GHz | 100.0 | 6.02 | 0.369 | 0.00 |
 | pole 2 GHz | 100.0 | 6.03 | 0.185 | 0.00 |
-| C_node 20 fF | 100.7 | 6.88 | 0.004 | 0.00 |
-| C_node 50 fF | 101.9 | 8.17 | 0.024 | 0.00 |
-| C_node 100 fF | 104.0 | 10.35 | 0.095 | 0.00 |
+| C_node 20 fF | 100.6 | 6.76 | 0.002 | 0.00 |
+| C_node 50 fF | 101.6 | 7.86 | 0.013 | 0.00 |
+| C_node 100 fF | 103.4 | 9.73 | 0.053 | 0.00 |
 
 Finite gain and excess phase eat the ripple budget, not the delay: output conductance at the bandpass
 node adds damping that lowers the bandpass peak, so 1 - 2 BP no longer reaches -1 at resonance, and excess
 phase enhances the section Q. The summer's own output conductance scales both of its paths alike and
 costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity). Requirements taken:
-A0 >= 150 (estimate above: 181), first parasitic pole >= 1 GHz,
+A0 >= 150 (estimate above: 214), first parasitic pole >= 1 GHz,
 and C1, C2 absorb up to 40 fF of node parasitic (subtracted from the drawn MIM value).
-All three together: swing 101.5 %, linearity 7.76 %, ripple
-0.75 dB (limit 1 dB), before mismatch and spread.
+All three together: swing 101.2 %, linearity 7.51 %, ripple
+0.74 dB (limit 1 dB), before mismatch and spread.
 
 ## 6. Noise
 
 Every pair with its share of the PMOS load injects 8 k T Gm F of differential current noise into its
-output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p (1 + N)/(gm/Id)_n = 1.89 (gamma = 0.8);
+output node, F = (gamma + N)/(1 + N) + gamma (gm/Id)_p/(2 Gm/Itot) = 1.51 (gamma = 0.8, N = 0.25);
 the node model carries each to the output, integrated from 1000 Hz to 10 MHz:
 
 | node | v1_1 | v2_1 | vo_1 | v1_2 | v2_2 | vo_2 |
 |---|---|---|---|---|---|---|
-| uVrms | 191.5 | 61.7 | 176.8 | 172.8 | 90.6 | 176.8 |
+| uVrms | 158.6 | 51.1 | 137.0 | 143.1 | 75.0 | 137.0 |
 
-Total thermal output noise: 376 uVrms; the brief asks 250 uVrms, the limit in force is
-400 uVrms. The kT/C sum over all integrating capacitors is 148 uVrms: the rest is the
+Total thermal output noise: 302 uVrms; the brief asks 250 uVrms, the limit in force is
+330 uVrms. The kT/C sum over all integrating capacitors is 137 uVrms: the rest is the
 transconductors' excess (F and the number of pairs per node, and the summer's gain of 2/k1 on V1).
 Node scaling is the cheapest lever: a larger V1 lowers the noise the integrators add relative to the
 signal and shrinks gy, at the cost of larger signals at the pairs V1 feeds. At the same g_unit:
 
 | V1 peak | V2 peak | noise (uVrms) | current (uA) | worst in-band HD3 (dBc) | largest pair input (mV) |
 |---|---|---|---|---|---|
-| 1 | 1 | 539 | 396 | -41.3 | 100 |
-| 1.5 | 1 | 431 | 412 | -42.1 | 140 |
-| 2 | 1 | 376 | 442 | -43.0 | 186 |
-| 2 | 2 | 357 | 396 | -30.4 | 200 |
-| 2.5 | 1 | 342 | 479 | -36.6 | 233 |
+| 1 | 1 | 439 | 395 | -44.8 | 100 |
+| 1.5 | 1 | 348 | 405 | -45.6 | 140 |
+| 2 | 1 | 302 | 432 | -46.6 | 186 |
+| 2 | 2 | 287 | 389 | -34.0 | 200 |
+| 2.5 | 1 | 274 | 465 | -40.1 | 233 |
 
 Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 1/(capacitance), with current in proportion (section 14).
@@ -148,35 +154,33 @@ Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 
 | cell | pairs | pair tails (uA) | CMFB (uA) |
 |---|---|---|---|
-| A1 | 3 | 95.4 | 19.1 |
-| B1 | 1 | 19.1 | 3.8 |
-| C1 | 3 | 57.2 | 11.4 |
-| A2 | 3 | 95.4 | 19.1 |
-| B2 | 1 | 19.1 | 3.8 |
-| C2 | 3 | 57.2 | 11.4 |
+| A1 | 3 | 88.8 | 17.8 |
+| B1 | 1 | 17.8 | 3.6 |
+| C1 | 3 | 60.9 | 12.2 |
+| A2 | 3 | 88.8 | 17.8 |
+| B2 | 1 | 17.8 | 3.6 |
+| C2 | 3 | 60.9 | 12.2 |
 
-Tail of a pair = Gm / 3.14 (Gm per tail current of the simulated degenerated pair); CMFB at 20 % of its cell; bias core, start-up and
-enable logic 30 uA. Total 442 uA against 500 uA
-(88 %).
+Current of a pair = Gm / 3.94 /V (the simulated reference pair); CMFB at 20 % of its cell; bias core,
+replica, start-up and enable logic 30 uA. Total 432 uA against 500 uA
+(86 %).
 
 ## 8. Distortion at 200 mVppd, 2 MHz
 
-The pair of the design point (nfet_01v8_lvt, L = 0.5 um, gm/Id = 10, N = 0.5),
-simulated with ideal split tails and degeneration resistor, gives -51.8 dBc at 100 mV peak
-(square law with degeneration, vp^2/(32 Vov^2 (1+N)^3): -52.7 dBc); its k3 = HD3/vp^2 = 0.258 /V^2.
-The largest pair input at any in-band tone is 186 mV peak (-41.0 dBc alone).
+The reference pseudo-differential pair (section 4), simulated, gives -55.3 dBc at 100 mV peak;
+its k3 = HD3/vp^2 = 0.171 /V^2 carries it to other amplitudes (weak nonlinearity).
+The largest pair input at any in-band tone is 186 mV peak (-44.5 dBc alone).
 Every pair's third-harmonic current, injected at its output node and carried to the output at 3 f, added
 as phasors (weak nonlinearity):
 
 | tone (MHz) | 0.5 | 1 | 1.5 | 2 | 2.5 | 3.3 |
 |---|---|---|---|---|---|---|
-| HD3 (dBc) | -47.5 | -43.3 | -43.0 | -45.8 | -52.2 | -43.1 |
+| HD3 (dBc) | -51.1 | -46.9 | -46.6 | -49.4 | -55.8 | -46.7 |
 
-At the specification tone: -45.8 dBc against -40 dBc; the worst in-band tone (1.5 MHz) -43.0 dBc.
-The magnitude bound at the specification tone (every pair in the worst phase) is -26.5 dBc; the
+At the specification tone: -49.4 dBc against -40 dBc; the worst in-band tone (1.5 MHz) -46.6 dBc.
+The magnitude bound at the specification tone (every pair in the worst phase) is -30.0 dBc; the
 transistor-level transient at milestone 2 decides. The sizing was chosen on the worst tone, not on the
-specification tone alone, so that a phase cancellation at 2 MHz is not what meets the limit. The triode
-degeneration device adds its own curvature; milestone 2 sizes it.
+specification tone alone, so that a phase cancellation at 2 MHz is not what meets the limit.
 
 ## 9. PSRR
 
@@ -191,10 +195,11 @@ mismatch-driven figure.
 
 ## 10. Enable, power-down and off current
 
-`en` low: the constant-gm core's resistor branch and every tail are opened by nfet_01v8_lvt switches in
-series with the native tails, the PMOS load gates are pulled to VDD and the CMFB outputs parked. Every
-path from VDD to ground then has an off nfet_01v8_lvt in series. The native nfet_03v3_nvt cannot be
-turned off from its gate (it conducts at Vgs = 0), which is why the switch is in series.
+`en` low: the input devices' degeneration devices (their gate is `en`) open, the CMFB pairs' native
+tails and the bias core's branches are opened by nfet_01v8_lvt switches in series, and the PMOS load
+gates are pulled to VDD. Every path from VDD to ground then has an off nfet_01v8_lvt in series. The
+native nfet_03v3_nvt cannot be turned off from its gate (it conducts at Vgs = 0), which is why its
+switch is in series.
 
 Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):
 
@@ -204,7 +209,7 @@ Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):
 | pfet_01v8_lvt | 1.07e-08 |
 | nfet_03v3_nvt | 3.48e-05 |
 
-About 120 um of switch width gives 4.0 nA off current (limit
+About 121 um of switch width gives 4.0 nA off current (limit
 100 nA). The PMOS LVT devices leak far more, which is why no off path may rely on them.
 
 Enable: bias core start-up and the bias lines charging (2 pF through 0.7 V at 10 uA) 140 ns;
@@ -258,10 +263,10 @@ conductance.
 
 ## 12. Area
 
-Integrating capacitance 26.0 pF in all (both sides) at 2 fF/um2 is
-0.0130 mm2 of MIM, 0.0208 mm2 as unit arrays with dummies; 6 transconductor
+Integrating capacitance 30.3 pF in all (both sides) at 2 fF/um2 is
+0.0152 mm2 of MIM, 0.0243 mm2 as unit arrays with dummies; 6 transconductor
 cells at 60 x 50 um with guard rings 0.0180 mm2; bias and trim 0.0096 mm2; with 40 % for routing
-and shields: about 0.068 mm2 against 0.12 mm2.
+and shields: about 0.073 mm2 against 0.12 mm2.
 
 ## 13. Operating conditions
 
@@ -273,18 +278,18 @@ and MIM corner (nom, low, high), composed from `continuous/parameters_*`, at VDD
 ## 14. Limits in force
 
 Every row keeps the brief's figure except the one below. The noise and the current rows cannot both hold
-at the brief's figures with this topology: at 442 uA (limit 500 uA) the thermal
-output noise is 376 uVrms while the worst in-band HD3 is held at -43.0 dBc;
-meeting 250 uVrms needs (noise/250)^2 = 2.26 times the capacitance
-and pair current, 960 uA, over the current limit. Less degeneration or larger internal swings
+at the brief's figures with this topology: at 432 uA (limit 500 uA) the thermal
+output noise is 302 uVrms while the worst in-band HD3 is held at -46.6 dBc;
+meeting 250 uVrms needs (noise/250)^2 = 1.46 times the capacitance
+and pair current, 618 uA, over the current limit. Larger internal swings
 trade the noise back against HD3 (sections 6 and 8).
 
 | row | brief | in force | reason |
 |---|---|---|---|
-| noise | 250 uVrms | 400 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 8 to stay saturated, and HD3 is held at -43 dBc over every in-band tone; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 376 uVrms (kT/C floor about 150 uVrms). 250 uVrms would need about 2.3x the capacitance and pair current (about 960 uA). The sensor node's current is kept and noise is relaxed: 400 uVrms leaves 13 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49 to 45 dB. |
+| noise | 250 uVrms | 330 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, and HD3 is held below -43 dBc over every in-band tone; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 302 uVrms at 432 uA (kT/C floor about 137 uVrms). 250 uVrms would need about 1.46x the capacitance and pair current (about 620 uA). The sensor node's current is kept and the noise is relaxed: 330 uVrms leaves 19 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.6 dB. |
 
-Margins by this analysis: noise 376 of 400 uVrms, current 442 of
-500 uA, HD3 -45.8 dBc (worst tone -43.0), enable 0.31 us, off current
-4 nA, area 0.068 mm2. The tightest is linearity, where the ideal H already uses
+Margins by this analysis: noise 302 of 330 uVrms, current 432 of
+500 uA, HD3 -49.4 dBc (worst tone -46.6), enable 0.31 us, off current
+4 nA, area 0.073 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
 reachable with the trim and the gain requirements.
