@@ -28,6 +28,7 @@ class FilterDesign:
     l_deg: float = 1.0  # um, degeneration device length
     vcm: float = 0.72  # V, common mode of every node (the CMFB reference)
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
+    l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
     cmfb_overhead: float = 0.2  # CMFB current as a fraction of the cell's pair current
     bias_current: float = 30e-6  # A, constant-gm core, replica, start-up and enable logic

@@ -31,7 +31,8 @@ class Point:
     vgs: float
 
 
-def _run(model: str, l: float, corner: str, temp: float, vdd: float, tag: str, vgmax: float) -> np.ndarray:
+def _run(model: str, l: float, corner: str, temp: float, vdd: float, tag: str, vgmax: float,
+         vds: float | None = None) -> np.ndarray:
     p = model.startswith("sky130_fd_pr__pfet")
     s = -1.0 if p else 1.0
     folder = ngspice.BUILD / "devices" / tag
@@ -41,7 +42,7 @@ def _run(model: str, l: float, corner: str, temp: float, vdd: float, tag: str, v
         lib=str(ngspice.pdk_lib()),
         corner=corner,
         temp=temp,
-        vds=s * vdd / 2 if "op" in tag else s * vdd,
+        vds=s * (vds if vds is not None else (vdd / 2 if "op" in tag else vdd)),
         vgmax=s * vgmax,
         vstep=s * 0.005,
         bulk="0",
@@ -58,13 +59,14 @@ def _run(model: str, l: float, corner: str, temp: float, vdd: float, tag: str, v
 CANDIDATES = ((NMOS, 8.0, (0.5, 1.0, 2.0)), (PMOS, 5.0, (1.0, 2.0, 4.0)))
 
 
-def operating_points(candidates=CANDIDATES) -> list[Point]:
+def operating_points(candidates=CANDIDATES, vds: float | None = None) -> list[Point]:
+    """Operating points at a target gm/Id, at |Vds| = VDD/2 unless vds is given."""
     c = load()["conditions"]
     out = []
     for model, gmid_target, lengths in candidates:
         for l in lengths:
-            tag = f"op_{model.split('__')[1]}_l{l:g}"
-            d = _run(model, l, "tt", c["temp_nom"], c["vdd_nom"], tag, 1.2)
+            tag = f"op_{model.split('__')[1]}_l{l:g}" + (f"_vds{vds:g}" if vds is not None else "")
+            d = _run(model, l, "tt", c["temp_nom"], c["vdd_nom"], tag, 1.2, vds)
             vg, idd, gm, gds, cgg = (abs(d[:, 0]), d[:, 1], d[:, 2], d[:, 3], d[:, 4])
             ok = idd > 1e-9
             gmid = gm[ok] / idd[ok]

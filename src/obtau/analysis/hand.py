@@ -266,13 +266,15 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "",
     ]
     L += ["## 4. Devices, transconductor and headroom (ngspice, tt, 27 C, |Vds| = VDD/2, W = 10 um)", ""]
-    ops = devices.operating_points(devices.CANDIDATES + ((devices.PMOS, d.gm_id_load, (4.0,)),))
+    ops = devices.operating_points()
+    vds_load = spec["conditions"]["vdd_nom"] - d.vcm
+    loads = devices.operating_points(((devices.PMOS, d.gm_id_load, (4.0, 8.0, 16.0)),), vds=vds_load)
     hr = headroom(d)
     pr = pair(d)
     L += _tbl(["device", "L (um)", "gm/Id (1/V)", "J (uA/um)", "gm/gds", "fT (GHz)", "|Vgs| (V)"],
               [[p.model.replace("sky130_fd_pr__", ""), f"{p.l:g}", f"{p.gm_id:.2f}", f"{p.j_ua_per_um:.2f}",
                 f"{p.gain:.0f}", f"{p.ft_ghz:.2f}", f"{p.vgs:.3f}"] for p in ops])
-    p_load = next(p for p in ops if p.model == devices.PMOS and p.l == 4.0 and abs(p.gm_id - d.gm_id_load) < 0.3)
+    p_load = next(p for p in loads if p.l == d.l_load)
     a_est = 2.0 * pr["gm_per_itot"] / d.gm_id_load * p_load.gain
     L += [
         "",
@@ -295,8 +297,18 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         f"voltage 2/(gm/Id)_p must fit: (gm/Id)_p >= {hr['gm_id_load_min']:.1f}, chosen {d.gm_id_load:g}. The headroom, not",
         "the noise, sets the load. No PMOS cascode fits; an nfet_01v8_lvt cascode sits between the input drains",
         "and the output, its gate from the bias.",
-        f"The output conductance is then the load's: A0 = Gm/gds_p = 2 (Gm/Itot)/(gm/Id)_p x (gm/gds)_p",
-        f"= 2 x {pr['gm_per_itot']:.2f}/{d.gm_id_load:g} x {p_load.gain:.0f} = {a_est:.0f} (PMOS L = 4 um).",
+        "",
+        f"The PMOS load at its real operating point (|Vds| = VDD - Vcm = {vds_load:.2f} V, gm/Id = {d.gm_id_load:g}):",
+        "",
+    ]
+    L += _tbl(["L (um)", "J (uA/um)", "gm/gds", "|Vgs| (V)"],
+              [[f"{p.l:g}", f"{p.j_ua_per_um:.3f}", f"{p.gain:.0f}", f"{p.vgs:.3f}"] for p in loads])
+    L += [
+        "",
+        f"Its intrinsic gain stops growing beyond L = 8 um at this |Vds|; L = {d.l_load:g} um is chosen. The output",
+        "conductance is then the load's: A0 = Gm/gds_p = 2 (Gm/Itot)/(gm/Id)_p x (gm/gds)_p",
+        f"= 2 x {pr['gm_per_itot']:.2f}/{d.gm_id_load:g} x {p_load.gain:.0f} = {a_est:.0f}. This is an upper estimate: at the",
+        "low-supply corner and with the swing, |Vds| shrinks toward the saturation voltage and the gain with it.",
         "",
         "## 5. DC gain, parasitic pole and parasitic capacitance budget",
         "",
@@ -311,17 +323,38 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         m = _figs(net, par, ideal)
         tab.append([name, f"{m['swing_pct']:.1f}", f"{m['linearity_pct']:.2f}", f"{m['ripple_db']:.3f}", f"{m['gain_db']:.2f}"])
     L += _tbl(["case", "swing (% of ideal)", "linearity (% of swing)", "ripple (dB)", "DC gain (dB)"], tab)
-    m_req = _figs(net, Parasitics(dc_gain=d.dc_gain_min, f_pole=d.f_pole_min, c_node=d.c_node_par), ideal)
+    m_req = _figs(net, Parasitics(dc_gain=d.dc_gain_min, f_pole=d.f_pole_min, c_node=0.3 * d.c_node_par), ideal)
+    a_c = 100.0
+    comp = network([replace(sv, gq=sv.gq - (sv.gi + sv.gq + sv.g12) / a_c) for sv in sections(d)])
+    ctab = []
+    for ratio in (0.7, 0.85, 1.0, 1.2, 1.4):
+        m0 = _figs(net, Parasitics(dc_gain=a_c * ratio), ideal)
+        m1 = _figs(comp, Parasitics(dc_gain=a_c * ratio), ideal)
+        ctab.append([f"{a_c*ratio:.0f}", f"{m0['ripple_db']:.2f}", f"{m1['ripple_db']:.2f}", f"{m1['linearity_pct']:.2f}"])
     L += [
         "",
         "Finite gain and excess phase eat the ripple budget, not the delay: output conductance at the bandpass",
         "node adds damping that lowers the bandpass peak, so 1 - 2 BP no longer reaches -1 at resonance, and excess",
         "phase enhances the section Q. The summer's own output conductance scales both of its paths alike and",
-        "costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity). Requirements taken:",
-        f"A0 >= {d.dc_gain_min:g} (estimate above: {a_est:.0f}), first parasitic pole >= {d.f_pole_min/1e9:g} GHz,",
-        f"and C1, C2 absorb up to {d.c_node_par*1e15:g} fF of node parasitic (subtracted from the drawn MIM value).",
-        f"All three together: swing {m_req['swing_pct']:.1f} %, linearity {m_req['linearity_pct']:.2f} %, ripple",
-        f"{m_req['ripple_db']:.2f} dB (limit {rip_row.limit:g} dB), before mismatch and spread.",
+        "costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity), so C1 and C2 are drawn",
+        f"smaller by the parasitic the layout adds (about {d.c_node_par*1e15:g} fF per node and side); what remains is its",
+        "uncertainty, taken as 30 %.",
+        "",
+        "The bandpass node carries four units of pair output conductance (gi = 2 units, gq, g12) against one",
+        "unit of damping gq, so A0 at that node sets the ripple directly. Designing gq smaller by the expected",
+        f"output conductance (here for A0 = {a_c:g}) removes most of it; what stays is the spread of A0:",
+        "",
+    ]
+    L += _tbl(["actual A0", "ripple, gq as synthesized (dB)", "ripple, gq compensated (dB)", "linearity, compensated (%)"],
+              ctab)
+    L += [
+        "",
+        "Requirements taken: gq is compensated for the A0 that the transistor-level cell measures at typical",
+        f"(milestone 2; the estimate above, {a_est:.0f}, is an upper bound), and A0 stays within about +-30 % of it over",
+        f"the sign-off matrix; the first parasitic pole of every transconductor is >= {d.f_pole_min/1e9:g} GHz. For scale,",
+        f"an uncompensated A0 = {d.dc_gain_min:g}, the pole at {d.f_pole_min/1e9:g} GHz and 30 % of the node parasitic give: swing"
+        f" {m_req['swing_pct']:.1f} %, linearity {m_req['linearity_pct']:.2f} %,",
+        f"ripple {m_req['ripple_db']:.2f} dB (limit {rip_row.limit:g} dB), before mismatch and spread.",
         "",
     ]
     nz = noise(d, pr)

@@ -70,7 +70,6 @@ That is the tightest budget of the block; sections 5 and 9 show what uses it.
 | pfet_01v8_lvt | 1 | 5.00 | 5.17 | 35 | 0.72 | 0.890 |
 | pfet_01v8_lvt | 2 | 5.01 | 2.41 | 63 | 0.17 | 0.900 |
 | pfet_01v8_lvt | 4 | 5.00 | 1.13 | 100 | 0.04 | 0.900 |
-| pfet_01v8_lvt | 4 | 6.59 | 0.54 | 179 | 0.03 | 0.770 |
 
 Transconductor: a pseudo-differential nfet_01v8_lvt pair (no tail). Each input device's source goes to
 ground through an nfet_01v8_lvt in triode whose gate is the enable: it is the source degeneration when
@@ -91,8 +90,19 @@ Headroom at VDD = 1.14 V: the common mode is 0.72 V; the largest per-side swing 
 voltage 2/(gm/Id)_p must fit: (gm/Id)_p >= 6.3, chosen 6.6. The headroom, not
 the noise, sets the load. No PMOS cascode fits; an nfet_01v8_lvt cascode sits between the input drains
 and the output, its gate from the bias.
-The output conductance is then the load's: A0 = Gm/gds_p = 2 (Gm/Itot)/(gm/Id)_p x (gm/gds)_p
-= 2 x 3.94/6.6 x 179 = 214 (PMOS L = 4 um).
+
+The PMOS load at its real operating point (|Vds| = VDD - Vcm = 0.48 V, gm/Id = 6.6):
+
+| L (um) | J (uA/um) | gm/gds | |Vgs| (V) |
+|---|---|---|---|
+| 4 | 0.536 | 98 | 0.770 |
+| 8 | 0.266 | 206 | 0.780 |
+| 16 | 0.133 | 211 | 0.780 |
+
+Its intrinsic gain stops growing beyond L = 8 um at this |Vds|; L = 8 um is chosen. The output
+conductance is then the load's: A0 = Gm/gds_p = 2 (Gm/Itot)/(gm/Id)_p x (gm/gds)_p
+= 2 x 3.94/6.6 x 206 = 246. This is an upper estimate: at the
+low-supply corner and with the swing, |Vds| shrinks toward the saturation voltage and the gain with it.
 
 ## 5. DC gain, parasitic pole and parasitic capacitance budget
 
@@ -117,11 +127,27 @@ Each row changes one imperfection in the node model, applied to every transcondu
 Finite gain and excess phase eat the ripple budget, not the delay: output conductance at the bandpass
 node adds damping that lowers the bandpass peak, so 1 - 2 BP no longer reaches -1 at resonance, and excess
 phase enhances the section Q. The summer's own output conductance scales both of its paths alike and
-costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity). Requirements taken:
-A0 >= 150 (estimate above: 214), first parasitic pole >= 1 GHz,
-and C1, C2 absorb up to 40 fF of node parasitic (subtracted from the drawn MIM value).
-All three together: swing 101.2 %, linearity 7.51 %, ripple
-0.74 dB (limit 1 dB), before mismatch and spread.
+costs only flat gain. Parasitic node capacitance detunes w0 (swing and linearity), so C1 and C2 are drawn
+smaller by the parasitic the layout adds (about 40 fF per node and side); what remains is its
+uncertainty, taken as 30 %.
+
+The bandpass node carries four units of pair output conductance (gi = 2 units, gq, g12) against one
+unit of damping gq, so A0 at that node sets the ripple directly. Designing gq smaller by the expected
+output conductance (here for A0 = 100) removes most of it; what stays is the spread of A0:
+
+| actual A0 | ripple, gq as synthesized (dB) | ripple, gq compensated (dB) | linearity, compensated (%) |
+|---|---|---|---|
+| 70 | 2.11 | 0.51 | 6.04 |
+| 85 | 1.74 | 0.15 | 6.03 |
+| 100 | 1.48 | 0.16 | 6.02 |
+| 120 | 1.23 | 0.37 | 6.01 |
+| 140 | 1.06 | 0.54 | 6.01 |
+
+Requirements taken: gq is compensated for the A0 that the transistor-level cell measures at typical
+(milestone 2; the estimate above, 246, is an upper bound), and A0 stays within about +-30 % of it over
+the sign-off matrix; the first parasitic pole of every transconductor is >= 1 GHz. For scale,
+an uncompensated A0 = 150, the pole at 1 GHz and 30 % of the node parasitic give: swing 100.3 %, linearity 6.48 %,
+ripple 0.74 dB (limit 1 dB), before mismatch and spread.
 
 ## 6. Noise
 
