@@ -17,8 +17,8 @@ from .synthesis.gmc import Network, SectionValues, network, section_values
 
 @dataclass(frozen=True)
 class FilterDesign:
-    g_unit: float = 70e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
-    g_sum: float = 80e-6  # S, summer load gL = gx
+    g_unit: float = 80e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
+    g_sum: float = 90e-6  # S, summer load gL = gx
     v1_peak: float = 2.0  # peak |V1/Vin| over the band (bandpass node scaling)
     v2_peak: float = 1.0  # peak |V2/Vin| over the band (lowpass node scaling)
     # pseudo-differential pair: reference device and its triode source degeneration (scaled by m)
@@ -30,7 +30,9 @@ class FilterDesign:
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
-    cmfb_overhead: float = 0.2  # CMFB current as a fraction of the cell's pair current
+    cmfb_mirror: int = 8  # the CMFB diode is 1/k of the loads it drives: CMFB current = 1/k of the pair current
+    gm_id_cm: float = 15.0  # 1/V, CMFB sense devices
+    cmff_residual: float = 0.1  # a CM feedforward on the g12 input (the fallback) would leave this fraction
     bias_current: float = 30e-6  # A, constant-gm core, replica, start-up and enable logic
     dc_gain_min: float = 150.0  # required Gm/gout of every input pair (43.5 dB)
     f_pole_min: float = 1.0e9  # Hz, required first parasitic pole of every transconductor
@@ -38,6 +40,10 @@ class FilterDesign:
     mim_density: float = 2.0e-15  # F/um^2, cap_mim_m3_1 area capacitance (kit nominal `ca`)
     trim_bits: int = 4
     trim_range: float = 0.32  # +/- fraction of gm/C the trim covers
+
+    @property
+    def cmfb_overhead(self) -> float:
+        return 1.0 / self.cmfb_mirror
 
     def noise_factor(self, n: float, gm_per_itot: float) -> float:
         """Output current noise of a pair and its load, in units of 8 k T Gm: (gamma + N)/(1 + N)

@@ -86,6 +86,30 @@ def current(d: FilterDesign, pr: dict | None = None) -> dict:
     return {"cells": cells, "total_a": total, "per_tail": per_tail}
 
 
+def cm_loops(d: FilterDesign, pr: dict | None = None) -> dict:
+    """Common-mode loop gain of each section's integrator loop.
+
+    Pseudo-differential pairs pass common mode: a CM step dv at a pair's input moves its output
+    side current by Gm dv.  Each cell's CMFB answers with G = (gm/Id)_cm x I_side / 2 (loads fully
+    CMFB-driven through a 1:k mirror, sense devices at gm/Id_cm with I_side/(2k) each).  The
+    A -> B -> A loop has two such inverting stages, so it is positive feedback with
+    T = (sum Gm_A / G_A)(sum Gm_B / G_B); it must stay well below 1 or the common mode latches."""
+    pr = pr or pair(d)
+    net = filter_network(d)
+    g_cm = {}
+    for name, gms in net.cells().items():
+        sgm = sum(g.g for g in gms)
+        i_side = sgm / pr["gm_per_itot"] / 2.0
+        g_cm[name] = (sgm, d.gm_id_cm * i_side / 2.0)
+    loops, loops_ff = {}, {}
+    for k, sv in enumerate(sections(d), 1):
+        (sa, ga), (sb, gb) = g_cm[f"A{k}"], g_cm[f"B{k}"]
+        # the loop runs B -> A only through A's g12 input
+        loops[k] = (sv.g12 / ga) * (sb / gb)
+        loops_ff[k] = loops[k] * d.cmff_residual
+    return {"cells": g_cm, "loops": loops, "loops_ff": loops_ff}
+
+
 HD3_TONES = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.3e6)  # every tone whose third harmonic stays in band
 
 
@@ -394,14 +418,38 @@ def render(d: FilterDesign = FilterDesign()) -> str:
     cur = current(d, pr)
     arow = rows["active_current"]
     L += ["## 7. Current budget", ""]
-    L += _tbl(["cell", "pairs", "pair tails (uA)", "CMFB (uA)"],
+    L += _tbl(["cell", "pairs", "pairs (uA)", "CMFB (uA)"],
               [[n, str(k), f"{p*1e6:.1f}", f"{cm*1e6:.1f}"] for n, k, p, cm in cur["cells"]])
     L += [
         "",
-        f"Current of a pair = Gm / {cur['per_tail']:.2f} /V (the simulated reference pair); CMFB at {100*d.cmfb_overhead:.0f} % of its cell; bias core,",
+        f"Current of a pair = Gm / {cur['per_tail']:.2f} /V (the simulated reference pair); CMFB at 1/k = {100*d.cmfb_overhead:.1f} % of its cell; bias core,",
         "replica, start-up and "
         f"enable logic {d.bias_current*1e6:.0f} uA. Total {cur['total_a']*1e6:.0f} uA against {arow.limit:g} uA",
         f"({100*cur['total_a']/(arow.limit*1e-6):.0f} %).",
+        "",
+        "Common mode. A pseudo-differential pair passes its input common mode to its output current (Gm per",
+        "side), so each cell's CMFB must absorb the common-mode error of the cells feeding it. Inside a section,",
+        "cell A feeds cell B and B feeds A (through g12): two inverting common-mode stages, a positive loop. The",
+        "loads are driven entirely by the CMFB through a 1:k mirror, so a cell's common-mode conductance is",
+        f"G = (gm/Id)_cm I_side/2, with (gm/Id)_cm = {d.gm_id_cm:g}, independent of k; k only sets the CMFB current (1/k).",
+        "",
+    ]
+    cml = cm_loops(d, pr)
+    L += _tbl(["cell", "sum Gm in (uS)", "G_cm (uS)", "ratio"],
+              [[n, f"{a*1e6:.0f}", f"{b*1e6:.0f}", f"{a/b:.2f}"] for n, (a, b) in cml["cells"].items()])
+    L += [
+        "",
+        "The loop runs from V2 back to V1 only through A's g12 input, so its gain is T = (g12/G_A)(g21/G_B):",
+        ", ".join(f"section {k}: {t:.2f}" for k, t in cml["loops"].items())
+        + ". Below 1, so the common mode has one stable state; a first transistor-level try with only a",
+        "quarter of the load under CMFB (the rest from a static bias) ran out of CMFB range and latched V1 and V2",
+        "to the rails, which is why the loads are entirely CMFB-driven. Should the corners push T toward 1, the",
+        "fallback is a common-mode feedforward on A's g12 input (a second pair of devices on V2p and V2n into a",
+        "pfet diode that mirrors the same current into both outputs): it would cancel all but about"
+        f" {100*d.cmff_residual:g} % (T = "
+        + ", ".join(f"{t:.2f}" for t in cml["loops_ff"].values()) + ")",
+        f"at the cost of the g12 pairs' current again. The summer cells close no such loop (their gL pair feeds",
+        "back their own common mode, negatively).",
         "",
     ]
     h3 = hd3(d, pr)

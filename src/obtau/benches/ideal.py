@@ -20,7 +20,6 @@ def deck(form: str, dut_path: str) -> str:
         dut=dut_path,
         dut_name=ideal_filter.SUBCKT,
         vdd=spec["conditions"]["vdd_nom"],
-        vcm=spec["conditions"]["vdd_nom"] / 2,
         options="",
         temp=spec["conditions"]["temp_nom"],
         points=points,

@@ -26,7 +26,9 @@ def netlist(net: Network) -> str:
     out = net.output
     lines = [
         f"* {SUBCKT}: behavioural all-pass cascade, ideal transconductors (bench only)",
-        f".subckt {SUBCKT} inp inn outp outn vdd vss en",
+        f".subckt {SUBCKT} inp inn outp outn vdd vss en vcm",
+        "* the common-mode reference the driver uses (an ideal source: this model is bench-only)",
+        "Vcmref vcm 0 0.6",
     ]
     for g in net.gms:
         op, on = _pins(g.out, out)

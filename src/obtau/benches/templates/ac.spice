@@ -7,10 +7,11 @@ $models
 vdd vdd 0 $vdd
 vss vss 0 0
 ven en 0 $vdd
-vcm cm 0 $vcm
+* the input common mode follows the block's vcm pin (ideal buffer in the bench)
+ecm cm 0 vcmo 0 1
 vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac 0.5 180
-xdut inp inn outp outn vdd vss en $dut_name
+xdut inp inn outp outn vdd vss en vcmo $dut_name
 $options
 .temp $temp
 

@@ -1,0 +1,103 @@
+"""Bias and enable: constant-gm reference, replica bias, cascode and tail bias lines.
+
+* Constant-gm core: nfet_01v8_lvt M1 (diode) and M2 (K x M1) with the bias
+  resistor in M2's source; a pfet_01v8_lvt mirror closes the loop, so
+  gm(M1) = 2 (1 - 1/sqrt(K)) / R.  The resistor is xhigh_po in series with
+  n-diffusion in the ratio that cancels their first-order TCs (hand analysis
+  section 11); both are kit devices outside the four named ones, for that reason.
+* Start-up: while the core sits at zero current and `en` is high, a weak
+  inverter on M1's gate turns on a pull-down on the pfet mirror gate.
+* Replica: a mirrored copy of the reference current flows into a replica input
+  device (with its triode degeneration and cascode) whose gate is tied to the
+  cascode drain: that gate voltage is `vcm`, the common mode every cell's CMFB
+  holds, so every input device runs at the replica's current density.
+* `vbp`: a second replica stack drives a pfet diode: the static loads of the
+  cells mirror it.  `vcas`: two stacked nfet diodes.  `vbn`: a native diode for
+  the CMFB tails.
+* `en` low: the pfet gates go to VDD, vcas and vbn to ground, the resistor
+  branch opens; every path from VDD to ground has an off device in series.
+"""
+
+import hdl21 as h
+
+from .devices import RND, RXHIGH, ResParams, nlvt, nnat, plvt
+
+
+@h.paramclass
+class BiasParams:
+    i_ref = h.Param(dtype=float, desc="A, reference current of the constant-gm core", default=5e-6)
+    k = h.Param(dtype=int, desc="M2/M1 size ratio", default=4)
+    w1 = h.Param(dtype=float, desc="um, M1 width", default=1.0)
+    l1 = h.Param(dtype=float, desc="um, core device length", default=1.0)
+    rx_w = h.Param(dtype=float, desc="um, xhigh_po width", default=0.69)
+    rx_l = h.Param(dtype=float, desc="um, xhigh_po length", default=2.5)
+    rn_w = h.Param(dtype=float, desc="um, n-diffusion width", default=0.5)
+    rn_l = h.Param(dtype=float, desc="um, n-diffusion length", default=50.0)
+    w_pmir = h.Param(dtype=float, desc="um, pfet mirror unit width (carries i_ref)", default=4.0)
+    l_pmir = h.Param(dtype=float, desc="um, pfet mirror length", default=2.0)
+    # replica of the cells' reference pair, scaled to the replica current
+    rep_ratio = h.Param(dtype=float, desc="replica current / i_ref", default=2.0)
+    w_pair = h.Param(dtype=float, desc="um, cells' reference input width", default=2.0)
+    l_pair = h.Param(dtype=float, desc="um", default=0.5)
+    w_deg = h.Param(dtype=float, desc="um, cells' reference degeneration width", default=4.0)
+    l_deg = h.Param(dtype=float, desc="um", default=1.0)
+    i_pair_ref = h.Param(dtype=float, desc="A, device current of the cells' reference pair", default=17.4e-6)
+    j_load = h.Param(dtype=float, desc="A/um, pfet load density (static loads)", default=0.266e-6)
+    l_load = h.Param(dtype=float, desc="um", default=8.0)
+    w_nat_per_a = h.Param(dtype=float, desc="um per A, native tails", default=0.5e6)
+    l_nat = h.Param(dtype=float, desc="um", default=0.9)
+
+
+def _mirror(p: BiasParams, ratio: float):
+    """pfet_01v8_lvt mirror branch carrying ratio x i_ref (gate vpg)."""
+    return plvt(round(p.w_pmir * ratio, 3), p.l_pmir)
+
+
+@h.generator
+def Bias(p: BiasParams) -> h.Module:
+    m = h.Module()
+    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn"):
+        m.add(h.Inout(name=name))
+    vdd, vss, en = m.vdd, m.vss, m.en
+    enb = m.add(h.Signal(name="enb"))
+    m.add(plvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
+    m.add(nlvt(0.5, 0.15)(d=enb, g=en, s=vss, b=vss), name="minvn")
+    # constant-gm core: mp1 (diode) over mn2 + R, mp2 over mn1 (diode)
+    vpg, vn1, s2, rmid, sw1, sw2 = (m.add(h.Signal(name=n)) for n in ("vpg", "vn1", "s2", "rmid", "sw1", "sw2"))
+    m.add(_mirror(p, 1.0)(d=vpg, g=vpg, s=vdd, b=vdd), name="mp1")
+    m.add(_mirror(p, 1.0)(d=vn1, g=vpg, s=vdd, b=vdd), name="mp2")
+    m.add(nlvt(p.w1, p.l1)(d=vn1, g=vn1, s=sw1, b=vss), name="mn1")
+    m.add(nlvt(p.w1, p.l1, m=p.k)(d=vpg, g=vn1, s=s2, b=vss), name="mn2")
+    m.add(RXHIGH(ResParams(w=p.rx_w, l=p.rx_l))(r0=s2, r1=rmid, sub=vss), name="rx")
+    m.add(RND(ResParams(w=p.rn_w, l=p.rn_l))(t1=rmid, t2=sw2, b=vss), name="rn")
+    m.add(nlvt(4.0, 0.15)(d=sw1, g=en, s=vss, b=vss), name="msw1")
+    m.add(nlvt(4.0, 0.15)(d=sw2, g=en, s=vss, b=vss), name="msw2")
+    m.add(plvt(1.0, 0.35)(d=vpg, g=en, s=vdd, b=vdd), name="mpoff")
+    # start-up: su high while vn1 is low and en is high
+    su, sup = m.add(h.Signal(name="su")), m.add(h.Signal(name="sup"))
+    m.add(plvt(0.42, 0.35)(d=sup, g=enb, s=vdd, b=vdd), name="msuen")
+    m.add(plvt(0.42, 8.0)(d=su, g=vss, s=sup, b=vdd), name="msuw")
+    m.add(nlvt(1.0, 0.5)(d=su, g=vn1, s=vss, b=vss), name="msun")
+    m.add(nlvt(0.5, 0.15)(d=su, g=enb, s=vss, b=vss), name="msuoff")
+    m.add(nlvt(0.5, 0.5)(d=vpg, g=su, s=vss, b=vss), name="msu")
+    # replica stacks: vcm (gate tied to the cascode drain) and vbp (into the static-load diode)
+    r = p.rep_ratio * p.i_ref / p.i_pair_ref  # replica size in reference pair devices
+    for tag, top in (("cm", m.vcm), ("bp", m.vbp)):
+        rd, rs = m.add(h.Signal(name=f"r{tag}d")), m.add(h.Signal(name=f"r{tag}s"))
+        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=rd, g=m.vcm, s=rs, b=vss), name=f"mrep{tag}")
+        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=rs, g=en, s=vss, b=vss), name=f"mdeg{tag}")
+        m.add(nlvt(round(p.w_pair * r * 1.5, 3), 0.5)(d=top, g=m.vcas, s=rd, b=vss), name=f"mcas{tag}")
+    m.add(_mirror(p, p.rep_ratio)(d=m.vcm, g=vpg, s=vdd, b=vdd), name="mpcm")
+    m.add(plvt(round(p.rep_ratio * p.i_ref / p.j_load, 2), p.l_load)(d=m.vbp, g=m.vbp, s=vdd, b=vdd), name="mpbp")
+    m.add(plvt(1.0, 0.35)(d=m.vbp, g=en, s=vdd, b=vdd), name="mpbpoff")
+    # cascode gate: two stacked nfet diodes fed by i_ref
+    vc1 = m.add(h.Signal(name="vc1"))
+    m.add(_mirror(p, 1.0)(d=m.vcas, g=vpg, s=vdd, b=vdd), name="mpcas")
+    m.add(nlvt(12.0, 0.5)(d=m.vcas, g=m.vcas, s=vc1, b=vss), name="mcas1")
+    m.add(nlvt(12.0, 0.5)(d=vc1, g=vc1, s=vss, b=vss), name="mcas2")
+    m.add(nlvt(0.5, 0.15)(d=m.vcas, g=enb, s=vss, b=vss), name="mcasoff")
+    # native tail bias for the CMFB pairs
+    m.add(_mirror(p, 1.0)(d=m.vbn, g=vpg, s=vdd, b=vdd), name="mpbn")
+    m.add(nnat(round(p.w_nat_per_a * p.i_ref, 2), p.l_nat)(d=m.vbn, g=m.vbn, s=vss, b=vss), name="mnbn")
+    m.add(nlvt(0.5, 0.15)(d=m.vbn, g=enb, s=vss, b=vss), name="mbnoff")
+    return m
