@@ -17,8 +17,8 @@ from .synthesis.gmc import Network, SectionValues, network, section_values
 
 @dataclass(frozen=True)
 class FilterDesign:
-    g_unit: float = 80e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
-    g_sum: float = 90e-6  # S, summer load gL = gx
+    g_unit: float = 65e-6  # S, half-circuit Gm of the gq and g21 pairs (gi = v1_peak * g_unit)
+    g_sum: float = 80e-6  # S, summer load gL = gx
     v1_peak: float = 2.0  # peak |V1/Vin| over the band (bandpass node scaling)
     v2_peak: float = 1.0  # peak |V2/Vin| over the band (lowpass node scaling)
     # pseudo-differential pair: reference device and its triode source degeneration (scaled by m)

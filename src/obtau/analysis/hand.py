@@ -81,7 +81,9 @@ def current(d: FilterDesign, pr: dict | None = None) -> dict:
     cells = []
     for name, gms in net.cells().items():
         pairs = sum(g.g / per_tail for g in gms)
-        cells.append((name, len(gms), pairs, pairs * d.cmfb_overhead))
+        # common-mode feedforward replica of the g12 input (cells A): the g12 pair's current again
+        cmff = sum(g.g / per_tail for g in gms if g.name.startswith("f"))
+        cells.append((name, len(gms), pairs, pairs * d.cmfb_overhead + cmff))
     total = sum(p + c for _, _, p, c in cells) + d.bias_current
     return {"cells": cells, "total_a": total, "per_tail": per_tail}
 
@@ -418,7 +420,7 @@ def render(d: FilterDesign = FilterDesign()) -> str:
     cur = current(d, pr)
     arow = rows["active_current"]
     L += ["## 7. Current budget", ""]
-    L += _tbl(["cell", "pairs", "pairs (uA)", "CMFB (uA)"],
+    L += _tbl(["cell", "pairs", "pairs (uA)", "CMFB and CMFF (uA)"],
               [[n, str(k), f"{p*1e6:.1f}", f"{cm*1e6:.1f}"] for n, k, p, cm in cur["cells"]])
     L += [
         "",
@@ -439,17 +441,20 @@ def render(d: FilterDesign = FilterDesign()) -> str:
               [[n, f"{a*1e6:.0f}", f"{b*1e6:.0f}", f"{a/b:.2f}"] for n, (a, b) in cml["cells"].items()])
     L += [
         "",
-        "The loop runs from V2 back to V1 only through A's g12 input, so its gain is T = (g12/G_A)(g21/G_B):",
-        ", ".join(f"section {k}: {t:.2f}" for k, t in cml["loops"].items())
-        + ". Below 1, so the common mode has one stable state; a first transistor-level try with only a",
-        "quarter of the load under CMFB (the rest from a static bias) ran out of CMFB range and latched V1 and V2",
-        "to the rails, which is why the loads are entirely CMFB-driven. Should the corners push T toward 1, the",
-        "fallback is a common-mode feedforward on A's g12 input (a second pair of devices on V2p and V2n into a",
-        "pfet diode that mirrors the same current into both outputs): it would cancel all but about"
-        f" {100*d.cmff_residual:g} % (T = "
-        + ", ".join(f"{t:.2f}" for t in cml["loops_ff"].values()) + ")",
-        f"at the cost of the g12 pairs' current again. The summer cells close no such loop (their gL pair feeds",
-        "back their own common mode, negatively).",
+        "The loop runs from V2 back to V1 only through A's g12 input, so its small-signal gain is",
+        "T = (g12/G_A)(g21/G_B): " + ", ".join(f"section {k}: {t:.2f}" for k, t in cml["loops"].items()) + ".",
+        "Below 1 is not enough. A pseudo-differential pair's common-mode current is unbounded (square law) while",
+        "a CMFB's correction saturates, so a second, latched DC state exists: V1 at ground, B's pair off, V2 at",
+        "VDD, A's g12 pair hard on. The first transistor-level section (milestone 2 work in progress) shows it:",
+        "ngspice's operating point lands there even from a nodeset at the intended state. Cell A therefore gets a",
+        "common-mode feedforward on its g12 input: a replica pair of devices on V2p and V2n, summed into a pfet",
+        "diode that mirrors half of their current into each output, supplies exactly the common-mode current the",
+        "g12 pair draws, at any level, and leaves its differential current alone. That bounds the loop in large",
+        f"signal too; with {100*d.cmff_residual:g} % left uncancelled (matching) the small-signal T becomes "
+        + ", ".join(f"{t:.2f}" for t in cml["loops_ff"].values()) + ".",
+        "Its current, the g12 pairs' again, is in the table above. The summer cells close no such loop (their gL",
+        "pair feeds back their own common mode, negatively). Whether the feedforward removes the latched state",
+        "over corners is a milestone 2 check (a power-up transient at every corner).",
         "",
     ]
     h3 = hd3(d, pr)

@@ -8,13 +8,13 @@ a pseudo-differential pair (no tail, see docs/hand_analysis.md section 4):
 * each source to ground through an nfet_01v8_lvt in triode, gate `en`: the source
   degeneration when enabled and the power-down switch when not.
 
-Per output side: an nfet_01v8_lvt cascode (gate vcas), a static pfet_01v8_lvt
-load (gate vbp, from the bias) carrying (1 - cmfb_share) of the side current and
-a CMFB-controlled pfet_01v8_lvt load carrying the rest.
+Per output side: an nfet_01v8_lvt cascode (gate vcas) and a pfet_01v8_lvt load
+driven entirely by the CMFB (a static share ran out of CMFB range; see the hand
+analysis, section 7).
 
 CMFB: two nfet_01v8_lvt pairs, each with an nfet_03v3_nvt tail and an enable
 switch, compare outp and outn with vcm; the reference-side drains feed a pfet
-diode that mirrors into the controlled loads (an output common mode that rises
+diode that mirrors 1:k into the loads (an output common mode that rises
 steals current from that diode and lowers the loads' current: negative feedback);
 the sense-side drains return through a matching diode.  `en` low also pulls both
 diodes, and so the controlled loads, to VDD.  The common mode of every node is
@@ -41,7 +41,8 @@ class GmCellParams:
     j_load = h.Param(dtype=float, desc="A/um, pfet load current density", default=0.27e-6)
     l_load = h.Param(dtype=float, desc="um, pfet load length", default=8)
     w_load_max = h.Param(dtype=float, desc="um, pfet load finger width at most", default=8.0)
-    cmfb_share = h.Param(dtype=float, desc="fraction of the side current in the CMFB-controlled load", default=0.25)
+    cmfb_mirror = h.Param(dtype=int, desc="k: the loads are k times the CMFB diode", default=8)
+    j_cm = h.Param(dtype=float, desc="A/um, CMFB sense device density (gm/Id about 15 at l_pair)", default=3.48e-6)
     j_cas = h.Param(dtype=float, desc="A/um, cascode current density", default=3.5e-6)
     w_nat_per_a = h.Param(dtype=float, desc="um per A of native tail current", default=0.5e6)
     l_nat = h.Param(dtype=float, desc="um, native tail length", default=0.9)
@@ -61,7 +62,7 @@ def _pload(p: GmCellParams, current: float):
 @h.generator
 def GmCell(p: GmCellParams) -> h.Module:
     m = h.Module()
-    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vbp", "vcas", "vcm"):
+    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vcas", "vcm"):
         m.add(h.Inout(name=name))
     cp, cn = m.add(h.Signal(name="casp")), m.add(h.Signal(name="casn"))  # input drains: cascode sources
     for k, g in enumerate(p.gms):
@@ -77,22 +78,22 @@ def GmCell(p: GmCellParams) -> h.Module:
     w_cas = round(i_side / p.j_cas, 2)
     m.add(nlvt(w_cas, 0.5)(d=m.outp, g=m.vcas, s=cp, b=m.vss), name="mcasp")
     m.add(nlvt(w_cas, 0.5)(d=m.outn, g=m.vcas, s=cn, b=m.vss), name="mcasn")
-    i_ctrl = p.cmfb_share * i_side
+    # loads: entirely CMFB-driven, mirrored 1:k from the CMFB diode
     vcf, vcs = m.add(h.Signal(name="vcmfb")), m.add(h.Signal(name="vcsense"))
     for side, out in (("p", m.outp), ("n", m.outn)):
-        m.add(_pload(p, i_side - i_ctrl)(d=out, g=m.vbp, s=m.vdd, b=m.vdd), name=f"mls{side}")
-        m.add(_pload(p, i_ctrl)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"mlc{side}")
-    # CMFB: each pair's tail carries i_ctrl; at balance the two reference devices give the diode i_ctrl
-    w_cm = max(0.42, round(i_ctrl / 2 / p.i_ref * p.w_pair, 2))
+        m.add(_pload(p, i_side)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"ml{side}")
+    # CMFB: two pairs, each tail 2 i_s; at balance the two reference devices give the diode 2 i_s = i_side / k
+    i_s = i_side / (2 * p.cmfb_mirror)
+    w_cm = max(0.42, round(i_s / p.j_cm, 2))
     for side, out in (("p", m.outp), ("n", m.outn)):
         cs, ct = m.add(h.Signal(name=f"cms{side}")), m.add(h.Signal(name=f"cmt{side}"))
         m.add(nlvt(w_cm, p.l_pair)(d=vcs, g=out, s=cs, b=m.vss), name=f"mcm{side}s")
         m.add(nlvt(w_cm, p.l_pair)(d=vcf, g=m.vcm, s=cs, b=m.vss), name=f"mcm{side}r")
-        m.add(nnat(max(0.42, round(p.w_nat_per_a * i_ctrl, 2)), p.l_nat)(d=cs, g=m.vbn, s=ct, b=m.vss),
+        m.add(nnat(max(0.42, round(p.w_nat_per_a * 2 * i_s, 2)), p.l_nat)(d=cs, g=m.vbn, s=ct, b=m.vss),
               name=f"mcmt{side}")
         m.add(nlvt(1.0, 0.15)(d=ct, g=m.en, s=m.vss, b=m.vss), name=f"mcmsw{side}")
-    m.add(_pload(p, i_ctrl)(d=vcf, g=vcf, s=m.vdd, b=m.vdd), name="mdcf")
-    m.add(_pload(p, i_ctrl)(d=vcs, g=vcs, s=m.vdd, b=m.vdd), name="mdcs")
+    m.add(_pload(p, 2 * i_s)(d=vcf, g=vcf, s=m.vdd, b=m.vdd), name="mdcf")
+    m.add(_pload(p, 2 * i_s)(d=vcs, g=vcs, s=m.vdd, b=m.vdd), name="mdcs")
     m.add(plvt(1.0, 0.35)(d=vcf, g=m.en, s=m.vdd, b=m.vdd), name="mpdcf")
     m.add(plvt(1.0, 0.35)(d=vcs, g=m.en, s=m.vdd, b=m.vdd), name="mpdcs")
     return m

@@ -39,8 +39,8 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     m = h.Module(name=TOP)
     for name in PINS:
         m.add(h.Inout(name=name))
-    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vcas", "vbn")}}
-    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines), name="xbias")
+    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vcas", "vbn")}}
+    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, vbp=m.add(h.Signal(name="vbp")), **lines), name="xbias")
     prev = (m.inp, m.inn)
     secs = section_params(d, tp, cell)
     for k, sp in enumerate(secs, 1):

@@ -28,10 +28,10 @@ pairs that feed the same node share it (cells A, B, C per section, six cells in 
 
 | section | a | b | f0 (MHz) | Q | gi=gq (uS) | g12 (uS) | g21 (uS) | gL=gx (uS) | gy (uS) | C1 (pF) | C2 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.96164 | 0.23199 | 4.816 | 0.501 | 160.0 | 160.0 | 80.0 | 90.0 | 90.0 | 1.324 | 10.556 |
-| 2 | 1.15516 | 0.67471 | 8.214 | 0.711 | 160.0 | 160.0 | 80.0 | 90.0 | 90.0 | 1.102 | 4.360 |
+| 1 | 0.96164 | 0.23199 | 4.816 | 0.501 | 130.0 | 130.0 | 65.0 | 80.0 | 80.0 | 1.076 | 8.577 |
+| 2 | 1.15516 | 0.67471 | 8.214 | 0.711 | 130.0 | 130.0 | 65.0 | 80.0 | 80.0 | 0.896 | 3.543 |
 
-Unit transconductance g_unit = 80 uS sets every capacitor (gi = gq = g21 = g_unit;
+Unit transconductance g_unit = 65 uS sets every capacitor (gi = gq = g21 = g_unit;
 C1 = g_unit/(a w0), C2 = g_unit/(k2 w0), g12 = b w0 C1/k2). With the lowpass nodes scaled to the
 input swing (k2 chosen so that max |V2/Vin| = 1), g12 comes out equal to g_unit as well: all
 pairs except gy are one unit, gy is two, so the layout is an array of identical unit pairs.
@@ -110,19 +110,19 @@ Each row changes one imperfection in the node model, applied to every transcondu
 
 | case | swing (% of ideal) | linearity (% of swing) | ripple (dB) | DC gain (dB) |
 |---|---|---|---|---|
-| ideal | 100.0 | 6.03 | 0.000 | -0.00 |
+| ideal | 100.0 | 6.03 | 0.000 | 0.00 |
 | A0 = 30 | 98.7 | 5.63 | 4.961 | -2.23 |
 | A0 = 50 | 99.5 | 5.89 | 2.963 | -1.36 |
 | A0 = 100 | 99.9 | 5.99 | 1.479 | -0.69 |
 | A0 = 150 | 99.9 | 6.01 | 0.986 | -0.46 |
 | A0 = 300 | 100.0 | 6.02 | 0.493 | -0.23 |
-| pole 0.2 GHz | 99.7 | 5.97 | 1.844 | -0.00 |
-| pole 0.5 GHz | 100.0 | 6.02 | 0.738 | -0.00 |
-| pole 1 GHz | 100.0 | 6.02 | 0.369 | -0.00 |
-| pole 2 GHz | 100.0 | 6.03 | 0.185 | -0.00 |
-| C_node 20 fF | 100.5 | 6.67 | 0.002 | -0.00 |
-| C_node 50 fF | 101.4 | 7.63 | 0.011 | -0.00 |
-| C_node 100 fF | 102.9 | 9.26 | 0.042 | -0.00 |
+| pole 0.2 GHz | 99.7 | 5.97 | 1.844 | 0.00 |
+| pole 0.5 GHz | 100.0 | 6.02 | 0.738 | 0.00 |
+| pole 1 GHz | 100.0 | 6.02 | 0.369 | 0.00 |
+| pole 2 GHz | 100.0 | 6.03 | 0.185 | 0.00 |
+| C_node 20 fF | 100.7 | 6.81 | 0.002 | 0.00 |
+| C_node 50 fF | 101.7 | 8.01 | 0.013 | 0.00 |
+| C_node 100 fF | 103.7 | 10.01 | 0.053 | 0.00 |
 
 Finite gain and excess phase eat the ripple budget, not the delay: output conductance at the bandpass
 node adds damping that lowers the bandpass peak, so 1 - 2 BP no longer reaches -1 at resonance, and excess
@@ -146,7 +146,7 @@ output conductance (here for A0 = 100) removes most of it; what stays is the spr
 Requirements taken: gq is compensated for the A0 that the transistor-level cell measures at typical
 (milestone 2; the estimate above, 246, is an upper bound), and A0 stays within about +-30 % of it over
 the sign-off matrix; the first parasitic pole of every transconductor is >= 1 GHz. For scale,
-an uncompensated A0 = 150, the pole at 1 GHz and 30 % of the node parasitic give: swing 100.3 %, linearity 6.43 %,
+an uncompensated A0 = 150, the pole at 1 GHz and 30 % of the node parasitic give: swing 100.4 %, linearity 6.52 %,
 ripple 0.74 dB (limit 1 dB), before mismatch and spread.
 
 ## 6. Noise
@@ -157,39 +157,39 @@ the node model carries each to the output, integrated from 1000 Hz to 10 MHz:
 
 | node | v1_1 | v2_1 | vo_1 | v1_2 | v2_2 | vo_2 |
 |---|---|---|---|---|---|---|
-| uVrms | 148.3 | 47.8 | 129.1 | 133.9 | 70.2 | 129.1 |
+| uVrms | 164.6 | 53.0 | 137.0 | 148.5 | 77.9 | 137.0 |
 
-Total thermal output noise: 284 uVrms; the brief asks 250 uVrms, the limit in force is
-310 uVrms. The kT/C sum over all integrating capacitors is 128 uVrms: the rest is the
+Total thermal output noise: 309 uVrms; the brief asks 250 uVrms, the limit in force is
+340 uVrms. The kT/C sum over all integrating capacitors is 142 uVrms: the rest is the
 transconductors' excess (F and the number of pairs per node, and the summer's gain of 2/k1 on V1).
 Node scaling is the cheapest lever: a larger V1 lowers the noise the integrators add relative to the
 signal and shrinks gy, at the cost of larger signals at the pairs V1 feeds. At the same g_unit:
 
 | V1 peak | V2 peak | noise (uVrms) | current (uA) | worst in-band HD3 (dBc) | largest pair input (mV) |
 |---|---|---|---|---|---|
-| 1 | 1 | 411 | 418 | -44.8 | 100 |
-| 1.5 | 1 | 327 | 430 | -45.6 | 140 |
-| 2 | 1 | 284 | 458 | -46.6 | 186 |
-| 2 | 2 | 269 | 412 | -34.0 | 200 |
-| 2.5 | 1 | 258 | 493 | -40.1 | 233 |
+| 1 | 1 | 451 | 394 | -44.8 | 100 |
+| 1.5 | 1 | 357 | 417 | -45.6 | 140 |
+| 2 | 1 | 309 | 456 | -46.6 | 186 |
+| 2 | 2 | 293 | 385 | -34.0 | 200 |
+| 2.5 | 1 | 280 | 500 | -40.1 | 233 |
 
 Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 1/(capacitance), with current in proportion (section 14).
 
 ## 7. Current budget
 
-| cell | pairs | pairs (uA) | CMFB (uA) |
+| cell | pairs | pairs (uA) | CMFB and CMFF (uA) |
 |---|---|---|---|
-| A1 | 3 | 101.5 | 12.7 |
-| B1 | 1 | 20.3 | 2.5 |
-| C1 | 3 | 68.5 | 8.6 |
-| A2 | 3 | 101.5 | 12.7 |
-| B2 | 1 | 20.3 | 2.5 |
-| C2 | 3 | 68.5 | 8.6 |
+| A1 | 3 | 82.4 | 43.3 |
+| B1 | 1 | 16.5 | 2.1 |
+| C1 | 3 | 60.9 | 7.6 |
+| A2 | 3 | 82.4 | 43.3 |
+| B2 | 1 | 16.5 | 2.1 |
+| C2 | 3 | 60.9 | 7.6 |
 
 Current of a pair = Gm / 3.94 /V (the simulated reference pair); CMFB at 1/k = 12.5 % of its cell; bias core,
-replica, start-up and enable logic 30 uA. Total 458 uA against 500 uA
-(92 %).
+replica, start-up and enable logic 30 uA. Total 456 uA against 500 uA
+(91 %).
 
 Common mode. A pseudo-differential pair passes its input common mode to its output current (Gm per
 side), so each cell's CMFB must absorb the common-mode error of the cells feeding it. Inside a section,
@@ -199,21 +199,26 @@ G = (gm/Id)_cm I_side/2, with (gm/Id)_cm = 15, independent of k; k only sets the
 
 | cell | sum Gm in (uS) | G_cm (uS) | ratio |
 |---|---|---|---|
-| A1 | 400 | 380 | 1.05 |
-| B1 | 80 | 76 | 1.05 |
-| C1 | 270 | 257 | 1.05 |
-| A2 | 400 | 381 | 1.05 |
-| B2 | 80 | 76 | 1.05 |
-| C2 | 270 | 257 | 1.05 |
+| A1 | 325 | 309 | 1.05 |
+| B1 | 65 | 62 | 1.05 |
+| C1 | 240 | 228 | 1.05 |
+| A2 | 325 | 309 | 1.05 |
+| B2 | 65 | 62 | 1.05 |
+| C2 | 240 | 228 | 1.05 |
 
-The loop runs from V2 back to V1 only through A's g12 input, so its gain is T = (g12/G_A)(g21/G_B):
-section 1: 0.44, section 2: 0.44. Below 1, so the common mode has one stable state; a first transistor-level try with only a
-quarter of the load under CMFB (the rest from a static bias) ran out of CMFB range and latched V1 and V2
-to the rails, which is why the loads are entirely CMFB-driven. Should the corners push T toward 1, the
-fallback is a common-mode feedforward on A's g12 input (a second pair of devices on V2p and V2n into a
-pfet diode that mirrors the same current into both outputs): it would cancel all but about 10 % (T = 0.04, 0.04)
-at the cost of the g12 pairs' current again. The summer cells close no such loop (their gL pair feeds
-back their own common mode, negatively).
+The loop runs from V2 back to V1 only through A's g12 input, so its small-signal gain is
+T = (g12/G_A)(g21/G_B): section 1: 0.44, section 2: 0.44.
+Below 1 is not enough. A pseudo-differential pair's common-mode current is unbounded (square law) while
+a CMFB's correction saturates, so a second, latched DC state exists: V1 at ground, B's pair off, V2 at
+VDD, A's g12 pair hard on. The first transistor-level section (milestone 2 work in progress) shows it:
+ngspice's operating point lands there even from a nodeset at the intended state. Cell A therefore gets a
+common-mode feedforward on its g12 input: a replica pair of devices on V2p and V2n, summed into a pfet
+diode that mirrors half of their current into each output, supplies exactly the common-mode current the
+g12 pair draws, at any level, and leaves its differential current alone. That bounds the loop in large
+signal too; with 10 % left uncancelled (matching) the small-signal T becomes 0.04, 0.04.
+Its current, the g12 pairs' again, is in the table above. The summer cells close no such loop (their gL
+pair feeds back their own common mode, negatively). Whether the feedforward removes the latched state
+over corners is a milestone 2 check (a power-up transient at every corner).
 
 ## 8. Distortion at 200 mVppd, 2 MHz
 
@@ -259,7 +264,7 @@ Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):
 | pfet_01v8_lvt | 1.07e-08 |
 | nfet_03v3_nvt | 3.48e-05 |
 
-About 132 um of switch width gives 4.3 nA off current (limit
+About 118 um of switch width gives 3.9 nA off current (limit
 100 nA). The PMOS LVT devices leak far more, which is why no off path may rely on them.
 
 Enable: bias core start-up and the bias lines charging (2 pF through 0.7 V at 10 uA) 140 ns;
@@ -313,10 +318,10 @@ conductance.
 
 ## 12. Area
 
-Integrating capacitance 34.7 pF in all (both sides) at 2 fF/um2 is
-0.0173 mm2 of MIM, 0.0277 mm2 as unit arrays with dummies; 6 transconductor
+Integrating capacitance 28.2 pF in all (both sides) at 2 fF/um2 is
+0.0141 mm2 of MIM, 0.0225 mm2 as unit arrays with dummies; 6 transconductor
 cells at 60 x 50 um with guard rings 0.0180 mm2; bias and trim 0.0096 mm2; with 40 % for routing
-and shields: about 0.077 mm2 against 0.12 mm2.
+and shields: about 0.070 mm2 against 0.12 mm2.
 
 ## 13. Operating conditions
 
@@ -328,18 +333,18 @@ and MIM corner (nom, low, high), composed from `continuous/parameters_*`, at VDD
 ## 14. Limits in force
 
 Every row keeps the brief's figure except the one below. The noise and the current rows cannot both hold
-at the brief's figures with this topology: at 458 uA (limit 500 uA) the thermal
-output noise is 284 uVrms while the worst in-band HD3 is held at -46.6 dBc;
-meeting 250 uVrms needs (noise/250)^2 = 1.29 times the capacitance
-and pair current, 581 uA, over the current limit. Larger internal swings
+at the brief's figures with this topology: at 456 uA (limit 500 uA) the thermal
+output noise is 309 uVrms while the worst in-band HD3 is held at -46.6 dBc;
+meeting 250 uVrms needs (noise/250)^2 = 1.53 times the capacitance
+and pair current, 680 uA, over the current limit. Larger internal swings
 trade the noise back against HD3 (sections 6 and 8).
 
 | row | brief | in force | reason |
 |---|---|---|---|
-| noise | 250 uVrms | 310 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, and HD3 is held below -43 dBc over every in-band tone; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 284 uVrms at 458 uA (kT/C floor about 128 uVrms). 250 uVrms would need about 1.29x the capacitance and pair current (about 580 uA). The sensor node's current is kept and the noise is relaxed: 310 uVrms leaves 19 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 47.2 dB. |
+| noise | 250 uVrms | 340 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, HD3 is held below -43 dBc over every in-band tone, and the pseudo-differential cells need CMFB and a common-mode feedforward whose current counts against the budget; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 309 uVrms at 456 uA (kT/C floor about 142 uVrms). 250 uVrms would need about 1.53x the capacitance and pair current (about 680 uA). The sensor node's current is kept and the noise is relaxed: 340 uVrms leaves 21 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.4 dB. |
 
-Margins by this analysis: noise 284 of 310 uVrms, current 458 of
+Margins by this analysis: noise 309 of 340 uVrms, current 456 of
 500 uA, HD3 -49.4 dBc (worst tone -46.6), enable 0.31 us, off current
-4 nA, area 0.077 mm2. The tightest is linearity, where the ideal H already uses
+4 nA, area 0.070 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
 reachable with the trim and the gain requirements.
