@@ -13,11 +13,13 @@ from . import ngspice
 FORMS = {"short": 401, "full": 2001}
 
 
-def deck(form: str, dut: str, dut_name: str, corner_lib: str, vdd: float, temp: float, options: str = "") -> str:
+def deck(form: str, dut: str, dut_name: str, corner_lib: str, vdd: float, temp: float, options: str = "",
+         nodeset: str = "") -> str:
     t = specification.target()
     points = FORMS[form]
     return ngspice.render(
         "ac.spice", form=form, models=corner_lib, dut=dut, dut_name=dut_name, vdd=vdd, options=options, temp=temp,
+        nodeset=nodeset,
         points=points, fstart=f"{t['band_hi_hz'] / (points - 1) * 0.5:.6g}", fstop=f"{2 * t['band_hi_hz']:.6g}",
     )
 

@@ -21,6 +21,7 @@ def deck(form: str, dut_path: str) -> str:
         dut_name=ideal_filter.SUBCKT,
         vdd=spec["conditions"]["vdd_nom"],
         options="",
+        nodeset="",
         temp=spec["conditions"]["temp_nom"],
         points=points,
         fstart=f"{t['band_hi_hz'] / (points - 1) * 0.5:.6g}",

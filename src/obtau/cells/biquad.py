@@ -1,6 +1,6 @@
 """One all-pass section H = 1 - 2 BP: three transconductor cells and two capacitor pairs.
 
-    cell A: gi (Vin), gq (-V1), g12 (-V2)  ->  V1, C1 per side to ground
+    cell A: gi (Vin), gq (-V1), g12 (-V2)  ->  V1, C1 per side to ground (g12 with CM feedforward)
     cell B: g21 (V1)                       ->  V2, C2 per side to ground
     cell C: gx (Vin), gy (-V1), gL (-Vo)   ->  Vo (the section output)
 
@@ -40,8 +40,8 @@ def mim(c: float, c_unit_max: float):
     return MIM(MimParams(w=round(side, 3), l=round(side, 3), m=m))
 
 
-def _cell(p: SectionParams, gms: tuple) -> h.Module:
-    return GmCell(dataclasses.replace(p.cell, gms=gms))
+def _cell(p: SectionParams, gms: tuple, cmff: tuple = ()) -> h.Module:
+    return GmCell(dataclasses.replace(p.cell, gms=gms, cmff=cmff))
 
 
 @h.generator
@@ -51,7 +51,8 @@ def Section(p: SectionParams) -> h.Module:
         m.add(h.Inout(name=name))
     v1p, v1n, v2p, v2n = (m.add(h.Signal(name=n)) for n in ("v1p", "v1n", "v2p", "v2n"))
     common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vcas=m.vcas, vcm=m.vcm)
-    m.add(_cell(p, (p.gi, p.gq, p.g12))(
+    # g12 (input 2) closes the A-B common-mode loop: it gets the common-mode feedforward
+    m.add(_cell(p, (p.gi, p.gq, p.g12), cmff=(2,))(
         outp=v1p, outn=v1n, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=v2n, in2n=v2p, **common), name="xa")
     m.add(_cell(p, (p.g21,))(outp=v2p, outn=v2n, in0p=v1p, in0n=v1n, **common), name="xb")
     m.add(_cell(p, (p.gx, p.gy, p.gl))(

@@ -34,6 +34,7 @@ class GmCellParams:
     gms = h.Param(dtype=tuple, desc="Gm of each input pair, S (half-circuit)")
     gm_ref = h.Param(dtype=float, desc="S, Gm of the reference pair (w_pair, w_deg)")
     i_ref = h.Param(dtype=float, desc="A, device current of the reference pair at vcm")
+    cmff = h.Param(dtype=tuple, desc="indices of the inputs that get a common-mode feedforward", default=())
     w_pair = h.Param(dtype=float, desc="um, reference input device width", default=2.0)
     l_pair = h.Param(dtype=float, desc="um, input device length", default=0.5)
     w_deg = h.Param(dtype=float, desc="um, reference degeneration width", default=4.0)
@@ -50,6 +51,11 @@ class GmCellParams:
 
 def side_current(p: GmCellParams) -> float:
     return sum(g / p.gm_ref for g in p.gms) * p.i_ref
+
+
+def cmff_current(p: GmCellParams) -> float:
+    """Per-side current the feedforward mirrors supply (the CMFB loads carry the rest)."""
+    return sum(p.gms[k] / p.gm_ref for k in p.cmff) * p.i_ref
 
 
 def _pload(p: GmCellParams, current: float):
@@ -78,12 +84,29 @@ def GmCell(p: GmCellParams) -> h.Module:
     w_cas = round(i_side / p.j_cas, 2)
     m.add(nlvt(w_cas, 0.5)(d=m.outp, g=m.vcas, s=cp, b=m.vss), name="mcasp")
     m.add(nlvt(w_cas, 0.5)(d=m.outn, g=m.vcas, s=cn, b=m.vss), name="mcasn")
+    # common-mode feedforward: a replica pair on the same inputs, summed into a pfet diode that
+    # mirrors half of its current into each output: the common-mode current of those inputs is
+    # supplied here, at any level, and their differential current is left alone
+    for k in p.cmff:
+        r = p.gms[k] / p.gm_ref
+        ff, fa, fb = (m.add(h.Signal(name=f"ff{k}{t}")) for t in ("d", "a", "b"))
+        inp, inn = m.get(f"in{k}p"), m.get(f"in{k}n")
+        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=ff, g=inp, s=fa, b=m.vss), name=f"mff{k}a")
+        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=ff, g=inn, s=fb, b=m.vss), name=f"mff{k}b")
+        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=fa, g=m.en, s=m.vss, b=m.vss), name=f"mffdeg{k}a")
+        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=fb, g=m.en, s=m.vss, b=m.vss), name=f"mffdeg{k}b")
+        i_ff = 2 * r * p.i_ref
+        m.add(_pload(p, i_ff)(d=ff, g=ff, s=m.vdd, b=m.vdd), name=f"mffd{k}")
+        m.add(_pload(p, i_ff / 2)(d=m.outp, g=ff, s=m.vdd, b=m.vdd), name=f"mffp{k}")
+        m.add(_pload(p, i_ff / 2)(d=m.outn, g=ff, s=m.vdd, b=m.vdd), name=f"mffn{k}")
+        m.add(plvt(1.0, 0.35)(d=ff, g=m.en, s=m.vdd, b=m.vdd), name=f"mffoff{k}")
+    i_load = i_side - cmff_current(p)
     # loads: entirely CMFB-driven, mirrored 1:k from the CMFB diode
     vcf, vcs = m.add(h.Signal(name="vcmfb")), m.add(h.Signal(name="vcsense"))
     for side, out in (("p", m.outp), ("n", m.outn)):
-        m.add(_pload(p, i_side)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"ml{side}")
+        m.add(_pload(p, i_load)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"ml{side}")
     # CMFB: two pairs, each tail 2 i_s; at balance the two reference devices give the diode 2 i_s = i_side / k
-    i_s = i_side / (2 * p.cmfb_mirror)
+    i_s = i_load / (2 * p.cmfb_mirror)
     w_cm = max(0.42, round(i_s / p.j_cm, 2))
     for side, out in (("p", m.outp), ("n", m.outn)):
         cs, ct = m.add(h.Signal(name=f"cms{side}")), m.add(h.Signal(name=f"cmt{side}"))

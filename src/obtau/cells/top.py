@@ -15,6 +15,7 @@ PINS = ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm")  # vcm: the inp
 class TopParams:
     c_par = h.Param(dtype=float, desc="F, node parasitic subtracted from the drawn integrating capacitors", default=0.0)
     a0_comp = h.Param(dtype=float, desc="A0 that gq is compensated for (0: none)", default=0.0)
+    gm_cal = h.Param(dtype=float, desc="in-cell Gm of a reference pair over its bench Gm (sizes the pairs)", default=1.0)
 
 
 def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams) -> list[SectionParams]:
@@ -32,7 +33,7 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
         from ..analysis.hand import pair as sim_pair
 
         pair = sim_pair(d)
-    cell = GmCellParams(gms=(), gm_ref=pair["gm"], i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
+    cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
                         w_deg=d.w_deg, l_deg=d.l_deg, l_load=d.l_load)
     bias = BiasParams(w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"],
                       l_load=d.l_load, j_load=cell.j_load)
@@ -58,3 +59,22 @@ def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(),
     buf = io.StringIO()
     h.netlist(build(d, tp, pair), buf, fmt="spice")
     path.write_text(buf.getvalue())
+
+
+def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0.715, vgate: float = 0.44) -> str:
+    """A .nodeset line that starts the DC solution at the intended common-mode state.
+
+    The pseudo-differential integrator loop also has a latched DC state (hand analysis,
+    section 7); small-signal benches start from the intended one, and the enable
+    transient bench checks that a real power-up reaches it."""
+    vals = []
+    n = len(sections(d))
+    for k in range(1, n + 1):
+        sec = f"{inst}.xxs{k}"
+        vals += [f"v({sec}.{x})={vcm}" for x in ("v1p", "v1n", "v2p", "v2n")]
+        for c in ("xxa", "xxb", "xxc"):
+            vals += [f"v({sec}.{c}.vcmfb)={vgate}", f"v({sec}.{c}.vcsense)={vgate}"]
+        if k < n:
+            vals += [f"v({inst}.o{k}p)={vcm}", f"v({inst}.o{k}n)={vcm}"]
+    vals += [f"v(outp)={vcm}", f"v(outn)={vcm}"]
+    return ".nodeset " + " ".join(vals)

@@ -13,6 +13,7 @@ vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac 0.5 180
 xdut inp inn outp outn vdd vss en vcmo $dut_name
 $options
+$nodeset
 .temp $temp
 
 .control

@@ -1,0 +1,70 @@
+"""Structural checks of the transistor-level netlist (milestone 2 work in progress)."""
+
+import re
+
+import pytest
+
+from obtau.cells import top
+
+ALLOWED = {
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8_lvt",
+    "sky130_fd_pr__nfet_03v3_nvt",
+    "sky130_fd_pr__cap_mim_m3_1",
+    # bias resistor pair, reason in docs/hand_analysis.md section 11
+    "sky130_fd_pr__res_xhigh_po",
+    "sky130_fd_pr__res_generic_nd",
+}
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    p = tmp_path_factory.mktemp("net") / "obtau.spice"
+    top.netlist(p)
+    return p.read_text()
+
+
+def instances(text):
+    """(name, model, params) of every instance, from the vlsirtools continuation-line format."""
+    out, cur, in_subckt_header = [], None, False
+    for line in text.splitlines() + [""]:
+        if line.startswith("+"):
+            if cur is not None:
+                cur.append(line[1:].strip())
+            continue
+        if cur:
+            toks = " ".join(cur).split()
+            params = {k: v.strip("'") for k, v in (t.split("=", 1) for t in toks if "=" in t)}
+            out.append((toks[0], [t for t in toks if "=" not in t][-1], params))
+        cur = [line.strip()] if line[:1].isalpha() else None
+    return out
+
+
+def check(text):
+    bad = []
+    subckts = set(re.findall(r"^\.SUBCKT (\S+)", text, flags=re.M))
+    for name, model, params in instances(text):
+        if not name.lower().startswith("x"):
+            bad.append(f"{name}: primitive element, not a kit device or our cell")
+        elif model not in ALLOWED and model not in subckts:
+            bad.append(f"{name}: {model} is not an allowed device")
+        elif model == "sky130_fd_pr__pfet_01v8_lvt" and float(params["l"]) < 0.35:
+            bad.append(f"{name}: pfet_01v8_lvt L {params['l']} < 0.35 um")
+        elif model.startswith("sky130_fd_pr__") and "mult" in params:
+            bad.append(f"{name}: mult does not multiply in ngspice; use m")
+    return bad
+
+
+def test_top_has_its_pins_and_only_allowed_devices(netlist):
+    assert re.search(r"^\.SUBCKT obtau\n\+ " + " ".join(top.PINS), netlist, flags=re.M)
+    assert check(netlist) == []
+
+
+@pytest.mark.parametrize("planted", [
+    "Gx a b c d 1e-4\n",
+    "xr a b sky130_fd_pr__res_high_po w='1' l='1'\n",
+    "xp a b c d sky130_fd_pr__pfet_01v8_lvt w='1' l='0.15' m='1'\n",
+])
+def test_check_catches_a_planted_fault(netlist, planted):
+    text = netlist.replace(".ENDS", planted + ".ENDS", 1)
+    assert check(text) != []
