@@ -9,7 +9,7 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim check test clean
+.PHONY: all venv synth hand ideal sim sim-tt check test clean
 
 all: synth hand ideal check
 
@@ -38,6 +38,10 @@ ideal: venv
 	$(OBTAU) ideal --form full
 
 sim: ideal
+
+# Milestone 2 in progress: the transistor-level filter at typical (cells calibrated, AC bench)
+sim-tt: venv
+	$(OBTAU) sim --form short
 
 # Every measured figure against the specification
 check: venv

@@ -111,6 +111,18 @@ def cmd_ideal(args: argparse.Namespace) -> int:
     return 0 if ok else 1
 
 
+def cmd_sim(args: argparse.Namespace) -> int:
+    from .benches import ac
+
+    print(f"transistor-level AC bench ({args.form} form), typical: calibrating cells, then AC")
+    fig = ac.run_typical(args.form)
+    print(f"  delay at DC {fig['delay_dc_s']*1e9:.1f} ns, at 10 MHz {fig['delay_edge_s']*1e9:.1f} ns")
+    print(f"  delay swing {fig['swing_pct']:.1f} % of the ideal, linearity {fig['linearity_pct']:.2f} % of swing, "
+          f"ripple {fig['ripple_db']:.3f} dB, band edge {fig['band_edge_hz']/1e6:.1f} MHz")
+    print("  written to build/results/ac_tt_schematic.json (obtau check holds it against the specification)")
+    return 0
+
+
 def cmd_check(args: argparse.Namespace) -> int:
     from .signoff import check
 
@@ -135,6 +147,9 @@ def build_parser() -> argparse.ArgumentParser:
     i = sub.add_parser("ideal", help="ideal behavioural AC bench against H(s)")
     i.add_argument("--form", choices=("short", "full"), default="short")
     i.set_defaults(func=cmd_ideal)
+    sm = sub.add_parser("sim", help="transistor-level AC bench at typical (milestone 2, in progress)")
+    sm.add_argument("--form", choices=("short", "full"), default="short")
+    sm.set_defaults(func=cmd_sim)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     c.set_defaults(func=cmd_check)

@@ -37,3 +37,38 @@ def figures(folder: Path) -> dict:
     fig["band_edge_hz"] = float(f[bad[0] - 1]) if len(bad) else float(f[-1])
     fig["f"], fig["h"] = f, h
     return fig
+
+
+def run_typical(form: str = "short", progress=print) -> dict:
+    """Calibrate the cells, netlist the top and run the AC bench at the typical condition.
+
+    Milestone 2 work in progress: typical only; the corner matrix, Monte Carlo and the
+    other benches are still to come (issue 3)."""
+    import json
+
+    from ..analysis.hand import pair
+    from ..cells import top
+    from ..design import FilterDesign
+
+    spec = specification.load()
+    c = spec["conditions"]
+    d, tp = FilterDesign(), top.TopParams()
+    pr = pair(d)
+    cell, bias = top.parts(d, tp, pr)
+    folder = ngspice.BUILD / "sim" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    cal = top.calibrate(d, tp, cell, bias, folder / "cal", progress=progress)
+    top.netlist(folder / "obtau.spice", d, tp, pr, cal)
+    dk = deck(form, "obtau.spice", top.TOP, f".lib {ngspice.pdk_lib()} tt", c["vdd_nom"], c["temp_nom"],
+              nodeset=top.nodeset(d))
+    ngspice.run(ngspice.Run("ac/tt", folder, dk))
+    fig = figures(folder)
+    cond = f"tt/nom/nom/{c['vdd_nom']:g}V/{c['temp_nom']:g}C"
+    rows = [("delay_swing", fig["swing_pct"]), ("linearity", fig["linearity_pct"]), ("ripple", fig["ripple_db"]),
+            ("band_edge", fig["band_edge_hz"] / 1e6)]
+    out = {"bench": "ac_tt_schematic", "figures": [{"row": r, "value": float(v), "condition": cond, "typical": True}
+                                                    for r, v in rows]}
+    res = ngspice.BUILD / "results"
+    res.mkdir(parents=True, exist_ok=True)
+    (res / "ac_tt_schematic.json").write_text(json.dumps(out, indent=1))
+    return {k: v for k, v in fig.items() if k not in ("f", "h")}

@@ -18,32 +18,84 @@ class TopParams:
     gm_cal = h.Param(dtype=float, desc="in-cell Gm of a reference pair over its bench Gm (sizes the pairs)", default=1.0)
 
 
-def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams) -> list[SectionParams]:
+NAMES = ("gi", "gq", "g12", "g21", "gx", "gy", "gl")
+CELLS = (("A", ("gi", "gq", "g12"), (2,)), ("B", ("g21",), ()), ("C", ("gx", "gy", "gl"), ()))
+
+
+def targets(d: FilterDesign) -> list[dict]:
+    """The Gm and C each section must realise (from the synthesis)."""
+    return [dict(gi=sv.gi, gq=sv.gq, g12=sv.g12, g21=sv.g21, gx=sv.g_sum, gy=sv.gy, gl=sv.g_sum, c1=sv.c1, c2=sv.c2)
+            for sv in sections(d)]
+
+
+def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list[dict] | None = None) -> list[SectionParams]:
+    """Requested sizes: the targets, corrected by a calibration when one is given
+    (per-pair Gm factors, node parasitics to subtract, the bandpass node's output conductance)."""
     out = []
-    for sv in sections(d):
-        gq = sv.gq - ((sv.gi + sv.gq + sv.g12) / tp.a0_comp if tp.a0_comp else 0.0)
-        out.append(SectionParams(gi=sv.gi, gq=gq, g12=sv.g12, g21=sv.g21, gx=sv.g_sum, gy=sv.gy, gl=sv.g_sum,
-                                 c1=sv.c1 - tp.c_par, c2=sv.c2 - tp.c_par, cell=cell))
+    for k, t in enumerate(targets(d)):
+        c = cal[k] if cal else {}
+        g = {n: c.get("req_" + n, t[n]) for n in NAMES}
+        if tp.a0_comp and not cal:
+            g["gq"] = t["gq"] - (t["gi"] + t["gq"] + t["g12"]) / tp.a0_comp
+        out.append(SectionParams(**g, c1=t["c1"] - c.get("c_par1", tp.c_par), c2=t["c2"] - c.get("c_par2", tp.c_par),
+                                 cell=cell))
     return out
 
 
-def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None) -> h.Module:
+def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasParams, folder, iterations: int = 2,
+              progress=print) -> list[dict]:
+    """Characterise every cell as sized, correct the requested Gm toward the targets and measure the
+    node parasitics; repeat.  Returns the calibration that section_params takes."""
+    import dataclasses
+
+    from ..benches import ngspice
+    from .calibrate import prepare, read
+
+    tg = targets(d)
+    cal = [dict() for _ in tg]
+    for it in range(iterations):
+        sps = section_params(d, tp, cell, cal if it else None)
+        jobs = []
+        for k, sp in enumerate(sps):
+            for name, gnames, ff in CELLS:
+                gms = tuple(getattr(sp, n) for n in gnames)
+                jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff)))
+        progress(f"  calibration pass {it + 1}/{iterations}: {len(jobs)} cells")
+        runs = [prepare(j[3], bias, folder / f"it{it}_s{j[0] + 1}{j[1]}") for j in jobs]
+        ngspice.run_many([r for r, _ in runs], progress=progress)
+        res = [read(r.folder, n) for r, n in runs]
+        meas = {}
+        for (k, name, gnames, _), r in zip(jobs, res):
+            meas[(k, name)] = r
+            for n, gm_got in zip(gnames, r["gm"]):
+                # the damping the bandpass node needs is gq; its own output conductance provides part of it
+                want = tg[k][n] - (r["g_out"] if n == "gq" else 0.0)
+                # the next request: the last one, scaled by how far the cell fell short
+                cal[k]["req_" + n] = getattr(sps[k], n) * want / gm_got
+        for k in range(len(tg)):
+            a, b, c = meas[(k, "A")], meas[(k, "B")], meas[(k, "C")]
+            cal[k]["g_out_a"] = a["g_out"]
+            cal[k]["c_par1"] = a["c_out"] + a["c_in"][1] + b["c_in"][0] + c["c_in"][1]
+            cal[k]["c_par2"] = b["c_out"] + a["c_in"][2]
+            cal[k]["measured"] = {"A": a, "B": b, "C": c}
+    return cal
+
+
+def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None,
+          cal: list[dict] | None = None) -> h.Module:
     """The top module.  `pair` is the simulated reference pair (obtau.analysis.hand.pair)."""
     if pair is None:
         from ..analysis.hand import pair as sim_pair
 
         pair = sim_pair(d)
-    cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
-                        w_deg=d.w_deg, l_deg=d.l_deg, l_load=d.l_load)
-    bias = BiasParams(w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"],
-                      l_load=d.l_load, j_load=cell.j_load)
+    cell, bias = parts(d, tp, pair)
     m = h.Module(name=TOP)
     for name in PINS:
         m.add(h.Inout(name=name))
     lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vcas", "vbn")}}
     m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, vbp=m.add(h.Signal(name="vbp")), **lines), name="xbias")
     prev = (m.inp, m.inn)
-    secs = section_params(d, tp, cell)
+    secs = section_params(d, tp, cell, cal)
     for k, sp in enumerate(secs, 1):
         last = k == len(secs)
         out = (m.outp, m.outn) if last else (m.add(h.Signal(name=f"o{k}p")), m.add(h.Signal(name=f"o{k}n")))
@@ -53,11 +105,20 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     return m
 
 
-def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None) -> None:
+def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams]:
+    cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
+                        w_deg=d.w_deg, l_deg=d.l_deg, l_load=d.l_load)
+    bias = BiasParams(w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"],
+                      l_load=d.l_load, j_load=cell.j_load)
+    return cell, bias
+
+
+def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None,
+            cal: list[dict] | None = None) -> None:
     import io
 
     buf = io.StringIO()
-    h.netlist(build(d, tp, pair), buf, fmt="spice")
+    h.netlist(build(d, tp, pair, cal), buf, fmt="spice")
     path.write_text(buf.getvalue())
 
 

@@ -1,0 +1,96 @@
+"""Characterise each transconductor cell as it is used in the top: Gm of every input, the
+output conductance and capacitance, and the input capacitance of every pair.
+
+The node parasitics the design subtracts from the drawn integrating capacitors, the
+in-cell Gm that sizes the pairs and the A0 that gq is compensated for all come from here.
+"""
+
+import io
+import math
+from pathlib import Path
+
+import hdl21 as h
+import numpy as np
+
+from ..benches import ngspice
+from ..specification import load
+from .bias import Bias
+from .gmcell import GmCell, GmCellParams
+
+F_MEAS = 1e6  # Hz: far above every cell's output pole with cbig, far below its parasitic poles
+C_BIG = 1e-9  # F per side: turns the output into an integrator whose slope gives Gm
+
+
+def _wrapper(cell: GmCellParams, bias) -> h.Module:
+    m = h.Module(name="calwrap")
+    for n in ("vdd", "vss", "en", "outp", "outn", "vcmo"):
+        m.add(h.Inout(name=n))
+    ins = []
+    for k in range(len(cell.gms)):
+        ins += [m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n"))]
+    vss = m.vss
+    lines = {n: m.add(h.Signal(name=n)) for n in ("vcas", "vbn")}
+    m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, vbp=m.add(h.Signal(name="vbp")), **lines), name="xb")
+    conns = {f"in{k}{s}": m.get(f"in{k}{s}") for k in range(len(cell.gms)) for s in "pn"}
+    m.add(GmCell(cell)(outp=m.outp, outn=m.outn, vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **conns),
+          name="xc")
+    return m
+
+
+def characterise(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None) -> dict:
+    run, n = prepare(cell, bias, folder, corner, temp)
+    ngspice.run(run)
+    return read(folder, n)
+
+
+def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None):
+    """Netlist the cell with its bias and write the bench (not thread-safe: Hdl21 elaboration)."""
+    c = load()["conditions"]
+    temp = c["temp_nom"] if temp is None else temp
+    folder.mkdir(parents=True, exist_ok=True)
+    buf = io.StringIO()
+    h.netlist(_wrapper(cell, bias), buf, fmt="spice")
+    (folder / "cell.spice").write_text(buf.getvalue())
+    n = len(cell.gms)
+    pins = "vdd 0 en outp outn vcmo " + " ".join(f"in{k}p in{k}n" for k in range(n))
+    runs = []
+    inputs = []
+    for k in range(n):
+        inputs += [f"ecm{k}p cm{k} 0 vcmo 0 1", f"vi{k}p in{k}p cm{k} dc 0 ac 0",
+                   f"vi{k}n in{k}n cm{k} dc 0 ac 0 180"]
+    # one AC run per input (Gm and input admittance) and one for the output admittance
+    for k in range(n + 1):
+        sets = [f"alter @vi{j}p[acmag] = {0.5 if j == k else 0}" for j in range(n)]
+        sets += [f"alter @vi{j}n[acmag] = {0.5 if j == k else 0}" for j in range(n)]
+        sets += [f"alter @iout[acmag] = {1e-6 if k == n else 0}"]
+        if k == n:  # the output admittance alone: no big capacitor
+            sets += ["alter cbig1 = 1e-18", "alter cbig2 = 1e-18"]
+        runs += sets + [
+            f"ac lin 1 {F_MEAS:g} {F_MEAS:g}",
+            "let vd = v(outp) - v(outn)",
+            f"let iin = i(vi{min(k, n - 1)}p)",
+            f"wrdata run{k}.dat vd iin",
+        ]
+    deck = ngspice.render("cell.spice", form="cal", models=f".lib {ngspice.pdk_lib()} {corner}", dut="cell.spice",
+                          vdd=c["vdd_nom"], pins=pins, inputs="\n".join(inputs), cbig=f"{C_BIG:g}", nodeset="",
+                          temp=temp, runs="\n".join(runs))
+    return ngspice.Run(f"cal/{folder.name}", folder, deck), n
+
+
+def read(folder: Path, n: int) -> dict:
+    w = 2 * math.pi * F_MEAS
+    out = {"gm": [], "c_in": []}
+    for k in range(n):
+        d = ngspice.read_table(folder / f"run{k}.dat")
+        vd = d[0, 1] + 1j * d[0, 2]
+        iin = d[0, 3] + 1j * d[0, 4]
+        # half of Gm vin flows into each side's C_big: vd = Gm vin / (j w C_big) for vin = 1
+        out["gm"].append(float(abs(vd) * w * C_BIG))
+        # the source drives one gate with 0.5 V: per-side input capacitance
+        out["c_in"].append(float(abs(iin.imag) / (w * 0.5)))
+    d = ngspice.read_table(folder / f"run{n}.dat")
+    vd = d[0, 1] + 1j * d[0, 2]
+    y = 1e-6 / vd  # differential admittance seen by the test current
+    out["g_out"] = float(2 * y.real)
+    out["c_out"] = float(2 * y.imag / w)
+    return out
