@@ -57,9 +57,17 @@ def run_typical(form: str = "short", progress=print) -> dict:
     cell, bias = top.parts(d, tp, pr)
     folder = ngspice.BUILD / "sim" / "tt"
     folder.mkdir(parents=True, exist_ok=True)
+    lib = f".lib {ngspice.pdk_lib()} tt"
     cal = top.calibrate(d, tp, cell, bias, folder / "cal", progress=progress)
+    # in-situ: the pairs' Gm depends on their input's DC level, which the CMFBs hold only to a few mV;
+    # recalibrate with every cell's inputs at the levels the filter actually has
+    for rnd in range(2):
+        top.netlist(folder / "obtau.spice", d, tp, pr, cal)
+        cm = top.node_levels(folder, d, lib, c["vdd_nom"], c["temp_nom"], progress=progress)
+        cal = top.calibrate(d, tp, cell, bias, folder / f"cal{rnd + 1}", iterations=1, progress=progress, cm=cm,
+                            start=cal)
     top.netlist(folder / "obtau.spice", d, tp, pr, cal)
-    dk = deck(form, "obtau.spice", top.TOP, f".lib {ngspice.pdk_lib()} tt", c["vdd_nom"], c["temp_nom"],
+    dk = deck(form, "obtau.spice", top.TOP, lib, c["vdd_nom"], c["temp_nom"],
               nodeset=top.nodeset(d))
     ngspice.run(ngspice.Run("ac/tt", folder, dk))
     fig = figures(folder)

@@ -37,14 +37,16 @@ def _wrapper(cell: GmCellParams, bias) -> h.Module:
     return m
 
 
-def characterise(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None) -> dict:
-    run, n = prepare(cell, bias, folder, corner, temp)
+def characterise(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None,
+                 cm: tuple = ()) -> dict:
+    run, n = prepare(cell, bias, folder, corner, temp, cm)
     ngspice.run(run)
     return read(folder, n)
 
 
-def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None):
-    """Netlist the cell with its bias and write the bench (not thread-safe: Hdl21 elaboration)."""
+def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None, cm: tuple = ()):
+    """Netlist the cell with its bias and write the bench (not thread-safe: Hdl21 elaboration).
+    `cm`: each input's DC level relative to vcm, as the cell sees it in the filter (in-situ)."""
     c = load()["conditions"]
     temp = c["temp_nom"] if temp is None else temp
     folder.mkdir(parents=True, exist_ok=True)
@@ -56,7 +58,8 @@ def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: fl
     runs = []
     inputs = []
     for k in range(n):
-        inputs += [f"ecm{k}p cm{k} 0 vcmo 0 1", f"vi{k}p in{k}p cm{k} dc 0 ac 0",
+        off = cm[k] if k < len(cm) else 0.0
+        inputs += [f"vcm{k} cm{k} vcmx dc {off:.6g}", f"vi{k}p in{k}p cm{k} dc 0 ac 0",
                    f"vi{k}n in{k}n cm{k} dc 0 ac 0 180"]
     # one AC run per input (Gm and input admittance) and one for the output admittance
     for k in range(n + 1):
@@ -71,6 +74,7 @@ def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: fl
             f"let iin = i(vi{min(k, n - 1)}p)",
             f"wrdata run{k}.dat vd iin",
         ]
+    inputs.append("ecmx vcmx 0 vcmo 0 1")
     deck = ngspice.render("cell.spice", form="cal", models=f".lib {ngspice.pdk_lib()} {corner}", dut="cell.spice",
                           vdd=c["vdd_nom"], pins=pins, inputs="\n".join(inputs), cbig=f"{C_BIG:g}", nodeset="",
                           temp=temp, runs="\n".join(runs))

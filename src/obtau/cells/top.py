@@ -43,7 +43,7 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
 
 
 def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasParams, folder, iterations: int = 2,
-              progress=print) -> list[dict]:
+              progress=print, cm: list[dict] | None = None, start: list[dict] | None = None) -> list[dict]:
     """Characterise every cell as sized, correct the requested Gm toward the targets and measure the
     node parasitics; repeat.  Returns the calibration that section_params takes."""
     import dataclasses
@@ -52,20 +52,23 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
     from .calibrate import prepare, read
 
     tg = targets(d)
-    cal = [dict() for _ in tg]
+    cal = [dict(x) for x in start] if start else [dict() for _ in tg]
     for it in range(iterations):
-        sps = section_params(d, tp, cell, cal if it else None)
+        sps = section_params(d, tp, cell, cal if (it or start) else None)
         jobs = []
         for k, sp in enumerate(sps):
+            lv = cm[k] if cm else {}
+            ins = {"A": ("in", "v1", "v2"), "B": ("v1",), "C": ("in", "v1", "vo")}
             for name, gnames, ff in CELLS:
                 gms = tuple(getattr(sp, n) for n in gnames)
-                jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff)))
+                jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff),
+                             tuple(lv.get(x, 0.0) for x in ins[name])))
         progress(f"  calibration pass {it + 1}/{iterations}: {len(jobs)} cells")
-        runs = [prepare(j[3], bias, folder / f"it{it}_s{j[0] + 1}{j[1]}") for j in jobs]
+        runs = [prepare(j[3], bias, folder / f"it{it}_s{j[0] + 1}{j[1]}", cm=j[4]) for j in jobs]
         ngspice.run_many([r for r, _ in runs], progress=progress)
         res = [read(r.folder, n) for r, n in runs]
         meas = {}
-        for (k, name, gnames, _), r in zip(jobs, res):
+        for (k, name, gnames, _, _), r in zip(jobs, res):
             meas[(k, name)] = r
             for n, gm_got in zip(gnames, r["gm"]):
                 # the damping the bandpass node needs is gq; its own output conductance provides part of it
@@ -139,3 +142,34 @@ def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0
             vals += [f"v({inst}.o{k}p)={vcm}", f"v({inst}.o{k}n)={vcm}"]
     vals += [f"v(outp)={vcm}", f"v(outn)={vcm}"]
     return ".nodeset " + " ".join(vals)
+
+
+def node_levels(folder, d: FilterDesign = FilterDesign(), corner_lib: str = "", vdd: float = 1.2, temp: float = 27.0,
+                progress=print) -> list[dict]:
+    """DC level of every section's signal nodes relative to vcm, from an operating point of the
+    netlisted top in `folder` (obtau.spice)."""
+    from ..benches import ngspice
+
+    n = len(sections(d))
+    names = ["v(vcmo)"]
+    for k in range(1, n + 1):
+        names += [f"v(xdut.xxs{k}.v1p)", f"v(xdut.xxs{k}.v2p)"]
+        names += [f"v(xdut.o{k}p)"] if k < n else ["v(outp)"]
+    deck = ngspice.render("op.spice", form="op", models=corner_lib, dut="obtau.spice", dut_name=TOP, vdd=vdd,
+                          nodeset=nodeset(d), temp=temp, nodes=" ".join(names))
+    ngspice.run(ngspice.Run("op", folder, deck))
+    vals = {}
+    for line in (folder / "ngspice.log").read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            vals[parts[0].strip()] = float(parts[1])
+    vcm = vals["v(vcmo)"]
+    out = []
+    for k in range(1, n + 1):
+        vin = vcm if k == 1 else vals[f"v(xdut.o{k - 1}p)"]
+        vo = vals[f"v(xdut.o{k}p)"] if k < n else vals["v(outp)"]
+        out.append({"in": vin - vcm, "v1": vals[f"v(xdut.xxs{k}.v1p)"] - vcm, "v2": vals[f"v(xdut.xxs{k}.v2p)"] - vcm,
+                    "vo": vo - vcm})
+    progress("  node levels from vcm (mV): " + "; ".join(
+        f"s{k + 1} " + " ".join(f"{n}={v * 1e3:+.1f}" for n, v in o.items()) for k, o in enumerate(out)))
+    return out

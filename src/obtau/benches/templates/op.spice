@@ -1,0 +1,19 @@
+* obtau operating point ($form form): the DC level of every signal node
+* generated from src/obtau/benches/templates/op.spice -- do not edit
+$models
+.include $dut
+vdd vdd 0 $vdd
+vss vss 0 0
+ven en 0 $vdd
+ecm cm 0 vcmo 0 1
+vinp inp cm 0
+vinn inn cm 0
+xdut inp inn outp outn vdd vss en vcmo $dut_name
+$nodeset
+.temp $temp
+.control
+op
+print $nodes
+echo done > done
+.endc
+.end
