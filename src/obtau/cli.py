@@ -119,6 +119,8 @@ def cmd_sim(args: argparse.Namespace) -> int:
     print(f"  delay at DC {fig['delay_dc_s']*1e9:.1f} ns, at 10 MHz {fig['delay_edge_s']*1e9:.1f} ns")
     print(f"  delay swing {fig['swing_pct']:.1f} % of the ideal, linearity {fig['linearity_pct']:.2f} % of swing, "
           f"ripple {fig['ripple_db']:.3f} dB, band edge {fig['band_edge_hz']/1e6:.1f} MHz")
+    print(f"  current {fig['active_current']:.1f} uA on, {fig['off_current']:.2f} nA off; noise {fig['noise']:.0f} uVrms; "
+          f"PSRR {fig['psrr']:.1f} dB; HD3 {fig['hd3']:.1f} dBc; enable to settled {fig['enable_time']:.2f} us")
     print("  written to build/results/ac_tt_schematic.json (obtau check holds it against the specification)")
     return 0
 

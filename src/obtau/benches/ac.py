@@ -72,8 +72,13 @@ def run_typical(form: str = "short", progress=print) -> dict:
     ngspice.run(ngspice.Run("ac/tt", folder, dk))
     fig = figures(folder)
     cond = f"tt/nom/nom/{c['vdd_nom']:g}V/{c['temp_nom']:g}C"
+    from . import suite
+
+    other = suite.run_all(folder, suite.Condition(cond, lib, c["vdd_nom"], c["temp_nom"]), "obtau.spice", top.TOP,
+                          top.nodeset(d), form, progress=progress)
+    fig.update(other)
     rows = [("delay_swing", fig["swing_pct"]), ("linearity", fig["linearity_pct"]), ("ripple", fig["ripple_db"]),
-            ("band_edge", fig["band_edge_hz"] / 1e6)]
+            ("band_edge", fig["band_edge_hz"] / 1e6)] + [(k, v) for k, v in other.items()]
     out = {"bench": "ac_tt_schematic", "figures": [{"row": r, "value": float(v), "condition": cond, "typical": True}
                                                     for r, v in rows]}
     res = ngspice.BUILD / "results"

@@ -1,0 +1,23 @@
+* obtau output noise ($form form): differential output, integrated over the band
+* generated from src/obtau/benches/templates/noise.spice -- do not edit
+$models
+.include $dut
+vdd vdd 0 $vdd
+vss vss 0 0
+ven en 0 $vdd
+ecm cm 0 vcmo 0 1
+vinp inp cm dc 0 ac 1
+vinn inn cm 0
+xdut inp inn outp outn vdd vss en vcmo $dut_name
+$nodeset
+.temp $temp
+.control
+noise v(outp,outn) vinp dec $ppd $flo $fhi
+setplot noise2
+let vn = onoise_total
+print vn
+setplot noise1
+wrdata noise.dat onoise_spectrum
+echo done > done
+.endc
+.end

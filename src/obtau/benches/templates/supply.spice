@@ -1,0 +1,20 @@
+* obtau supply current ($form form): enabled and disabled
+* generated from src/obtau/benches/templates/supply.spice -- do not edit
+$models
+.include $dut
+vdd vdd 0 $vdd
+vss vss 0 0
+ven en 0 $en
+ecm cm 0 vcmo 0 1
+vinp inp cm 0
+vinn inn cm 0
+xdut inp inn outp outn vdd vss en vcmo $dut_name
+$nodeset
+.temp $temp
+.control
+op
+let isup = -i(vdd)
+print isup
+echo done > done
+.endc
+.end
