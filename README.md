@@ -27,7 +27,9 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `docs/` | `synthesis_report.md`, `hand_analysis.md` (both generated; do not edit) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |
 
-Cells (transistor level), layout, sign-off and views arrive with milestones 2 to 4 (issues 3, 4, 5).
+| `src/obtau/cells/` | transistor level (milestone 2, in progress): `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward, `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench |
+
+Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
 
 ## Make targets
 
@@ -36,10 +38,15 @@ Cells (transistor level), layout, sign-off and views arrive with milestones 2 to
 | `make synth` | `build/synth.json`, `docs/synthesis_report.md` |
 | `make hand` | `docs/hand_analysis.md` (runs small ngspice device decks) |
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
+| `make sim-tt` | milestone 2 in progress: calibrates the cells, runs the transistor-level benches at typical (AC, supply current, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
 | `make check` | the specification table from `build/results/*.json` |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
-`obtau ideal [--form short|full]`, `obtau check [--require-all]`.
+`obtau ideal [--form short|full]`, `obtau sim [--form short|full]`, `obtau check [--require-all]`.
+
+`make` does not run `sim-tt` yet: the transistor-level filter meets the AC rows at typical but not
+yet noise, HD3 and enable (a common-mode relaxation in the second section; see the issue notes), and
+`make` must stay green. Run `make sim-tt && make check` to see where it stands.
 
 ## Packages
 
