@@ -19,6 +19,8 @@ class TopParams:
 
 
 NAMES = ("gi", "gq", "g12", "g21", "gx", "gy", "gl")
+LATCH_LEVEL = 0.1  # V: a node this far from vcm is not a CMFB offset but a latched common mode
+REQ_RANGE = (0.5, 2.0)  # a calibrated Gm request outside this range of its target means a broken measurement
 CELLS = (("A", ("gi", "gq", "g12"), (2,)), ("B", ("g21",), ()), ("C", ("gx", "gy", "gl"), ()))
 
 
@@ -74,7 +76,11 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
                 # the damping the bandpass node needs is gq; its own output conductance provides part of it
                 want = tg[k][n] - (r["g_out"] if n == "gq" else 0.0)
                 # the next request: the last one, scaled by how far the cell fell short
-                cal[k]["req_" + n] = getattr(sps[k], n) * want / gm_got
+                req = getattr(sps[k], n) * want / max(gm_got, 1e-12)
+                if not REQ_RANGE[0] <= req / tg[k][n] <= REQ_RANGE[1]:
+                    raise ngspice.SimError(f"section {k + 1} cell {name}: {n} measured {gm_got * 1e6:.1f} uS for a "
+                                           f"request of {getattr(sps[k], n) * 1e6:.1f} uS; calibration refused")
+                cal[k]["req_" + n] = req
         for k in range(len(tg)):
             a, b, c = meas[(k, "A")], meas[(k, "B")], meas[(k, "C")]
             cal[k]["g_out_a"] = a["g_out"]
@@ -172,4 +178,8 @@ def node_levels(folder, d: FilterDesign = FilterDesign(), corner_lib: str = "", 
                     "vo": vo - vcm})
     progress("  node levels from vcm (mV): " + "; ".join(
         f"s{k + 1} " + " ".join(f"{n}={v * 1e3:+.1f}" for n, v in o.items()) for k, o in enumerate(out)))
+    worst = max(abs(v) for o in out for v in o.values())
+    if worst > LATCH_LEVEL:
+        raise ngspice.SimError(f"a signal node sits {worst * 1e3:.0f} mV from vcm: the common mode has latched "
+                               f"(hand analysis section 7); the calibration cannot proceed")
     return out
