@@ -29,8 +29,8 @@ def _wrapper(cell: GmCellParams, bias) -> h.Module:
     for k in range(len(cell.gms)):
         ins += [m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n"))]
     vss = m.vss
-    lines = {n: m.add(h.Signal(name=n)) for n in ("vcas", "vbn")}
-    m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, vbp=m.add(h.Signal(name="vbp")), **lines), name="xb")
+    lines = {n: m.add(h.Signal(name=n)) for n in ("vbp", "vcas", "vbn")}
+    m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines), name="xb")
     conns = {f"in{k}{s}": m.get(f"in{k}{s}") for k in range(len(cell.gms)) for s in "pn"}
     m.add(GmCell(cell)(outp=m.outp, outn=m.outn, vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **conns),
           name="xc")

@@ -26,7 +26,12 @@ import math
 
 import hdl21 as h
 
-from .devices import nlvt, nnat, plvt
+from .devices import MIM, MimParams, nlvt, nnat, plvt
+
+
+def mim_cc(c: float):
+    side = math.sqrt(c / 2.0e-15) - 0.15
+    return MIM(MimParams(w=round(side, 3), l=round(side, 3)))
 
 
 @h.paramclass
@@ -42,7 +47,14 @@ class GmCellParams:
     j_load = h.Param(dtype=float, desc="A/um, pfet load current density", default=0.27e-6)
     l_load = h.Param(dtype=float, desc="um, pfet load length", default=8)
     w_load_max = h.Param(dtype=float, desc="um, pfet load finger width at most", default=8.0)
-    cmfb_mirror = h.Param(dtype=int, desc="k: the loads are k times the CMFB diode", default=8)
+    static_share = h.Param(dtype=float, desc="fraction of the load current in the static (vbp) part", default=0.7)
+    j_ctrl = h.Param(dtype=float, desc="A/um, CMFB-steered load density", default=2.0e-6)
+    l_ctrl = h.Param(dtype=float, desc="um, CMFB-steered load length (short: small gate capacitance)", default=1.0)
+    cmfb_share = h.Param(dtype=float, desc="CMFB amplifier tail current / side current", default=0.1)
+    i_t_min = h.Param(dtype=float, desc="A, least CMFB amplifier tail current", default=1.0e-6)
+    j_cmd = h.Param(dtype=float, desc="A/um, CMFB amplifier pfet mirror", default=2e-6)
+    l_cmd = h.Param(dtype=float, desc="um, CMFB amplifier pfet mirror", default=1.0)
+    c_comp = h.Param(dtype=float, desc="F, CM Miller capacitor from the CMFB output to each output", default=100e-15)
     j_cm = h.Param(dtype=float, desc="A/um, CMFB sense device density (gm/Id about 15 at l_pair)", default=3.48e-6)
     j_cas = h.Param(dtype=float, desc="A/um, cascode current density", default=3.5e-6)
     w_nat_per_a = h.Param(dtype=float, desc="um per A of native tail current", default=0.5e6)
@@ -58,17 +70,19 @@ def cmff_current(p: GmCellParams) -> float:
     return sum(p.gms[k] / p.gm_ref for k in p.cmff) * p.i_ref
 
 
-def _pload(p: GmCellParams, current: float):
-    """pfet_01v8_lvt load for `current` at the load density, in equal fingers of at most w_load_max."""
-    w = current / p.j_load
+def _pload(p: GmCellParams, current: float, fast: bool = False):
+    """pfet_01v8_lvt load for `current`, in equal fingers of at most w_load_max: the static kind at
+    (j_load, l_load), or the fast kind (j_ctrl, l_ctrl) for the CMFB-steered part."""
+    j, l = (p.j_ctrl, p.l_ctrl) if fast else (p.j_load, p.l_load)
+    w = current / j
     nf = max(1, math.ceil(w / p.w_load_max))
-    return plvt(round(w / nf, 2), p.l_load, m=nf)
+    return plvt(round(max(w / nf, 0.42), 2), l, m=nf)
 
 
 @h.generator
 def GmCell(p: GmCellParams) -> h.Module:
     m = h.Module()
-    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vcas", "vcm"):
+    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vbp", "vcas", "vcm"):
         m.add(h.Inout(name=name))
     cp, cn = m.add(h.Signal(name="casp")), m.add(h.Signal(name="casn"))  # input drains: cascode sources
     for k, g in enumerate(p.gms):
@@ -101,22 +115,33 @@ def GmCell(p: GmCellParams) -> h.Module:
         m.add(_pload(p, i_ff / 2)(d=m.outn, g=ff, s=m.vdd, b=m.vdd), name=f"mffn{k}")
         m.add(plvt(1.0, 0.35)(d=ff, g=m.en, s=m.vdd, b=m.vdd), name=f"mffoff{k}")
     i_load = i_side - cmff_current(p)
-    # loads: entirely CMFB-driven, mirrored 1:k from the CMFB diode
-    vcf, vcs = m.add(h.Signal(name="vcmfb")), m.add(h.Signal(name="vcsense"))
+    # loads: a static part from the bias's vbp (long, quiet) and a CMFB-steered part (short: small gate)
+    i_static, i_ctrl = p.static_share * i_load, (1 - p.static_share) * i_load
+    vcf = m.add(h.Signal(name="vcmfb"))
     for side, out in (("p", m.outp), ("n", m.outn)):
-        m.add(_pload(p, i_load)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"ml{side}")
-    # CMFB: two pairs, each tail 2 i_s; at balance the two reference devices give the diode 2 i_s = i_side / k
-    i_s = i_load / (2 * p.cmfb_mirror)
-    w_cm = max(0.42, round(i_s / p.j_cm, 2))
+        m.add(_pload(p, i_static)(d=out, g=m.vbp, s=m.vdd, b=m.vdd), name=f"mls{side}")
+        m.add(_pload(p, i_ctrl, fast=True)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"ml{side}")
+    # CMFB amplifier with gain: two pairs compare outp and outn with vcm; the sense devices' drains
+    # carry the pfet diode, the reference devices' drains are the high-impedance output vcmfb.  An
+    # output common mode that rises sends more current through the diode and less into the
+    # reference devices, so vcmfb rises and the steered loads supply less: negative feedback.
+    i_t = max(p.cmfb_share * i_side, p.i_t_min)
+    w_cm = max(0.42, round(i_t / 2 / p.j_cm, 2))
+    vcd = m.add(h.Signal(name="vcdiode"))
     for side, out in (("p", m.outp), ("n", m.outn)):
         cs, ct = m.add(h.Signal(name=f"cms{side}")), m.add(h.Signal(name=f"cmt{side}"))
-        m.add(nlvt(w_cm, p.l_pair)(d=vcs, g=out, s=cs, b=m.vss), name=f"mcm{side}s")
+        m.add(nlvt(w_cm, p.l_pair)(d=vcd, g=out, s=cs, b=m.vss), name=f"mcm{side}s")
         m.add(nlvt(w_cm, p.l_pair)(d=vcf, g=m.vcm, s=cs, b=m.vss), name=f"mcm{side}r")
-        m.add(nnat(max(0.42, round(p.w_nat_per_a * 2 * i_s, 2)), p.l_nat)(d=cs, g=m.vbn, s=ct, b=m.vss),
+        m.add(nnat(max(0.42, round(p.w_nat_per_a * i_t, 2)), p.l_nat)(d=cs, g=m.vbn, s=ct, b=m.vss),
               name=f"mcmt{side}")
         m.add(nlvt(1.0, 0.15)(d=ct, g=m.en, s=m.vss, b=m.vss), name=f"mcmsw{side}")
-    m.add(_pload(p, 2 * i_s)(d=vcf, g=vcf, s=m.vdd, b=m.vdd), name="mdcf")
-    m.add(_pload(p, 2 * i_s)(d=vcs, g=vcs, s=m.vdd, b=m.vdd), name="mdcs")
+    w_d = max(0.42, round(i_t / p.j_cmd, 2))
+    m.add(plvt(w_d, p.l_cmd)(d=vcd, g=vcd, s=m.vdd, b=m.vdd), name="mdcd")
+    m.add(plvt(w_d, p.l_cmd)(d=vcf, g=vcd, s=m.vdd, b=m.vdd), name="mdcm")
+    # CM Miller compensation: differentially these are capacitors to a quiet node (absorbed in C1, C2)
+    cc = mim_cc(p.c_comp)
+    m.add(cc(c0=vcf, c1=m.outp), name="ccp")
+    m.add(cc(c0=vcf, c1=m.outn), name="ccn")
     m.add(plvt(1.0, 0.35)(d=vcf, g=m.en, s=m.vdd, b=m.vdd), name="mpdcf")
-    m.add(plvt(1.0, 0.35)(d=vcs, g=m.en, s=m.vdd, b=m.vdd), name="mpdcs")
+    m.add(plvt(1.0, 0.35)(d=vcd, g=m.en, s=m.vdd, b=m.vdd), name="mpdcd")
     return m

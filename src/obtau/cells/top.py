@@ -101,8 +101,8 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     m = h.Module(name=TOP)
     for name in PINS:
         m.add(h.Inout(name=name))
-    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vcas", "vbn")}}
-    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, vbp=m.add(h.Signal(name="vbp")), **lines), name="xbias")
+    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vcas", "vbn")}}
+    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines), name="xbias")
     prev = (m.inp, m.inn)
     secs = section_params(d, tp, cell, cal)
     for k, sp in enumerate(secs, 1):
@@ -131,7 +131,7 @@ def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(),
     path.write_text(buf.getvalue())
 
 
-def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0.715, vgate: float = 0.44) -> str:
+def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0.715, vgate: float = 0.6) -> str:
     """A .nodeset line that starts the DC solution at the intended common-mode state.
 
     The pseudo-differential integrator loop also has a latched DC state (hand analysis,
@@ -143,7 +143,7 @@ def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0
         sec = f"{inst}.xxs{k}"
         vals += [f"v({sec}.{x})={vcm}" for x in ("v1p", "v1n", "v2p", "v2n")]
         for c in ("xxa", "xxb", "xxc"):
-            vals += [f"v({sec}.{c}.vcmfb)={vgate}", f"v({sec}.{c}.vcsense)={vgate}"]
+            vals += [f"v({sec}.{c}.vcmfb)={vgate}", f"v({sec}.{c}.vcdiode)={vgate}"]
         if k < n:
             vals += [f"v({inst}.o{k}p)={vcm}", f"v({inst}.o{k}n)={vcm}"]
     vals += [f"v(outp)={vcm}", f"v(outn)={vcm}"]
