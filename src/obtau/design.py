@@ -30,8 +30,10 @@ class FilterDesign:
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
-    cmfb_mirror: int = 8  # the CMFB diode is 1/k of the loads it drives: CMFB current = 1/k of the pair current
-    gm_id_cm: float = 15.0  # 1/V, CMFB sense devices
+    cmfb_share: float = 0.1  # CMFB amplifier: each of its two pairs' tail is this share of the side current
+    static_share: float = 0.7  # loads: this share static (long, from the replica), the rest CMFB-steered
+    gm_id_ctrl: float = 6.0  # 1/V, the steered (short) load devices
+    cmfb_gain: float = 30.0  # DC gain of the CMFB amplifier (L = 0.5 um pairs into an L = 1 um mirror)
     cmff_residual: float = 0.1  # a CM feedforward on the g12 input (the fallback) would leave this fraction
     bias_current: float = 30e-6  # A, constant-gm core, replica, start-up and enable logic
     dc_gain_min: float = 150.0  # required Gm/gout of every input pair (43.5 dB)
@@ -43,7 +45,8 @@ class FilterDesign:
 
     @property
     def cmfb_overhead(self) -> float:
-        return 1.0 / self.cmfb_mirror
+        """CMFB current over the cell's pair current: two tails of cmfb_share x I_side, over 2 I_side."""
+        return self.cmfb_share
 
     def noise_factor(self, n: float, gm_per_itot: float) -> float:
         """Output current noise of a pair and its load, in units of 8 k T Gm: (gamma + N)/(1 + N)

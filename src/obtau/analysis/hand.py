@@ -92,17 +92,17 @@ def cm_loops(d: FilterDesign, pr: dict | None = None) -> dict:
     """Common-mode loop gain of each section's integrator loop.
 
     Pseudo-differential pairs pass common mode: a CM step dv at a pair's input moves its output
-    side current by Gm dv.  Each cell's CMFB answers with G = (gm/Id)_cm x I_side / 2 (loads fully
-    CMFB-driven through a 1:k mirror, sense devices at gm/Id_cm with I_side/(2k) each).  The
-    A -> B -> A loop has two such inverting stages, so it is positive feedback with
-    T = (sum Gm_A / G_A)(sum Gm_B / G_B); it must stay well below 1 or the common mode latches."""
+    side current by Gm dv.  Each cell's CMFB answers with G = A_cmfb x gm_ctrl, the amplifier's
+    gain times the transconductance of the steered share of the loads.  The A -> B -> A loop has
+    two such inverting stages, so it is positive feedback with T = (g12/G_A)(g21/G_B); it must
+    stay well below 1 or the common mode latches."""
     pr = pr or pair(d)
     net = filter_network(d)
     g_cm = {}
     for name, gms in net.cells().items():
         sgm = sum(g.g for g in gms)
         i_side = sgm / pr["gm_per_itot"] / 2.0
-        g_cm[name] = (sgm, d.gm_id_cm * i_side / 2.0)
+        g_cm[name] = (sgm, d.cmfb_gain * d.gm_id_ctrl * (1 - d.static_share) * i_side)
     loops, loops_ff = {}, {}
     for k, sv in enumerate(sections(d), 1):
         (sa, ga), (sb, gb) = g_cm[f"A{k}"], g_cm[f"B{k}"]
@@ -424,37 +424,42 @@ def render(d: FilterDesign = FilterDesign()) -> str:
               [[n, str(k), f"{p*1e6:.1f}", f"{cm*1e6:.1f}"] for n, k, p, cm in cur["cells"]])
     L += [
         "",
-        f"Current of a pair = Gm / {cur['per_tail']:.2f} /V (the simulated reference pair); CMFB at 1/k = {100*d.cmfb_overhead:.1f} % of its cell; bias core,",
+        f"Current of a pair = Gm / {cur['per_tail']:.2f} /V (the simulated reference pair); CMFB amplifier {100*d.cmfb_overhead:.0f} % of its cell; bias core,",
         "replica, start-up and "
         f"enable logic {d.bias_current*1e6:.0f} uA. Total {cur['total_a']*1e6:.0f} uA against {arow.limit:g} uA",
         f"({100*cur['total_a']/(arow.limit*1e-6):.0f} %).",
         "",
         "Common mode. A pseudo-differential pair passes its input common mode to its output current (Gm per",
         "side), so each cell's CMFB must absorb the common-mode error of the cells feeding it. Inside a section,",
-        "cell A feeds cell B and B feeds A (through g12): two inverting common-mode stages, a positive loop. The",
-        "loads are driven entirely by the CMFB through a 1:k mirror, so a cell's common-mode conductance is",
-        f"G = (gm/Id)_cm I_side/2, with (gm/Id)_cm = {d.gm_id_cm:g}, independent of k; k only sets the CMFB current (1/k).",
+        "cell A feeds cell B and B feeds A (through g12): two inverting common-mode stages, a positive loop.",
+        "The transistor-level work of milestone 2 went through three CMFB forms, and the budget above is the",
+        "third's: (1) a quarter of the load steered by a diode-loaded CMFB ran out of range and latched V1 and",
+        "V2 to the rails; (2) the whole long (L = 8 um) load steered through a diode mirror had enough range but",
+        "its gate pole (the load's fT/3, well under 1 MHz) sat far below the loop's crossover, and the second",
+        "section's common mode relaxed with a period of about 1 us; (3) an amplifier with gain (two pairs into a",
+        f"pfet mirror, output at high impedance) steers a short, fast {100*(1-d.static_share):.0f} % share of the loads, the",
+        f"other {100*d.static_share:.0f} % is static from the replica, and Miller capacitors from the amplifier output to both",
+        "outputs (a common-mode node, so differentially they are capacitance to a quiet node, absorbed in C1 and",
+        "C2) split the loop's poles. Its common-mode conductance is G = A_cmfb gm_ctrl, with A_cmfb about"
+        f" {d.cmfb_gain:g} and gm_ctrl",
+        f"the steered share's transconductance at gm/Id = {d.gm_id_ctrl:g}; its current is {100*d.cmfb_overhead:g} % of the cell's.",
         "",
     ]
     cml = cm_loops(d, pr)
-    L += _tbl(["cell", "sum Gm in (uS)", "G_cm (uS)", "ratio"],
-              [[n, f"{a*1e6:.0f}", f"{b*1e6:.0f}", f"{a/b:.2f}"] for n, (a, b) in cml["cells"].items()])
+    L += _tbl(["cell", "sum Gm in (uS)", "G_cm (uS)", "sum Gm / G_cm"],
+              [[n, f"{a*1e6:.0f}", f"{b*1e6:.0f}", f"{a/b:.3f}"] for n, (a, b) in cml["cells"].items()])
     L += [
         "",
-        "The loop runs from V2 back to V1 only through A's g12 input, so its small-signal gain is",
-        "T = (g12/G_A)(g21/G_B): " + ", ".join(f"section {k}: {t:.2f}" for k, t in cml["loops"].items()) + ".",
-        "Below 1 is not enough. A pseudo-differential pair's common-mode current is unbounded (square law) while",
-        "a CMFB's correction saturates, so a second, latched DC state exists: V1 at ground, B's pair off, V2 at",
-        "VDD, A's g12 pair hard on. The first transistor-level section (milestone 2 work in progress) shows it:",
-        "ngspice's operating point lands there even from a nodeset at the intended state. Cell A therefore gets a",
-        "common-mode feedforward on its g12 input: a replica pair of devices on V2p and V2n, summed into a pfet",
-        "diode that mirrors half of their current into each output, supplies exactly the common-mode current the",
-        "g12 pair draws, at any level, and leaves its differential current alone. That bounds the loop in large",
-        f"signal too; with {100*d.cmff_residual:g} % left uncancelled (matching) the small-signal T becomes "
-        + ", ".join(f"{t:.2f}" for t in cml["loops_ff"].values()) + ".",
-        "Its current, the g12 pairs' again, is in the table above. The summer cells close no such loop (their gL",
-        "pair feeds back their own common mode, negatively). Whether the feedforward removes the latched state",
-        "over corners is a milestone 2 check (a power-up transient at every corner).",
+        "The A-B loop runs from V2 back to V1 only through A's g12 input: T = (g12/G_A)(g21/G_B) = "
+        + ", ".join(f"{t:.4f}" for t in cml["loops"].values()) + ".",
+        "A small T is not enough on its own: a pseudo-differential pair's common-mode current is unbounded",
+        "(square law) while a CMFB's correction saturates, so a latched state can exist in large signal. Cell",
+        "A therefore also has a common-mode feedforward on its g12 input (a replica pair on V2p and V2n into a",
+        "pfet diode that mirrors half its current into each output), which supplies the common-mode current",
+        f"the g12 pair draws at any level; its current is in the table above. With {100*d.cmff_residual:g} % left",
+        "uncancelled, T = " + ", ".join(f"{t:.5f}" for t in cml["loops_ff"].values()) + ". The summer cells",
+        "close no such loop (their gL pair feeds back their own common mode, negatively). Whether every corner",
+        "powers up into the intended state is the enable bench's job at milestone 2.",
         "",
     ]
     h3 = hd3(d, pr)

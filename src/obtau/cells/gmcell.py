@@ -8,18 +8,20 @@ a pseudo-differential pair (no tail, see docs/hand_analysis.md section 4):
 * each source to ground through an nfet_01v8_lvt in triode, gate `en`: the source
   degeneration when enabled and the power-down switch when not.
 
-Per output side: an nfet_01v8_lvt cascode (gate vcas) and a pfet_01v8_lvt load
-driven entirely by the CMFB (a static share ran out of CMFB range; see the hand
-analysis, section 7).
+Per output side: an nfet_01v8_lvt cascode (gate vcas), a static pfet_01v8_lvt load
+(long, gate vbp from the bias's replica) and a short pfet_01v8_lvt load that the
+CMFB steers.
 
-CMFB: two nfet_01v8_lvt pairs, each with an nfet_03v3_nvt tail and an enable
-switch, compare outp and outn with vcm; the reference-side drains feed a pfet
-diode that mirrors 1:k into the loads (an output common mode that rises
-steals current from that diode and lowers the loads' current: negative feedback);
-the sense-side drains return through a matching diode.  `en` low also pulls both
-diodes, and so the controlled loads, to VDD.  The common mode of every node is
-vcm, the gate voltage of the bias's replica device, so the input devices carry
-the replica's current density.
+CMFB: an amplifier with gain.  Two nfet_01v8_lvt pairs, each with an nfet_03v3_nvt
+tail and an enable switch, compare outp and outn with vcm; the sense devices'
+drains carry a pfet diode, the reference devices' drains are the high-impedance
+output vcmfb that drives the steered loads (a rising output common mode raises
+vcmfb: negative feedback).  MIM capacitors from vcmfb to each output compensate
+the loop (Miller); differentially they are capacitance to a quiet node.  Common
+mode feedforward (optional, per input): a replica pair on the same inputs into a
+pfet diode that mirrors half its current into each output.  `en` low pulls the
+CMFB nodes, and so the steered loads, to VDD; the bias parks vbp at VDD.  See
+docs/hand_analysis.md sections 4 and 7 for why each piece is there.
 """
 
 import math

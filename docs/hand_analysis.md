@@ -167,11 +167,11 @@ signal and shrinks gy, at the cost of larger signals at the pairs V1 feeds. At t
 
 | V1 peak | V2 peak | noise (uVrms) | current (uA) | worst in-band HD3 (dBc) | largest pair input (mV) |
 |---|---|---|---|---|---|
-| 1 | 1 | 451 | 394 | -44.8 | 100 |
-| 1.5 | 1 | 357 | 417 | -45.6 | 140 |
-| 2 | 1 | 309 | 456 | -46.6 | 186 |
-| 2 | 2 | 293 | 385 | -34.0 | 200 |
-| 2.5 | 1 | 280 | 500 | -40.1 | 233 |
+| 1 | 1 | 451 | 387 | -44.8 | 100 |
+| 1.5 | 1 | 357 | 410 | -45.6 | 140 |
+| 2 | 1 | 309 | 448 | -46.6 | 186 |
+| 2 | 2 | 293 | 378 | -34.0 | 200 |
+| 2.5 | 1 | 280 | 491 | -40.1 | 233 |
 
 Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 1/(capacitance), with current in proportion (section 14).
@@ -180,45 +180,49 @@ Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 
 | cell | pairs | pairs (uA) | CMFB and CMFF (uA) |
 |---|---|---|---|
-| A1 | 3 | 82.4 | 43.3 |
-| B1 | 1 | 16.5 | 2.1 |
-| C1 | 3 | 60.9 | 7.6 |
-| A2 | 3 | 82.4 | 43.3 |
-| B2 | 1 | 16.5 | 2.1 |
-| C2 | 3 | 60.9 | 7.6 |
+| A1 | 3 | 82.4 | 41.2 |
+| B1 | 1 | 16.5 | 1.6 |
+| C1 | 3 | 60.9 | 6.1 |
+| A2 | 3 | 82.4 | 41.2 |
+| B2 | 1 | 16.5 | 1.6 |
+| C2 | 3 | 60.9 | 6.1 |
 
-Current of a pair = Gm / 3.94 /V (the simulated reference pair); CMFB at 1/k = 12.5 % of its cell; bias core,
-replica, start-up and enable logic 30 uA. Total 456 uA against 500 uA
-(91 %).
+Current of a pair = Gm / 3.94 /V (the simulated reference pair); CMFB amplifier 10 % of its cell; bias core,
+replica, start-up and enable logic 30 uA. Total 448 uA against 500 uA
+(90 %).
 
 Common mode. A pseudo-differential pair passes its input common mode to its output current (Gm per
 side), so each cell's CMFB must absorb the common-mode error of the cells feeding it. Inside a section,
-cell A feeds cell B and B feeds A (through g12): two inverting common-mode stages, a positive loop. The
-loads are driven entirely by the CMFB through a 1:k mirror, so a cell's common-mode conductance is
-G = (gm/Id)_cm I_side/2, with (gm/Id)_cm = 15, independent of k; k only sets the CMFB current (1/k).
+cell A feeds cell B and B feeds A (through g12): two inverting common-mode stages, a positive loop.
+The transistor-level work of milestone 2 went through three CMFB forms, and the budget above is the
+third's: (1) a quarter of the load steered by a diode-loaded CMFB ran out of range and latched V1 and
+V2 to the rails; (2) the whole long (L = 8 um) load steered through a diode mirror had enough range but
+its gate pole (the load's fT/3, well under 1 MHz) sat far below the loop's crossover, and the second
+section's common mode relaxed with a period of about 1 us; (3) an amplifier with gain (two pairs into a
+pfet mirror, output at high impedance) steers a short, fast 30 % share of the loads, the
+other 70 % is static from the replica, and Miller capacitors from the amplifier output to both
+outputs (a common-mode node, so differentially they are capacitance to a quiet node, absorbed in C1 and
+C2) split the loop's poles. Its common-mode conductance is G = A_cmfb gm_ctrl, with A_cmfb about 30 and gm_ctrl
+the steered share's transconductance at gm/Id = 6; its current is 10 % of the cell's.
 
-| cell | sum Gm in (uS) | G_cm (uS) | ratio |
+| cell | sum Gm in (uS) | G_cm (uS) | sum Gm / G_cm |
 |---|---|---|---|
-| A1 | 325 | 309 | 1.05 |
-| B1 | 65 | 62 | 1.05 |
-| C1 | 240 | 228 | 1.05 |
-| A2 | 325 | 309 | 1.05 |
-| B2 | 65 | 62 | 1.05 |
-| C2 | 240 | 228 | 1.05 |
+| A1 | 325 | 2226 | 0.146 |
+| B1 | 65 | 445 | 0.146 |
+| C1 | 240 | 1644 | 0.146 |
+| A2 | 325 | 2226 | 0.146 |
+| B2 | 65 | 445 | 0.146 |
+| C2 | 240 | 1644 | 0.146 |
 
-The loop runs from V2 back to V1 only through A's g12 input, so its small-signal gain is
-T = (g12/G_A)(g21/G_B): section 1: 0.44, section 2: 0.44.
-Below 1 is not enough. A pseudo-differential pair's common-mode current is unbounded (square law) while
-a CMFB's correction saturates, so a second, latched DC state exists: V1 at ground, B's pair off, V2 at
-VDD, A's g12 pair hard on. The first transistor-level section (milestone 2 work in progress) shows it:
-ngspice's operating point lands there even from a nodeset at the intended state. Cell A therefore gets a
-common-mode feedforward on its g12 input: a replica pair of devices on V2p and V2n, summed into a pfet
-diode that mirrors half of their current into each output, supplies exactly the common-mode current the
-g12 pair draws, at any level, and leaves its differential current alone. That bounds the loop in large
-signal too; with 10 % left uncancelled (matching) the small-signal T becomes 0.04, 0.04.
-Its current, the g12 pairs' again, is in the table above. The summer cells close no such loop (their gL
-pair feeds back their own common mode, negatively). Whether the feedforward removes the latched state
-over corners is a milestone 2 check (a power-up transient at every corner).
+The A-B loop runs from V2 back to V1 only through A's g12 input: T = (g12/G_A)(g21/G_B) = 0.0085, 0.0085.
+A small T is not enough on its own: a pseudo-differential pair's common-mode current is unbounded
+(square law) while a CMFB's correction saturates, so a latched state can exist in large signal. Cell
+A therefore also has a common-mode feedforward on its g12 input (a replica pair on V2p and V2n into a
+pfet diode that mirrors half its current into each output), which supplies the common-mode current
+the g12 pair draws at any level; its current is in the table above. With 10 % left
+uncancelled, T = 0.00085, 0.00085. The summer cells
+close no such loop (their gL pair feeds back their own common mode, negatively). Whether every corner
+powers up into the intended state is the enable bench's job at milestone 2.
 
 ## 8. Distortion at 200 mVppd, 2 MHz
 
@@ -333,17 +337,17 @@ and MIM corner (nom, low, high), composed from `continuous/parameters_*`, at VDD
 ## 14. Limits in force
 
 Every row keeps the brief's figure except the one below. The noise and the current rows cannot both hold
-at the brief's figures with this topology: at 456 uA (limit 500 uA) the thermal
+at the brief's figures with this topology: at 448 uA (limit 500 uA) the thermal
 output noise is 309 uVrms while the worst in-band HD3 is held at -46.6 dBc;
 meeting 250 uVrms needs (noise/250)^2 = 1.53 times the capacitance
-and pair current, 680 uA, over the current limit. Larger internal swings
+and pair current, 668 uA, over the current limit. Larger internal swings
 trade the noise back against HD3 (sections 6 and 8).
 
 | row | brief | in force | reason |
 |---|---|---|---|
-| noise | 250 uVrms | 340 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, HD3 is held below -43 dBc over every in-band tone, and the pseudo-differential cells need CMFB and a common-mode feedforward whose current counts against the budget; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 309 uVrms at 456 uA (kT/C floor about 142 uVrms). 250 uVrms would need about 1.53x the capacitance and pair current (about 680 uA). The sensor node's current is kept and the noise is relaxed: 340 uVrms leaves 21 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.4 dB. |
+| noise | 250 uVrms | 340 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, HD3 is held below -43 dBc over every in-band tone, and the pseudo-differential cells need a CMFB amplifier and a common-mode feedforward whose current counts against the budget; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 309 uVrms at 448 uA (kT/C floor about 142 uVrms). 250 uVrms would need about 1.53x the capacitance and pair current (about 670 uA). The sensor node's current is kept and the noise is relaxed: 340 uVrms leaves 21 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.4 dB. |
 
-Margins by this analysis: noise 309 of 340 uVrms, current 456 of
+Margins by this analysis: noise 309 of 340 uVrms, current 448 of
 500 uA, HD3 -49.4 dBc (worst tone -46.6), enable 0.31 us, off current
 4 nA, area 0.070 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
