@@ -125,6 +125,30 @@ def cmd_sim(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_corners(args: argparse.Namespace) -> int:
+    import json
+
+    from .benches import ac, ngspice
+    from .signoff import corners
+
+    cs = corners.matrix()
+    res = ac.run_corners(cs, args.form)
+    print(f"{'condition':34s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s}")
+    for r in res:
+        print(f"{r['corner']:34s} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}")
+    for key, worst in (("swing_pct", min), ("linearity_pct", max), ("ripple_db", max)):
+        w = worst(res, key=lambda r: r[key])
+        print(f"worst {key}: {w[key]:.2f} at {w['corner']}")
+    out = ngspice.BUILD / "results" / "ac_corners_untrimmed.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"))
+    out.write_text(json.dumps({"bench": "ac_corners_untrimmed", "figures": [
+        {"row": row, "value": float(r[key]), "condition": r["corner"] + " (untrimmed)"} for r in res for row, key in rows]},
+        indent=1))
+    print(f"written to {out}")
+    return 0
+
+
 def cmd_check(args: argparse.Namespace) -> int:
     from .signoff import check
 
@@ -152,6 +176,9 @@ def build_parser() -> argparse.ArgumentParser:
     sm = sub.add_parser("sim", help="transistor-level AC bench at typical (milestone 2, in progress)")
     sm.add_argument("--form", choices=("short", "full"), default="short")
     sm.set_defaults(func=cmd_sim)
+    co = sub.add_parser("corners", help="AC bench over the full corner matrix, untrimmed (milestone 2, in progress)")
+    co.add_argument("--form", choices=("short", "full"), default="short")
+    co.set_defaults(func=cmd_corners)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     c.set_defaults(func=cmd_check)

@@ -85,3 +85,26 @@ def run_typical(form: str = "short", progress=print) -> dict:
     res.mkdir(parents=True, exist_ok=True)
     (res / "ac_tt_schematic.json").write_text(json.dumps(out, indent=1))
     return {k: v for k, v in fig.items() if k not in ("f", "h")}
+
+
+def run_corners(corners, form: str = "short", progress=print) -> list[dict]:
+    """The AC bench on the netlist that run_typical calibrated (build/sim/tt), at each corner."""
+    from ..cells import top
+    from ..signoff.corners import library
+
+    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
+    if not src.exists():
+        raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
+    runs = []
+    for c in corners:
+        folder = ngspice.BUILD / "corners" / c.tag
+        folder.mkdir(parents=True, exist_ok=True)
+        dk = deck(form, str(src), top.TOP, f".include {library(c)}", c.vdd, c.temp, nodeset=top.nodeset())
+        runs.append(ngspice.Run(c.name, folder, dk))
+    progress(f"AC bench ({form}) at {len(runs)} conditions on {__import__('os').cpu_count()} cores")
+    ngspice.run_many(runs, progress=progress)
+    out = []
+    for c, r in zip(corners, runs):
+        fig = figures(r.folder)
+        out.append({"corner": c.name, **{k: v for k, v in fig.items() if k not in ("f", "h")}})
+    return out
