@@ -9,7 +9,7 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim sim-tt check test clean
+.PHONY: all venv synth hand ideal sim sim-tt corners check test clean
 
 all: synth hand ideal check
 
@@ -42,6 +42,10 @@ sim: ideal
 # Milestone 2 in progress: the transistor-level filter at typical (cells calibrated, AC bench)
 sim-tt: venv
 	$(OBTAU) sim --form short
+
+# Milestone 2 in progress: the AC bench over the full corner matrix, untrimmed (needs sim-tt first)
+corners: sim-tt
+	$(OBTAU) corners --form short
 
 # Every measured figure against the specification
 check: venv

@@ -39,14 +39,16 @@ Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
 | `make hand` | `docs/hand_analysis.md` (runs small ngspice device decks) |
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
 | `make sim-tt` | milestone 2 in progress: calibrates the cells, runs the transistor-level benches at typical (AC, supply current, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
+| `make corners` | milestone 2 in progress: the AC bench over all 180 FET x resistor x MIM x supply x temperature conditions, untrimmed (no trim exists yet) |
 | `make check` | the specification table from `build/results/*.json` |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
 `obtau ideal [--form short|full]`, `obtau sim [--form short|full]`, `obtau check [--require-all]`.
 
-`make` does not run `sim-tt` yet: the transistor-level filter meets the AC rows at typical but not
-yet noise, HD3 and enable (a common-mode relaxation in the second section; see the issue notes), and
-`make` must stay green. Run `make sim-tt && make check` to see where it stands.
+`make` does not run `sim-tt` yet: at typical the transistor-level filter meets every AC row, current,
+off current and enable, but not yet noise (385 against 340 uVrms) or HD3 (-39.5 against -40 dBc),
+and over the corners it has no trim yet; `make` must stay green. Run `make sim-tt && make check` (or
+`make corners && make check`) to see where it stands.
 
 ## Packages
 
