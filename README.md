@@ -45,9 +45,8 @@ Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
 `obtau ideal [--form short|full]`, `obtau sim [--form short|full]`, `obtau check [--require-all]`.
 
-`make` does not run `sim-tt` yet: at typical the transistor-level filter meets every AC row, current,
-off current and enable, but not yet noise (385 against 340 uVrms) or HD3 (-39.5 against -40 dBc),
-and over the corners it has no trim yet; `make` must stay green. Run `make sim-tt && make check` (or
+`make` does not run `sim-tt` yet: the transistor-level filter does not yet meet every row at typical,
+and over the corners it has no trim yet, while `make` must stay green. Run `make sim-tt && make check` (or
 `make corners && make check`) to see where it stands.
 
 ## Packages
