@@ -186,6 +186,9 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
+    import signal
+
+    signal.signal(signal.SIGPIPE, signal.SIG_DFL)  # `obtau ... | head` ends quietly, as a shell tool should
     np.seterr(all="ignore")
     args = build_parser().parse_args(argv)
     return args.func(args)
