@@ -14,12 +14,15 @@ FORMS = {"short": 401, "full": 2001}
 
 
 def deck(form: str, dut: str, dut_name: str, corner_lib: str, vdd: float, temp: float, options: str = "",
-         nodeset: str = "") -> str:
+         nodeset: str = "", trim: int | None = None) -> str:
+    from ..cells import top
+
     t = specification.target()
     points = FORMS[form]
     return ngspice.render(
         "ac.spice", form=form, models=corner_lib, dut=dut, dut_name=dut_name, vdd=vdd, options=options, temp=temp,
-        nodeset=nodeset,
+        nodeset=nodeset, trim_pins=top.trim_pins(), trim_sources=top.trim_sources(
+            top.TRIM_MID if trim is None else trim, vdd),
         points=points, fstart=f"{t['band_hi_hz'] / (points - 1) * 0.5:.6g}", fstop=f"{2 * t['band_hi_hz']:.6g}",
     )
 

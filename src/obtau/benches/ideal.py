@@ -22,6 +22,8 @@ def deck(form: str, dut_path: str) -> str:
         vdd=spec["conditions"]["vdd_nom"],
         options="",
         nodeset="",
+        trim_pins="",
+        trim_sources="",
         temp=spec["conditions"]["temp_nom"],
         points=points,
         fstart=f"{t['band_hi_hz'] / (points - 1) * 0.5:.6g}",

@@ -26,11 +26,15 @@ class Condition:
     vdd: float
     temp: float
     options: str = ""
+    trim: int | None = None  # the trim code (None: the mid code)
 
 
 def _common(cond: Condition, dut: str, dut_name: str, nodeset: str) -> dict:
+    from ..cells import top
+
+    code = top.TRIM_MID if cond.trim is None else cond.trim
     return dict(models=cond.models, dut=dut, dut_name=dut_name, vdd=cond.vdd, temp=cond.temp, nodeset=nodeset,
-                options=cond.options)
+                options=cond.options, trim_pins=top.trim_pins(), trim_sources=top.trim_sources(code, cond.vdd))
 
 
 def _printed(log: Path, name: str) -> float:

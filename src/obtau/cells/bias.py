@@ -33,6 +33,9 @@ class BiasParams:
     rx_l = h.Param(dtype=float, desc="um, xhigh_po length", default=2.5)
     rn_w = h.Param(dtype=float, desc="um, n-diffusion width", default=0.5)
     rn_l = h.Param(dtype=float, desc="um, n-diffusion length", default=50.0)
+    trim_bits = h.Param(dtype=int, desc="bits of the resistor trim", default=4)
+    trim_step = h.Param(dtype=float, desc="trim LSB as a fraction of the nominal resistor", default=0.04)
+    trim_mid = h.Param(dtype=int, desc="the code at which the resistor is nominal", default=8)
     w_pmir = h.Param(dtype=float, desc="um, pfet mirror unit width (carries i_ref)", default=4.0)
     l_pmir = h.Param(dtype=float, desc="um, pfet mirror length", default=2.0)
     # replica of the cells' reference pair, scaled to the replica current
@@ -58,6 +61,8 @@ def Bias(p: BiasParams) -> h.Module:
     m = h.Module()
     for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn"):
         m.add(h.Inout(name=name))
+    for i in range(p.trim_bits):
+        m.add(h.Inout(name=f"trim{i}"))
     vdd, vss, en = m.vdd, m.vss, m.en
     enb = m.add(h.Signal(name="enb"))
     m.add(plvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
@@ -68,8 +73,23 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(_mirror(p, 1.0)(d=vn1, g=vpg, s=vdd, b=vdd), name="mp2")
     m.add(nlvt(p.w1, p.l1)(d=vn1, g=vn1, s=sw1, b=vss), name="mn1")
     m.add(nlvt(p.w1, p.l1, m=p.k)(d=vpg, g=vn1, s=s2, b=vss), name="mn2")
-    m.add(RXHIGH(ResParams(w=p.rx_w, l=p.rx_l))(r0=s2, r1=rmid, sub=vss), name="rx")
-    m.add(RND(ResParams(w=p.rn_w, l=p.rn_l))(t1=rmid, t2=sw2, b=vss), name="rn")
+    # bias resistor: a base composite (xhigh_po + n-diffusion, TC-cancelling ratio) and binary trim
+    # segments of the same composite; trim bit i high shorts segment i (2^i LSBs), so the resistor is
+    # R(code) = R_nom (1 + step (max_code - code - (max_code - mid))) and gm ~ 1/R rises with the code
+    n_max = 2**p.trim_bits - 1
+    base = 1.0 - p.trim_step * (n_max - p.trim_mid)
+    m.add(RXHIGH(ResParams(w=p.rx_w, l=round(p.rx_l * base, 3)))(r0=s2, r1=rmid, sub=vss), name="rx")
+    node = m.add(h.Signal(name="rt0"))
+    m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * base, 3)))(t1=rmid, t2=node, b=vss), name="rn")
+    for i in range(p.trim_bits):
+        mid, nxt = m.add(h.Signal(name=f"rtm{i}")), (m.add(h.Signal(name=f"rt{i + 1}")) if i < p.trim_bits - 1 else sw2)
+        k = p.trim_step * 2**i
+        # the same xhigh_po and n-diffusion split, at widths that keep each segment a few squares
+        m.add(RXHIGH(ResParams(w=round(p.rx_w * 7.25, 3), l=round(p.rx_l * 7.25 * k, 3)))(r0=node, r1=mid, sub=vss),
+              name=f"rxt{i}")
+        m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * k, 3)))(t1=mid, t2=nxt, b=vss), name=f"rnt{i}")
+        m.add(nlvt(20.0, 0.15)(d=node, g=m.get(f"trim{i}"), s=nxt, b=vss), name=f"mtrim{i}")
+        node = nxt
     m.add(nlvt(4.0, 0.15)(d=sw1, g=en, s=vss, b=vss), name="msw1")
     m.add(nlvt(4.0, 0.15)(d=sw2, g=en, s=vss, b=vss), name="msw2")
     m.add(plvt(1.0, 0.35)(d=vpg, g=en, s=vdd, b=vdd), name="mpoff")

@@ -23,14 +23,16 @@ C_BIG = 1e-9  # F per side: turns the output into an integrator whose slope give
 
 def _wrapper(cell: GmCellParams, bias) -> h.Module:
     m = h.Module(name="calwrap")
-    for n in ("vdd", "vss", "en", "outp", "outn", "vcmo"):
+    for n in ("vdd", "vss", "en", "outp", "outn", "vcmo", "trimhi", "trimlo"):
         m.add(h.Inout(name=n))
     ins = []
     for k in range(len(cell.gms)):
         ins += [m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n"))]
     vss = m.vss
     lines = {n: m.add(h.Signal(name=n)) for n in ("vbp", "vcas", "vbn")}
-    m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines), name="xb")
+    # the bias at its mid trim code (the cells are characterised at the nominal resistor)
+    trims = {f"trim{i}": (m.trimhi if bias.trim_mid >> i & 1 else m.trimlo) for i in range(bias.trim_bits)}
+    m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **trims), name="xb")
     conns = {f"in{k}{s}": m.get(f"in{k}{s}") for k in range(len(cell.gms)) for s in "pn"}
     m.add(GmCell(cell)(outp=m.outp, outn=m.outn, vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **conns),
           name="xc")
@@ -54,7 +56,7 @@ def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: fl
     h.netlist(_wrapper(cell, bias), buf, fmt="spice")
     (folder / "cell.spice").write_text(buf.getvalue())
     n = len(cell.gms)
-    pins = "vdd 0 en outp outn vcmo " + " ".join(f"in{k}p in{k}n" for k in range(n))
+    pins = "vdd 0 en outp outn vcmo vdd 0 " + " ".join(f"in{k}p in{k}n" for k in range(n))
     runs = []
     inputs = []
     for k in range(n):

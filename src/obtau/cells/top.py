@@ -8,7 +8,21 @@ from .biquad import Section, SectionParams
 from .gmcell import GmCellParams
 
 TOP = "obtau"
-PINS = ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm")  # vcm: the input common mode the driver must use
+TRIM_BITS = 4
+TRIM_MID = 8  # the code at which the bias resistor is nominal
+# vcm: the input common mode the driver must use; trim0..3: the bias resistor trim code (trim0 is the LSB)
+PINS = ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm") + tuple(f"trim{i}" for i in range(TRIM_BITS))
+
+
+def trim_pins() -> str:
+    return " ".join(f"trim{i}" for i in range(TRIM_BITS))
+
+
+def trim_sources(code: int, vdd: float) -> str:
+    """Bench sources that set the trim pins to `code` (ideal: the trim is static digital)."""
+    if not 0 <= code < 2**TRIM_BITS:
+        raise ValueError(f"trim code {code} out of range")
+    return "\n".join(f"vtrim{i} trim{i} 0 {vdd if code >> i & 1 else 0}" for i in range(TRIM_BITS))
 
 
 @h.paramclass
@@ -102,7 +116,8 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     for name in PINS:
         m.add(h.Inout(name=name))
     lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vcas", "vbn")}}
-    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines), name="xbias")
+    trims = {f"trim{i}": m.get(f"trim{i}") for i in range(TRIM_BITS)}
+    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines, **trims), name="xbias")
     prev = (m.inp, m.inn)
     secs = section_params(d, tp, cell, cal)
     for k, sp in enumerate(secs, 1):
@@ -117,7 +132,7 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
 def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams]:
     cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
                         w_deg=d.w_deg, l_deg=d.l_deg, l_load=d.l_load)
-    bias = BiasParams(w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"],
+    bias = BiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"],
                       l_load=d.l_load, j_load=cell.j_load)
     return cell, bias
 
@@ -162,7 +177,8 @@ def node_levels(folder, d: FilterDesign = FilterDesign(), corner_lib: str = "", 
         names += [f"v(xdut.xxs{k}.v1p)", f"v(xdut.xxs{k}.v2p)"]
         names += [f"v(xdut.o{k}p)"] if k < n else ["v(outp)"]
     deck = ngspice.render("op.spice", form="op", models=corner_lib, dut="obtau.spice", dut_name=TOP, vdd=vdd,
-                          nodeset=nodeset(d), temp=temp, nodes=" ".join(names))
+                          nodeset=nodeset(d), temp=temp, nodes=" ".join(names), trim_pins=trim_pins(),
+                          trim_sources=trim_sources(TRIM_MID, vdd))
     ngspice.run(ngspice.Run("op", folder, deck))
     vals = {}
     for line in (folder / "ngspice.log").read_text().splitlines():

@@ -11,7 +11,8 @@ ven en 0 $vdd
 ecm cm 0 vcmo 0 1
 vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac 0.5 180
-xdut inp inn outp outn vdd vss en vcmo $dut_name
+$trim_sources
+xdut inp inn outp outn vdd vss en vcmo $trim_pins $dut_name
 $options
 $nodeset
 .temp $temp

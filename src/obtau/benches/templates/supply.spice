@@ -8,7 +8,8 @@ ven en 0 $en
 ecm cm 0 vcmo 0 1
 vinp inp cm 0
 vinn inn cm 0
-xdut inp inn outp outn vdd vss en vcmo $dut_name
+$trim_sources
+xdut inp inn outp outn vdd vss en vcmo $trim_pins $dut_name
 $nodeset
 .temp $temp
 .control

@@ -8,7 +8,8 @@ ven en 0 $en_source
 ecm cm 0 vcmo 0 1
 vinp inp cm sin(0 $amp $ftone)
 vinn inn cm sin(0 -$amp $ftone)
-xdut inp inn outp outn vdd vss en vcmo $dut_name
+$trim_sources
+xdut inp inn outp outn vdd vss en vcmo $trim_pins $dut_name
 $options
 $nodeset
 .temp $temp
