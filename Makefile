@@ -43,9 +43,10 @@ sim: ideal
 sim-tt: venv
 	$(OBTAU) sim --form short
 
-# Milestone 2 in progress: the AC bench over the full corner matrix, untrimmed (needs sim-tt first)
+# Milestone 2 in progress: the AC bench over the full corner matrix, with the production trim code
+# of each process corner (needs sim-tt first)
 corners: sim-tt
-	$(OBTAU) corners --form short
+	$(OBTAU) corners --form short --trim
 
 # Every measured figure against the specification
 check: venv

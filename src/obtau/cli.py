@@ -129,22 +129,27 @@ def cmd_corners(args: argparse.Namespace) -> int:
     import json
 
     from .benches import ac, ngspice
-    from .signoff import corners
+    from .signoff import corners, trim
 
     cs = corners.matrix()
-    res = ac.run_corners(cs, args.form)
-    print(f"{'condition':34s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s}")
+    codes = None
+    if args.trim:
+        process = sorted({(c.fet, c.res, c.cap) for c in cs})
+        codes = trim.choose([corners.Corner(f, r, k, 0, 0) for f, r, k in process])
+    res = ac.run_corners(cs, args.form, codes=codes)
+    tag = "trimmed" if args.trim else "untrimmed"
+    print(f"{'condition':30s} {'code':>4s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s}")
     for r in res:
-        print(f"{r['corner']:34s} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}")
-    for key, worst in (("swing_pct", min), ("linearity_pct", max), ("ripple_db", max)):
+        print(f"{r['corner']:30s} {r['code']:4d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}")
+    for key, worst in (("swing_pct", min), ("swing_pct", max), ("linearity_pct", max), ("ripple_db", max)):
         w = worst(res, key=lambda r: r[key])
-        print(f"worst {key}: {w[key]:.2f} at {w['corner']}")
-    out = ngspice.BUILD / "results" / "ac_corners_untrimmed.json"
+        print(f"{worst.__name__} {key}: {w[key]:.2f} at {w['corner']} (code {w['code']})")
+    out = ngspice.BUILD / "results" / f"ac_corners_{tag}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"))
-    out.write_text(json.dumps({"bench": "ac_corners_untrimmed", "figures": [
-        {"row": row, "value": float(r[key]), "condition": r["corner"] + " (untrimmed)"} for r in res for row, key in rows]},
-        indent=1))
+    out.write_text(json.dumps({"bench": f"ac_corners_{tag}", "figures": [
+        {"row": row, "value": float(r[key]), "condition": f"{r['corner']} ({tag}, code {r['code']})"}
+        for r in res for row, key in rows]}, indent=1))
     print(f"written to {out}")
     return 0
 
@@ -176,8 +181,9 @@ def build_parser() -> argparse.ArgumentParser:
     sm = sub.add_parser("sim", help="transistor-level AC bench at typical (milestone 2, in progress)")
     sm.add_argument("--form", choices=("short", "full"), default="short")
     sm.set_defaults(func=cmd_sim)
-    co = sub.add_parser("corners", help="AC bench over the full corner matrix, untrimmed (milestone 2, in progress)")
+    co = sub.add_parser("corners", help="AC bench over the full corner matrix (milestone 2, in progress)")
     co.add_argument("--form", choices=("short", "full"), default="short")
+    co.add_argument("--trim", action="store_true", help="choose each process corner's code as production test would")
     co.set_defaults(func=cmd_corners)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)

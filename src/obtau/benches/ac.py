@@ -90,8 +90,9 @@ def run_typical(form: str = "short", progress=print) -> dict:
     return {k: v for k, v in fig.items() if k not in ("f", "h")}
 
 
-def run_corners(corners, form: str = "short", progress=print) -> list[dict]:
-    """The AC bench on the netlist that run_typical calibrated (build/sim/tt), at each corner."""
+def run_corners(corners, form: str = "short", progress=print, codes: dict | None = None) -> list[dict]:
+    """The AC bench on the netlist that run_typical calibrated (build/sim/tt), at each corner,
+    with each process corner's trim code when `codes` is given (else the mid code: untrimmed)."""
     from ..cells import top
     from ..signoff.corners import library
 
@@ -102,12 +103,14 @@ def run_corners(corners, form: str = "short", progress=print) -> list[dict]:
     for c in corners:
         folder = ngspice.BUILD / "corners" / c.tag
         folder.mkdir(parents=True, exist_ok=True)
-        dk = deck(form, str(src), top.TOP, f".include {library(c)}", c.vdd, c.temp, nodeset=top.nodeset())
+        code = codes[(c.fet, c.res, c.cap)] if codes else None
+        dk = deck(form, str(src), top.TOP, f".include {library(c)}", c.vdd, c.temp, nodeset=top.nodeset(), trim=code)
         runs.append(ngspice.Run(c.name, folder, dk))
     progress(f"AC bench ({form}) at {len(runs)} conditions on {__import__('os').cpu_count()} cores")
     ngspice.run_many(runs, progress=progress)
     out = []
     for c, r in zip(corners, runs):
         fig = figures(r.folder)
-        out.append({"corner": c.name, **{k: v for k, v in fig.items() if k not in ("f", "h")}})
+        code = codes[(c.fet, c.res, c.cap)] if codes else top.TRIM_MID
+        out.append({"corner": c.name, "code": code, **{k: v for k, v in fig.items() if k not in ("f", "h")}})
     return out

@@ -1,0 +1,58 @@
+"""Production trim: the code a production test would choose, per process corner.
+
+The test (datasheet): at 27 C and 1.2 V, apply a tone at 5 MHz and choose the trim code whose
+output phase, against the input, is closest to the synthesized filter's phase there.  A test
+at one frequency measures the filter's time scale (w0 = gm/C), which is what the code sets.
+"""
+
+from __future__ import annotations
+
+import numpy as np
+
+from .. import specification
+from ..benches import ngspice
+from ..cells import top
+from ..design import synthesis
+from .corners import Corner, library
+
+F_TEST = 5e6  # Hz
+POINTS = 51  # AC points from F_TEST/POINTS to F_TEST: enough to unwrap the phase
+
+
+def _deck(src: str, c: Corner, code: int) -> str:
+    return ngspice.render(
+        "ac.spice", form="trim probe", models=f".include {library(c)}", dut=src, dut_name=top.TOP, vdd=c.vdd,
+        options="", temp=c.temp, nodeset=top.nodeset(), trim_pins=top.trim_pins(),
+        trim_sources=top.trim_sources(code, c.vdd), points=POINTS, fstart=f"{F_TEST / POINTS:.6g}", fstop=f"{F_TEST:.6g}")
+
+
+def target_phase() -> float:
+    t = specification.target()
+    f = np.linspace(F_TEST / POINTS, F_TEST, POINTS)
+    return float(np.unwrap(np.angle(synthesis().H(1j * f / t["f_norm_hz"])))[-1])
+
+
+def choose(process: list[Corner], progress=print) -> dict[tuple, int]:
+    """The production code for each process corner (fet, res, cap), tested at the nominal condition."""
+    cond = specification.conditions()
+    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
+    if not src.exists():
+        raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
+    runs, keys = [], []
+    for c in process:
+        test = Corner(c.fet, c.res, c.cap, cond["vdd_nom"], cond["temp_nom"])
+        for code in range(2**top.TRIM_BITS):
+            folder = ngspice.BUILD / "trim" / f"{test.tag}_c{code}"
+            folder.mkdir(parents=True, exist_ok=True)
+            runs.append(ngspice.Run(f"trim {test.name} code {code}", folder, _deck(str(src.resolve()), test, code)))
+            keys.append(((c.fet, c.res, c.cap), code))
+    progress(f"production trim: {len(runs)} probes ({len(process)} process corners x {2**top.TRIM_BITS} codes)")
+    ngspice.run_many(runs, progress=lambda s: None)
+    want = target_phase()
+    best: dict[tuple, tuple[float, int]] = {}
+    for (key, code), r in zip(keys, runs):
+        f, h = ngspice.read_complex(r.folder / "ac.dat")
+        err = abs(float(np.unwrap(np.angle(h))[-1]) - want)
+        if key not in best or err < best[key][0]:
+            best[key] = (err, code)
+    return {k: v[1] for k, v in best.items()}
