@@ -4,6 +4,8 @@ Milestone 2 in progress: the rows that pass at typical are asserted; noise and H
 and are marked as expected failures (strict: the mark must come off when they start to pass).
 """
 
+import re
+
 import pytest
 
 from obtau import specification
@@ -18,6 +20,7 @@ def typical(tmp_path_factory):
     saved, ngspice.BUILD = ngspice.BUILD, build
     try:
         fig = ac.run_typical("short", progress=lambda s: None)
+        fig["netlist"] = (build / "sim" / "tt" / "obtau.spice").read_text()
     finally:
         ngspice.BUILD = saved
     return fig
@@ -45,3 +48,67 @@ def test_noise_at_typical(typical):
 @pytest.mark.xfail(strict=True, reason="milestone 2 open: HD3 about 0.5 dB short at typical")
 def test_hd3_at_typical(typical):
     assert specification.rows()["hd3"].passes(typical["hd3"])
+
+
+def _subckt_of(text: str, parent: str, inst: str) -> str:
+    """The subcircuit that instance `inst` of subcircuit `parent` uses (vlsirtools layout)."""
+    body = text[text.index(f".SUBCKT {parent}\n"):]
+    body = body[: body.index(".ENDS")]
+    block = body[body.index(f"\n{inst}\n"):]
+    return [l[1:].strip() for l in block.splitlines()[1:4] if l.startswith("+")][1]
+
+
+def _scale_width(text: str, subckt: str, inst: str, factor: float) -> str:
+    start = text.index(f".SUBCKT {subckt}\n")
+    end = text.index(".ENDS", start)
+    body = text[start:end]
+    i = body.index(f"\n{inst}\n")
+    j = body.index("w='", i) + 3
+    k = body.index("'", j)
+    body = body[:j] + f"{float(body[j:k]) * factor:g}" + body[k:]
+    return text[:start] + body + text[end:]
+
+
+def _ac_check(tmp_path, text: str) -> list[str]:
+    """Run the AC short form on a (faulty) netlist at typical; the rows that fail (or 'sim' if it breaks)."""
+    from obtau.benches import ac
+    from obtau.cells import top
+
+    (tmp_path / "obtau.spice").write_text(text)
+    c = specification.conditions()
+    dk = ac.deck("short", "obtau.spice", top.TOP, f".lib {ngspice.pdk_lib()} tt", c["vdd_nom"], c["temp_nom"],
+                 nodeset=top.nodeset())
+    try:
+        ngspice.run(ngspice.Run("fault", tmp_path, dk))
+        fig = ac.figures(tmp_path)
+    except ngspice.SimError:
+        return ["sim"]
+    rows = specification.rows()
+    figs = {"delay_swing": fig["swing_pct"], "linearity": fig["linearity_pct"], "ripple": fig["ripple_db"]}
+    return [r for r, v in figs.items() if not rows[r].passes(v)]
+
+
+def test_planted_halved_gm_device_is_caught(typical, tmp_path):
+    """One biquad's gm device halved (section 1, the g12 pair of cell A): the check must fail."""
+    text = typical["netlist"]
+    sec = _subckt_of(text, "obtau", "xxs1")
+    cell = _subckt_of(text, sec, "xxa")
+    bad = _scale_width(_scale_width(text, cell, "xmin2a", 0.5), cell, "xmin2b", 0.5)
+    assert bad != text
+    assert _ac_check(tmp_path, text) == []  # the unplanted netlist passes these rows
+    assert _ac_check(tmp_path, bad) != []
+
+
+def test_planted_open_cmfb_net_is_caught(typical, tmp_path):
+    """The CMFB output of section 2's cell A opened (its steered loads' gates float): the check must fail."""
+    text = typical["netlist"]
+    sec = _subckt_of(text, "obtau", "xxs2")
+    cell = _subckt_of(text, sec, "xxa")
+    start = text.index(f".SUBCKT {cell}\n")
+    end = text.index(".ENDS", start)
+    body = text[start:end]
+    # the steered loads are the pfets whose gate is vcmfb and drain an output: cut their gate net
+    body2 = re.sub(r"(\nxmlp\n\+ outp )vcmfb", r"\1vcmfb_open", body)
+    body2 = re.sub(r"(\nxmln\n\+ outn )vcmfb", r"\1vcmfb_open", body2)
+    assert body2 != body
+    assert _ac_check(tmp_path, text[:start] + body2 + text[end:]) != []
