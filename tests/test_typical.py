@@ -1,7 +1,7 @@
 """The transistor-level filter at typical: calibration, AC and the other benches, held against the spec.
 
-Milestone 2 in progress: the rows that pass at typical are asserted; noise and HD3 do not pass yet
-and are marked as expected failures (strict: the mark must come off when they start to pass).
+Milestone 2 in progress: the rows that pass at typical are asserted; noise does not pass yet and is
+marked as an expected failure (strict: the mark must come off when it starts to pass).
 """
 
 import re
@@ -34,20 +34,16 @@ def typical(tmp_path_factory):
     ("active_current", "active_current", 1.0),
     ("off_current", "off_current", 1.0),
     ("enable_time", "enable_time", 1.0),
+    ("hd3", "hd3", 1.0),
 ])
 def test_row_passes_at_typical(typical, row, key, scale):
     r = specification.rows()[row]
     assert r.passes(typical[key] * scale), f"{row}: {typical[key] * scale:.4g} against {r.kind} {r.limit}"
 
 
-@pytest.mark.xfail(strict=True, reason="milestone 2 open: noise above the limit in force at typical (flicker, CMFB)")
+@pytest.mark.xfail(strict=True, reason="milestone 2 open: noise above the limit in force at typical (input devices, flicker)")
 def test_noise_at_typical(typical):
     assert specification.rows()["noise"].passes(typical["noise"])
-
-
-@pytest.mark.xfail(strict=True, reason="milestone 2 open: HD3 about 0.5 dB short at typical")
-def test_hd3_at_typical(typical):
-    assert specification.rows()["hd3"].passes(typical["hd3"])
 
 
 def _subckt_of(text: str, parent: str, inst: str) -> str:

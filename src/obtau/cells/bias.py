@@ -48,6 +48,8 @@ class BiasParams:
     j_load = h.Param(dtype=float, desc="A/um, pfet load density (static loads)", default=0.266e-6)
     l_load = h.Param(dtype=float, desc="um", default=8.0)
     w_nat_per_a = h.Param(dtype=float, desc="um per A, native tails", default=0.5e6)
+    j_sink = h.Param(dtype=float, desc="A/um, the cells' sink density", default=1.5e-6)
+    l_sink = h.Param(dtype=float, desc="um, the cells' sink length", default=4.0)
     l_nat = h.Param(dtype=float, desc="um", default=0.9)
 
 
@@ -59,7 +61,7 @@ def _mirror(p: BiasParams, ratio: float):
 @h.generator
 def Bias(p: BiasParams) -> h.Module:
     m = h.Module()
-    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn"):
+    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs"):
         m.add(h.Inout(name=name))
     for i in range(p.trim_bits):
         m.add(h.Inout(name=f"trim{i}"))
@@ -116,6 +118,10 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(nlvt(12.0, 0.5)(d=m.vcas, g=m.vcas, s=vc1, b=vss), name="mcas1")
     m.add(nlvt(12.0, 0.5)(d=vc1, g=vc1, s=vss, b=vss), name="mcas2")
     m.add(nlvt(0.5, 0.15)(d=m.vcas, g=enb, s=vss, b=vss), name="mcasoff")
+    # sink bias: an nfet diode at the cells' sink density
+    m.add(_mirror(p, 1.0)(d=m.vbs, g=vpg, s=vdd, b=vdd), name="mpbs")
+    m.add(nlvt(round(p.i_ref / p.j_sink, 2), p.l_sink)(d=m.vbs, g=m.vbs, s=vss, b=vss), name="mnbs")
+    m.add(nlvt(0.5, 0.15)(d=m.vbs, g=enb, s=vss, b=vss), name="mbsoff")
     # native tail bias for the CMFB pairs
     m.add(_mirror(p, 1.0)(d=m.vbn, g=vpg, s=vdd, b=vdd), name="mpbn")
     m.add(nnat(round(p.w_nat_per_a * p.i_ref, 2), p.l_nat)(d=m.vbn, g=m.vbn, s=vss, b=vss), name="mnbn")

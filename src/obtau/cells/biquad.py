@@ -17,6 +17,9 @@ from .devices import MIM, MimParams
 from .gmcell import GmCell, GmCellParams
 
 
+B_SINK = 0.25  # cell B's fixed sink, share of its side current
+
+
 @h.paramclass
 class SectionParams:
     gi = h.Param(dtype=float, desc="S")
@@ -40,21 +43,24 @@ def mim(c: float, c_unit_max: float):
     return MIM(MimParams(w=round(side, 3), l=round(side, 3), m=m))
 
 
-def _cell(p: SectionParams, gms: tuple, cmff: tuple = ()) -> h.Module:
-    return GmCell(dataclasses.replace(p.cell, gms=gms, cmff=cmff))
+def _cell(p: SectionParams, gms: tuple, cmff: tuple = (), sink: float = 0.0, static: float | None = None) -> h.Module:
+    extra = {} if static is None else {"static_share": static}
+    return GmCell(dataclasses.replace(p.cell, gms=gms, cmff=cmff, sink_share=sink, **extra))
 
 
 @h.generator
 def Section(p: SectionParams) -> h.Module:
     m = h.Module()
-    for name in ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vbp", "vcas", "vcm", "vbn"):
+    for name in ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vbp", "vbs", "vcas", "vcm", "vbn"):
         m.add(h.Inout(name=name))
     v1p, v1n, v2p, v2n = (m.add(h.Signal(name=n)) for n in ("v1p", "v1n", "v2p", "v2n"))
-    common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vbp=m.vbp, vcas=m.vcas, vcm=m.vcm)
+    common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vbp=m.vbp, vbs=m.vbs, vcas=m.vcas, vcm=m.vcm)
     # g12 (input 2) closes the A-B common-mode loop: it gets the common-mode feedforward
     m.add(_cell(p, (p.gi, p.gq, p.g12), cmff=(2,))(
         outp=v1p, outn=v1n, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=v2n, in2n=v2p, **common), name="xa")
-    m.add(_cell(p, (p.g21,))(outp=v2p, outn=v2n, in0p=v1p, in0n=v1n, **common), name="xb")
+    # cell B: all loads steered plus a fixed sink, so that V2 stays defined when V1's common mode
+    # turns B's pair off (the A-B latch seen at cold corners)
+    m.add(_cell(p, (p.g21,), sink=B_SINK, static=0.0)(outp=v2p, outn=v2n, in0p=v1p, in0n=v1n, **common), name="xb")
     m.add(_cell(p, (p.gx, p.gy, p.gl))(
         outp=m.outp, outn=m.outn, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=m.outn, in2n=m.outp, **common),
         name="xc")

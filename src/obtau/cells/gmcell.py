@@ -50,6 +50,10 @@ class GmCellParams:
     l_load = h.Param(dtype=float, desc="um, pfet load length", default=8)
     w_load_max = h.Param(dtype=float, desc="um, pfet load finger width at most", default=8.0)
     static_share = h.Param(dtype=float, desc="fraction of the load current in the static (vbp) part", default=0.7)
+    sink_share = h.Param(dtype=float, desc="a fixed nfet sink per side, as a share of the side current: with "
+                         "the loads all steered, it keeps the output defined when the inputs turn off", default=0.0)
+    j_sink = h.Param(dtype=float, desc="A/um, sink density (same as the bias's vbs diode)", default=1.5e-6)
+    l_sink = h.Param(dtype=float, desc="um, sink length (long: high output resistance)", default=4.0)
     j_ctrl = h.Param(dtype=float, desc="A/um, CMFB-steered load density", default=2.0e-6)
     l_ctrl = h.Param(dtype=float, desc="um, CMFB-steered load length (short: small gate capacitance)", default=1.0)
     cmfb_share = h.Param(dtype=float, desc="CMFB amplifier tail current / side current", default=0.1)
@@ -84,7 +88,7 @@ def _pload(p: GmCellParams, current: float, fast: bool = False):
 @h.generator
 def GmCell(p: GmCellParams) -> h.Module:
     m = h.Module()
-    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vbp", "vcas", "vcm"):
+    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vbp", "vbs", "vcas", "vcm"):
         m.add(h.Inout(name=name))
     cp, cn = m.add(h.Signal(name="casp")), m.add(h.Signal(name="casn"))  # input drains: cascode sources
     for k, g in enumerate(p.gms):
@@ -116,12 +120,19 @@ def GmCell(p: GmCellParams) -> h.Module:
         m.add(_pload(p, i_ff / 2)(d=m.outp, g=ff, s=m.vdd, b=m.vdd), name=f"mffp{k}")
         m.add(_pload(p, i_ff / 2)(d=m.outn, g=ff, s=m.vdd, b=m.vdd), name=f"mffn{k}")
         m.add(plvt(1.0, 0.35)(d=ff, g=m.en, s=m.vdd, b=m.vdd), name=f"mffoff{k}")
-    i_load = i_side - cmff_current(p)
+    i_sink = p.sink_share * i_side
+    if i_sink > 0:
+        w_s = i_sink / p.j_sink
+        nf = max(1, math.ceil(w_s / p.w_load_max))
+        for side, out in (("p", m.outp), ("n", m.outn)):
+            m.add(nlvt(round(w_s / nf, 2), p.l_sink, m=nf)(d=out, g=m.vbs, s=m.vss, b=m.vss), name=f"msink{side}")
+    i_load = i_side - cmff_current(p) + i_sink
     # loads: a static part from the bias's vbp (long, quiet) and a CMFB-steered part (short: small gate)
     i_static, i_ctrl = p.static_share * i_load, (1 - p.static_share) * i_load
     vcf = m.add(h.Signal(name="vcmfb"))
     for side, out in (("p", m.outp), ("n", m.outn)):
-        m.add(_pload(p, i_static)(d=out, g=m.vbp, s=m.vdd, b=m.vdd), name=f"mls{side}")
+        if i_static > 0:
+            m.add(_pload(p, i_static)(d=out, g=m.vbp, s=m.vdd, b=m.vdd), name=f"mls{side}")
         m.add(_pload(p, i_ctrl, fast=True)(d=out, g=vcf, s=m.vdd, b=m.vdd), name=f"ml{side}")
     # CMFB amplifier with gain: two pairs compare outp and outn with vcm; the sense devices' drains
     # carry the pfet diode, the reference devices' drains are the high-impedance output vcmfb.  An

@@ -4,7 +4,7 @@ import hdl21 as h
 
 from ..design import FilterDesign, sections
 from .bias import Bias, BiasParams
-from .biquad import Section, SectionParams
+from .biquad import B_SINK, Section, SectionParams
 from .gmcell import GmCellParams
 
 TOP = "obtau"
@@ -35,7 +35,8 @@ class TopParams:
 NAMES = ("gi", "gq", "g12", "g21", "gx", "gy", "gl")
 LATCH_LEVEL = 0.1  # V: a node this far from vcm is not a CMFB offset but a latched common mode
 REQ_RANGE = (0.5, 2.0)  # a calibrated Gm request outside this range of its target means a broken measurement
-CELLS = (("A", ("gi", "gq", "g12"), (2,)), ("B", ("g21",), ()), ("C", ("gx", "gy", "gl"), ()))
+# (cell, its pairs, CM feedforward inputs, sink share, static share or None for the default)
+CELLS = (("A", ("gi", "gq", "g12"), (2,), 0.0, None), ("B", ("g21",), (), B_SINK, 0.0), ("C", ("gx", "gy", "gl"), (), 0.0, None))
 
 
 def targets(d: FilterDesign) -> list[dict]:
@@ -75,9 +76,10 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
         for k, sp in enumerate(sps):
             lv = cm[k] if cm else {}
             ins = {"A": ("in", "v1", "v2"), "B": ("v1",), "C": ("in", "v1", "vo")}
-            for name, gnames, ff in CELLS:
+            for name, gnames, ff, sink, static in CELLS:
                 gms = tuple(getattr(sp, n) for n in gnames)
-                jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff),
+                extra = {} if static is None else {"static_share": static}
+                jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff, sink_share=sink, **extra),
                              tuple(lv.get(x, 0.0) for x in ins[name])))
         progress(f"  calibration pass {it + 1}/{iterations}: {len(jobs)} cells")
         runs = [prepare(j[3], bias, folder / f"it{it}_s{j[0] + 1}{j[1]}", cm=j[4]) for j in jobs]
@@ -115,7 +117,7 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     m = h.Module(name=TOP)
     for name in PINS:
         m.add(h.Inout(name=name))
-    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vcas", "vbn")}}
+    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn")}}
     trims = {f"trim{i}": m.get(f"trim{i}") for i in range(TRIM_BITS)}
     m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines, **trims), name="xbias")
     prev = (m.inp, m.inn)
