@@ -33,6 +33,7 @@ class FilterDesign:
     cmfb_share: float = 0.1  # CMFB amplifier: each of its two pairs' tail is this share of the side current
     static_share: float = 0.7  # loads: this share static (long, from the replica), the rest CMFB-steered
     gm_id_ctrl: float = 6.0  # 1/V, the steered (short) load devices
+    b_sink: float = 0.25  # cell B: a fixed nfet sink of this share of its side current, all its loads steered
     cmfb_gain: float = 30.0  # DC gain of the CMFB amplifier (L = 0.5 um pairs into an L = 1 um mirror)
     cmff_residual: float = 0.1  # a CM feedforward on the g12 input (the fallback) would leave this fraction
     bias_current: float = 30e-6  # A, constant-gm core, replica, start-up and enable logic

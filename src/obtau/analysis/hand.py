@@ -83,7 +83,9 @@ def current(d: FilterDesign, pr: dict | None = None) -> dict:
         pairs = sum(g.g / per_tail for g in gms)
         # common-mode feedforward replica of the g12 input (cells A): the g12 pair's current again
         cmff = sum(g.g / per_tail for g in gms if g.name.startswith("f"))
-        cells.append((name, len(gms), pairs, pairs * d.cmfb_overhead + cmff))
+        # cells B: a fixed sink of b_sink x the side current on each side
+        sink = d.b_sink * pairs if name.startswith("B") else 0.0
+        cells.append((name, len(gms), pairs, pairs * d.cmfb_overhead + cmff + sink))
     total = sum(p + c for _, _, p, c in cells) + d.bias_current
     return {"cells": cells, "total_a": total, "per_tail": per_tail}
 
@@ -420,7 +422,7 @@ def render(d: FilterDesign = FilterDesign()) -> str:
     cur = current(d, pr)
     arow = rows["active_current"]
     L += ["## 7. Current budget", ""]
-    L += _tbl(["cell", "pairs", "pairs (uA)", "CMFB and CMFF (uA)"],
+    L += _tbl(["cell", "pairs", "pairs (uA)", "CMFB, CMFF, sink (uA)"],
               [[n, str(k), f"{p*1e6:.1f}", f"{cm*1e6:.1f}"] for n, k, p, cm in cur["cells"]])
     L += [
         "",
@@ -458,8 +460,11 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "pfet diode that mirrors half its current into each output), which supplies the common-mode current",
         f"the g12 pair draws at any level; its current is in the table above. With {100*d.cmff_residual:g} % left",
         "uncancelled, T = " + ", ".join(f"{t:.5f}" for t in cml["loops_ff"].values()) + ". The summer cells",
-        "close no such loop (their gL pair feeds back their own common mode, negatively). Whether every corner",
-        "powers up into the intended state is the enable bench's job at milestone 2.",
+        "close no such loop (their gL pair feeds back their own common mode, negatively). The feedforward was",
+        "still not enough at cold corners (the replica leaves saturation at large overdrive): cell B's pair turned",
+        "off with V1 low and its static loads pulled V2 to VDD. Cell B therefore has all its loads steered and a",
+        f"fixed long nfet sink of {100*d.b_sink:g} % of its side current, so V2 stays defined whatever V1 does. Whether",
+        "every corner powers up into the intended state is the enable bench's job at milestone 2.",
         "",
     ]
     h3 = hd3(d, pr)

@@ -17,9 +17,6 @@ from .devices import MIM, MimParams
 from .gmcell import GmCell, GmCellParams
 
 
-B_SINK = 0.25  # cell B's fixed sink, share of its side current
-
-
 @h.paramclass
 class SectionParams:
     gi = h.Param(dtype=float, desc="S")
@@ -33,6 +30,7 @@ class SectionParams:
     c2 = h.Param(dtype=float, desc="F, drawn per side")
     cell = h.Param(dtype=GmCellParams, desc="transconductor template (gms replaced per cell)")
     c_unit_max = h.Param(dtype=float, desc="F, largest unit capacitor", default=250e-15)
+    b_sink = h.Param(dtype=float, desc="cell B's fixed sink, share of its side current", default=0.25)
 
 
 def mim(c: float, c_unit_max: float):
@@ -60,7 +58,7 @@ def Section(p: SectionParams) -> h.Module:
         outp=v1p, outn=v1n, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=v2n, in2n=v2p, **common), name="xa")
     # cell B: all loads steered plus a fixed sink, so that V2 stays defined when V1's common mode
     # turns B's pair off (the A-B latch seen at cold corners)
-    m.add(_cell(p, (p.g21,), sink=B_SINK, static=0.0)(outp=v2p, outn=v2n, in0p=v1p, in0n=v1n, **common), name="xb")
+    m.add(_cell(p, (p.g21,), sink=p.b_sink, static=0.0)(outp=v2p, outn=v2n, in0p=v1p, in0n=v1n, **common), name="xb")
     m.add(_cell(p, (p.gx, p.gy, p.gl))(
         outp=m.outp, outn=m.outn, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=m.outn, in2n=m.outp, **common),
         name="xc")

@@ -4,7 +4,7 @@ import hdl21 as h
 
 from ..design import FilterDesign, sections
 from .bias import Bias, BiasParams
-from .biquad import B_SINK, Section, SectionParams
+from .biquad import Section, SectionParams
 from .gmcell import GmCellParams
 
 TOP = "obtau"
@@ -36,7 +36,8 @@ NAMES = ("gi", "gq", "g12", "g21", "gx", "gy", "gl")
 LATCH_LEVEL = 0.1  # V: a node this far from vcm is not a CMFB offset but a latched common mode
 REQ_RANGE = (0.5, 2.0)  # a calibrated Gm request outside this range of its target means a broken measurement
 # (cell, its pairs, CM feedforward inputs, sink share, static share or None for the default)
-CELLS = (("A", ("gi", "gq", "g12"), (2,), 0.0, None), ("B", ("g21",), (), B_SINK, 0.0), ("C", ("gx", "gy", "gl"), (), 0.0, None))
+CELLS = (("A", ("gi", "gq", "g12"), (2,), 0.0, None), ("B", ("g21",), (), "b_sink", 0.0),
+         ("C", ("gx", "gy", "gl"), (), 0.0, None))
 
 
 def targets(d: FilterDesign) -> list[dict]:
@@ -55,7 +56,7 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
         if tp.a0_comp and not cal:
             g["gq"] = t["gq"] - (t["gi"] + t["gq"] + t["g12"]) / tp.a0_comp
         out.append(SectionParams(**g, c1=t["c1"] - c.get("c_par1", tp.c_par), c2=t["c2"] - c.get("c_par2", tp.c_par),
-                                 cell=cell))
+                                 cell=cell, b_sink=d.b_sink))
     return out
 
 
@@ -79,6 +80,7 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
             for name, gnames, ff, sink, static in CELLS:
                 gms = tuple(getattr(sp, n) for n in gnames)
                 extra = {} if static is None else {"static_share": static}
+                sink = getattr(sp, sink) if isinstance(sink, str) else sink
                 jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff, sink_share=sink, **extra),
                              tuple(lv.get(x, 0.0) for x in ins[name])))
         progress(f"  calibration pass {it + 1}/{iterations}: {len(jobs)} cells")

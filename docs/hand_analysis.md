@@ -167,29 +167,29 @@ signal and shrinks gy, at the cost of larger signals at the pairs V1 feeds. At t
 
 | V1 peak | V2 peak | noise (uVrms) | current (uA) | worst in-band HD3 (dBc) | largest pair input (mV) |
 |---|---|---|---|---|---|
-| 1 | 1 | 451 | 387 | -44.8 | 100 |
-| 1.5 | 1 | 357 | 410 | -45.6 | 140 |
-| 2 | 1 | 309 | 448 | -46.6 | 186 |
-| 2 | 2 | 293 | 378 | -34.0 | 200 |
-| 2.5 | 1 | 280 | 491 | -40.1 | 233 |
+| 1 | 1 | 451 | 395 | -44.8 | 100 |
+| 1.5 | 1 | 357 | 418 | -45.6 | 140 |
+| 2 | 1 | 309 | 456 | -46.6 | 186 |
+| 2 | 2 | 293 | 387 | -34.0 | 200 |
+| 2.5 | 1 | 280 | 500 | -40.1 | 233 |
 
 Chosen: V1 peak 2, V2 peak 1. Beyond node scaling, noise power falls only as
 1/(capacitance), with current in proportion (section 14).
 
 ## 7. Current budget
 
-| cell | pairs | pairs (uA) | CMFB and CMFF (uA) |
+| cell | pairs | pairs (uA) | CMFB, CMFF, sink (uA) |
 |---|---|---|---|
 | A1 | 3 | 82.4 | 41.2 |
-| B1 | 1 | 16.5 | 1.6 |
+| B1 | 1 | 16.5 | 5.8 |
 | C1 | 3 | 60.9 | 6.1 |
 | A2 | 3 | 82.4 | 41.2 |
-| B2 | 1 | 16.5 | 1.6 |
+| B2 | 1 | 16.5 | 5.8 |
 | C2 | 3 | 60.9 | 6.1 |
 
 Current of a pair = Gm / 3.94 /V (the simulated reference pair); CMFB amplifier 10 % of its cell; bias core,
-replica, start-up and enable logic 30 uA. Total 448 uA against 500 uA
-(90 %).
+replica, start-up and enable logic 30 uA. Total 456 uA against 500 uA
+(91 %).
 
 Common mode. A pseudo-differential pair passes its input common mode to its output current (Gm per
 side), so each cell's CMFB must absorb the common-mode error of the cells feeding it. Inside a section,
@@ -221,8 +221,11 @@ A therefore also has a common-mode feedforward on its g12 input (a replica pair 
 pfet diode that mirrors half its current into each output), which supplies the common-mode current
 the g12 pair draws at any level; its current is in the table above. With 10 % left
 uncancelled, T = 0.00085, 0.00085. The summer cells
-close no such loop (their gL pair feeds back their own common mode, negatively). Whether every corner
-powers up into the intended state is the enable bench's job at milestone 2.
+close no such loop (their gL pair feeds back their own common mode, negatively). The feedforward was
+still not enough at cold corners (the replica leaves saturation at large overdrive): cell B's pair turned
+off with V1 low and its static loads pulled V2 to VDD. Cell B therefore has all its loads steered and a
+fixed long nfet sink of 25 % of its side current, so V2 stays defined whatever V1 does. Whether
+every corner powers up into the intended state is the enable bench's job at milestone 2.
 
 ## 8. Distortion at 200 mVppd, 2 MHz
 
@@ -337,17 +340,17 @@ and MIM corner (nom, low, high), composed from `continuous/parameters_*`, at VDD
 ## 14. Limits in force
 
 Every row keeps the brief's figure except the one below. The noise and the current rows cannot both hold
-at the brief's figures with this topology: at 448 uA (limit 500 uA) the thermal
+at the brief's figures with this topology: at 456 uA (limit 500 uA) the thermal
 output noise is 309 uVrms while the worst in-band HD3 is held at -46.6 dBc;
 meeting 250 uVrms needs (noise/250)^2 = 1.53 times the capacitance
-and pair current, 668 uA, over the current limit. Larger internal swings
+and pair current, 681 uA, over the current limit. Larger internal swings
 trade the noise back against HD3 (sections 6 and 8).
 
 | row | brief | in force | reason |
 |---|---|---|---|
-| noise | 250 uVrms | 340 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, HD3 is held below -43 dBc over every in-band tone, and the pseudo-differential cells need a CMFB amplifier and a common-mode feedforward whose current counts against the budget; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 309 uVrms at 448 uA (kT/C floor about 142 uVrms). 250 uVrms would need about 1.53x the capacitance and pair current (about 670 uA). The sensor node's current is kept and the noise is relaxed: 340 uVrms leaves 21 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.4 dB. |
+| noise | 250 uVrms | 340 uVrms | Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, HD3 is held below -43 dBc over every in-band tone, and the pseudo-differential cells need a CMFB amplifier and a common-mode feedforward whose current counts against the budget; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 309 uVrms at 456 uA (kT/C floor about 142 uVrms). 250 uVrms would need about 1.53x the capacitance and pair current (about 680 uA). The sensor node's current is kept and the noise is relaxed: 340 uVrms leaves 21 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.4 dB. |
 
-Margins by this analysis: noise 309 of 340 uVrms, current 448 of
+Margins by this analysis: noise 309 of 340 uVrms, current 456 of
 500 uA, HD3 -49.4 dBc (worst tone -46.6), enable 0.31 us, off current
 4 nA, area 0.070 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
