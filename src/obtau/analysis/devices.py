@@ -109,12 +109,11 @@ def pseudo_pair(l: float, w: float, w_deg: float, l_deg: float, vcm: float, vp: 
     hd3 = float(20 * np.log10(abs(spec[3]) / abs(spec[1])))
     # degeneration: R_deg = Vs/I, device gm from the device table at the same current density
     r_deg = vs[mid] / idev[mid]
-    op = operating_points(((NMOS, 10.0, (l,)),))[0]
+    operating_points(((NMOS, 10.0, (l,)),))  # runs the device sweep whose table is read next
     folder_op = ngspice.BUILD / "devices" / f"op_{NMOS.split('__')[1]}_l{l:g}"
     t = ngspice.read_table(folder_op / "dc.dat")
     j, gmj = t[:, 1] / W_CHAR, t[:, 3] / W_CHAR
     gm_dev = float(np.interp(idev[mid] / w, j, gmj) * w)
-    del op
     return {"i_dev": float(idev[mid]), "gm": float(gm_pair), "gm_per_itot": float(gm_pair / (2 * idev[mid])),
             "hd3_dbc": hd3, "k3": 10 ** (hd3 / 20) / vp**2, "n": float(gm_dev * r_deg), "vs": float(vs[mid]),
             "vcm": vcm, "vp": vp, "l": l, "w": w, "w_deg": w_deg, "l_deg": l_deg}

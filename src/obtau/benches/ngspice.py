@@ -10,7 +10,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -76,8 +76,6 @@ def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[s
     done = 0
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(run, r): i for i, r in enumerate(runs)}
-        from concurrent.futures import as_completed
-
         for fut in as_completed(futs):
             i = futs[fut]
             out[i] = fut.result()
