@@ -9,7 +9,7 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim sim-tt corners check test clean
+.PHONY: all venv synth hand ideal sim sim-tt corners mc check test clean
 
 all: synth hand ideal check
 
@@ -47,6 +47,10 @@ sim-tt: venv
 # of each process corner (needs sim-tt first)
 corners: sim-tt
 	$(OBTAU) corners --form short --trim
+
+# Milestone 2 in progress: 30 fixed-seed mismatch runs at typical, AC and PSRR (needs sim-tt first)
+mc: sim-tt
+	$(OBTAU) mc --form short
 
 # Every measured figure against the specification
 check: venv

@@ -154,6 +154,27 @@ def cmd_corners(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_mc(args: argparse.Namespace) -> int:
+    import json
+
+    from . import specification
+    from .benches import ac, ngspice
+
+    runs = args.runs or specification.load()["montecarlo"]["runs"]
+    res = ac.run_montecarlo(runs, args.form)
+    print(f"{'seed':>6s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s} {'PSRR dB':>8s}")
+    for r in res:
+        print(f"{r['seed']:6d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f} {r['psrr']:8.1f}")
+    rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"), ("psrr", "psrr"))
+    out = ngspice.BUILD / "results" / "mc_tt.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"bench": "mc_tt", "figures": [
+        {"row": row, "value": float(r[key]), "condition": f"tt mismatch seed {r['seed']}"} for r in res
+        for row, key in rows]}, indent=1))
+    print(f"written to {out}")
+    return 0
+
+
 def cmd_check(args: argparse.Namespace) -> int:
     from .signoff import check
 
@@ -185,6 +206,10 @@ def build_parser() -> argparse.ArgumentParser:
     co.add_argument("--form", choices=("short", "full"), default="short")
     co.add_argument("--trim", action="store_true", help="choose each process corner's code as production test would")
     co.set_defaults(func=cmd_corners)
+    mcp = sub.add_parser("mc", help="fixed-seed mismatch Monte Carlo at typical: AC and PSRR (milestone 2)")
+    mcp.add_argument("--runs", type=_integer, default=0, help="number of seeds (default: the specification's)")
+    mcp.add_argument("--form", choices=("short", "full"), default="short")
+    mcp.set_defaults(func=cmd_mc)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     c.set_defaults(func=cmd_check)

@@ -114,3 +114,39 @@ def run_corners(corners, form: str = "short", progress=print, codes: dict | None
         code = codes[(c.fet, c.res, c.cap)] if codes else top.TRIM_MID
         out.append({"corner": c.name, "code": code, **{k: v for k, v in fig.items() if k not in ("f", "h")}})
     return out
+
+
+def run_montecarlo(runs: int, form: str = "short", progress=print) -> list[dict]:
+    """Fixed-seed mismatch Monte Carlo at typical on the calibrated netlist: the AC figures and PSRR.
+    Run k uses `.options seed = seed0 + k` with the kit's mismatch switch on."""
+    from ..cells import top
+    from ..signoff.corners import Corner, library
+    from . import suite
+
+    spec = specification.load()
+    c, mc = spec["conditions"], spec["montecarlo"]
+    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
+    if not src.exists():
+        raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
+    corner = Corner("tt", "nom", "nom", c["vdd_nom"], c["temp_nom"], mismatch=True)
+    lib = f".include {library(corner)}"
+    all_runs, per = [], []
+    for k in range(runs):
+        seed = mc["seed0"] + k
+        folder = ngspice.BUILD / "mc" / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        opts = f".options seed={seed}"
+        acr = ngspice.Run(f"mc seed {seed} ac", folder, deck(form, str(src.resolve()), top.TOP, lib, c["vdd_nom"],
+                                                             c["temp_nom"], options=opts, nodeset=top.nodeset()))
+        cond = suite.Condition(f"mc{seed}", lib, c["vdd_nom"], c["temp_nom"], options=opts)
+        ps = suite.psrr(folder, cond, str(src.resolve()), top.TOP, top.nodeset())
+        all_runs += [acr, *ps]
+        per.append((seed, acr, ps))
+    progress(f"Monte Carlo: {runs} fixed seeds x (AC + PSRR)")
+    ngspice.run_many(all_runs, progress=progress)
+    out = []
+    for seed, acr, ps in per:
+        fig = figures(acr.folder)
+        out.append({"seed": seed, "psrr": suite.psrr_result(ps),
+                    **{k: v for k, v in fig.items() if k not in ("f", "h")}})
+    return out

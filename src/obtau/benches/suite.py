@@ -37,6 +37,11 @@ def _common(cond: Condition, dut: str, dut_name: str, nodeset: str) -> dict:
                 options=cond.options, trim_pins=top.trim_pins(), trim_sources=top.trim_sources(code, cond.vdd))
 
 
+def _up(dut: str) -> str:
+    """The netlist as seen from a bench's own subfolder."""
+    return dut if Path(dut).is_absolute() else "../" + dut
+
+
 def _printed(log: Path, name: str) -> float:
     m = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log.read_text(), flags=re.M)
     if not m:
@@ -48,7 +53,7 @@ def supply(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str,
     sub = folder / ("supply_on" if enabled else "supply_off")
     sub.mkdir(parents=True, exist_ok=True)
     deck = ngspice.render("supply.spice", form="short", en=cond.vdd if enabled else 0.0,
-                          **_common(cond, "../" + dut, dut_name, nodeset if enabled else ""))
+                          **_common(cond, _up(dut), dut_name, nodeset if enabled else ""))
     return ngspice.Run(f"{cond.name}/supply_{'on' if enabled else 'off'}", sub, deck)
 
 
@@ -61,7 +66,7 @@ def noise(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str, 
     sub = folder / "noise"
     sub.mkdir(parents=True, exist_ok=True)
     deck = ngspice.render("noise.spice", form=form, ppd=10 if form == "short" else 40, flo=s["noise_lo_hz"],
-                          fhi=s["noise_hi_hz"], **_common(cond, "../" + dut, dut_name, nodeset))
+                          fhi=s["noise_hi_hz"], **_common(cond, _up(dut), dut_name, nodeset))
     return ngspice.Run(f"{cond.name}/noise", sub, deck)
 
 
@@ -76,7 +81,7 @@ def psrr(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str) -
         sub = folder / f"psrr_{tag}"
         sub.mkdir(parents=True, exist_ok=True)
         deck = ngspice.render("psrr.spice", form="short", sup_ac=sup, sig_ac=sig, f=f,
-                              **_common(cond, "../" + dut, dut_name, nodeset))
+                              **_common(cond, _up(dut), dut_name, nodeset))
         runs.append(ngspice.Run(f"{cond.name}/psrr_{tag}", sub, deck))
     return runs
 
@@ -95,7 +100,7 @@ def _tran(folder: Path, tag: str, cond: Condition, dut: str, dut_name: str, node
     tstep = 1.0 / ftone / 200
     deck = ngspice.render("tran.spice", form=tag, amp=s["amplitude_vppd"] / 4, ftone=ftone, tstep=f"{tstep:.4g}",
                           tstop=f"{tstop:.4g}", tmax=f"{tstep:.4g}", en_source=en_source, uic=uic,
-                          **_common(cond, "../" + dut, dut_name, nodeset))
+                          **_common(cond, _up(dut), dut_name, nodeset))
     return ngspice.Run(f"{cond.name}/{tag}", sub, deck)
 
 

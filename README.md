@@ -40,10 +40,12 @@ Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
 | `make sim-tt` | milestone 2 in progress: calibrates the cells, runs the transistor-level benches at typical (AC, supply current, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
 | `make corners` | milestone 2 in progress: the production trim code per process corner (5 MHz phase test at 27 C, 1.2 V), then the AC bench over all 180 FET x resistor x MIM x supply x temperature conditions |
+| `make mc` | milestone 2 in progress: the specification's fixed-seed mismatch Monte Carlo at typical (AC figures and PSRR; `.options seed` per run) |
 | `make check` | the specification table from `build/results/*.json` |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
-`obtau ideal [--form short|full]`, `obtau sim [--form short|full]`, `obtau check [--require-all]`.
+`obtau ideal [--form short|full]`, `obtau sim [--form short|full]`, `obtau corners [--trim]`, `obtau mc [--runs N]`,
+`obtau check [--require-all]`.
 
 `make` does not run `sim-tt` yet: the transistor-level filter does not yet meet every row at typical,
 and over the corners it does not yet hold together, while `make` must stay green. Run `make sim-tt && make check` (or
