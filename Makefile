@@ -50,7 +50,7 @@ corners: sim-tt
 
 # Milestone 2 in progress: 30 fixed-seed mismatch runs at typical, AC and PSRR (needs sim-tt first)
 mc: sim-tt
-	$(OBTAU) mc --form short
+	$(OBTAU) mc --form short --trim
 
 # Every measured figure against the specification
 check: venv

@@ -161,15 +161,18 @@ def cmd_mc(args: argparse.Namespace) -> int:
     from .benches import ac, ngspice
 
     runs = args.runs or specification.load()["montecarlo"]["runs"]
-    res = ac.run_montecarlo(runs, args.form)
-    print(f"{'seed':>6s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s} {'PSRR dB':>8s}")
+    res = ac.run_montecarlo(runs, args.form, trimmed=args.trim)
+    tag = "trimmed" if args.trim else "untrimmed"
+    print(f"{'seed':>6s} {'code':>4s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s} {'PSRR dB':>8s}")
     for r in res:
-        print(f"{r['seed']:6d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f} {r['psrr']:8.1f}")
+        print(f"{r['seed']:6d} {r['code']:4d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}"
+              f" {r['psrr']:8.1f}")
     rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"), ("psrr", "psrr"))
-    out = ngspice.BUILD / "results" / "mc_tt.json"
+    out = ngspice.BUILD / "results" / f"mc_tt_{tag}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"bench": "mc_tt", "figures": [
-        {"row": row, "value": float(r[key]), "condition": f"tt mismatch seed {r['seed']}"} for r in res
+    out.write_text(json.dumps({"bench": f"mc_tt_{tag}", "figures": [
+        {"row": row, "value": float(r[key]), "condition": f"tt mismatch seed {r['seed']} ({tag}, code {r['code']})"}
+        for r in res
         for row, key in rows]}, indent=1))
     print(f"written to {out}")
     return 0
@@ -209,6 +212,7 @@ def build_parser() -> argparse.ArgumentParser:
     mcp = sub.add_parser("mc", help="fixed-seed mismatch Monte Carlo at typical: AC and PSRR (milestone 2)")
     mcp.add_argument("--runs", type=_integer, default=0, help="number of seeds (default: the specification's)")
     mcp.add_argument("--form", choices=("short", "full"), default="short")
+    mcp.add_argument("--trim", action="store_true", help="choose each draw's code as production test would")
     mcp.set_defaults(func=cmd_mc)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)

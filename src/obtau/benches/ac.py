@@ -116,9 +116,10 @@ def run_corners(corners, form: str = "short", progress=print, codes: dict | None
     return out
 
 
-def run_montecarlo(runs: int, form: str = "short", progress=print) -> list[dict]:
+def run_montecarlo(runs: int, form: str = "short", progress=print, trimmed: bool = False) -> list[dict]:
     """Fixed-seed mismatch Monte Carlo at typical on the calibrated netlist: the AC figures and PSRR.
-    Run k uses `.options seed = seed0 + k` with the kit's mismatch switch on."""
+    Run k uses `.options seed = seed0 + k` with the kit's mismatch switch on; `trimmed` gives each
+    draw the code the production test would choose for it."""
     from ..cells import top
     from ..signoff.corners import Corner, library
     from . import suite
@@ -130,15 +131,22 @@ def run_montecarlo(runs: int, form: str = "short", progress=print) -> list[dict]
         raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
     corner = Corner("tt", "nom", "nom", c["vdd_nom"], c["temp_nom"], mismatch=True)
     lib = f".include {library(corner)}"
+    seeds = [mc["seed0"] + k for k in range(runs)]
+    codes = {}
+    if trimmed:
+        from ..signoff import trim
+
+        codes = trim.choose([], progress=progress, seeds=seeds)
     all_runs, per = [], []
-    for k in range(runs):
-        seed = mc["seed0"] + k
+    for seed in seeds:
         folder = ngspice.BUILD / "mc" / f"seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
         opts = f".options seed={seed}"
+        code = codes.get(seed)
         acr = ngspice.Run(f"mc seed {seed} ac", folder, deck(form, str(src.resolve()), top.TOP, lib, c["vdd_nom"],
-                                                             c["temp_nom"], options=opts, nodeset=top.nodeset()))
-        cond = suite.Condition(f"mc{seed}", lib, c["vdd_nom"], c["temp_nom"], options=opts)
+                                                             c["temp_nom"], options=opts, nodeset=top.nodeset(),
+                                                             trim=code))
+        cond = suite.Condition(f"mc{seed}", lib, c["vdd_nom"], c["temp_nom"], options=opts, trim=code)
         ps = suite.psrr(folder, cond, str(src.resolve()), top.TOP, top.nodeset())
         all_runs += [acr, *ps]
         per.append((seed, acr, ps))
@@ -147,6 +155,6 @@ def run_montecarlo(runs: int, form: str = "short", progress=print) -> list[dict]
     out = []
     for seed, acr, ps in per:
         fig = figures(acr.folder)
-        out.append({"seed": seed, "psrr": suite.psrr_result(ps),
+        out.append({"seed": seed, "code": codes.get(seed, top.TRIM_MID), "psrr": suite.psrr_result(ps),
                     **{k: v for k, v in fig.items() if k not in ("f", "h")}})
     return out

@@ -19,10 +19,10 @@ F_TEST = 5e6  # Hz
 POINTS = 51  # AC points from F_TEST/POINTS to F_TEST: enough to unwrap the phase
 
 
-def _deck(src: str, c: Corner, code: int) -> str:
+def _deck(src: str, c: Corner, code: int, options: str = "") -> str:
     return ngspice.render(
         "ac.spice", form="trim probe", models=f".include {library(c)}", dut=src, dut_name=top.TOP, vdd=c.vdd,
-        options="", temp=c.temp, nodeset=top.nodeset(), trim_pins=top.trim_pins(),
+        options=options, temp=c.temp, nodeset=top.nodeset(), trim_pins=top.trim_pins(),
         trim_sources=top.trim_sources(code, c.vdd), points=POINTS, fstart=f"{F_TEST / POINTS:.6g}", fstop=f"{F_TEST:.6g}")
 
 
@@ -32,21 +32,27 @@ def target_phase() -> float:
     return float(np.unwrap(np.angle(synthesis().H(1j * f / t["f_norm_hz"])))[-1])
 
 
-def choose(process: list[Corner], progress=print) -> dict[tuple, int]:
-    """The production code for each process corner (fet, res, cap), tested at the nominal condition."""
+def choose(process: list[Corner], progress=print, seeds: list[int] | None = None) -> dict[tuple, int]:
+    """The production code for each process corner (fet, res, cap), tested at the nominal condition;
+    with `seeds`, for each mismatch draw of the typical part instead (keys are the seeds)."""
     cond = specification.conditions()
     src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
     if not src.exists():
         raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
     runs, keys = [], []
-    for c in process:
-        test = Corner(c.fet, c.res, c.cap, cond["vdd_nom"], cond["temp_nom"])
+    parts = [(Corner(c.fet, c.res, c.cap, cond["vdd_nom"], cond["temp_nom"]), (c.fet, c.res, c.cap), "")
+             for c in process]
+    if seeds is not None:
+        mm = Corner("tt", "nom", "nom", cond["vdd_nom"], cond["temp_nom"], mismatch=True)
+        parts = [(mm, s, f".options seed={s}") for s in seeds]
+    for test, key, opts in parts:
         for code in range(2**top.TRIM_BITS):
-            folder = ngspice.BUILD / "trim" / f"{test.tag}_c{code}"
+            folder = ngspice.BUILD / "trim" / f"{test.tag}{'_s' + str(key) if opts else ''}_c{code}"
             folder.mkdir(parents=True, exist_ok=True)
-            runs.append(ngspice.Run(f"trim {test.name} code {code}", folder, _deck(str(src.resolve()), test, code)))
-            keys.append(((c.fet, c.res, c.cap), code))
-    progress(f"production trim: {len(runs)} probes ({len(process)} process corners x {2**top.TRIM_BITS} codes)")
+            runs.append(ngspice.Run(f"trim {test.name} {key} code {code}", folder,
+                                    _deck(str(src.resolve()), test, code, opts)))
+            keys.append((key, code))
+    progress(f"production trim: {len(runs)} probes ({len(parts)} parts x {2**top.TRIM_BITS} codes)")
     ngspice.run_many(runs, progress=lambda s: None)
     want = target_phase()
     best: dict[tuple, tuple[float, int]] = {}

@@ -40,7 +40,7 @@ Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
 | `make sim-tt` | milestone 2 in progress: calibrates the cells, runs the transistor-level benches at typical (AC, supply current, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
 | `make corners` | milestone 2 in progress: the production trim code per process corner (5 MHz phase test at 27 C, 1.2 V), then the AC bench over all 180 FET x resistor x MIM x supply x temperature conditions |
-| `make mc` | milestone 2 in progress: the specification's fixed-seed mismatch Monte Carlo at typical (AC figures and PSRR; `.options seed` per run) |
+| `make mc` | milestone 2 in progress: the specification's fixed-seed mismatch Monte Carlo at typical, each draw trimmed as production test would (AC figures and PSRR; `.options seed` per run) |
 | `make check` | the specification table from `build/results/*.json` |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
