@@ -126,10 +126,8 @@ def cmd_sim(args: argparse.Namespace) -> int:
 
 
 def cmd_corners(args: argparse.Namespace) -> int:
-    import json
-
-    from .benches import ac, ngspice
-    from .signoff import corners, trim
+    from .benches import ac
+    from .signoff import check, corners, trim
 
     cs = corners.matrix()
     codes = None
@@ -144,21 +142,18 @@ def cmd_corners(args: argparse.Namespace) -> int:
     for key, worst in (("swing_pct", min), ("swing_pct", max), ("linearity_pct", max), ("ripple_db", max)):
         w = worst(res, key=lambda r: r[key])
         print(f"{worst.__name__} {key}: {w[key]:.2f} at {w['corner']} (code {w['code']})")
-    out = ngspice.BUILD / "results" / f"ac_corners_{tag}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
     rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"))
-    out.write_text(json.dumps({"bench": f"ac_corners_{tag}", "figures": [
+    out = check.write(f"ac_corners_{tag}", [
         {"row": row, "value": float(r[key]), "condition": f"{r['corner']} ({tag}, code {r['code']})"}
-        for r in res for row, key in rows]}, indent=1))
+        for r in res for row, key in rows])
     print(f"written to {out}")
     return 0
 
 
 def cmd_mc(args: argparse.Namespace) -> int:
-    import json
-
     from . import specification
-    from .benches import ac, ngspice
+    from .benches import ac
+    from .signoff import check
 
     runs = args.runs or specification.load()["montecarlo"]["runs"]
     res = ac.run_montecarlo(runs, args.form, trimmed=args.trim)
@@ -168,12 +163,9 @@ def cmd_mc(args: argparse.Namespace) -> int:
         print(f"{r['seed']:6d} {r['code']:4d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}"
               f" {r['psrr']:8.1f}")
     rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"), ("psrr", "psrr"))
-    out = ngspice.BUILD / "results" / f"mc_tt_{tag}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"bench": f"mc_tt_{tag}", "figures": [
+    out = check.write(f"mc_tt_{tag}", [
         {"row": row, "value": float(r[key]), "condition": f"tt mismatch seed {r['seed']} ({tag}, code {r['code']})"}
-        for r in res
-        for row, key in rows]}, indent=1))
+        for r in res for row, key in rows])
     print(f"written to {out}")
     return 0
 

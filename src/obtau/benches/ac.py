@@ -14,16 +14,19 @@ FORMS = {"short": 401, "full": 2001}
 
 
 def deck(form: str, dut: str, dut_name: str, corner_lib: str, vdd: float, temp: float, options: str = "",
-         nodeset: str = "", trim: int | None = None) -> str:
+         nodeset: str = "", trim: int | None = None, sweep: tuple[int, float, float] | None = None) -> str:
+    """The AC deck; `sweep` = (points, fstart, fstop) overrides the form's band sweep."""
     from ..cells import top
 
     t = specification.target()
-    points = FORMS[form]
+    points = FORMS.get(form, 0)
     return ngspice.render(
         "ac.spice", form=form, models=corner_lib, dut=dut, dut_name=dut_name, vdd=vdd, options=options, temp=temp,
         nodeset=nodeset, trim_pins=top.trim_pins(), trim_sources=top.trim_sources(
             top.TRIM_MID if trim is None else trim, vdd),
-        points=points, fstart=f"{t['band_hi_hz'] / (points - 1) * 0.5:.6g}", fstop=f"{2 * t['band_hi_hz']:.6g}",
+        **({"points": sweep[0], "fstart": f"{sweep[1]:.6g}", "fstop": f"{sweep[2]:.6g}"} if sweep else
+           {"points": points, "fstart": f"{t['band_hi_hz'] / (points - 1) * 0.5:.6g}",
+            "fstop": f"{2 * t['band_hi_hz']:.6g}"}),
     )
 
 
@@ -47,8 +50,6 @@ def run_typical(form: str = "short", progress=print) -> dict:
 
     Milestone 2 work in progress: typical only; the corner matrix, Monte Carlo and the
     other benches are still to come (issue 3)."""
-    import json
-
     from ..analysis.hand import pair
     from ..cells import top
     from ..design import FilterDesign
@@ -82,11 +83,9 @@ def run_typical(form: str = "short", progress=print) -> dict:
     fig.update(other)
     rows = [("delay_swing", fig["swing_pct"]), ("linearity", fig["linearity_pct"]), ("ripple", fig["ripple_db"]),
             ("band_edge", fig["band_edge_hz"] / 1e6)] + [(k, v) for k, v in other.items()]
-    out = {"bench": "ac_tt_schematic", "figures": [{"row": r, "value": float(v), "condition": cond, "typical": True}
-                                                    for r, v in rows]}
-    res = ngspice.BUILD / "results"
-    res.mkdir(parents=True, exist_ok=True)
-    (res / "ac_tt_schematic.json").write_text(json.dumps(out, indent=1))
+    from ..signoff import check
+
+    check.write("ac_tt_schematic", [{"row": r, "value": float(v), "condition": cond, "typical": True} for r, v in rows])
     return {k: v for k, v in fig.items() if k not in ("f", "h")}
 
 

@@ -39,13 +39,6 @@ def _wrapper(cell: GmCellParams, bias) -> h.Module:
     return m
 
 
-def characterise(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None,
-                 cm: tuple = ()) -> dict:
-    run, n = prepare(cell, bias, folder, corner, temp, cm)
-    ngspice.run(run)
-    return read(folder, n)
-
-
 def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None, cm: tuple = ()):
     """Netlist the cell with its bias and write the bench (not thread-safe: Hdl21 elaboration).
     `cm`: each input's DC level relative to vcm, as the cell sees it in the filter (in-situ)."""

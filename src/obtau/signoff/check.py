@@ -43,6 +43,17 @@ class Verdict:
         return None if not self.measured else self.row.margin(self.worst)
 
 
+def write(bench: str, figures: list[dict]) -> Path:
+    """Write a bench's figures where gather() reads them: build/results/<bench>.json."""
+    from ..benches import ngspice
+
+    folder = ngspice.BUILD / "results"  # read at call time: benches may point BUILD elsewhere
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{bench}.json"
+    out.write_text(json.dumps({"bench": bench, "figures": figures}, indent=1))
+    return out
+
+
 def gather(folder: Path = RESULTS) -> list[dict]:
     figs: list[dict] = []
     if folder.is_dir():

@@ -20,10 +20,10 @@ POINTS = 51  # AC points from F_TEST/POINTS to F_TEST: enough to unwrap the phas
 
 
 def _deck(src: str, c: Corner, code: int, options: str = "") -> str:
-    return ngspice.render(
-        "ac.spice", form="trim probe", models=f".include {library(c)}", dut=src, dut_name=top.TOP, vdd=c.vdd,
-        options=options, temp=c.temp, nodeset=top.nodeset(), trim_pins=top.trim_pins(),
-        trim_sources=top.trim_sources(code, c.vdd), points=POINTS, fstart=f"{F_TEST / POINTS:.6g}", fstop=f"{F_TEST:.6g}")
+    from ..benches import ac
+
+    return ac.deck("trim probe", src, top.TOP, f".include {library(c)}", c.vdd, c.temp, options=options,
+                   nodeset=top.nodeset(), trim=code, sweep=(POINTS, F_TEST / POINTS, F_TEST))
 
 
 def target_phase() -> float:
