@@ -9,9 +9,11 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim sim-tt corners mc check test clean
+.PHONY: all venv synth hand ideal sim sim-tt corners mc signoff signoff-ci datasheet check report test clean
 
-all: synth hand ideal check
+# The main job: synthesis, hand analysis, the transistor-level filter at typical, the sign-off
+# (every bench over the corner matrix and the Monte Carlo), the datasheet and the check's table.
+all: synth hand ideal sim-tt signoff datasheet report
 
 $(VENV)/.installed: pyproject.toml
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 needed, got " + sys.version' 
@@ -37,24 +39,39 @@ hand: venv
 ideal: venv
 	$(OBTAU) ideal --form full
 
-sim: ideal
+sim: ideal sim-tt
 
-# Milestone 2 in progress: the transistor-level filter at typical (cells calibrated, AC bench)
+# The transistor-level filter at typical: cells calibrated, every bench (short form)
 sim-tt: venv
 	$(OBTAU) sim --form short
 
-# Milestone 2 in progress: the AC bench over the full corner matrix, with the production trim code
-# of each process corner (needs sim-tt first)
-corners: sim-tt
-	$(OBTAU) corners --form short --trim
+# Sign-off (full form): production trim per process corner and per draw, then every bench over the
+# FET x resistor x MIM x supply x temperature matrix and the 30 fixed-seed Monte Carlo draws
+signoff: sim-tt
+	$(OBTAU) signoff --form full
 
-# Milestone 2 in progress: 30 fixed-seed mismatch runs at typical, AC and PSRR (needs sim-tt first)
+# Its parts alone
+corners: sim-tt
+	$(OBTAU) signoff --form full --part matrix
+
 mc: sim-tt
-	$(OBTAU) mc --form short --trim
+	$(OBTAU) signoff --form full --part mc
+
+# The CI subset (short form): the specification's extreme corners and first seeds
+signoff-ci: sim-tt
+	$(OBTAU) signoff --form short --ci
+
+# The datasheet from whatever has been measured (docs/datasheet.md)
+datasheet: venv
+	$(OBTAU) datasheet
 
 # Every measured figure against the specification
 check: venv
-	$(OBTAU) check
+	$(OBTAU) check --json build/check.json
+
+# The same table without stopping make: the main job ends with it, pass or fail
+report: venv
+	@$(OBTAU) check --json build/check.json || echo "make: the specification check FAILED at the rows above (make check exits non-zero)"
 
 test: venv
 	$(PY) -m pytest -q -ra

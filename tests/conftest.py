@@ -22,3 +22,20 @@ def build_tmp(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ngspice, "BUILD", tmp_path)
     return tmp_path
+
+
+@pytest.fixture(scope="session")
+def typical_build(tmp_path_factory):
+    """The transistor-level flow at typical, once per session, in a build folder of its own:
+    the calibrated netlist (sim/tt/obtau.spice) and the typical figures."""
+    from obtau.benches import ac, ngspice
+
+    build = tmp_path_factory.mktemp("build")
+    saved, ngspice.BUILD = ngspice.BUILD, build
+    try:
+        fig = ac.run_typical("short", progress=lambda s: None)
+    finally:
+        ngspice.BUILD = saved
+    fig["netlist"] = (build / "sim" / "tt" / "obtau.spice").read_text()
+    fig["build"] = build
+    return fig

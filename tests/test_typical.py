@@ -13,17 +13,8 @@ from obtau.benches import ngspice
 
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    from obtau.benches import ac
-
-    build = tmp_path_factory.mktemp("build")
-    saved, ngspice.BUILD = ngspice.BUILD, build
-    try:
-        fig = ac.run_typical("short", progress=lambda s: None)
-        fig["netlist"] = (build / "sim" / "tt" / "obtau.spice").read_text()
-    finally:
-        ngspice.BUILD = saved
-    return fig
+def typical(typical_build):
+    return typical_build
 
 
 @pytest.mark.parametrize("row,key,scale", [

@@ -125,48 +125,26 @@ def cmd_sim(args: argparse.Namespace) -> int:
     return 0
 
 
-def cmd_corners(args: argparse.Namespace) -> int:
-    from .benches import ac
-    from .signoff import check, corners, trim
+def cmd_signoff(args: argparse.Namespace) -> int:
+    from .signoff import corners, run
 
-    cs = corners.matrix()
-    codes = None
-    if args.trim:
-        process = sorted({(c.fet, c.res, c.cap) for c in cs})
-        codes = trim.choose([corners.Corner(f, r, k, 0, 0) for f, r, k in process])
-    res = ac.run_corners(cs, args.form, codes=codes)
-    tag = "trimmed" if args.trim else "untrimmed"
-    print(f"{'condition':30s} {'code':>4s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s}")
-    for r in res:
-        print(f"{r['corner']:30s} {r['code']:4d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}")
-    for key, worst in (("swing_pct", min), ("swing_pct", max), ("linearity_pct", max), ("ripple_db", max)):
-        w = worst(res, key=lambda r: r[key])
-        print(f"{worst.__name__} {key}: {w[key]:.2f} at {w['corner']} (code {w['code']})")
-    rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"))
-    out = check.write(f"ac_corners_{tag}", [
-        {"row": row, "value": float(r[key]), "condition": f"{r['corner']} ({tag}, code {r['code']})"}
-        for r in res for row, key in rows])
-    print(f"written to {out}")
+    parts = ("matrix", "mc") if args.part == "all" else (args.part,)
+    cs, n, tag = None, args.runs or None, "signoff"
+    if args.ci:
+        cs, n, tag = corners.ci_corners(), args.runs or corners.ci_runs(), "ci"
+    res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag)
+    for part, r in res.items():
+        print(f"\n{part}:")
+        print(run.table(r))
+    print("\nwritten under build/results (trimmed: held by obtau check) and build/untrimmed (reported)")
     return 0
 
 
-def cmd_mc(args: argparse.Namespace) -> int:
-    from . import specification
-    from .benches import ac
-    from .signoff import check
+def cmd_datasheet(args: argparse.Namespace) -> int:
+    from .views import datasheet
 
-    runs = args.runs or specification.load()["montecarlo"]["runs"]
-    res = ac.run_montecarlo(runs, args.form, trimmed=args.trim)
-    tag = "trimmed" if args.trim else "untrimmed"
-    print(f"{'seed':>6s} {'code':>4s} {'swing %':>8s} {'lin %':>7s} {'ripple dB':>9s} {'PSRR dB':>8s}")
-    for r in res:
-        print(f"{r['seed']:6d} {r['code']:4d} {r['swing_pct']:8.1f} {r['linearity_pct']:7.2f} {r['ripple_db']:9.3f}"
-              f" {r['psrr']:8.1f}")
-    rows = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"), ("psrr", "psrr"))
-    out = check.write(f"mc_tt_{tag}", [
-        {"row": row, "value": float(r[key]), "condition": f"tt mismatch seed {r['seed']} ({tag}, code {r['code']})"}
-        for r in res for row, key in rows])
-    print(f"written to {out}")
+    datasheet.render()
+    print("wrote docs/datasheet.md and its plots in docs/datasheet/")
     return 0
 
 
@@ -197,15 +175,14 @@ def build_parser() -> argparse.ArgumentParser:
     sm = sub.add_parser("sim", help="transistor-level AC bench at typical (milestone 2, in progress)")
     sm.add_argument("--form", choices=("short", "full"), default="short")
     sm.set_defaults(func=cmd_sim)
-    co = sub.add_parser("corners", help="AC bench over the full corner matrix (milestone 2, in progress)")
-    co.add_argument("--form", choices=("short", "full"), default="short")
-    co.add_argument("--trim", action="store_true", help="choose each process corner's code as production test would")
-    co.set_defaults(func=cmd_corners)
-    mcp = sub.add_parser("mc", help="fixed-seed mismatch Monte Carlo at typical: AC and PSRR (milestone 2)")
-    mcp.add_argument("--runs", type=_integer, default=0, help="number of seeds (default: the specification's)")
-    mcp.add_argument("--form", choices=("short", "full"), default="short")
-    mcp.add_argument("--trim", action="store_true", help="choose each draw's code as production test would")
-    mcp.set_defaults(func=cmd_mc)
+    so = sub.add_parser("signoff", help="every bench over the corner matrix and the fixed-seed Monte Carlo")
+    so.add_argument("--part", choices=("all", "matrix", "mc"), default="all")
+    so.add_argument("--form", choices=("short", "full"), default="full")
+    so.add_argument("--runs", type=_integer, default=0, help="Monte Carlo seeds (default: the specification's)")
+    so.add_argument("--ci", action="store_true", help="the CI subset: the specification's CI corners and seeds")
+    so.set_defaults(func=cmd_signoff)
+    ds = sub.add_parser("datasheet", help="the datasheet from the measured results (docs/datasheet.md)")
+    ds.set_defaults(func=cmd_datasheet)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     c.set_defaults(func=cmd_check)

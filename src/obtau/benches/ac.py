@@ -48,8 +48,7 @@ def figures(folder: Path) -> dict:
 def run_typical(form: str = "short", progress=print) -> dict:
     """Calibrate the cells, netlist the top and run the AC bench at the typical condition.
 
-    Milestone 2 work in progress: typical only; the corner matrix, Monte Carlo and the
-    other benches are still to come (issue 3)."""
+    The corner matrix and the Monte Carlo run on the netlist this writes (obtau.signoff.run)."""
     from ..analysis.hand import pair
     from ..cells import top
     from ..design import FilterDesign
@@ -87,73 +86,3 @@ def run_typical(form: str = "short", progress=print) -> dict:
 
     check.write("ac_tt_schematic", [{"row": r, "value": float(v), "condition": cond, "typical": True} for r, v in rows])
     return {k: v for k, v in fig.items() if k not in ("f", "h")}
-
-
-def run_corners(corners, form: str = "short", progress=print, codes: dict | None = None) -> list[dict]:
-    """The AC bench on the netlist that run_typical calibrated (build/sim/tt), at each corner,
-    with each process corner's trim code when `codes` is given (else the mid code: untrimmed)."""
-    from ..cells import top
-    from ..signoff.corners import library
-
-    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
-    if not src.exists():
-        raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
-    runs = []
-    for c in corners:
-        folder = ngspice.BUILD / "corners" / c.tag
-        folder.mkdir(parents=True, exist_ok=True)
-        code = codes[(c.fet, c.res, c.cap)] if codes else None
-        dk = deck(form, str(src), top.TOP, f".include {library(c)}", c.vdd, c.temp, nodeset=top.nodeset(), trim=code)
-        runs.append(ngspice.Run(c.name, folder, dk))
-    progress(f"AC bench ({form}) at {len(runs)} conditions on {__import__('os').cpu_count()} cores")
-    ngspice.run_many(runs, progress=progress)
-    out = []
-    for c, r in zip(corners, runs):
-        fig = figures(r.folder)
-        code = codes[(c.fet, c.res, c.cap)] if codes else top.TRIM_MID
-        out.append({"corner": c.name, "code": code, **{k: v for k, v in fig.items() if k not in ("f", "h")}})
-    return out
-
-
-def run_montecarlo(runs: int, form: str = "short", progress=print, trimmed: bool = False) -> list[dict]:
-    """Fixed-seed mismatch Monte Carlo at typical on the calibrated netlist: the AC figures and PSRR.
-    Run k uses `.options seed = seed0 + k` with the kit's mismatch switch on; `trimmed` gives each
-    draw the code the production test would choose for it."""
-    from ..cells import top
-    from ..signoff.corners import Corner, library
-    from . import suite
-
-    spec = specification.load()
-    c, mc = spec["conditions"], spec["montecarlo"]
-    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
-    if not src.exists():
-        raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
-    corner = Corner("tt", "nom", "nom", c["vdd_nom"], c["temp_nom"], mismatch=True)
-    lib = f".include {library(corner)}"
-    seeds = [mc["seed0"] + k for k in range(runs)]
-    codes = {}
-    if trimmed:
-        from ..signoff import trim
-
-        codes = trim.choose([], progress=progress, seeds=seeds)
-    all_runs, per = [], []
-    for seed in seeds:
-        folder = ngspice.BUILD / "mc" / f"seed{seed}"
-        folder.mkdir(parents=True, exist_ok=True)
-        opts = f".options seed={seed}"
-        code = codes.get(seed)
-        acr = ngspice.Run(f"mc seed {seed} ac", folder, deck(form, str(src.resolve()), top.TOP, lib, c["vdd_nom"],
-                                                             c["temp_nom"], options=opts, nodeset=top.nodeset(),
-                                                             trim=code))
-        cond = suite.Condition(f"mc{seed}", lib, c["vdd_nom"], c["temp_nom"], options=opts, trim=code)
-        ps = suite.psrr(folder, cond, str(src.resolve()), top.TOP, top.nodeset())
-        all_runs += [acr, *ps]
-        per.append((seed, acr, ps))
-    progress(f"Monte Carlo: {runs} fixed seeds x (AC + PSRR)")
-    ngspice.run_many(all_runs, progress=progress)
-    out = []
-    for seed, acr, ps in per:
-        fig = figures(acr.folder)
-        out.append({"seed": seed, "code": codes.get(seed, top.TRIM_MID), "psrr": suite.psrr_result(ps),
-                    **{k: v for k, v in fig.items() if k not in ("f", "h")}})
-    return out

@@ -68,20 +68,30 @@ def run(r: Run, timeout: float = 3600.0) -> Path:
     return r.folder
 
 
-def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[str], None] = print) -> list[Path]:
-    """Run decks in parallel over all cores, printing `k/n name` as each finishes."""
+def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[str], None] = print,
+             tolerant: bool = False):
+    """Run decks in parallel over all cores, printing `k/n name` as each finishes.
+
+    A failed run raises, unless `tolerant`: then every run is tried and the names of the
+    failed ones are returned (their readers will find no result)."""
     runs = list(runs)
     jobs = jobs or os.cpu_count() or 1
-    out: list[Path] = [Path()] * len(runs)
+    failed: list[str] = []
     done = 0
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(run, r): i for i, r in enumerate(runs)}
         for fut in as_completed(futs):
             i = futs[fut]
-            out[i] = fut.result()
             done += 1
-            progress(f"  [{done}/{len(runs)}] {runs[i].name}")
-    return out
+            try:
+                fut.result()
+                progress(f"  [{done}/{len(runs)}] {runs[i].name}")
+            except (SimError, subprocess.TimeoutExpired):
+                if not tolerant:
+                    raise
+                failed.append(runs[i].name)
+                progress(f"  [{done}/{len(runs)}] {runs[i].name}: FAILED")
+    return failed if tolerant else [r.folder for r in runs]
 
 
 def read_table(path: Path) -> np.ndarray:

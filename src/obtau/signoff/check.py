@@ -43,11 +43,12 @@ class Verdict:
         return None if not self.measured else self.row.margin(self.worst)
 
 
-def write(bench: str, figures: list[dict]) -> Path:
-    """Write a bench's figures where gather() reads them: build/results/<bench>.json."""
+def write(bench: str, figures: list[dict], folder: str = "results") -> Path:
+    """Write a bench's figures where gather() reads them: build/results/<bench>.json (another
+    `folder` under build/ keeps figures out of the check, e.g. the untrimmed ones)."""
     from ..benches import ngspice
 
-    folder = ngspice.BUILD / "results"  # read at call time: benches may point BUILD elsewhere
+    folder = ngspice.BUILD / folder  # read at call time: benches may point BUILD elsewhere
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / f"{bench}.json"
     out.write_text(json.dumps({"bench": bench, "figures": figures}, indent=1))

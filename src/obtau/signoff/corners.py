@@ -69,3 +69,18 @@ def matrix() -> list[Corner]:
     c = specification.conditions()
     return [Corner(f, r, k, v, t) for f, r, k, v, t in itertools.product(
         c["fet_corners"], c["res_corners"], c["cap_corners"], (c["vdd_min"], c["vdd_max"]), (c["temp_min"], c["temp_max"]))]
+
+
+def parse(name: str) -> Corner:
+    """A corner from its name as the specification writes it: fet/res/cap/<vdd>V/<temp>C."""
+    fet, res, cap, v, t = name.split("/")
+    return Corner(fet, res, cap, float(v.rstrip("V")), float(t.rstrip("C")))
+
+
+def ci_corners() -> list[Corner]:
+    """The extreme corners CI runs (the specification names them: the worst for swing and for ripple)."""
+    return [parse(n) for n in specification.load()["ci"]["corners"]]
+
+
+def ci_runs() -> int:
+    return int(specification.load()["ci"]["mc_runs"])

@@ -16,6 +16,9 @@ from ..design import synthesis
 from .corners import Corner, library
 
 F_TEST = 5e6  # Hz
+PROCEDURE = ("at 27 C and 1.2 V, apply a differential tone at 5 MHz and set the trim code (trim3..trim0) "
+             "whose output phase against the input is closest to the synthesized filter's phase at 5 MHz; "
+             "the code sets the bias resistor and so the filter's time scale gm/C.")
 POINTS = 51  # AC points from F_TEST/POINTS to F_TEST: enough to unwrap the phase
 
 
@@ -53,10 +56,12 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
                                     _deck(str(src.resolve()), test, code, opts)))
             keys.append((key, code))
     progress(f"production trim: {len(runs)} probes ({len(parts)} parts x {2**top.TRIM_BITS} codes)")
-    ngspice.run_many(runs, progress=lambda s: None)
+    failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
     want = target_phase()
     best: dict[tuple, tuple[float, int]] = {}
     for (key, code), r in zip(keys, runs):
+        if r.name in failed:
+            continue  # a probe that did not converge cannot be chosen
         f, h = ngspice.read_complex(r.folder / "ac.dat")
         err = abs(float(np.unwrap(np.angle(h))[-1]) - want)
         if key not in best or err < best[key][0]:

@@ -1,0 +1,214 @@
+"""Every bench at a set of conditions: the sign-off matrix, the Monte Carlo and their CI short forms.
+
+A condition is a process corner (FET x resistor x MIM, or the typical part with a mismatch
+seed), a supply, a temperature and a trim code.  For each, the AC bench and the suite
+(supply current on and off, noise, PSRR, HD3, enable-to-settled) are rendered from their
+templates and run over all cores; a run that fails to converge is reported as a failed
+condition, not as a missing one.
+"""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import specification
+from ..benches import ac, ngspice, suite
+from .corners import Corner, library
+
+# the specification rows each bench measures, and the figure key that holds them
+ROWS = (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"), ("ripple", "ripple_db"),
+        ("band_edge", "band_edge_mhz"), ("active_current", "active_current"), ("off_current", "off_current"),
+        ("noise", "noise"), ("psrr", "psrr"), ("hd3", "hd3"), ("enable_time", "enable_time"))
+AC_ROWS = ROWS[:4]
+# a condition whose simulation broke is held against the specification as the worst possible figure
+BROKEN = {"min": -1e9, "max": 1e9}
+
+
+@dataclass
+class Point:
+    """One condition and its runs."""
+
+    corner: Corner
+    code: int
+    label: str  # e.g. "ss/low/high/1.14V/85C (trimmed, code 11)"
+    key: str  # the condition without its trim: the corner name, or "mc seed N"
+    folder: Path
+    options: str = ""
+    benches: str = "all"  # "all" or "ac"
+    runs: dict = field(default_factory=dict)
+
+    def cond(self) -> suite.Condition:
+        return suite.Condition(self.label, f".include {library(self.corner)}", self.corner.vdd, self.corner.temp,
+                               options=self.options, trim=self.code)
+
+
+def netlist() -> Path:
+    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
+    if not src.exists():
+        raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
+    return src.resolve()
+
+
+def prepare(p: Point, form: str, src: Path) -> list[ngspice.Run]:
+    from ..cells import top
+
+    c, dut, ns = p.cond(), str(src), top.nodeset()
+    p.folder.mkdir(parents=True, exist_ok=True)
+    p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
+                                                               options=p.options, nodeset=ns, trim=p.code))
+    if p.benches == "all":
+        p.runs["on"] = suite.supply(p.folder, c, dut, top.TOP, ns, True)
+        p.runs["off"] = suite.supply(p.folder, c, dut, top.TOP, ns, False)
+        p.runs["noise"] = suite.noise(p.folder, c, dut, top.TOP, ns, form)
+        p.runs["psrr"] = suite.psrr(p.folder, c, dut, top.TOP, ns)
+        p.runs["hd3"] = suite.hd3(p.folder, c, dut, top.TOP, ns, form)
+        p.runs["enable"] = suite.enable(p.folder, c, dut, top.TOP, form)
+    return [x for v in p.runs.values() for x in (v if isinstance(v, list) else [v])]
+
+
+def _read(p: Point) -> dict:
+    """The figures of one condition in specification units; a bench that failed gives None."""
+    out: dict = {}
+
+    def get(key, fn):
+        try:
+            out[key] = fn()
+        except (ngspice.SimError, OSError, ValueError, IndexError):
+            out[key] = None
+
+    try:
+        f = ac.figures(p.folder)
+        out.update(swing_pct=f["swing_pct"], linearity_pct=f["linearity_pct"], ripple_db=f["ripple_db"],
+                   band_edge_mhz=f["band_edge_hz"] / 1e6, f=f["f"], h=f["h"])
+    except (ngspice.SimError, OSError, ValueError, IndexError):
+        out.update(swing_pct=None, linearity_pct=None, ripple_db=None, band_edge_mhz=None)
+    if p.benches == "all":
+        get("active_current", lambda: suite.supply_result(p.runs["on"]) * 1e6)
+        get("off_current", lambda: suite.supply_result(p.runs["off"]) * 1e9)
+        get("noise", lambda: suite.noise_result(p.runs["noise"]) * 1e6)
+        get("psrr", lambda: suite.psrr_result(p.runs["psrr"]))
+        get("hd3", lambda: suite.hd3_result(p.runs["hd3"]))
+        get("enable_time", lambda: suite.enable_result(p.runs["enable"])["settle_s"] * 1e6)
+    return out
+
+
+def run(points: list[Point], form: str, progress=print) -> list[dict]:
+    """Run every bench of every point over all cores; returns one dict of figures per point."""
+    src = netlist()
+    runs = [r for p in points for r in prepare(p, form, src)]
+    progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form) on {os.cpu_count()} cores")
+    failed = ngspice.run_many(runs, progress=progress, tolerant=True)
+    if failed:
+        progress(f"  {len(failed)} runs failed (held as failing figures): " + ", ".join(sorted(failed)[:6])
+                 + (" ..." if len(failed) > 6 else ""))
+    return [{"label": p.label, "key": p.key, "code": p.code, **_read(p)} for p in points]
+
+
+def figures_for_check(results: list[dict], rows=ROWS) -> list[dict]:
+    """The rows each result measures, as the check reads them; a broken figure is a failing one."""
+    spec = specification.rows()
+    out = []
+    for r in results:
+        for row, key in rows:
+            if key not in r:
+                continue
+            v = r[key]
+            out.append({"row": row, "value": float(BROKEN[spec[row].kind] if v is None else v),
+                        "condition": r["label"] + (" (simulation failed)" if v is None else ""), "key": r["key"]})
+    return out
+
+
+def matrix_points(codes: dict | None, benches: str = "all", corners: list[Corner] | None = None,
+                  tag: str = "signoff") -> list[Point]:
+    """The sign-off matrix (or the given corners) with each process corner's trim code (None: untrimmed)."""
+    from ..cells import top
+    from . import corners as cn
+
+    out = []
+    for c in corners if corners is not None else cn.matrix():
+        code = codes[(c.fet, c.res, c.cap)] if codes else top.TRIM_MID
+        how = f"trimmed, code {code}" if codes else "untrimmed"
+        out.append(Point(c, code, f"{c.name} ({how})", c.name, ngspice.BUILD / tag / ("trim" if codes else "untrim") / c.tag,
+                         benches=benches))
+    return out
+
+
+def mc_points(runs: int, codes: dict | None, benches: str = "all", tag: str = "signoff") -> list[Point]:
+    """Fixed-seed mismatch draws of the typical part at the nominal condition."""
+    from ..cells import top
+    from . import corners as cn
+
+    mc = specification.load()["montecarlo"]
+    corner = cn.Corner(**{**cn.typical().__dict__, "mismatch": True})
+    out = []
+    for k in range(runs):
+        seed = mc["seed0"] + k
+        code = codes[seed] if codes else top.TRIM_MID
+        how = f"trimmed, code {code}" if codes else "untrimmed"
+        out.append(Point(corner, code, f"tt mismatch seed {seed} ({how})", f"mc seed {seed}",
+                         ngspice.BUILD / tag / ("mc_trim" if codes else "mc_untrim") / f"seed{seed}",
+                         options=f".options seed={seed}", benches=benches))
+    return out
+
+
+def _summary(results: list[dict]) -> list[dict]:
+    return [{k: v for k, v in r.items() if k not in ("f", "h")} for r in results]
+
+
+def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corners: list[Corner] | None = None,
+            mc_runs: int | None = None, tag: str = "signoff", progress=print) -> dict[str, list[dict]]:
+    """The sign-off: every bench over the corner matrix and the Monte Carlo, each with the code the
+    production test chooses (held against the specification), and the AC bench untrimmed beside it
+    (reported, not judged: the specification's swing and linearity rows are for the trimmed part).
+
+    Writes build/results/<tag>_<part>.json for the check and build/<tag>/<part>.json for the datasheet."""
+    import json
+    import time
+
+    from . import check, trim
+
+    t0 = time.monotonic()
+    spec = specification.load()
+    out: dict[str, list[dict]] = {}
+    folder = ngspice.BUILD / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    if "matrix" in parts:
+        from . import corners as cn
+
+        cs = corners if corners is not None else cn.matrix()
+        process = sorted({(c.fet, c.res, c.cap) for c in cs})
+        progress(f"[{tag}] production trim of {len(process)} process corners")
+        codes = trim.choose([Corner(f, r, k, 0, 0) for f, r, k in process], progress=progress)
+        progress(f"[{tag}] corner matrix: {len(cs)} conditions, every bench, trimmed; AC untrimmed beside it")
+        res = run(matrix_points(codes, "all", cs, tag) + matrix_points(None, "ac", cs, tag), form, progress)
+        out["matrix"], out["matrix_untrimmed"] = res[:len(cs)], res[len(cs):]
+    if "mc" in parts:
+        n = mc_runs if mc_runs is not None else spec["montecarlo"]["runs"]
+        seeds = [spec["montecarlo"]["seed0"] + k for k in range(n)]
+        progress(f"[{tag}] production trim of {n} Monte Carlo draws")
+        codes = trim.choose([], progress=progress, seeds=seeds)
+        progress(f"[{tag}] Monte Carlo: {n} fixed seeds, every bench, trimmed; AC untrimmed beside it")
+        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress)
+        out["mc"], out["mc_untrimmed"] = res[:n], res[n:]
+    for part, res in out.items():
+        (folder / f"{part}.json").write_text(json.dumps(_summary(res), indent=1))
+        judged = not part.endswith("untrimmed")
+        check.write(f"{tag}_{part}", figures_for_check(res, ROWS if judged else AC_ROWS),
+                    folder="results" if judged else "untrimmed")
+    timing_path = folder / "timing.json"
+    timing = json.loads(timing_path.read_text()) if timing_path.exists() else {}
+    timing[f"{tag}, {form} form, {' + '.join(parts)}, {os.cpu_count()} cores"] = time.monotonic() - t0
+    timing_path.write_text(json.dumps(timing, indent=1))
+    return out
+
+
+def table(results: list[dict]) -> str:
+    """One line per condition: the figures of each row (cicsim-style summary)."""
+    keys = [k for _, k in ROWS if any(k in r for r in results)]
+    head = ["condition"] + keys
+    lines = [head] + [[r["label"]] + ["FAILED" if r.get(k, 0) is None else f"{r[k]:.4g}" if k in r else "-"
+                                      for k in keys] for r in results]
+    w = [max(len(l[i]) for l in lines) for i in range(len(head))]
+    return "\n".join("  ".join(c.ljust(w[i]) for i, c in enumerate(l)) for l in lines)

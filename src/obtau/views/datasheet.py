@@ -1,0 +1,202 @@
+"""The datasheet, generated from the measured results: nothing in it is typed by hand.
+
+Reads the typical run (build/sim/tt), the sign-off matrix and Monte Carlo (build/signoff),
+the check's verdicts over build/results and the untrimmed figures (build/untrimmed), and
+writes docs/datasheet.md with its plots in docs/datasheet/.  A source that has not been
+built yet is named in the datasheet as missing, never filled in.
+"""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure, specification
+from ..benches import ngspice
+from ..design import synthesis
+from ..signoff import check, run
+
+PIN_ROLE = {
+    "inp": "differential input, + (common mode at vcm)",
+    "inn": "differential input, -",
+    "outp": "differential output, +",
+    "outn": "differential output, -",
+    "vdd": "supply, 1.2 V nominal",
+    "vss": "ground",
+    "en": "enable, active high (CMOS level); low: every current path off",
+    "vcm": "output: the common mode the driver of inp/inn must use (from the bias replica)",
+}
+
+
+def _load(path: Path):
+    return json.loads(path.read_text()) if path.exists() else None
+
+
+def _fig_path(out_dir: Path, name: str) -> Path:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    return out_dir / f"{name}.png"
+
+
+def _plots(out_dir: Path, build: Path, parts: dict) -> dict[str, str]:
+    """Small plots; returns name -> file name (relative to the datasheet)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = specification.target()
+    made = {}
+    tt = build / "sim" / "tt"
+    if (tt / "ac.dat").exists():
+        f, h = ngspice.read_complex(tt / "ac.dat")
+        hi = synthesis().H(1j * f / t["f_norm_hz"])
+        band = f <= 2 * t["band_hi_hz"]
+        fig, ax = plt.subplots(1, 2, figsize=(8, 3))
+        ax[0].plot(f[band] / 1e6, measure.group_delay(f, h)[band] * 1e9, label="transistor level, tt")
+        ax[0].plot(f[band] / 1e6, measure.group_delay(f, hi)[band] * 1e9, "--", label="synthesized H(s)")
+        ax[0].axvline(t["band_hi_hz"] / 1e6, color="grey", lw=0.5)
+        ax[0].set(xlabel="MHz", ylabel="group delay, ns")
+        ax[0].legend(fontsize=7)
+        ax[1].plot(f[band] / 1e6, 20 * np.log10(np.abs(h[band])))
+        ax[1].axvline(t["band_hi_hz"] / 1e6, color="grey", lw=0.5)
+        ax[1].set(xlabel="MHz", ylabel="|H|, dB")
+        fig.tight_layout()
+        fig.savefig(_fig_path(out_dir, "delay_magnitude"), dpi=90)
+        plt.close(fig)
+        made["delay_magnitude"] = "delay_magnitude.png"
+    if (tt / "noise" / "noise.dat").exists():
+        d = ngspice.read_table(tt / "noise" / "noise.dat")
+        fig, ax = plt.subplots(figsize=(4, 3))
+        ax.loglog(d[:, 0], d[:, 1] * 1e9)
+        ax.set(xlabel="Hz", ylabel="output noise, nV/rtHz")
+        fig.tight_layout()
+        fig.savefig(_fig_path(out_dir, "noise"), dpi=90)
+        plt.close(fig)
+        made["noise"] = "noise.png"
+    if (tt / "enable" / "tran.dat").exists():
+        from ..benches import suite
+
+        d = ngspice.read_table(tt / "enable" / "tran.dat")
+        fig, ax = plt.subplots(figsize=(6, 2.6))
+        ax.plot(d[:, 0] * 1e6, d[:, 1] * 1e3, lw=0.6, label="output")
+        ax.plot(d[:, 0] * 1e6, d[:, 2] * 1e3, lw=0.6, label="input")
+        ax.axvline(suite.EN_AT * 1e6, color="grey", lw=0.5)
+        ax.set(xlabel="us (enable edge at the grey line)", ylabel="mV, differential")
+        ax.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(_fig_path(out_dir, "startup"), dpi=90)
+        plt.close(fig)
+        made["startup"] = "startup.png"
+    mc = parts.get("mc")
+    if mc:
+        rows = specification.rows()
+        fig, ax = plt.subplots(1, 2, figsize=(8, 2.6))
+        for a, (row, key) in zip(ax, (("delay_swing", "swing_pct"), ("linearity", "linearity_pct"))):
+            v = [r[key] for r in mc if r.get(key) is not None]
+            vu = [r[key] for r in parts.get("mc_untrimmed", []) if r.get(key) is not None]
+            a.hist(v, bins=12, alpha=0.8, label="trimmed")
+            if vu:
+                a.hist(vu, bins=12, alpha=0.4, label="untrimmed")
+            a.axvline(rows[row].limit, color="red", lw=1)
+            a.set(xlabel=f"{rows[row].parameter[:40]} ({rows[row].unit})", ylabel="draws")
+            a.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(_fig_path(out_dir, "mc_spread"), dpi=90)
+        plt.close(fig)
+        made["mc_spread"] = "mc_spread.png"
+    return made
+
+
+def _stats(results: list[dict], key: str) -> tuple[float, float] | None:
+    v = [r[key] for r in results if r.get(key) is not None]
+    return (min(v), max(v)) if v else None
+
+
+def _g(x) -> str:
+    return "-" if x is None else f"{x:.4g}"
+
+
+def render(build: Path | None = None, out: Path | None = None) -> str:
+    from ..cells import top
+
+    build = build or ngspice.BUILD
+    out = out or specification.REPO / "docs" / "datasheet.md"
+    spec = specification.load()
+    rows = spec["rows"]
+    parts = {p: _load(build / "signoff" / f"{p}.json") for p in ("matrix", "mc", "matrix_untrimmed", "mc_untrimmed")}
+    parts = {k: v for k, v in parts.items() if v}
+    timing = {**(_load(build / "ci" / "timing.json") or {}), **(_load(build / "signoff" / "timing.json") or {})}
+    verdicts, _ = check.judge(check.gather(build / "results"), rows)
+    plots = _plots(out.parent / "datasheet", build, parts)
+
+    L = ["# obtau datasheet (draft, generated)", "",
+         f"{spec['block']['function']}, {spec['block']['process']}. Generated by `make datasheet` from the "
+         "measured results under build/; every figure below is a measurement. Schematic-level figures; "
+         "the post-layout column comes with milestone 3.", ""]
+    missing = [n for n, p in (("typical run (make sim-tt)", build / "results" / "ac_tt_schematic.json"),
+                              ("sign-off matrix (make signoff)", build / "signoff" / "matrix.json"),
+                              ("Monte Carlo (make signoff)", build / "signoff" / "mc.json")) if not p.exists()]
+    if missing:
+        L += ["**Not built when this was generated:** " + "; ".join(missing) + ".", ""]
+    L += ["## Function", "",
+          "A fourth-order all-pass whose group delay falls linearly with frequency from DC to "
+          f"{spec['target']['band_hi_hz'] / 1e6:g} MHz (synthesis: docs/synthesis_report.md), built as two "
+          "cascaded Gm-C all-pass sections (H = 1 - 2 BP each) of fully differential transconductors with "
+          "common-mode feedback, with its own constant-gm bias, enable and a 4-bit trim.", "",
+          "## Pins", "", "| pin | role |", "|---|---|"]
+    for p in top.PINS:
+        role = PIN_ROLE.get(p) or (f"trim bit {p[4:]} (CMOS level; trim0 is the LSB), static" if p.startswith("trim")
+                                   else "")
+        L.append(f"| {p} | {role} |")
+    L += ["", "## Specification", "",
+          "Limits from specification/obtau.toml. Min and max are over the sign-off matrix "
+          "(FET x resistor x MIM corners at the supply and temperature extremes) and the fixed-seed Monte Carlo, "
+          "each part trimmed by the production test; typical is tt, 1.2 V, 27 C.", "",
+          "| parameter | unit | brief | in force | min | typ | max | worst at | margin | result |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    figs = check.gather(build / "results")
+    for v in verdicts:
+        r = v.row
+        vals = [f["value"] for f in figs if f["row"] == r.id and abs(f["value"]) < 1e8]
+        sym = {"max": "<=", "min": ">=", "nominal": "="}[r.kind]
+        res = "not measured" if not v.measured else ("pass" if v.ok else "**FAIL**")
+        L.append(f"| {r.parameter} | {r.unit} | {sym} {r.brief:g} | {sym} {r.limit:g}{' *' if r.revised else ''} | "
+                 f"{_g(min(vals) if vals else None)} | {_g(v.typical)} | {_g(max(vals) if vals else None)} | "
+                 f"{v.worst_at or '-'} | {_g(v.margin)} | {res} |")
+    for r in rows.values():
+        if r.revised:
+            L += ["", f"\\* {r.parameter}: limit revised from {r.brief:g} to {r.limit:g} {r.unit}. {r.reason}"]
+    L += ["", "## Trimmed and untrimmed", "",
+          "| figure | part | trimmed min..max | untrimmed min..max |", "|---|---|---|---|"]
+    for part in ("matrix", "mc"):
+        for key, name in (("swing_pct", "delay swing, % of ideal"), ("linearity_pct", "linearity, % of swing"),
+                          ("ripple_db", "ripple, dB")):
+            a, b = _stats(parts.get(part, []), key), _stats(parts.get(part + "_untrimmed", []), key)
+            if a or b:
+                fmt = lambda s: "-" if not s else f"{s[0]:.4g} .. {s[1]:.4g}"  # noqa: E731
+                L.append(f"| {name} | {'corner matrix' if part == 'matrix' else 'Monte Carlo'} | {fmt(a)} | {fmt(b)} |")
+    from ..signoff import trim
+
+    codes = sorted({("/".join(r["key"].split("/")[:3]), r["code"]) for r in parts.get("matrix", [])})
+    L += ["", "## Trim", "", "The production test: " + trim.PROCEDURE, "",
+          "Codes it chose per process corner (FET/resistor/MIM): "
+          + (", ".join(f"{k} {c}" for k, c in codes) or "-") + "."]
+    L += ["", "## Plots", ""]
+    for name, cap in (("delay_magnitude", "Group delay against the synthesized ideal, and magnitude (typical)"),
+                      ("noise", "Output noise density (typical)"),
+                      ("mc_spread", "Monte Carlo spread of delay swing and linearity (limit in red)"),
+                      ("startup", "Start-up: a 2 MHz tone through the filter from the enable edge (typical)")):
+        if name in plots:
+            L += [f"![{cap}](datasheet/{plots[name]})", "", f"*{cap}.*", ""]
+    if timing:
+        L += ["## Run times on this machine", "", "| run | wall time |", "|---|---|"]
+        L += [f"| {k} | {v:.0f} s |" for k, v in timing.items()]
+        L.append("")
+    L += ["## How to instantiate", "",
+          "Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice (subcircuit `obtau`, pins in the "
+          "order of the table above). Symbol, LEF and a Verilog-A model follow with milestones 3 and 4.", ""]
+    text = "\n".join(L)
+    out.write_text(text)
+    return text
