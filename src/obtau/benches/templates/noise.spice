@@ -10,6 +10,7 @@ vinp inp cm dc 0 ac 1
 vinn inn cm 0
 $trim_sources
 xdut inp inn outp outn vdd vss en vcmo $trim_pins $dut_name
+$options
 $nodeset
 .temp $temp
 .control
