@@ -22,14 +22,14 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `src/obtau/synthesis/` | `henk.py` the recursion and continued fraction (eqs. 1-4); `gmc.py` the Gm-C realisation, its element values and the node model; `report.py` the comparison with the article |
 | `src/obtau/analysis/` | the hand analysis: device data from ngspice, kit corner spreads, noise, current, HD3, gain/pole budgets |
 | `src/obtau/benches/` | ngspice control-script templates (`templates/`, one per bench, short and full form), the runner, the ideal behavioural bench |
-| `src/obtau/signoff/` | `check.py`: every measured figure against the specification, brief's limit beside the limit in force |
+| `src/obtau/signoff/` | `corners.py` composed kit corners and the CI subset; `trim.py` the production trim test; `run.py` every bench over the corner matrix and the Monte Carlo; `check.py` every measured figure against the specification, brief's limit beside the limit in force |
 | `src/obtau/measure.py` | group delay from the phase derivative, least-squares linearity, ripple: shared by every bench |
-| `docs/` | `synthesis_report.md`, `hand_analysis.md` (both generated; do not edit) |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |
+| `src/obtau/views/` | `datasheet.py`: the datasheet from the measured results |
+| `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (the brief, the ledger of known specification failures) |
+| `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward, `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench |
 
-| `src/obtau/cells/` | transistor level (milestone 2, in progress): `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward, `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench |
-
-Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
+Layout and the other views arrive with milestones 3 and 4 (issues 4, 5).
 
 ## Make targets
 
@@ -38,18 +38,25 @@ Layout, sign-off and views arrive with milestones 3 and 4 (issues 4, 5).
 | `make synth` | `build/synth.json`, `docs/synthesis_report.md` |
 | `make hand` | `docs/hand_analysis.md` (runs small ngspice device decks) |
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
-| `make sim-tt` | milestone 2 in progress: calibrates the cells, runs the transistor-level benches at typical (AC, supply current, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
-| `make corners` | milestone 2 in progress: the production trim code per process corner (5 MHz phase test at 27 C, 1.2 V), then the AC bench over all 180 FET x resistor x MIM x supply x temperature conditions |
-| `make mc` | milestone 2 in progress: the specification's fixed-seed mismatch Monte Carlo at typical, each draw trimmed as production test would (AC figures and PSRR; `.options seed` per run) |
-| `make check` | the specification table from `build/results/*.json` |
+| `make sim-tt` | calibrates the cells, runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
+| `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (5 MHz phase test at 27 C, 1.2 V), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
+| `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
+| `make datasheet` | `docs/datasheet.md` and `docs/datasheet/*.png` from whatever has been measured |
+| `make check` | the specification table from `build/results/*.json`; exits non-zero on any failing row |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
-`obtau ideal [--form short|full]`, `obtau sim [--form short|full]`, `obtau corners [--trim]`, `obtau mc [--runs N]`,
-`obtau check [--require-all]`.
+`obtau ideal [--form short|full]`, `obtau sim [--form short|full]`,
+`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci]`, `obtau datasheet`,
+`obtau check [--require-all] [--json F]`.
 
-`make` does not run `sim-tt` yet: the transistor-level filter does not yet meet every row at typical,
-and over the corners it does not yet hold together, while `make` must stay green. Run `make sim-tt && make check` (or
-`make corners && make check`) to see where it stands.
+`make` runs synthesis, hand analysis, the ideal bench, the typical run, the sign-off and the datasheet,
+and ends with the specification table (`make report`); it prints plainly which rows fail where, and
+`make check` is the gate that exits non-zero. The sign-off takes the longest (see the datasheet's run times).
+
+`make test` runs the transistor-level flow at typical, the CI subset of the sign-off and the planted
+faults. Where the block does not meet its specification yet, the failing (condition, row) pairs are
+listed in `tests/cases/known_failures.toml` with the reason; the test asserts the measured failures
+are exactly those, so a new failure, or a row that starts to pass, turns CI red.
 
 ## Packages
 
