@@ -148,6 +148,20 @@ def cmd_datasheet(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_views(args: argparse.Namespace) -> int:
+    from .views import symbol, verilog_a
+
+    print(f"wrote {symbol.write()}")
+    r = verilog_a.make()
+    print(f"wrote {verilog_a.VIEW} (fitted to the {r['reference']} netlist at typical)")
+    print(f"  group delay: largest error {r['delay_error_pct']:.2f} % over the band; gain {r['gain_model']:.4f} "
+          f"against {r['gain_ref']:.4f}; enable-to-settled {r['settle_model_us']:.2f} us against "
+          f"{r['settle_ref_us']:.2f} us")
+    print(f"  the same enable transient: {r['tran_model_s']:.2f} s on the model, {r['tran_ref_s']:.2f} s on the "
+          f"netlist ({r['speedup']:.0f}x faster)")
+    return 0
+
+
 def cmd_check(args: argparse.Namespace) -> int:
     from .signoff import check
 
@@ -183,6 +197,8 @@ def build_parser() -> argparse.ArgumentParser:
     so.set_defaults(func=cmd_signoff)
     ds = sub.add_parser("datasheet", help="the datasheet from the measured results (docs/datasheet.md)")
     ds.set_defaults(func=cmd_datasheet)
+    vw = sub.add_parser("views", help="symbol and Verilog-A model (fitted and checked against the netlist)")
+    vw.set_defaults(func=cmd_views)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     c.set_defaults(func=cmd_check)
