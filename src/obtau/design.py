@@ -26,6 +26,9 @@ class FilterDesign:
     w_pair: float = 2.0  # um, reference input device width
     w_deg: float = 4.0  # um, reference degeneration (enable) device width
     l_deg: float = 1.0  # um, degeneration device length
+    # the degeneration devices are drawn deg_scale x wider; the bias's vdeg loop holds their gate where
+    # they show the reference R_deg (w_deg at gate = VDD nominal) x R / R_nom, well below VDD
+    deg_scale: float = 3.0
     vcm: float = 0.72  # V, common mode of every node (the CMFB reference)
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)

@@ -12,9 +12,11 @@ from dataclasses import replace
 
 import numpy as np
 
+
 from .. import measure, specification
 from ..design import FilterDesign, filter_network, sections, synthesis
 from ..synthesis.gmc import Parasitics, injection_gains, network, response
+from ..cells.bias import BiasParams
 from . import devices, spread
 
 K_B = 1.380649e-23
@@ -178,7 +180,7 @@ def leakage(d: FilterDesign, pr: dict | None = None) -> dict:
     pr = pr or pair(d)
     leak = devices.leakage_per_um("ff")
     net = filter_network(d)
-    w_deg = sum(2.0 * d.w_deg * g.g / pr["gm"] for g in net.gms)
+    w_deg = sum(2.0 * d.w_deg * d.deg_scale * g.g / pr["gm"] for g in net.gms)
     w_other = 2.0 * 2.0 * len(net.cells()) + 20.0  # CMFB tail switches (2 x 2 um per cell), bias switches
     w = w_deg + w_other
     return {"per_um": leak, "w_footer_um": w, "off_a": leak[devices.NMOS] * w}
@@ -574,6 +576,17 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "",
         "Supply: constant-gm is first-order supply independent; +-5 % VDD moves gm by about 1 % through output",
         "conductance.",
+        "",
+        "3. Degeneration (added at milestone 2, from the transistor-level corners): each pair's triode source",
+        "   degeneration is about a quarter of 1/Gm, and with its gate at VDD its resistance follows the",
+        "   electron mobility and the supply, not R: the cells' Gm fell 13 to 16 % from -40 to 85 C and moved",
+        "   about 11 % between 1.14 and 1.26 V, which one trim code cannot hold (first sign-off: 63 of 180",
+        "   conditions met swing, linearity and ripple together). The bias now drives every degeneration gate",
+        "   from `vdeg`, a loop that makes a sense copy of the degeneration device carry a copy of the reference",
+        f"   current at the voltage of a copy of the trimmed bias resistor, so R_deg = {BiasParams().r_deg_ratio:g} R at every",
+        "   temperature, supply and trim code (cells/bias.py tells the circuit). The degeneration devices are",
+        f"   drawn {d.deg_scale:g}x wider so that vdeg stays well below VDD at 1.14 V and 85 C. Cost: two mirror branches",
+        f"   of {BiasParams().deg_i:g} x i_ref, {BiasParams().deg_copy} copies of the resistor, no effect on noise.",
         "",
     ]
     ar = area(d)

@@ -14,8 +14,26 @@
 * `vbp`: a second replica stack drives a pfet diode: the static loads of the
   cells mirror it.  `vcas`: two stacked nfet diodes.  `vbn`: a native diode for
   the CMFB tails.
-* `en` low: the pfet gates go to VDD, vcas and vbn to ground, the resistor
-  branch opens; every path from VDD to ground has an off device in series.
+* `vdeg`: the gate voltage of every triode degeneration device (the cells' and
+  the replicas').  A loop makes a sense copy of the degeneration device (gate
+  vdeg, source at ground) carrying a mirrored copy of the reference current show
+  the same voltage as a copy of the trimmed bias resistor (deg_copy parallel copies
+  of the composite and its trim chain) carrying the same current, so
+  R_deg = r_deg_ratio x R: the degeneration tracks the bias resistor over
+  temperature, supply and trim, and with gm ~ 1/R from the core the cell's
+  Gm = 1/(1/gm + R_deg) tracks 1/R.  The amplifier is a common-gate pair: nfet
+  mda (diode) stands on the resistor copy, nfet mdb (gate on mda's) on the sense
+  device, each fed by a pfet mirror branch; mdb's drain is vdeg.  A sense device
+  of too high a resistance lifts mdb's source, mdb carries less than its pfet
+  supplies and vdeg rises: negative feedback.  The only high-impedance node is
+  vdeg itself, loaded by all the degeneration gates: a dominant pole.  The
+  degeneration devices are drawn deg_scale wider than the reference pair's so
+  that vdeg sits well below VDD (headroom at 1.14 V / 85 C and at the high trim
+  codes).  At start-up vdeg = 0: the sense device is off, mdb carries nothing,
+  and the pfet pulls vdeg up.
+* `en` low: the pfet gates go to VDD, vcas, vbn and vdeg to ground, the resistor
+  branches open; every path from VDD to ground has an off device in series
+  (vdeg at ground turns every degeneration device off: the cells' off switches).
 """
 
 import hdl21 as h
@@ -51,6 +69,47 @@ class BiasParams:
     j_sink = h.Param(dtype=float, desc="A/um, the cells' sink density", default=1.5e-6)
     l_sink = h.Param(dtype=float, desc="um, the cells' sink length", default=4.0)
     l_nat = h.Param(dtype=float, desc="um", default=0.9)
+    # degeneration gate loop (vdeg)
+    deg_scale = h.Param(dtype=float, desc="drawn degeneration width / w_deg (w_deg is its size at gate = VDD nominal)",
+                        default=3.0)
+    r_deg_ratio = h.Param(dtype=float, desc="R_deg of the reference pair's degeneration (at vcm) / nominal bias "
+                          "resistor R (both at tt, 27 C: 1369 ohm / about 20.1 kohm; the loop lands about 5 % below it, "
+                          "the calibration absorbs that)", default=0.0681)
+    deg_copy = h.Param(dtype=int, desc="parallel copies in the loop's resistor copy (it shows R/deg_copy)", default=8)
+    deg_i = h.Param(dtype=float, desc="current of each loop branch / i_ref: with deg_copy it sets the sense "
+                    "device's Vds (deg_i i_ref R/deg_copy) to the cells' (about 21 mV)", default=2.0)
+    w_dcg = h.Param(dtype=float, desc="um, the loop's common-gate nfets", default=8.0)
+    l_dcg = h.Param(dtype=float, desc="um, the loop's common-gate nfets (long: low DIBL, so that their unequal "
+                    "drain voltages leave little offset)", default=8.0)
+
+
+def _resistor(m: h.Module, p: BiasParams, top: h.Signal, bottom: h.Signal, tag: str, mult: int) -> None:
+    """The bias resistor from `top` to `bottom`, `mult` parallel copies (m = mult on every device).
+
+    A base composite (xhigh_po + n-diffusion, TC-cancelling ratio) and binary trim segments of the
+    same composite; trim bit i high shorts segment i (2^i LSBs), so the resistor is
+    R(code) = R_nom (1 + step (max_code - code - (max_code - mid))) and gm ~ 1/R rises with the code."""
+    n_max = 2**p.trim_bits - 1
+    base = 1.0 - p.trim_step * (n_max - p.trim_mid)
+    rmid = m.add(h.Signal(name=f"rmid{tag}"))
+    m.add(RXHIGH(ResParams(w=p.rx_w, l=round(p.rx_l * base, 3), m=mult))(r0=top, r1=rmid, sub=m.vss), name=f"rx{tag}")
+    node = m.add(h.Signal(name=f"rt0{tag}"))
+    m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * base, 3), m=mult))(t1=rmid, t2=node, b=m.vss), name=f"rn{tag}")
+    for i in range(p.trim_bits):
+        mid = m.add(h.Signal(name=f"rtm{i}{tag}"))
+        nxt = m.add(h.Signal(name=f"rt{i + 1}{tag}")) if i < p.trim_bits - 1 else bottom
+        k = p.trim_step * 2**i
+        # the same xhigh_po and n-diffusion split, at widths that keep each segment a few squares
+        m.add(RXHIGH(ResParams(w=round(p.rx_w * 7.25, 3), l=round(p.rx_l * 7.25 * k, 3), m=mult))(
+            r0=node, r1=mid, sub=m.vss), name=f"rxt{i}{tag}")
+        m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * k, 3), m=mult))(t1=mid, t2=nxt, b=m.vss), name=f"rnt{i}{tag}")
+        m.add(nlvt(20.0, 0.15, m=mult)(d=node, g=m.get(f"trim{i}"), s=nxt, b=m.vss), name=f"mtrim{i}{tag}")
+        node = nxt
+
+
+def w_deg_drawn(w_deg: float, deg_scale: float, ratio: float) -> float:
+    """um, drawn width of a degeneration device for `ratio` reference pairs (shared with the cells)."""
+    return round(w_deg * deg_scale * ratio, 3)
 
 
 def _mirror(p: BiasParams, ratio: float):
@@ -61,7 +120,7 @@ def _mirror(p: BiasParams, ratio: float):
 @h.generator
 def Bias(p: BiasParams) -> h.Module:
     m = h.Module()
-    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs"):
+    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg"):
         m.add(h.Inout(name=name))
     for i in range(p.trim_bits):
         m.add(h.Inout(name=f"trim{i}"))
@@ -70,28 +129,12 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(plvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
     m.add(nlvt(0.5, 0.15)(d=enb, g=en, s=vss, b=vss), name="minvn")
     # constant-gm core: mp1 (diode) over mn2 + R, mp2 over mn1 (diode)
-    vpg, vn1, s2, rmid, sw1, sw2 = (m.add(h.Signal(name=n)) for n in ("vpg", "vn1", "s2", "rmid", "sw1", "sw2"))
+    vpg, vn1, s2, sw1, sw2 = (m.add(h.Signal(name=n)) for n in ("vpg", "vn1", "s2", "sw1", "sw2"))
     m.add(_mirror(p, 1.0)(d=vpg, g=vpg, s=vdd, b=vdd), name="mp1")
     m.add(_mirror(p, 1.0)(d=vn1, g=vpg, s=vdd, b=vdd), name="mp2")
     m.add(nlvt(p.w1, p.l1)(d=vn1, g=vn1, s=sw1, b=vss), name="mn1")
     m.add(nlvt(p.w1, p.l1, m=p.k)(d=vpg, g=vn1, s=s2, b=vss), name="mn2")
-    # bias resistor: a base composite (xhigh_po + n-diffusion, TC-cancelling ratio) and binary trim
-    # segments of the same composite; trim bit i high shorts segment i (2^i LSBs), so the resistor is
-    # R(code) = R_nom (1 + step (max_code - code - (max_code - mid))) and gm ~ 1/R rises with the code
-    n_max = 2**p.trim_bits - 1
-    base = 1.0 - p.trim_step * (n_max - p.trim_mid)
-    m.add(RXHIGH(ResParams(w=p.rx_w, l=round(p.rx_l * base, 3)))(r0=s2, r1=rmid, sub=vss), name="rx")
-    node = m.add(h.Signal(name="rt0"))
-    m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * base, 3)))(t1=rmid, t2=node, b=vss), name="rn")
-    for i in range(p.trim_bits):
-        mid, nxt = m.add(h.Signal(name=f"rtm{i}")), (m.add(h.Signal(name=f"rt{i + 1}")) if i < p.trim_bits - 1 else sw2)
-        k = p.trim_step * 2**i
-        # the same xhigh_po and n-diffusion split, at widths that keep each segment a few squares
-        m.add(RXHIGH(ResParams(w=round(p.rx_w * 7.25, 3), l=round(p.rx_l * 7.25 * k, 3)))(r0=node, r1=mid, sub=vss),
-              name=f"rxt{i}")
-        m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * k, 3)))(t1=mid, t2=nxt, b=vss), name=f"rnt{i}")
-        m.add(nlvt(20.0, 0.15)(d=node, g=m.get(f"trim{i}"), s=nxt, b=vss), name=f"mtrim{i}")
-        node = nxt
+    _resistor(m, p, s2, sw2, "", 1)
     m.add(nlvt(4.0, 0.15)(d=sw1, g=en, s=vss, b=vss), name="msw1")
     m.add(nlvt(4.0, 0.15)(d=sw2, g=en, s=vss, b=vss), name="msw2")
     m.add(plvt(1.0, 0.35)(d=vpg, g=en, s=vdd, b=vdd), name="mpoff")
@@ -107,7 +150,7 @@ def Bias(p: BiasParams) -> h.Module:
     for tag, top in (("cm", m.vcm), ("bp", m.vbp)):
         rd, rs = m.add(h.Signal(name=f"r{tag}d")), m.add(h.Signal(name=f"r{tag}s"))
         m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=rd, g=m.vcm, s=rs, b=vss), name=f"mrep{tag}")
-        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=rs, g=en, s=vss, b=vss), name=f"mdeg{tag}")
+        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=rs, g=m.vdeg, s=vss, b=vss), name=f"mdeg{tag}")
         m.add(nlvt(round(p.w_pair * r * 1.5, 3), 0.5)(d=top, g=m.vcas, s=rd, b=vss), name=f"mcas{tag}")
     m.add(_mirror(p, p.rep_ratio)(d=m.vcm, g=vpg, s=vdd, b=vdd), name="mpcm")
     m.add(plvt(round(p.rep_ratio * p.i_ref / p.j_load, 2), p.l_load)(d=m.vbp, g=m.vbp, s=vdd, b=vdd), name="mpbp")
@@ -122,6 +165,20 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(_mirror(p, 1.0)(d=m.vbs, g=vpg, s=vdd, b=vdd), name="mpbs")
     m.add(nlvt(round(p.i_ref / p.j_sink, 2), p.l_sink)(d=m.vbs, g=m.vbs, s=vss, b=vss), name="mnbs")
     m.add(nlvt(0.5, 0.15)(d=m.vbs, g=enb, s=vss, b=vss), name="mbsoff")
+    # degeneration gate loop: resistor copy (R / deg_copy) under the diode mda, sense device under mdb
+    ra, rb, da = (m.add(h.Signal(name=n)) for n in ("dra", "drb", "dga"))
+    swd = m.add(h.Signal(name="swd"))
+    _resistor(m, p, ra, swd, "d", p.deg_copy)
+    m.add(nlvt(4.0, 0.15, m=p.deg_copy)(d=swd, g=en, s=vss, b=vss), name="mswd")
+    # the sense device shows R/deg_copy: deg_copy x r_deg_ratio reference degenerations wide (about 6.5 um, the
+    # width class of the cells' devices: narrow devices have another Vt and temperature coefficient)
+    w_sense = w_deg_drawn(p.w_deg, p.deg_scale, p.r_deg_ratio * p.deg_copy)
+    m.add(nlvt(w_sense, p.l_deg)(d=rb, g=m.vdeg, s=vss, b=vss), name="mdsense")
+    m.add(nlvt(p.w_dcg, p.l_dcg)(d=da, g=da, s=ra, b=vss), name="mda")
+    m.add(nlvt(p.w_dcg, p.l_dcg)(d=m.vdeg, g=da, s=rb, b=vss), name="mdb")
+    m.add(_mirror(p, p.deg_i)(d=da, g=vpg, s=vdd, b=vdd), name="mpda")
+    m.add(_mirror(p, p.deg_i)(d=m.vdeg, g=vpg, s=vdd, b=vdd), name="mpdb")
+    m.add(nlvt(0.5, 0.15)(d=m.vdeg, g=enb, s=vss, b=vss), name="mdegoff")
     # native tail bias for the CMFB pairs
     m.add(_mirror(p, 1.0)(d=m.vbn, g=vpg, s=vdd, b=vdd), name="mpbn")
     m.add(nnat(round(p.w_nat_per_a * p.i_ref, 2), p.l_nat)(d=m.vbn, g=m.vbn, s=vss, b=vss), name="mnbn")

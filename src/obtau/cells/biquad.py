@@ -49,10 +49,10 @@ def _cell(p: SectionParams, gms: tuple, cmff: tuple = (), sink: float = 0.0, sta
 @h.generator
 def Section(p: SectionParams) -> h.Module:
     m = h.Module()
-    for name in ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vbp", "vbs", "vcas", "vcm", "vbn"):
+    for name in ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vbp", "vbs", "vcas", "vcm", "vbn", "vdeg"):
         m.add(h.Inout(name=name))
     v1p, v1n, v2p, v2n = (m.add(h.Signal(name=n)) for n in ("v1p", "v1n", "v2p", "v2n"))
-    common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vbp=m.vbp, vbs=m.vbs, vcas=m.vcas, vcm=m.vcm)
+    common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vbp=m.vbp, vbs=m.vbs, vcas=m.vcas, vcm=m.vcm, vdeg=m.vdeg)
     # g12 (input 2) closes the A-B common-mode loop: it gets the common-mode feedforward
     m.add(_cell(p, (p.gi, p.gq, p.g12), cmff=(2,))(
         outp=v1p, outn=v1n, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=v2n, in2n=v2p, **common), name="xa")

@@ -29,7 +29,7 @@ def _wrapper(cell: GmCellParams, bias) -> h.Module:
     for k in range(len(cell.gms)):
         ins += [m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n"))]
     vss = m.vss
-    lines = {n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn")}
+    lines = {n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn", "vdeg")}
     # the bias at its mid trim code (the cells are characterised at the nominal resistor)
     trims = {f"trim{i}": (m.trimhi if bias.trim_mid >> i & 1 else m.trimlo) for i in range(bias.trim_bits)}
     m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **trims), name="xb")

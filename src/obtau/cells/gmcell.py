@@ -5,8 +5,10 @@ idea: a multi-input Gm stage).  Per input pair k with transconductance Gm_k,
 a pseudo-differential pair (no tail, see docs/hand_analysis.md section 4):
 
 * two nfet_01v8_lvt input devices, W = w_pair * Gm_k / gm_ref, L = l_pair,
-* each source to ground through an nfet_01v8_lvt in triode, gate `en`: the source
-  degeneration when enabled and the power-down switch when not.
+* each source to ground through an nfet_01v8_lvt in triode, gate `vdeg` from the
+  bias: the source degeneration when enabled (the bias's loop holds it at
+  r_deg_ratio x the bias resistor, drawn deg_scale x w_deg wide) and the
+  power-down switch when not (vdeg at ground).
 
 Per output side: an nfet_01v8_lvt cascode (gate vcas), a static pfet_01v8_lvt load
 (long, gate vbp from the bias's replica) and a short pfet_01v8_lvt load that the
@@ -28,6 +30,7 @@ import math
 
 import hdl21 as h
 
+from .bias import w_deg_drawn
 from .devices import MIM, MimParams, nlvt, nnat, plvt
 
 
@@ -44,7 +47,10 @@ class GmCellParams:
     cmff = h.Param(dtype=tuple, desc="indices of the inputs that get a common-mode feedforward", default=())
     w_pair = h.Param(dtype=float, desc="um, reference input device width", default=2.0)
     l_pair = h.Param(dtype=float, desc="um, input device length", default=0.5)
-    w_deg = h.Param(dtype=float, desc="um, reference degeneration width", default=4.0)
+    w_deg = h.Param(dtype=float, desc="um, reference degeneration width (its size at gate = VDD nominal)",
+                    default=4.0)
+    deg_scale = h.Param(dtype=float, desc="drawn degeneration width / w_deg (the bias's vdeg loop sets its R)",
+                        default=3.0)
     l_deg = h.Param(dtype=float, desc="um, degeneration length", default=1.0)
     j_load = h.Param(dtype=float, desc="A/um, pfet load current density", default=0.27e-6)
     l_load = h.Param(dtype=float, desc="um, pfet load length", default=8)
@@ -88,7 +94,7 @@ def _pload(p: GmCellParams, current: float, fast: bool = False):
 @h.generator
 def GmCell(p: GmCellParams) -> h.Module:
     m = h.Module()
-    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vbp", "vbs", "vcas", "vcm"):
+    for name in ("outp", "outn", "vdd", "vss", "en", "vbn", "vbp", "vbs", "vcas", "vcm", "vdeg"):
         m.add(h.Inout(name=name))
     cp, cn = m.add(h.Signal(name="casp")), m.add(h.Signal(name="casn"))  # input drains: cascode sources
     for k, g in enumerate(p.gms):
@@ -98,8 +104,8 @@ def GmCell(p: GmCellParams) -> h.Module:
         # in{k}p pulls current from outn's side: outp rises (positive Gm)
         m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
         m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
-        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=sa, g=m.en, s=m.vss, b=m.vss), name=f"mdeg{k}a")
-        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=sb, g=m.en, s=m.vss, b=m.vss), name=f"mdeg{k}b")
+        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}a")
+        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}b")
     i_side = side_current(p)
     w_cas = round(i_side / p.j_cas, 2)
     m.add(nlvt(w_cas, 0.5)(d=m.outp, g=m.vcas, s=cp, b=m.vss), name="mcasp")
@@ -113,8 +119,8 @@ def GmCell(p: GmCellParams) -> h.Module:
         inp, inn = m.get(f"in{k}p"), m.get(f"in{k}n")
         m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=ff, g=inp, s=fa, b=m.vss), name=f"mff{k}a")
         m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=ff, g=inn, s=fb, b=m.vss), name=f"mff{k}b")
-        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=fa, g=m.en, s=m.vss, b=m.vss), name=f"mffdeg{k}a")
-        m.add(nlvt(round(p.w_deg * r, 3), p.l_deg)(d=fb, g=m.en, s=m.vss, b=m.vss), name=f"mffdeg{k}b")
+        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=fa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mffdeg{k}a")
+        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=fb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mffdeg{k}b")
         i_ff = 2 * r * p.i_ref
         m.add(_pload(p, i_ff)(d=ff, g=ff, s=m.vdd, b=m.vdd), name=f"mffd{k}")
         m.add(_pload(p, i_ff / 2)(d=m.outp, g=ff, s=m.vdd, b=m.vdd), name=f"mffp{k}")

@@ -119,7 +119,7 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     m = h.Module(name=TOP)
     for name in PINS:
         m.add(h.Inout(name=name))
-    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn")}}
+    lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn", "vdeg")}}
     trims = {f"trim{i}": m.get(f"trim{i}") for i in range(TRIM_BITS)}
     m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines, **trims), name="xbias")
     prev = (m.inp, m.inn)
@@ -135,8 +135,8 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
 
 def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams]:
     cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
-                        w_deg=d.w_deg, l_deg=d.l_deg, l_load=d.l_load)
-    bias = BiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"],
+                        w_deg=d.w_deg, l_deg=d.l_deg, deg_scale=d.deg_scale, l_load=d.l_load)
+    bias = BiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"], deg_scale=d.deg_scale,
                       l_load=d.l_load, j_load=cell.j_load)
     return cell, bias
 

@@ -1,0 +1,226 @@
+"""The whole filter `obtau`: layout from the schematic netlist, sign-off, summary.
+
+    python -m obtau.layout.filter [--netlist PATH] [--out DIR] [--no-klayout] [--no-lvs]
+
+Steps (each timed): kit cell geometry (one Magic run) -> floorplan + routing + shield
+(Python) -> Magic: draw, save, extract (LVS netlist, netlist with coupling caps), full
+DRC, GDS -> KLayout sky130A_mr.drc (feol, beol, offgrid) -> Netgen LVS against the
+schematic netlist (+ the layout's dummies, see below) -> layout check -> summary.json.
+
+LVS schematic: the schematic netlist unchanged. LVS layout netlist: the dummies (MOS
+with d=g=s=b on one net, MIM units with both plates on one net; Netgen does not drop
+shorted devices) are removed and their number must equal the number the generator
+drew. Magic names a w=0.69 xhigh_po resistor by its width bin
+(`sky130_fd_pr__res_xhigh_po_0p69`, no w written); the copy given to Netgen calls it
+`sky130_fd_pr__res_xhigh_po w=0.69` like the schematic. The simulation netlist
+(obtau.pex.spice) keeps Magic's name (the kit models define both).
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import shutil
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import check, floorplan, klayout_drc, lvs, magic, rows, shield
+from .cell import Shape
+
+TOP = "obtau"
+PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm", "trim0", "trim1", "trim2", "trim3"]
+LEFT = ["bias", "s1_a", "s1_b", "s1_c", "s1_caps"]
+RIGHT = ["s2_a", "s2_b", "s2_c", "s2_caps"]
+
+
+def default_netlist() -> Path:
+    from ..specification import REPO
+    return REPO / "build" / "sim" / "tt" / "obtau.spice"
+
+
+def default_out() -> Path:
+    from ..specification import REPO
+    return REPO / "build" / "layout" / TOP
+
+
+@dataclass
+class Design:
+    plan: floorplan.Plan
+    chip: rows.Chip
+    shield: shield.Shield
+    extra: list[Shape] = field(default_factory=list)  # planted shapes (tests)
+    removed: tuple[str, ...] = ()  # tag prefixes of removed shapes (tests)
+
+    def shapes(self) -> list[Shape]:
+        out = [s for s in self.chip.shapes + self.shield.shapes
+               if not any(s.tag.startswith(p) for p in self.removed)]
+        return out + list(self.extra)
+
+    def tcl(self) -> str:
+        chip = rows.Chip(self.chip.blocks, self.chip.columns, self.shapes(), self.chip.pins,
+                         self.chip.insts, self.chip.bbox, self.chip.rcolumns)
+        return rows.chip_tcl(chip, TOP)
+
+
+def design(netlist: Path, work: Path) -> Design:
+    plan = floorplan.make_plan(netlist, work / "kit")
+    by = {b.name: b for b in plan.blocks}
+    left = [by[n] for n in LEFT if n in by]
+    right = [by[n] for n in RIGHT if n in by]
+    chip = rows.assemble(left, right, PORTS)
+    targets = delay_shapes(plan, chip)
+    vss = chip.columns["vss"]
+    sh = shield.build(targets, rows.Rect(vss.x - vss.width / 2, vss.y1, vss.x + vss.width / 2, vss.y2),
+                      (chip.bbox.x1, chip.bbox.y1))
+    return Design(plan, chip, sh)
+
+
+def delay_shapes(plan: floorplan.Plan, chip: rows.Chip) -> list[tuple[str, rows.Rect]]:
+    """Every drawn shape of a delay net, and the capacitor arrays of those nets."""
+    nets = set(plan.delay_nets)
+    out = []
+    for s in chip.shapes:
+        parts = s.tag.split(":")
+        if len(parts) >= 2 and parts[1] in nets and parts[0] in (
+                "track", "col", "stub", "via2", "via3", "capstrap", "captab", "capbus", "capexit"):
+            out.append((parts[1], s.rect))
+    for pb in chip.blocks:
+        for it in pb.items:
+            if it.info.get("array") and (it.info["p"] in nets or it.info["n"] in nets):
+                out.append((it.info["p"], it.bbox))
+    return out
+
+
+def lvs_schematic(netlist: Path, plan: floorplan.Plan, out: Path) -> Path:
+    text = netlist.read_text()
+    lines = [f"xdummy{k} vss vss vss vss {d.model} w={d.w:g} l={d.l:g} nf=1 m=1"
+             if "cap_mim" not in d.model else f"xdummycap{k} vss vss {d.model} w={d.w:g} l={d.l:g} m=1"
+             for k, d in enumerate(plan.dummies)]
+    m = list(re.finditer(r"^\.SUBCKT\s+obtau\b.*?^\.ENDS", text, re.M | re.S | re.I))
+    if not m:
+        raise ValueError("no .SUBCKT obtau in the netlist")
+    blk = m[-1]
+    body = blk.group(0)
+    new = body[: body.rfind(".ENDS")] + "* dummies drawn by the layout generator\n" + "\n".join(lines) + "\n.ENDS"
+    out.write_text(text[: blk.start()] + new + text[blk.end():])
+    return out
+
+
+NODES = {"sky130_fd_pr__cap_mim_m3_1": 2}
+
+
+def lvs_layout_netlist(src: Path, out: Path) -> tuple[Path, list[str]]:
+    """Copy of the extracted netlist for Netgen: the w=0.69 xhigh_po class renamed, and
+    the dummies (devices with every terminal on one net) taken out; the caller checks
+    their number against the generator's dummy list."""
+    text = re.sub(r"\n\+", " ", src.read_text())
+    text = re.sub(r"sky130_fd_pr__res_xhigh_po_0p69(\s)", r"sky130_fd_pr__res_xhigh_po w=0.69\1", text)
+    kept, removed = [], []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 3:
+            model = next((t for t in tok[1:] if t.startswith("sky130_fd_pr__")), None)
+            if model:
+                n = NODES.get(model, 4 if "fet" in model else 0)
+                nodes = tok[1:1 + n]
+                if n and len(set(nodes)) == 1:
+                    removed.append(f"{model} {' '.join(t for t in tok if t.startswith(('w=', 'l=')))}")
+                    continue
+        kept.append(line)
+    out.write_text("\n".join(kept) + "\n")
+    return out, removed
+
+
+def realize(d: Design, work: Path, name: str = "layout", drc: bool = True) -> dict:
+    """One Magic session: draw, save, extract (LVS, PEX), DRC, GDS."""
+    work = Path(work)
+    for f in list(work.glob("*.mag")) + list(work.glob("*.ext")):
+        f.unlink()
+    parts = [d.tcl(), magic.save(TOP), magic.extract_lvs(TOP), magic.extract_pex(TOP)]
+    if drc:
+        parts.append(magic.drc_full(TOP))
+    parts.append(magic.write_gds(TOP, f"{TOP}.gds"))
+    t = time.time()
+    res = magic.run(magic.script(*parts), work, name=name, timeout=3600)
+    out = {"magic_s": round(time.time() - t, 1), "log": res.log}
+    for f in (f"{TOP}.gds", f"{TOP}.lvs.spice", f"{TOP}.pex.spice"):
+        if not (work / f).exists():
+            raise magic.MagicError(f"Magic did not write {f}; log tail:\n{res.log[-3000:]}")
+    if drc:
+        out["drc"] = magic.parse_drc(res.log)
+    return out
+
+
+def run_lvs(d: Design, netlist: Path, work: Path) -> tuple[lvs.LvsResult, list[str]]:
+    """LVS against the schematic netlist as is; the layout's dummies are removed from the
+    layout netlist (adding them to the schematic instead made Netgen 1.5.321 report
+    resistor widths x8 after merging the parallel dummies)."""
+    lay, removed = lvs_layout_netlist(work / f"{TOP}.lvs.spice", work / f"{TOP}.lvs_netgen.spice")
+    return lvs.run(lay, TOP, netlist, TOP, work / "lvs", timeout=3600), removed
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m obtau.layout.filter")
+    ap.add_argument("--netlist", type=Path, default=None)
+    ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--no-klayout", action="store_true")
+    ap.add_argument("--no-lvs", action="store_true")
+    a = ap.parse_args(argv)
+    netlist = a.netlist or default_netlist()
+    work = a.out or default_out()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    times: dict[str, float] = {}
+    t = time.time()
+    d = design(netlist, work)
+    times["plan_s"] = round(time.time() - t, 1)
+    r = realize(d, work)
+    times["magic_draw_extract_drc_gds_s"] = r["magic_s"]
+    summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(work / f"{TOP}.gds")}
+    summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules}
+    bb = d.chip.bbox
+    summary["area_mm2"] = round(bb.width * bb.height / 1e6, 5)
+    summary["bbox_um"] = [bb.x1, bb.y1, bb.x2, bb.y2]
+    par = magic.count_parasitics((work / f"{TOP}.pex.spice").read_text())
+    summary["parasitics"] = {"caps": par.caps, "cap_total_fF": round(par.cap_total_f * 1e15, 2)}
+    summary["pex_netlist"] = str(work / f"{TOP}.pex.spice")
+    if not a.no_klayout:
+        t = time.time()
+        k = klayout_drc.run(work / f"{TOP}.gds", work / "klayout", top=TOP, threads=2, timeout=3600)
+        times["klayout_s"] = round(time.time() - t, 1)
+        summary["klayout_drc"] = {"count": k.count, "rules": k.rules, "sections": k.sections}
+    if not a.no_lvs:
+        t = time.time()
+        L, removed = run_lvs(d, netlist, work)
+        times["lvs_s"] = round(time.time() - t, 1)
+        dummies_ok = len(removed) == len(d.plan.dummies)
+        summary["lvs"] = {"clean": L.clean and dummies_ok, "match": L.match,
+                          "property_errors": L.property_errors, "pin_mismatch": L.pin_mismatch,
+                          "final": L.final, "log": str(L.log_path),
+                          "dummies_removed": len(removed), "dummies_drawn": len(d.plan.dummies)}
+    t = time.time()
+    c = check.run(d)
+    times["check_s"] = round(time.time() - t, 1)
+    summary["layout_check"] = {"ok": c.ok, "problems": c.problems, "shield": c.shield_info}
+    summary["times_s"] = times
+    (work / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    print(f"Magic DRC    {summary['magic_drc']['count']} {summary['magic_drc']['rules'] or ''}")
+    if "klayout_drc" in summary:
+        print(f"KLayout DRC  {summary['klayout_drc']['count']} {summary['klayout_drc']['rules'] or ''}")
+    if "lvs" in summary:
+        print(f"LVS          clean={summary['lvs']['clean']} ({summary['lvs']['final'].strip()})")
+    print(f"area         {summary['area_mm2']} mm^2  ({bb.width:.1f} x {bb.height:.1f} um)")
+    print(f"parasitics   {par.caps} C ({summary['parasitics']['cap_total_fF']} fF)")
+    print(f"check        ok={c.ok} {c.problems or ''}")
+    print(f"times        {times}")
+    print(f"summary      {work / 'summary.json'}")
+    ok = (summary["magic_drc"]["count"] == 0 and summary.get("klayout_drc", {"count": 0})["count"] == 0
+          and summary.get("lvs", {"clean": True})["clean"] and c.ok and par.caps > 0)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,111 @@
+"""Kit cells (Magic's sky130 device generators) and their geometry, read back from the
+.mag files the generators write, for every distinct device of a design in ONE Magic run.
+
+A `KitCell` is identified by a key (generator + arguments). `protos()` draws each key
+once and returns its rectangles per layer (microns, cell coordinates: origin = device
+centre, as the generators draw it).
+"""
+
+from __future__ import annotations
+
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import magic
+from .geometry import Rect, snap
+
+XHIGH_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
+@dataclass(frozen=True)
+class KitCell:
+    generator: str  # e.g. sky130_fd_pr__nfet_01v8_lvt
+    args: tuple[tuple[str, object], ...]
+
+    @property
+    def key(self) -> str:
+        a = "_".join(f"{k}{v}" for k, v in self.args)
+        return re.sub(r"[^A-Za-z0-9_]", "p", f"{self.generator}_{a}")
+
+    def tcl(self, var: str = "kit") -> str:
+        args = " ".join(f"{k} {v}" for k, v in self.args)
+        return f"set {var}({self.key}) [magic::gencell_makecell sky130::{self.generator} {args}]"
+
+
+def mos(model: str, w: float, l: float) -> KitCell:
+    """Single finger, no guard ring, gate contact on top only (the router brings gates up
+    and sources/drains down)."""
+    return KitCell(model, (("w", snap(w)), ("l", snap(l)), ("nf", 1), ("guard", 0),
+                           ("topc", 1), ("botc", 0)))
+
+
+def res(model: str, w: float, l: float) -> KitCell:
+    if model == "sky130_fd_pr__res_xhigh_po":
+        # generators exist per standard width; any width draws and extracts as the
+        # generic res_xhigh_po (standard widths extract as the _0pXX class)
+        near = min(XHIGH_WIDTHS, key=lambda s: abs(s - w) if s >= w - 1e-9 else 99)
+        gen = f"{model}_{XHIGH_WIDTHS[near]}"
+        return KitCell(gen, (("w", snap(w)), ("l", snap(l)), ("guard", 0)))
+    return KitCell(model, (("w", snap(w)), ("l", snap(l)), ("guard", 0)))
+
+
+def mim(w: float, l: float) -> KitCell:
+    return KitCell("sky130_fd_pr__cap_mim_m3_1", (("w", round(w, 2)), ("l", round(l, 2)), ("bconnect", 1)))
+
+
+@dataclass
+class Proto:
+    cell: KitCell
+    rects: dict[str, list[Rect]]
+
+    def layer(self, *names: str) -> list[Rect]:
+        return [r for n in names for r in self.rects.get(n, [])]
+
+    @property
+    def bbox(self) -> Rect:
+        rs = [r for n, v in self.rects.items() if n not in ("checkpaint",) for r in v]
+        return bound(rs)
+
+
+def bound(rs: list[Rect]) -> Rect:
+    out = rs[0]
+    for r in rs[1:]:
+        out = out.union(r)
+    return out
+
+
+def touch(a: Rect, b: Rect) -> bool:
+    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+
+
+def merge_touching(rs: list[Rect]) -> list[Rect]:
+    groups: list[list[Rect]] = []
+    for r in rs:
+        hit = [i for i, g in enumerate(groups) if any(touch(r, m) for m in g)]
+        merged = [r] + [m for i in hit for m in groups[i]]
+        groups = [g for i, g in enumerate(groups) if i not in hit] + [merged]
+    return [bound(g) for g in groups]
+
+
+def protos(cells: list[KitCell], workdir: Path) -> dict[str, Proto]:
+    """Draw every distinct cell once, read its .mag back."""
+    workdir = Path(workdir)
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    uniq = {c.key: c for c in cells}
+    lines = ["drc off", "snap internal"]
+    for c in uniq.values():
+        lines.append(c.tcl())
+        lines.append(f'puts "@@CELL {c.key} $kit({c.key})"')
+    lines.append("writeall force")
+    res_ = magic.run("\n".join(lines) + "\n", workdir, name="kit")
+    names = dict(re.findall(r"^@@CELL (\S+) (\S+)", res_.log, re.M))
+    out = {}
+    for key, c in uniq.items():
+        if key not in names:
+            raise magic.MagicError(f"kit cell {key} not drawn; log tail:\n{res_.log[-2000:]}")
+        out[key] = Proto(c, magic.read_mag_rects(workdir / f"{names[key]}.mag"))
+    return out

@@ -1,0 +1,519 @@
+"""Correct-by-construction row/channel router.
+
+Devices ("items") are placed left to right in rows. Every terminal of an item starts a
+vertical metal2 stub of its own (0.14 um wide) at a via1 the item provides, and runs
+UP (gates, resistor heads) or DOWN (sources/drains, taps) into the routing channel
+above/below the row. A channel holds one horizontal metal3 track per net and
+direction group:
+
+    channel between row i (below) and row i+1 (above):
+        lower tracks: nets of the UP stubs of row i      (stubs stop at their track)
+        upper tracks: nets of the DOWN stubs of row i+1  (stubs stop at their track)
+
+so an up stub and a down stub never share a y range, and stubs of one direction have
+distinct x (checked). A via2 is drawn only where a stub meets the track of its own net.
+A net with tracks in more than one channel (or a pin) gets a vertical metal4 column in
+the spine right of all blocks; its tracks run right to the column and a via3 joins them
+where they cross it, so again vias occur only on own-net crossings. Columns are shared
+by nets whose y spans do not overlap (interval colouring).
+
+Blocks (a list of rows) are stacked bottom to top; a block may have a p-tap guard ring
+(psubdiff/li/metal1, tied to vss with a via1/via2 stack where a vss track crosses its
+right side). Rows with pMOS get one nwell over the row and an n-tap item tied to vdd.
+"""
+
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass, field, replace
+
+from .cell import Pin, Shape
+from .geometry import Rect, snap
+from .kit import KitCell, Proto, merge_touching
+
+STUB_W = 0.14
+VIA1 = 0.26
+PAD1 = (0.26, 0.32)  # met1/met2 pad around via1 (x, y)
+VIA2 = 0.28
+PAD2 = 0.37  # met2 around via2
+VIA3 = 0.32
+TRACK_W = 0.40  # metal3 track
+TRACK_PITCH = 0.70
+COL_W = 0.40  # metal4 column
+COL_PITCH = 0.80
+POWER_COL_W = 3.4
+ITEM_GAP = 0.60
+ROW_MARGIN = 0.30
+MIN_STUB_DX = 0.40  # stubs of different nets with overlapping y spans
+
+
+@dataclass
+class Inst:
+    cell: KitCell
+    x: float
+    y: float
+    name: str
+    orient: str = "0"
+
+
+@dataclass
+class Term:
+    net: str
+    x: float
+    y: float
+    up: bool
+
+
+@dataclass
+class Item:
+    name: str
+    kind: str  # nmos pmos nvt res cap tap ntap
+    insts: list[Inst] = field(default_factory=list)
+    shapes: list[Shape] = field(default_factory=list)
+    terms: list[Term] = field(default_factory=list)
+    bbox: Rect = Rect(0, 0, 0, 0)
+    info: dict = field(default_factory=dict)
+
+    def moved(self, dx: float, dy: float) -> "Item":
+        return replace(
+            self,
+            insts=[replace(i, x=snap(i.x + dx), y=snap(i.y + dy)) for i in self.insts],
+            shapes=[Shape(s.layer, s.rect.moved(dx, dy), s.tag) for s in self.shapes],
+            terms=[replace(t, x=snap(t.x + dx), y=snap(t.y + dy)) for t in self.terms],
+            bbox=self.bbox.moved(dx, dy),
+        )
+
+    @property
+    def well(self) -> bool:
+        return self.kind in ("pmos", "ntap")
+
+
+def via1_stack(cx: float, cy: float, tag: str, m1: bool = True) -> list[Shape]:
+    r = Rect.centered(cx, cy, *PAD1)
+    out = [Shape("via1", Rect.centered(cx, cy, VIA1, VIA1), tag), Shape("metal2", r, tag)]
+    if m1:
+        out.insert(0, Shape("metal1", r, tag))
+    return out
+
+
+# ------------------------------------------------------------------ items
+
+def mos_item(name: str, proto: Proto, kind: str, d: str, g: str, s: str, info: dict | None = None) -> Item:
+    """A single-finger MOS from the kit generator (gate pad on top). Left strip = source,
+    right strip = drain (the extraction permutes them anyway)."""
+    m1 = merge_touching(proto.layer("metal1"))
+    gate = max(m1, key=lambda r: r.y2)
+    strips = sorted((r for r in m1 if r is not gate), key=lambda r: r.cx)
+    if len(strips) != 2:
+        raise ValueError(f"{proto.cell.key}: expected two source/drain strips, got {strips}")
+    left, right = strips
+    shapes, terms = [], []
+    gy = gate.y1 + PAD1[1] / 2
+    shapes += via1_stack(gate.cx, gy, f"pad:{g}")
+    terms.append(Term(g, gate.cx, gy, True))
+    for strip, net in ((left, s), (right, d)):
+        y = strip.y1 + PAD1[1] / 2
+        shapes += via1_stack(strip.cx, y, f"pad:{net}")
+        terms.append(Term(net, strip.cx, y, False))
+    bb = proto.bbox
+    bb = Rect(bb.x1, bb.y1, bb.x2, max(bb.y2, gy + PAD1[1] / 2))
+    return Item(name, kind, [Inst(proto.cell, 0.0, 0.0, name)], shapes, terms, bb, info or {})
+
+
+def res_item(name: str, proto: Proto, a: str, b: str, rotate: bool) -> Item:
+    """Resistor: two metal1 end pads. Rotated (orientation 90, for long bodies): both
+    ends side by side, both stubs go up; else the top end goes up, the bottom one down.
+    The kit resistors are symmetric about both axes, so a rotation only swaps x and y."""
+    rects = {k: [Rect(r.y1, r.x1, r.y2, r.x2) for r in v] for k, v in proto.rects.items()} if rotate \
+        else proto.rects
+    p = Proto(proto.cell, rects)
+    pads = sorted(merge_touching(p.layer("metal1")), key=(lambda r: r.cx) if rotate else (lambda r: r.cy))
+    if len(pads) != 2:
+        raise ValueError(f"{proto.cell.key}: expected two end pads")
+    shapes, terms = [], []
+    for pad, net, up in ((pads[0], a, rotate), (pads[1], b, True)):
+        shapes += via1_stack(pad.cx, pad.cy, f"pad:{net}")
+        terms.append(Term(net, pad.cx, pad.cy, up))
+    return Item(name, "res", [Inst(proto.cell, 0.0, 0.0, name, "90" if rotate else "0")], shapes, terms,
+                p.bbox)
+
+
+def tap_item(name: str, net: str, well: bool) -> Item:
+    """Substrate (p+) or nwell (n+) tap column, tied by a down stub to `net`."""
+    diff, cont = ("nsubdiff", "nsubdiffcont") if well else ("psubdiff", "psubdiffcont")
+    tag = f"tap:{name}"
+    shapes = [
+        Shape(diff, Rect.centered(0, 0, 0.6, 1.6), tag),
+        Shape(cont, Rect.centered(0, 0, 0.17, 1.2), tag),
+        Shape("locali", Rect.centered(0, 0, 0.33, 1.4), tag),
+        Shape("viali", Rect.centered(0, 0, 0.17, 1.2), tag),
+        Shape("metal1", Rect.centered(0, 0, 0.37, 1.4), tag),
+    ]
+    shapes += via1_stack(0, -0.5, f"pad:{net}", m1=False)
+    bb = Rect.centered(0, 0, 0.6, 1.6).grown(0.4 if well else 0.1)
+    return Item(name, "ntap" if well else "tap", [], shapes, [Term(net, 0, -0.5, False)], bb)
+
+
+# ------------------------------------------------------------------ blocks
+
+@dataclass
+class Block:
+    name: str
+    rows: list[list[Item]]
+    ring: bool = True
+    ring_width: float = 0.6
+    ring_gap: float = 1.0
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    xs: list[float]  # stub x positions
+    block: str
+    channel: int
+
+
+@dataclass
+class PlacedBlock:
+    block: Block
+    items: list[Item]
+    tracks: list[Track]
+    stubs: list[tuple[str, float, float, float]]  # net, x, y_from, y_to
+    shapes: list[Shape]
+    bbox: Rect  # contents (rows and channels)
+    ring: Rect | None  # outer edge of the ring diffusion
+    ring_mid_right: float | None = None
+    rows_y: list[tuple[float, float]] = field(default_factory=list)
+    ring_mid_left: float | None = None
+    right_side: bool = False
+
+    @property
+    def outline(self) -> Rect:
+        return self.ring if self.ring is not None else self.bbox
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+def _groups(row: list[Item], up: bool) -> list[str]:
+    seen: list[str] = []
+    for it in row:
+        for t in it.terms:
+            if t.up == up and t.net not in seen:
+                seen.append(t.net)
+    return seen
+
+
+def _channel_height(n: int) -> float:
+    return 1.2 if n == 0 else 0.55 * 2 + TRACK_PITCH * (n - 1) + 0.4
+
+
+def place_block(block: Block, x0: float, y0: float) -> PlacedBlock:
+    """Place rows bottom-up from (x0, y0) (lower-left of the contents)."""
+    inset = (block.ring_width + block.ring_gap) if block.ring else 0.0
+    x0 += inset
+    y0 += inset
+    items: list[Item] = []
+    tracks: list[Track] = []
+    stubs: list[tuple[str, float, float, float]] = []
+    shapes: list[Shape] = []
+    nrows = len(block.rows)
+    y = y0
+    rows_y = []
+    placed_rows: list[list[Item]] = []
+    for i in range(nrows + 1):
+        below = placed_rows[i - 1] if i > 0 else []
+        above_row = block.rows[i] if i < nrows else []
+        g1 = _groups(below, True)
+        g2 = _groups(above_row, False)
+        h = _channel_height(len(g1) + len(g2))
+        # tracks of this channel
+        for k, net in enumerate(g1 + g2):
+            ty = snap(y + 0.55 + TRACK_PITCH * k)
+            tracks.append(Track(net, ty, [], block.name, i))
+        ch_tracks = tracks[len(tracks) - len(g1) - len(g2):]
+        t_up = {t.net: t for t in ch_tracks[:len(g1)]}
+        t_dn = {t.net: t for t in ch_tracks[len(g1):]}
+        for it in below:
+            for t in it.terms:
+                if t.up:
+                    tr = t_up[t.net]
+                    tr.xs.append(t.x)
+                    stubs.append((t.net, t.x, t.y, tr.y))
+        y = snap(y + h)
+        if i == nrows:
+            break
+        row = block.rows[i]
+        height = max(it.bbox.height for it in row) + 2 * ROW_MARGIN
+        mid = y + height / 2
+        x = x0
+        prow = []
+        prev_kind = None
+        for it in row:
+            gap = ITEM_GAP
+            if prev_kind is not None and (prev_kind == "nvt") != (it.kind == "nvt"):
+                gap = 1.5
+            if prev_kind is not None and (prev_kind in ("pmos", "ntap")) != it.well:
+                gap = 1.5
+            if prev_kind is not None:
+                x += gap
+            pit = it.moved(snap(x - it.bbox.x1), snap(mid - it.bbox.cy))
+            x = pit.bbox.x2
+            prev_kind = it.kind
+            prow.append(pit)
+        rows_y.append((y, y + height))
+        # one nwell over each run of adjacent pMOS/n-tap items of the row
+        runs: list[list[Rect]] = []
+        prev_well = False
+        for it in prow:
+            if it.well:
+                if not prev_well:
+                    runs.append([])
+                runs[-1].append(it.bbox)
+            prev_well = it.well
+        for k, wells in enumerate(runs):
+            wr = Rect(min(r.x1 for r in wells), min(r.y1 for r in wells),
+                      max(r.x2 for r in wells), max(r.y2 for r in wells))
+            shapes.append(Shape("nwell", wr, f"nwell:{block.name}:{i}:{k}"))
+        placed_rows.append(prow)
+        items += prow
+        # down stubs of this row go to the channel below (already placed)
+        for it in prow:
+            for t in it.terms:
+                if not t.up:
+                    tr = t_dn[t.net]
+                    tr.xs.append(t.x)
+                    stubs.append((t.net, t.x, t.y, tr.y))
+        y = snap(y + height)
+    right = max(it.bbox.x2 for it in items)
+    bbox = Rect(x0, y0, right, y)
+    pb = PlacedBlock(block, items, tracks, stubs, shapes, bbox, None, rows_y=rows_y)
+    _check_stubs(pb)
+    if block.ring:
+        outer = bbox.grown(inset)
+        pb.ring = outer
+        mid_r = outer.grown(-block.ring_width / 2)
+        pb.ring_mid_right = mid_r.x2
+        pb.ring_mid_left = mid_r.x1
+        for layer, width in [("psubdiff", block.ring_width), ("psubdiffcont", 0.17), ("locali", 0.33),
+                             ("viali", 0.17), ("metal1", 0.37)]:
+            for k, r in enumerate(mid_r.grown(width / 2).frame(width)):
+                pb.shapes.append(Shape(layer, r, f"ring:{block.name}:{layer}:{k}"))
+    return pb
+
+
+def _check_stubs(pb: PlacedBlock) -> None:
+    s = sorted(pb.stubs, key=lambda q: q[1])
+    for i, (n1, x1, a1, b1) in enumerate(s):
+        lo1, hi1 = min(a1, b1), max(a1, b1)
+        for n2, x2, a2, b2 in s[i + 1:]:
+            if x2 - x1 >= MIN_STUB_DX:
+                break
+            if n1 == n2:
+                continue
+            lo2, hi2 = min(a2, b2), max(a2, b2)
+            if lo1 < hi2 + 0.5 and lo2 < hi1 + 0.5:
+                raise RouteError(f"{pb.block.name}: stubs {n1}@{x1} and {n2}@{x2} too close")
+
+
+# ------------------------------------------------------------------ chip
+
+@dataclass
+class Column:
+    net: str
+    x: float
+    width: float
+    y1: float
+    y2: float
+
+
+@dataclass
+class Chip:
+    blocks: list[PlacedBlock]
+    columns: dict[str, Column]
+    shapes: list[Shape]
+    pins: list[Pin]
+    insts: list[Inst]
+    bbox: Rect
+    rcolumns: dict[str, Column] = field(default_factory=dict)
+
+
+def _shift(pb: PlacedBlock, dx: float) -> PlacedBlock:
+    return PlacedBlock(
+        pb.block, [it.moved(dx, 0) for it in pb.items],
+        [Track(t.net, t.y, [snap(x + dx) for x in t.xs], t.block, t.channel) for t in pb.tracks],
+        [(n, snap(x + dx), a, b) for n, x, a, b in pb.stubs],
+        [Shape(s.layer, s.rect.moved(dx, 0), s.tag) for s in pb.shapes],
+        pb.bbox.moved(dx, 0), pb.ring.moved(dx, 0) if pb.ring else None,
+        snap(pb.ring_mid_right + dx) if pb.ring_mid_right is not None else None,
+        pb.rows_y, snap(pb.ring_mid_left + dx) if pb.ring_mid_left is not None else None, True)
+
+
+def assemble(left: list[Block], right: list[Block], ports: list[str],
+             power: tuple[str, str] = ("vdd", "vss"), block_gap: float = 2.0) -> Chip:
+    """Blocks stacked in two columns, the spine of metal4 columns between them: tracks of
+    left blocks run right to their column, tracks of right blocks run left."""
+    placed: list[PlacedBlock] = []
+    lplaced: list[PlacedBlock] = []
+    for side in (left, right):
+        y = 0.0
+        for b in side:
+            pb = place_block(b, 0.0, y)
+            (lplaced if side is left else placed).append(pb)
+            y = pb.outline.y2 + block_gap
+
+    # two column groups: L serves the left blocks (tracks come from the left), R the
+    # right blocks (tracks come from the right), so no track of one side enters the
+    # other's group. A net with columns in both groups gets a metal3 bridge above all
+    # blocks (band at the top; it crosses only metal4 columns).
+    spine_x = (max(pb.outline.x2 for pb in lplaced) if lplaced else 0.0) + 2.0
+    allp = lplaced + placed
+    ylo = min(pb.outline.y1 for pb in allp)
+    yhi = max(pb.outline.y2 for pb in allp)
+    columns: dict[str, Column] = {}
+    rcolumns: dict[str, Column] = {}
+    x = spine_x
+    side_tracks = [[t for pb in lplaced for t in pb.tracks], [t for pb in placed for t in pb.tracks]]
+    nets_in_side = [set(t.net for t in ts) for ts in side_tracks]
+    for p in ports:
+        if not any(p in ns for ns in nets_in_side):
+            raise RouteError(f"port {p} has no terminal in the layout")
+    for side, ts in enumerate(side_tracks):
+        by_net: dict[str, list[Track]] = defaultdict(list)
+        for t in ts:
+            by_net[t.net].append(t)
+        other = nets_in_side[1 - side]
+        need = [n for n, tt in by_net.items() if len(tt) > 1 or n in ports or n in power or n in other]
+        spans = {n: (min(t.y for t in by_net[n]) - 0.3, max(t.y for t in by_net[n]) + 0.3) for n in need}
+        for n in need:
+            if n in other or n in power:  # bridged at the top: run the column up to the band
+                spans[n] = (spans[n][0], yhi + 0.3)
+        if n_power := [n for n in power if n in need]:
+            order = list(n_power) if side == 1 else []
+        else:
+            order = []
+        sig = sorted((n for n in need if n not in power), key=lambda n: spans[n][0])
+        target = columns if side == 0 else rcolumns
+        if side == 1:  # power columns first (nearest the L group)
+            for n in n_power:
+                target[n] = Column(n, snap(x + POWER_COL_W / 2), POWER_COL_W, ylo, yhi + 0.3)
+                x += POWER_COL_W + 1.0
+        col_end: list[float] = []
+        base = x
+        for n in sig:
+            y1, y2 = spans[n]
+            for k, end in enumerate(col_end):
+                if end + 1.0 < y1:
+                    col_end[k] = y2
+                    break
+            else:
+                k = len(col_end)
+                col_end.append(y2)
+            target[n] = Column(n, snap(base + COL_PITCH * k + COL_W / 2), COL_W, y1, y2)
+        x = base + COL_PITCH * len(col_end) + 0.6
+        if side == 0:
+            for n in [n for n in power if n in need]:
+                target[n] = Column(n, snap(x + POWER_COL_W / 2), POWER_COL_W, ylo, yhi + 0.3)
+                x += POWER_COL_W + 1.0
+        del order
+    spine_end = x + 1.0
+    if placed:
+        dx = snap(spine_end - min(pb.outline.x1 for pb in placed))
+        placed = [_shift(pb, dx) for pb in placed]
+    allp = lplaced + placed
+    bridge: list[Shape] = []
+    yb = yhi + 1.0
+    for n in list(columns):
+        if n not in rcolumns:
+            continue
+        a, b = columns[n], rcolumns[n]
+        w = 2.0 if n in power else TRACK_W
+        yb += w / 2
+        a.y2 = b.y2 = yb + w / 2
+        bridge.append(Shape("metal3", Rect(a.x - a.width / 2, yb - w / 2, b.x + b.width / 2, yb + w / 2),
+                            f"bridge:{n}"))
+        for c in (a, b):
+            for k in range(max(1, int(c.width // 0.8))):
+                vx = c.x - c.width / 2 + 0.4 + 0.8 * k if c.width > 1 else c.x
+                bridge.append(Shape("via3", Rect.centered(vx, yb, VIA3, VIA3), f"via3:{n}"))
+        yb += w / 2 + 0.5
+    yhi_all = yb
+
+    shapes: list[Shape] = []
+    insts: list[Inst] = []
+    for pb in allp:
+        shapes += pb.shapes
+        for it in pb.items:
+            shapes += it.shapes
+            insts += it.insts
+    for pb in allp:
+        for t in pb.tracks:
+            x1 = min(t.xs) - PAD2 / 2 - 0.05
+            x2 = max(t.xs) + PAD2 / 2 + 0.05
+            if x2 - x1 < 0.7:  # metal3 minimum area
+                x1, x2 = (x1 + x2) / 2 - 0.35, (x1 + x2) / 2 + 0.35
+            cols_side = rcolumns if pb.right_side else columns
+            if t.net in cols_side:
+                c = cols_side[t.net]
+                if pb.right_side:
+                    x1 = c.x - c.width / 2
+                else:
+                    x2 = c.x + c.width / 2
+                shapes.append(Shape("via3", Rect.centered(c.x, t.y, VIA3, VIA3), f"via3:{t.net}"))
+            shapes.append(Shape("metal3", Rect(x1, t.y - TRACK_W / 2, x2, t.y + TRACK_W / 2),
+                                f"track:{t.net}:{pb.block.name}:{t.channel}"))
+            xs = sorted(set(t.xs))
+            for x in xs:
+                shapes.append(Shape("via2", Rect.centered(x, t.y, VIA2, VIA2), f"via2:{t.net}"))
+                shapes.append(Shape("metal2", Rect.centered(x, t.y, PAD2, PAD2), f"via2:{t.net}"))
+            for a, b in zip(xs, xs[1:]):
+                if b - a < PAD2 + 0.3 and not any(
+                        a < sx < b and min(f, to) - 0.3 <= t.y <= max(f, to) + 0.3
+                        for n, sx, f, to in pb.stubs if n != t.net):
+                    shapes.append(Shape("metal2", Rect(a, t.y - PAD2 / 2, b, t.y + PAD2 / 2), f"via2:{t.net}"))
+            if t.net == power[1] and pb.ring_mid_right is not None:
+                xr = pb.ring_mid_left if pb.right_side else pb.ring_mid_right
+                sgn = -1 if pb.right_side else 1
+                shapes += [Shape("via1", Rect.centered(xr, t.y, VIA1, VIA1), "ringtie"),
+                           Shape("metal2", Rect(xr - 0.2 * sgn, t.y - PAD2 / 2, xr + 0.8 * sgn, t.y + PAD2 / 2),
+                                 "ringtie"),
+                           Shape("via2", Rect.centered(xr + 0.5 * sgn, t.y, VIA2, VIA2), "ringtie")]
+        for net, x, yf, yt in pb.stubs:
+            shapes.append(Shape("metal2", Rect(x - STUB_W / 2, min(yf, yt), x + STUB_W / 2, max(yf, yt)),
+                                f"stub:{net}"))
+    shapes += bridge
+    for c in list(columns.values()) + list(rcolumns.values()):
+        shapes.append(Shape("metal4", Rect(c.x - c.width / 2, c.y1, c.x + c.width / 2, c.y2), f"col:{c.net}"))
+    pins = []
+    for p in ports:
+        c = columns.get(p) or rcolumns[p]
+        pins.append(Pin(p, "metal4", Rect(c.x - c.width / 2, c.y1, c.x + c.width / 2, c.y2)))
+    xs_ = [pb.outline.x1 for pb in allp] + [pb.outline.x2 for pb in allp] + \
+        [c.x + c.width / 2 for c in list(columns.values()) + list(rcolumns.values())]
+    bbox = Rect(min(xs_), ylo, max(xs_), max(yhi, yhi_all))
+    return Chip(allp, columns, shapes, pins, insts, bbox, rcolumns)
+
+
+def chip_tcl(chip: Chip, name: str, extra_shapes: list[Shape] = ()) -> str:
+    """Magic Tcl that draws the chip as cell `name` (kit cells generated once each)."""
+    from . import magic
+
+    out = [magic.new_cell(name)]
+    cells = {i.cell.key: i.cell for i in chip.insts}
+    for c in cells.values():
+        out.append(c.tcl())
+    out.append(f"load {name}")
+    for i in chip.insts:
+        out.append(f"getcell $kit({i.cell.key}) child 0 0 parent {i.x:.3f}um {i.y:.3f}um {i.orient}")
+        out.append(f"identify {i.name}")
+    for s in list(chip.shapes) + list(extra_shapes):
+        r = s.rect
+        if r.width <= 0 or r.height <= 0:
+            continue
+        out.append(f"box {r.x1:.3f}um {r.y1:.3f}um {r.x2:.3f}um {r.y2:.3f}um")
+        out.append(f"paint {s.layer}")
+    for k, p in enumerate(chip.pins, start=1):
+        out.append(magic.pin(p.name, p.layer, p.rect, k).rstrip())
+    return "\n".join(out) + "\n"

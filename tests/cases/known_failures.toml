@@ -1,0 +1,44 @@
+# Specification rows that the CI sign-off subset (make test) measures as failing today, by
+# condition.  tests/test_signoff_ci.py asserts that the failing set is exactly this one: a new
+# failure turns CI red, and so does a row that starts to pass (take it out of this list then).
+# Each entry says why; the figures are in build/results after `make test` or `make signoff`,
+# and in the datasheet.  This list holds no figure, only where the block fails its specification.
+
+[[fail]]
+condition = "fs/high/high/1.26V/-40C"
+rows = ["delay_swing", "active_current"]
+reason = """Cold, high supply, slow PMOS, high resistor and MIM: the trim code chosen at 27 C / 1.2 V leaves
+the swing just under 80 % (gm/C still moves about 7 % with supply, the pair gm against the core's
+L = 1 um devices); the trim raised the bias current for the high R and C, and the current rises past
+500 uA at 1.26 V."""
+
+[[fail]]
+condition = "ss/nom/high/1.14V/85C"
+rows = ["ripple", "band_edge", "active_current"]
+reason = """Hot, low supply, slow devices, high MIM: the trim asks for the highest codes, the PMOS loads
+lose headroom at 1.14 V and 85 C, A0 falls, section Q departs from the value gq was compensated for
+and the magnitude peaks (ripple about 8.5 dB); the current at the high code exceeds 500 uA."""
+
+[[fail]]
+condition = "mc seed 1001"
+rows = ["ripple", "band_edge", "noise"]
+reason = """Mismatch: the input pairs' and loads' offsets (tens of mV at the output, pseudo-differential
+pairs integrate their DC current errors) shift the integrator operating points; ripple above 1 dB;
+noise above the limit as at typical (input devices, milestone 2 finding)."""
+
+[[fail]]
+condition = "mc seed 1002"
+rows = ["ripple", "band_edge", "active_current", "noise", "hd3"]
+reason = """Mismatch as seed 1001; the output offset adds HD2/HD3 (HD3 about -32 dBc); the bias current
+with the draw's mismatch and trim exceeds 500 uA."""
+
+[[fail]]
+condition = "mc seed 1003"
+rows = ["active_current", "noise", "hd3"]
+reason = """Mismatch: output offset about 36 mV drives HD3 past -40 dBc; trim code 12 raises the bias
+current past 500 uA; noise as at typical."""
+
+[[fail]]
+condition = "mc seed 1004"
+rows = ["noise", "hd3"]
+reason = """Mismatch: output offset drives HD3 to about -39 dBc; noise as at typical."""

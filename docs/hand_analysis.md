@@ -271,7 +271,7 @@ Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):
 | pfet_01v8_lvt | 1.07e-08 |
 | nfet_03v3_nvt | 3.48e-05 |
 
-About 118 um of switch width gives 3.9 nA off current (limit
+About 265 um of switch width gives 8.7 nA off current (limit
 100 nA). The PMOS LVT devices leak far more, which is why no off path may rely on them.
 
 Enable: bias core start-up and the bias lines charging (2 pF through 0.7 V at 10 uA) 140 ns;
@@ -323,6 +323,17 @@ The design holds the swing with two measures:
 Supply: constant-gm is first-order supply independent; +-5 % VDD moves gm by about 1 % through output
 conductance.
 
+3. Degeneration (added at milestone 2, from the transistor-level corners): each pair's triode source
+   degeneration is about a quarter of 1/Gm, and with its gate at VDD its resistance follows the
+   electron mobility and the supply, not R: the cells' Gm fell 13 to 16 % from -40 to 85 C and moved
+   about 11 % between 1.14 and 1.26 V, which one trim code cannot hold (first sign-off: 63 of 180
+   conditions met swing, linearity and ripple together). The bias now drives every degeneration gate
+   from `vdeg`, a loop that makes a sense copy of the degeneration device carry a copy of the reference
+   current at the voltage of a copy of the trimmed bias resistor, so R_deg = 0.0681 R at every
+   temperature, supply and trim code (cells/bias.py tells the circuit). The degeneration devices are
+   drawn 3x wider so that vdeg stays well below VDD at 1.14 V and 85 C. Cost: two mirror branches
+   of 2 x i_ref, 8 copies of the resistor, no effect on noise.
+
 ## 12. Area
 
 Integrating capacitance 28.2 pF in all (both sides) at 2 fF/um2 is
@@ -352,6 +363,6 @@ trade the noise back against HD3 (sections 6 and 8).
 
 Margins by this analysis: noise 309 of 340 uVrms, current 456 of
 500 uA, HD3 -49.4 dBc (worst tone -46.6), enable 0.31 us, off current
-4 nA, area 0.070 mm2. The tightest is linearity, where the ideal H already uses
+9 nA, area 0.070 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
 reachable with the trim and the gain requirements.
