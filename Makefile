@@ -9,11 +9,11 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim sim-tt corners mc signoff signoff-ci views datasheet check report test clean
+.PHONY: all venv synth hand ideal sim sim-tt corners mc signoff signoff-ci layout postlayout views datasheet check report test clean
 
 # The main job: synthesis, hand analysis, the transistor-level filter at typical, the sign-off
 # (every bench over the corner matrix and the Monte Carlo), the datasheet and the check's table.
-all: synth hand ideal sim-tt signoff views datasheet report
+all: synth hand ideal sim-tt signoff layout postlayout views datasheet report
 
 $(VENV)/.installed: pyproject.toml
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 needed, got " + sys.version' 
@@ -60,6 +60,14 @@ mc: sim-tt
 # The CI subset (short form): the specification's extreme corners and first seeds
 signoff-ci: sim-tt
 	$(OBTAU) signoff --form short --ci
+
+# Layout of the whole filter (Magic Tcl from Python), both DRC decks, LVS, extraction, layout check
+layout: sim-tt
+	$(PY) -m obtau.layout.filter
+
+# Post-layout: every bench on the extracted netlist at typical and the CI corners, trimmed
+postlayout: layout
+	$(OBTAU) postlayout --form short
 
 # Hand-over views: xschem symbol and the Verilog-A model (fitted to the extracted netlist when it
 # exists, else the schematic; compiled by OpenVAF and checked in ngspice beside the netlist)

@@ -140,6 +140,24 @@ def cmd_signoff(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_postlayout(args: argparse.Namespace) -> int:
+    """The benches on the extracted netlist at typical and the CI corners, trimmed by the same test."""
+    from .benches import ngspice
+    from .layout import filter as lf
+    from .signoff import corners, run
+
+    pex = ngspice.BUILD / "layout" / "obtau" / "obtau.pex.spice"
+    if not pex.exists():
+        sys.stderr.write("obtau: error: no extracted netlist: run `make layout` first\n")
+        return EXIT_BAD_INPUT
+    ns = lf.pex_nodeset(pex) if hasattr(lf, "pex_nodeset") else ""
+    cs = [corners.typical()] + corners.ci_corners()
+    res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns)
+    print(run.table(res["matrix"]))
+    print("written to build/results/pex_matrix.json (held by obtau check) and build/pex/")
+    return 0
+
+
 def cmd_datasheet(args: argparse.Namespace) -> int:
     from .views import datasheet
 
@@ -195,6 +213,9 @@ def build_parser() -> argparse.ArgumentParser:
     so.add_argument("--runs", type=_integer, default=0, help="Monte Carlo seeds (default: the specification's)")
     so.add_argument("--ci", action="store_true", help="the CI subset: the specification's CI corners and seeds")
     so.set_defaults(func=cmd_signoff)
+    pl = sub.add_parser("postlayout", help="every bench on the extracted netlist at typical and the CI corners")
+    pl.add_argument("--form", choices=("short", "full"), default="short")
+    pl.set_defaults(func=cmd_postlayout)
     ds = sub.add_parser("datasheet", help="the datasheet from the measured results (docs/datasheet.md)")
     ds.set_defaults(func=cmd_datasheet)
     vw = sub.add_parser("views", help="symbol and Verilog-A model (fitted and checked against the netlist)")

@@ -51,10 +51,11 @@ def netlist() -> Path:
     return src.resolve()
 
 
-def prepare(p: Point, form: str, src: Path) -> list[ngspice.Run]:
+def prepare(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[ngspice.Run]:
+    """The runs of one point on netlist `src`; `nodeset` defaults to the schematic's."""
     from ..cells import top
 
-    c, dut, ns = p.cond(), str(src), top.nodeset()
+    c, dut, ns = p.cond(), str(src), top.nodeset() if nodeset is None else nodeset
     p.folder.mkdir(parents=True, exist_ok=True)
     p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
                                                                options=p.options, nodeset=ns, trim=p.code))
@@ -94,10 +95,11 @@ def _read(p: Point) -> dict:
     return out
 
 
-def run(points: list[Point], form: str, progress=print) -> list[dict]:
+def run(points: list[Point], form: str, progress=print, src: Path | None = None,
+        nodeset: str | None = None) -> list[dict]:
     """Run every bench of every point over all cores; returns one dict of figures per point."""
-    src = netlist()
-    runs = [r for p in points for r in prepare(p, form, src)]
+    src = src or netlist()
+    runs = [r for p in points for r in prepare(p, form, src, nodeset)]
     progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form) on {os.cpu_count()} cores")
     failed = ngspice.run_many(runs, progress=progress, tolerant=True)
     if failed:
@@ -128,9 +130,10 @@ def matrix_points(codes: dict | None, benches: str = "all", corners: list[Corner
 
     out = []
     for c in corners if corners is not None else cn.matrix():
-        code = codes[(c.fet, c.res, c.cap)] if codes else top.TRIM_MID
-        how = f"trimmed, code {code}" if codes else "untrimmed"
-        out.append(Point(c, code, f"{c.name} ({how})", c.name, ngspice.BUILD / tag / ("trim" if codes else "untrim") / c.tag,
+        trimmed = codes is not None
+        code = codes[(c.fet, c.res, c.cap)] if trimmed else top.TRIM_MID
+        how = f"trimmed, code {code}" if trimmed else "untrimmed"
+        out.append(Point(c, code, f"{c.name} ({how})", c.name, ngspice.BUILD / tag / ("trim" if trimmed else "untrim") / c.tag,
                          benches=benches))
     return out
 
@@ -145,10 +148,11 @@ def mc_points(runs: int, codes: dict | None, benches: str = "all", tag: str = "s
     out = []
     for k in range(runs):
         seed = mc["seed0"] + k
-        code = codes[seed] if codes else top.TRIM_MID
-        how = f"trimmed, code {code}" if codes else "untrimmed"
+        trimmed = codes is not None
+        code = codes[seed] if trimmed else top.TRIM_MID
+        how = f"trimmed, code {code}" if trimmed else "untrimmed"
         out.append(Point(corner, code, f"tt mismatch seed {seed} ({how})", f"mc seed {seed}",
-                         ngspice.BUILD / tag / ("mc_trim" if codes else "mc_untrim") / f"seed{seed}",
+                         ngspice.BUILD / tag / ("mc_trim" if trimmed else "mc_untrim") / f"seed{seed}",
                          options=f".options seed={seed}", benches=benches))
     return out
 
@@ -158,12 +162,14 @@ def _summary(results: list[dict]) -> list[dict]:
 
 
 def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corners: list[Corner] | None = None,
-            mc_runs: int | None = None, tag: str = "signoff", progress=print) -> dict[str, list[dict]]:
+            mc_runs: int | None = None, tag: str = "signoff", progress=print, src: Path | None = None,
+            nodeset: str | None = None) -> dict[str, list[dict]]:
     """The sign-off: every bench over the corner matrix and the Monte Carlo, each with the code the
     production test chooses (held against the specification), and the AC bench untrimmed beside it
     (reported, not judged: the specification's swing and linearity rows are for the trimmed part).
 
-    Writes build/results/<tag>_<part>.json for the check and build/<tag>/<part>.json for the datasheet."""
+    Writes build/results/<tag>_<part>.json for the check and build/<tag>/<part>.json for the datasheet.
+    `src` and `nodeset` name another netlist of the part (the extracted one) and its starting point."""
     import json
     import time
 
@@ -180,17 +186,19 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
         cs = corners if corners is not None else cn.matrix()
         process = sorted({(c.fet, c.res, c.cap) for c in cs})
         progress(f"[{tag}] production trim of {len(process)} process corners")
-        codes = trim.choose([Corner(f, r, k, 0, 0) for f, r, k in process], progress=progress)
+        codes = trim.choose([Corner(f, r, k, 0, 0) for f, r, k in process], progress=progress, src=src,
+                            nodeset=nodeset)
         progress(f"[{tag}] corner matrix: {len(cs)} conditions, every bench, trimmed; AC untrimmed beside it")
-        res = run(matrix_points(codes, "all", cs, tag) + matrix_points(None, "ac", cs, tag), form, progress)
+        res = run(matrix_points(codes, "all", cs, tag) + matrix_points(None, "ac", cs, tag), form, progress, src,
+                  nodeset)
         out["matrix"], out["matrix_untrimmed"] = res[:len(cs)], res[len(cs):]
     if "mc" in parts:
         n = mc_runs if mc_runs is not None else spec["montecarlo"]["runs"]
         seeds = [spec["montecarlo"]["seed0"] + k for k in range(n)]
         progress(f"[{tag}] production trim of {n} Monte Carlo draws")
-        codes = trim.choose([], progress=progress, seeds=seeds)
+        codes = trim.choose([], progress=progress, seeds=seeds, src=src, nodeset=nodeset)
         progress(f"[{tag}] Monte Carlo: {n} fixed seeds, every bench, trimmed; AC untrimmed beside it")
-        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress)
+        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src, nodeset)
         out["mc"], out["mc_untrimmed"] = res[:n], res[n:]
     for part, res in out.items():
         (folder / f"{part}.json").write_text(json.dumps(_summary(res), indent=1))

@@ -194,9 +194,69 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
         L += ["## Run times on this machine", "", "| run | wall time |", "|---|---|"]
         L += [f"| {k} | {v:.0f} s |" for k, v in timing.items()]
         L.append("")
+    L += _layout_section(build, out.parent / "datasheet")
+    L += _postlayout_section(build, parts)
+    L += _model_section(build)
     L += ["## How to instantiate", "",
-          "Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice (subcircuit `obtau`, pins in the "
-          "order of the table above). Symbol, LEF and a Verilog-A model follow with milestones 3 and 4.", ""]
+          "- Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice, subcircuit `obtau` with the pins in "
+          "the order of the table above; include it after the kit library (`.lib .../sky130.lib.spice tt`).",
+          "- Extracted netlist: `make layout` writes build/layout/obtau/obtau.pex.spice, same subcircuit and pins.",
+          "- xschem: place views/obtau.sym; it netlists as `x1 <pins> obtau`, so include either netlist above.",
+          "- Verilog-A: `openvaf views/obtau.va` gives obtau.osdi; in ngspice `pre_osdi obtau.osdi` in a "
+          "`.control` block, then `N1 <pins> obtau_va_model` with `.model obtau_va_model obtau_va` (the wrapper "
+          "`obtau.views.verilog_a.wrapper` writes this as a subcircuit `obtau`).",
+          "- Layout: build/layout/obtau/obtau.gds and the abstract build/layout/obtau/obtau.lef (pins on metal, "
+          "obstructions).", ""]
     text = "\n".join(L)
     out.write_text(text)
     return text
+
+
+def _layout_section(build: Path, img_dir: Path) -> list[str]:
+    summ = _load(build / "layout" / "obtau" / "summary.json")
+    if not summ:
+        return ["## Layout", "", "Not built when this was generated (`make layout`).", ""]
+    L = ["## Layout", "", "| item | result |", "|---|---|"]
+    for k, v in summ.items():
+        if isinstance(v, (int, float, str, bool)):
+            L.append(f"| {k} | {v:.4g} |" if isinstance(v, float) else f"| {k} | {v} |")
+    png = build / "layout" / "obtau" / "obtau.png"
+    if png.exists():
+        import shutil
+
+        img_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(png, img_dir / "layout.png")
+        L += ["", "![layout](datasheet/layout.png)", "", "*The layout (generated).*"]
+    return L + [""]
+
+
+def _postlayout_section(build: Path, parts: dict) -> list[str]:
+    pex = _load(build / "pex" / "matrix.json")
+    if not pex:
+        return ["## Schematic and post-layout", "", "Not measured when this was generated (`make postlayout`).", ""]
+    sch = {r["key"]: r for r in parts.get("matrix", [])}
+    typ = _load(build / "results" / "ac_tt_schematic.json")
+    if typ:
+        t = {f["row"]: f["value"] for f in typ["figures"]}
+        sch.setdefault(pex[0]["key"], {k: t.get(row) for row, k in run.ROWS})
+    L = ["## Schematic and post-layout", "",
+         "The same benches on the schematic and on the extracted netlist (parasitic capacitance with coupling), "
+         "each trimmed by the production test.", "",
+         "| condition | figure | schematic | extracted |", "|---|---|---|---|"]
+    for r in pex:
+        s = sch.get(r["key"], {})
+        for row, k in run.ROWS:
+            L.append(f"| {r['key']} | {row} | {_g(s.get(k))} | {_g(r.get(k))} |")
+    return L + [""]
+
+
+def _model_section(build: Path) -> list[str]:
+    m = _load(build / "views" / "model_check.json")
+    if not m:
+        return ["## Verilog-A model", "", "Not checked when this was generated (`make views`).", ""]
+    return ["## Verilog-A model", "",
+            f"views/obtau.va, fitted to the {m['reference']} netlist at typical: group delay within "
+            f"{m['delay_error_pct']:.2f} % over DC to 10 MHz, DC gain {m['gain_model']:.4f} against "
+            f"{m['gain_ref']:.4f}, enable-to-settled {m['settle_model_us']:.2f} us against "
+            f"{m['settle_ref_us']:.2f} us. The same enable transient takes {m['tran_model_s']:.2f} s on the model "
+            f"and {m['tran_ref_s']:.2f} s on the netlist ({m['speedup']:.0f}x).", ""]
