@@ -34,9 +34,13 @@ def _load(path: Path):
     return json.loads(path.read_text()) if path.exists() else None
 
 
-def _fig_path(out_dir: Path, name: str) -> Path:
+def _save(plt, fig, out_dir: Path, name: str) -> str:
+    """Save a plot as out_dir/<name>.png; returns the file name."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    return out_dir / f"{name}.png"
+    fig.tight_layout()
+    fig.savefig(out_dir / f"{name}.png", dpi=90)
+    plt.close(fig)
+    return f"{name}.png"
 
 
 def _plots(out_dir: Path, build: Path, parts: dict) -> dict[str, str]:
@@ -62,19 +66,13 @@ def _plots(out_dir: Path, build: Path, parts: dict) -> dict[str, str]:
         ax[1].plot(f[band] / 1e6, 20 * np.log10(np.abs(h[band])))
         ax[1].axvline(t["band_hi_hz"] / 1e6, color="grey", lw=0.5)
         ax[1].set(xlabel="MHz", ylabel="|H|, dB")
-        fig.tight_layout()
-        fig.savefig(_fig_path(out_dir, "delay_magnitude"), dpi=90)
-        plt.close(fig)
-        made["delay_magnitude"] = "delay_magnitude.png"
+        made["delay_magnitude"] = _save(plt, fig, out_dir, "delay_magnitude")
     if (tt / "noise" / "noise.dat").exists():
         d = ngspice.read_table(tt / "noise" / "noise.dat")
         fig, ax = plt.subplots(figsize=(4, 3))
         ax.loglog(d[:, 0], d[:, 1] * 1e9)
         ax.set(xlabel="Hz", ylabel="output noise, nV/rtHz")
-        fig.tight_layout()
-        fig.savefig(_fig_path(out_dir, "noise"), dpi=90)
-        plt.close(fig)
-        made["noise"] = "noise.png"
+        made["noise"] = _save(plt, fig, out_dir, "noise")
     if (tt / "enable" / "tran.dat").exists():
         from ..benches import suite
 
@@ -85,10 +83,7 @@ def _plots(out_dir: Path, build: Path, parts: dict) -> dict[str, str]:
         ax.axvline(suite.EN_AT * 1e6, color="grey", lw=0.5)
         ax.set(xlabel="us (enable edge at the grey line)", ylabel="mV, differential")
         ax.legend(fontsize=7)
-        fig.tight_layout()
-        fig.savefig(_fig_path(out_dir, "startup"), dpi=90)
-        plt.close(fig)
-        made["startup"] = "startup.png"
+        made["startup"] = _save(plt, fig, out_dir, "startup")
     mc = parts.get("mc")
     if mc:
         rows = specification.rows()
@@ -102,10 +97,7 @@ def _plots(out_dir: Path, build: Path, parts: dict) -> dict[str, str]:
             a.axvline(rows[row].limit, color="red", lw=1)
             a.set(xlabel=f"{rows[row].parameter[:40]} ({rows[row].unit})", ylabel="draws")
             a.legend(fontsize=7)
-        fig.tight_layout()
-        fig.savefig(_fig_path(out_dir, "mc_spread"), dpi=90)
-        plt.close(fig)
-        made["mc_spread"] = "mc_spread.png"
+        made["mc_spread"] = _save(plt, fig, out_dir, "mc_spread")
     return made
 
 
