@@ -1,6 +1,8 @@
 """Whole-filter layout (obtau.layout.filter): sign-off of the generated layout and
-planted faults that CI must catch. The full flow takes ~20 s per run on this machine
-(Magic draw+extract+DRC ~8 s, KLayout ~9 s, Netgen < 1 s)."""
+planted faults that CI must catch. The schematic netlist comes from the session's
+typical calibration (conftest `typical_build`), so nothing is skipped on a clean clone.
+One flow run takes ~20 s here (Magic draw+extract+DRC+GDS+LEF ~8 s, KLayout ~8 s,
+Netgen < 1 s)."""
 
 import shutil
 from pathlib import Path
@@ -12,13 +14,17 @@ from obtau.layout import klayout_drc, magic
 from obtau.layout.cell import Shape
 from obtau.layout.geometry import Rect
 
-NETLIST = F.default_netlist()
-
 pytestmark = [
     pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
                        reason="magic, netgen and klayout are needed"),
-    pytest.mark.skipif(not NETLIST.exists(), reason="run `make sim-tt` first"),
 ]
+
+
+@pytest.fixture(scope="module")
+def netlist(typical_build):
+    p = Path(typical_build["build"]) / "sim" / "tt" / "obtau.spice"
+    assert p.exists()
+    return p
 
 
 @pytest.fixture(scope="module")
@@ -27,26 +33,24 @@ def work(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def design(work):
-    return F.design(NETLIST, work / "plan")
+def design(work, netlist):
+    return F.design(netlist, work / "plan")
 
 
 @pytest.fixture(scope="module")
-def clean(design, work):
+def clean(design, work, netlist):
     w = work / "clean"
     w.mkdir()
     r = F.realize(design, w)
-    L, removed = F.run_lvs(design, NETLIST, w)
+    L, removed = F.run_lvs(design, netlist, w)
     return w, r, L, removed
 
 
-@pytest.mark.xfail(strict=True, reason="milestone 3 open: 8 via1-width errors in the whole-filter layout")
 def test_magic_drc_clean(clean):
     _, r, _, _ = clean
     assert r["drc"].count == 0, r["drc"].rules
 
 
-@pytest.mark.xfail(strict=True, reason="milestone 3 open: hvntm.1 and urpm.1a errors in the whole-filter layout")
 def test_klayout_drc_clean(clean):
     w = clean[0]
     k = klayout_drc.run(w / "obtau.gds", w / "klayout", top="obtau", threads=2)
@@ -60,9 +64,30 @@ def test_lvs_matches(clean, design):
     assert len(removed) == len(design.plan.dummies)
 
 
-@pytest.mark.xfail(reason="Netgen reports schematic resistor widths x8 (open issue)", strict=True)
 def test_lvs_no_property_errors(clean):
-    assert not clean[2].property_errors
+    L = clean[2]
+    assert not L.property_errors, L.property_details
+    assert "Property errors were found." not in L.log_path.read_text()
+
+
+def test_lef_pins_and_size(clean):
+    """The LEF (Magic `lef write`) has exactly the schematic's pins, on metal4, and its
+    SIZE is the layout's bounding box."""
+    from obtau.layout import lef
+    w, r, _, _ = clean
+    pins, size = lef.pins_and_size(w / "obtau.lef")
+    assert sorted(pins) == sorted(F.PORTS)
+    assert all(layers == ["met4"] for layers in lef.read(w / "obtau.lef").pins.values())
+    x1, y1, x2, y2 = r["bbox"]
+    assert size == pytest.approx((x2 - x1, y2 - y1), abs=0.006)
+
+
+def test_pex_nodeset_names_labelled_nets(clean):
+    """Every node the post-layout nodeset sets exists in the extracted netlist."""
+    import re
+    text = (clean[0] / "obtau.pex.spice").read_text().lower()
+    for node in re.findall(r"v\(xdut\.([^)]+)\)", F.pex_nodeset()):
+        assert re.search(rf"(?<![\w/]){re.escape(node.lower())}(?![\w/])", text), node
 
 
 def test_parasitics_and_pins(clean):
@@ -87,36 +112,36 @@ def test_area_reported(design):
 
 # ------------------------------------------------------------------ planted faults
 
-def _lvs(design, work, name):
+def _lvs(design, work, netlist, name):
     w = work / name
     w.mkdir()
     F.realize(design, w, drc=False)
-    return F.run_lvs(design, NETLIST, w)[0]
+    return F.run_lvs(design, netlist, w)[0]
 
 
-def test_delay_node_short_fails_lvs(design, work):
-    """Short v1p to v1n of section 1 with a metal3 bar between their column stubs."""
-    cols = design.chip.columns
+def test_delay_node_short_fails_lvs(design, work, netlist):
+    """Short v1p to v1n of section 1 with a metal4 bar between their spine columns."""
+    cols = design.chip.columns if "xxs1/v1p" in design.chip.columns else design.chip.rcolumns
     a, b = cols["xxs1/v1p"], cols["xxs1/v1n"]
     y = max(a.y1, b.y1) + 0.5
     bar = Shape("metal4", Rect(min(a.x, b.x), y, max(a.x, b.x), y + 0.4), "fault")
     from dataclasses import replace
     bad = replace(design, extra=[bar])
-    assert not _lvs(bad, work, "short").match
+    assert not _lvs(bad, work, netlist, "short").match
 
 
-def test_open_cmfb_fails_lvs(design, work):
+def test_open_cmfb_fails_lvs(design, work, netlist):
     """Open the vcmfb net of one transconductor: drop every stub of it."""
     from dataclasses import replace
     bad = replace(design, removed=("stub:xxs1/xxa/vcmfb",))
-    assert not _lvs(bad, work, "open").match
+    assert not _lvs(bad, work, netlist, "open").match
 
 
 def test_mim_spacing_cut_fails_drc(design, work):
     """A metal3 piece within 1.34 um of a capm (capm.11) in the first capacitor array."""
     from dataclasses import replace
     it = next(i for pb in design.chip.blocks for i in pb.items if i.info.get("array"))
-    sheet = it.info["sheet"]
+    sheet = next(s.rect for s in design.chip.shapes if s.tag == f"capsheet:{it.name}")  # placed
     piece = Shape("metal3", Rect(sheet.x1 - 0.9, sheet.cy, sheet.x1 - 0.5, sheet.cy + 1.0), "fault")
     bad = replace(design, extra=[piece])
     w = work / "mimcut"

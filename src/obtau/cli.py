@@ -150,7 +150,7 @@ def cmd_postlayout(args: argparse.Namespace) -> int:
     if not pex.exists():
         sys.stderr.write("obtau: error: no extracted netlist: run `make layout` first\n")
         return EXIT_BAD_INPUT
-    ns = lf.pex_nodeset(pex) if hasattr(lf, "pex_nodeset") else ""
+    ns = lf.pex_nodeset()
     cs = [corners.typical()] + corners.ci_corners()
     res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns)
     print(run.table(res["matrix"]))

@@ -5,7 +5,8 @@
   arrays) and is tied to vss by via4 on the vss column;
 * every input pair row is D (A B B A)... D: dummies at both ends, each pair common
   centroid (A and B finger centres share their mean x);
-* every capacitor array has a full ring of dummy units, p/n interleaved columns.
+* every capacitor array has a dummy column at each end and interleaved p/n columns
+  (p n n p ...) with a common centre along x.
 """
 
 from __future__ import annotations
@@ -56,9 +57,19 @@ def run(d) -> CheckResult:  # d: filter.Design
                 continue
             n_arrays += 1
             cols, rows_ = it.info["grid"]
-            ring = 2 * (cols + rows_) - 4
-            if not it.info["ring"] or it.info["dummies"] < ring:
-                res.problems.append(f"{it.name}: capacitor array without a dummy ring")
+            units = it.info["units"]  # (net or "dummy", capm rect) per slot
+            xs = sorted({round(r.cx, 2) for _, r in units})
+            ends = [n for n, r in units if round(r.cx, 2) in (xs[0], xs[-1])]
+            if len(ends) != 2 * rows_ or any(n != "dummy" for n in ends):
+                res.problems.append(f"{it.name}: capacitor array without dummy end columns")
+            for x in xs[1:-1]:
+                nets = {n for n, r in units if round(r.cx, 2) == x} - {"dummy"}
+                if len(nets) != 1:
+                    res.problems.append(f"{it.name}: column at x={x} mixes {nets}")
+            pcols = [x for x in xs[1:-1] if any(n == it.info["p"] for n, r in units if round(r.cx, 2) == x)]
+            ncols = [x for x in xs[1:-1] if any(n == it.info["n"] for n, r in units if round(r.cx, 2) == x)]
+            if abs(sum(pcols) / len(pcols) - sum(ncols) / len(ncols)) > 0.05 * (xs[-1] - xs[0]):
+                res.problems.append(f"{it.name}: p/n columns not interleaved about a common centre")
             if it.info["count"] * 2 + it.info["dummies"] != cols * rows_:
                 res.problems.append(f"{it.name}: unit count mismatch")
             dummy_tags = [t for t in tags if t == f"capdummy:{it.name}"]
@@ -80,6 +91,8 @@ def run(d) -> CheckResult:  # d: filter.Design
     if uncovered:
         res.problems.append(f"shield misses {len(uncovered)} shapes of {sorted(set(uncovered))}")
     vss = chip.columns["vss"]
+    if getattr(sh, "untied", 0):
+        res.problems.append(f"{sh.untied} shield regions without a via4 to vss")
     if not via4 or not all(abs(v.rect.cx - vss.x) < vss.width / 2 for v in via4):
         res.problems.append("shield not tied to the vss column by via4")
     res.shield_info = {"layer": "metal5", "tied_to": "vss (via4 on the vss metal4 column)",

@@ -2,10 +2,16 @@
 
     python -m obtau.layout.filter [--netlist PATH] [--out DIR] [--no-klayout] [--no-lvs]
 
-Steps (each timed): kit cell geometry (one Magic run) -> floorplan + routing + shield
-(Python) -> Magic: draw, save, extract (LVS netlist, netlist with coupling caps), full
-DRC, GDS -> KLayout sky130A_mr.drc (feol, beol, offgrid) -> Netgen LVS against the
+Steps (each timed): kit cell geometry (one Magic run) -> floorplan (row width searched
+over ROW_WIDTHS for the smallest bounding box, blocks split in two stacks of equal
+height) + routing + shield (Python) -> Magic: draw, save, extract (LVS netlist, netlist
+with coupling caps), full DRC, GDS, LEF (lef.py), bounding box -> PNG (KLayout) -> KLayout sky130A_mr.drc (feol, beol, offgrid) -> Netgen LVS against the
 schematic netlist (+ the layout's dummies, see below) -> layout check -> summary.json.
+
+Resistors with m>1 are drawn as m parallel copies (Netgen's sky130 setup adds the
+widths of parallel resistors, and multiplies the schematic's w by m).
+Internal nets named by the schematic's nodeset carry labels (net_label), so the flat
+extracted netlist has them by name; pex_nodeset() gives the nodeset for it.
 
 LVS schematic: the schematic netlist unchanged. LVS layout netlist: the dummies (MOS
 with d=g=s=b on one net, MIM units with both plates on one net; Netgen does not drop
@@ -13,7 +19,7 @@ shorted devices) are removed and their number must equal the number the generato
 drew. Magic names a w=0.69 xhigh_po resistor by its width bin
 (`sky130_fd_pr__res_xhigh_po_0p69`, no w written); the copy given to Netgen calls it
 `sky130_fd_pr__res_xhigh_po w=0.69` like the schematic. The simulation netlist
-(obtau.pex.spice) keeps Magic's name (the kit models define both).
+(obtau.pex.spice) gets the same name, so that it simulates with the same corner-composed model.
 """
 
 from __future__ import annotations
@@ -22,12 +28,14 @@ import argparse
 import json
 import re
 import shutil
+import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import check, floorplan, klayout_drc, lvs, magic, rows, shield
+from . import check, floorplan, klayout_drc, lef, lvs, magic, rows, shield
 from .cell import Shape
+from .geometry import snap
 
 TOP = "obtau"
 PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm", "trim0", "trim1", "trim2", "trim3"]
@@ -61,15 +69,90 @@ class Design:
     def tcl(self) -> str:
         chip = rows.Chip(self.chip.blocks, self.chip.columns, self.shapes(), self.chip.pins,
                          self.chip.insts, self.chip.bbox, self.chip.rcolumns)
-        return rows.chip_tcl(chip, TOP)
+        return rows.chip_tcl(chip, TOP) + self.labels_tcl()
+
+    def labels_tcl(self) -> str:
+        """Net-name labels (not ports) on a metal3 track of every internal net the
+        nodeset names, so the extracted netlist calls them `net_label(...)`."""
+        out = []
+        tracks = {}
+        for s in self.chip.shapes:
+            if s.tag.startswith("track:") and s.layer == "metal3":
+                tracks.setdefault(s.tag.split(":")[1], s.rect)
+        for net in NODESET_NETS(self.plan):
+            r = tracks.get(net)
+            if r is None:
+                raise rows.RouteError(f"nodeset net {net} has no track to label")
+            x = snap(r.x1 + 0.2)
+            out.append(f"box {x:.3f}um {r.y1:.3f}um {x + 0.1:.3f}um {r.y2:.3f}um")
+            out.append(f"label {net_label(net)} FreeSans 0.1um 0 0 0 c metal3")
+        return "\n".join(out) + "\n"
 
 
-def design(netlist: Path, work: Path) -> Design:
-    plan = floorplan.make_plan(netlist, work / "kit")
+def net_label(net: str) -> str:
+    """Layout label of a flat net name (xxs1/xxa/vcmfb -> xxs1_xxa_vcmfb)."""
+    return net.replace("/", "_")
+
+
+def NODESET_NETS(plan: floorplan.Plan) -> list[str]:
+    """Flat names of the internal nets the schematic's nodeset sets (top.nodeset)."""
+    from ..cells import top
+    nets = {n for d in plan.devices for n in d.nets}
+    out = []
+    for m in re.finditer(r"v\(xdut\.([^)]+)\)", top.nodeset(inst="xdut")):
+        n = m.group(1).replace(".", "/")
+        if n not in nets:
+            raise ValueError(f"nodeset net {n} not in the layout's netlist")
+        out.append(n)
+    return out
+
+
+def pex_nodeset(inst: str = "xdut", **kw) -> str:
+    """The schematic's nodeset (cells.top.nodeset) for the extracted flat netlist: the
+    hierarchical node xdut.xxs1.xxa.vcmfb is the labelled net xdut.xxs1_xxa_vcmfb."""
+    from ..cells import top
+    text = top.nodeset(inst=inst, **kw)
+    return re.sub(rf"v\({re.escape(inst)}\.([^)]+)\)",
+                  lambda m: f"v({inst}.{net_label(m.group(1).replace('.', '/'))})", text)
+
+
+ROW_WIDTHS = tuple(float(w) for w in range(110, 205, 5))
+MAX_ASPECT = 2.2  # height / width of the chip
+
+
+def _stacks(plan: floorplan.Plan) -> tuple[list, list]:
+    """Split the blocks in two stacks of about equal height (bias at the bottom left;
+    within a stack the blocks keep the netlist order)."""
+    import itertools
+    h = {b.name: rows.place_block(b, 0.0, 0.0).outline.height + 2.0 for b in plan.blocks}
+    names = [b.name for b in plan.blocks]
+    best = None
+    for mask in itertools.product((0, 1), repeat=len(names) - 1):
+        side = (0,) + mask
+        hl = sum(h[n] for n, s_ in zip(names, side) if s_ == 0)
+        hr = sum(h[n] for n, s_ in zip(names, side) if s_ == 1)
+        if best is None or max(hl, hr) < best[0]:
+            best = (max(hl, hr), side)
     by = {b.name: b for b in plan.blocks}
-    left = [by[n] for n in LEFT if n in by]
-    right = [by[n] for n in RIGHT if n in by]
-    chip = rows.assemble(left, right, PORTS)
+    return ([by[n] for n, s_ in zip(names, best[1]) if s_ == 0],
+            [by[n] for n, s_ in zip(names, best[1]) if s_ == 1])
+
+
+def design(netlist: Path, work: Path, row_w: float | None = None) -> Design:
+    """Floorplan at row width `row_w`, or the smallest bounding box over ROW_WIDTHS."""
+    protos = None
+    best = None
+    for w in ([row_w] if row_w else ROW_WIDTHS):
+        plan = floorplan.make_plan(netlist, work / "kit", row_w=w, protos=protos)
+        protos = plan.protos
+        left, right = _stacks(plan)
+        chip = rows.assemble(left, right, PORTS)
+        a = chip.bbox.width * chip.bbox.height
+        if chip.bbox.height > MAX_ASPECT * chip.bbox.width and row_w is None:
+            continue
+        if best is None or a < best[0]:
+            best = (a, plan, chip)
+    _, plan, chip = best
     targets = delay_shapes(plan, chip)
     vss = chip.columns["vss"]
     sh = shield.build(targets, rows.Rect(vss.x - vss.width / 2, vss.y1, vss.x + vss.width / 2, vss.y2),
@@ -142,14 +225,20 @@ def realize(d: Design, work: Path, name: str = "layout", drc: bool = True) -> di
     if drc:
         parts.append(magic.drc_full(TOP))
     parts.append(magic.write_gds(TOP, f"{TOP}.gds"))
+    parts.append(lef.write_tcl(TOP))
     t = time.time()
     res = magic.run(magic.script(*parts), work, name=name, timeout=3600)
     out = {"magic_s": round(time.time() - t, 1), "log": res.log}
     for f in (f"{TOP}.gds", f"{TOP}.lvs.spice", f"{TOP}.pex.spice"):
         if not (work / f).exists():
             raise magic.MagicError(f"Magic did not write {f}; log tail:\n{res.log[-3000:]}")
+    # the simulation copy names the w = 0.69 um xhigh_po by the class the schematic uses, so that both
+    # netlists take the same (continuous, corner-composed) resistor model
+    pex = work / f"{TOP}.pex.spice"
+    pex.write_text(re.sub(r"sky130_fd_pr__res_xhigh_po_0p69(\s)", r"sky130_fd_pr__res_xhigh_po w=0.69\1", pex.read_text()))
     if drc:
         out["drc"] = magic.parse_drc(res.log)
+    out["bbox"] = lef.parse_bbox(res.log)
     return out
 
 
@@ -181,9 +270,19 @@ def main(argv: list[str] | None = None) -> int:
     times["magic_draw_extract_drc_gds_s"] = r["magic_s"]
     summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(work / f"{TOP}.gds")}
     summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules}
-    bb = d.chip.bbox
+    x1, y1, x2, y2 = r["bbox"]  # as Magic measures the drawn cell
+    bb = rows.Rect(x1, y1, x2, y2)
     summary["area_mm2"] = round(bb.width * bb.height / 1e6, 5)
     summary["bbox_um"] = [bb.x1, bb.y1, bb.x2, bb.y2]
+    lf = lef.read(work / f"{TOP}.lef")
+    summary["lef"] = {"path": str(work / f"{TOP}.lef"), "size_um": list(lf.size), "pins": lf.pins,
+                      "obstruction_layers": lf.obstruction_layers}
+    t = time.time()
+    try:
+        summary["png"] = str(lef.picture(work / f"{TOP}.gds", work / f"{TOP}.png"))
+    except (RuntimeError, OSError, subprocess.SubprocessError) as e:
+        summary["png"] = f"failed: {e}"
+    times["picture_s"] = round(time.time() - t, 1)
     par = magic.count_parasitics((work / f"{TOP}.pex.spice").read_text())
     summary["parasitics"] = {"caps": par.caps, "cap_total_fF": round(par.cap_total_f * 1e15, 2)}
     summary["pex_netlist"] = str(work / f"{TOP}.pex.spice")

@@ -52,6 +52,7 @@ class Plan:
     gm_blocks: list[str] = field(default_factory=list)
     cap_blocks: list[str] = field(default_factory=list)
     row_w: float = ROW_W
+    protos: dict = field(default_factory=dict)
 
 
 def _mos_cells(d: netparse.Device, halves: bool = False) -> list[tuple[kit.KitCell, float]]:
@@ -198,8 +199,10 @@ def bias_block(devs: list[netparse.Device], P: dict[str, kit.Proto], plan: Plan)
     for d in devs:
         if d.kind == "res":
             c = kit.res(d.model, d.w, d.l)
-            r_items.append(rows.res_item(_short(d), P[c.key], d.nets[0], d.nets[1],
-                                         rotate="generic_nd" in d.model and d.l >= 4))
+            for i in range(d.m):  # m parallel copies (Netgen adds parallel widths)
+                r_items.append(rows.res_item(_short(d) + (f"_{i}" if d.m > 1 else ""), P[c.key],
+                                             d.nets[0], d.nets[1],
+                                             rotate="generic_nd" in d.model and d.l >= 4))
     n_items.sort(key=lambda it: it.bbox.height)
     p_items.sort(key=lambda it: it.bbox.height)
     r_items.sort(key=lambda it: it.bbox.height)
@@ -214,17 +217,21 @@ def cap_block(name: str, caps: list[netparse.Device], P: dict[str, kit.Proto], p
         cp, cn = by[f"c{k}p"], by[f"c{k}n"]
         assert cp.m == cn.m and cp.w == cn.w and cp.nets[1] == cn.nets[1]
         cell = kit.mim(cp.w, cp.l)
-        it = mim.array_item(f"{name}_c{k}", P[cell.key], cp.nets[0], cn.nets[0], cp.m, cp.nets[1])
+        it = mim.array_item(f"{name}_c{k}", P[cell.key], cp.nets[0], cn.nets[0], cp.m, cp.nets[1],
+                            plan.row_w)
         plan.dummies += [Dummy("sky130_fd_pr__cap_mim_m3_1", cell.args[0][1], cell.args[1][1])] * it.info["dummies"]
         items.append(it)
-    return Block(name, [items], ring=False)
+    return Block(name, _pack(items, plan.row_w), ring=False)
 
 
-def make_plan(netlist: Path, protos_dir: Path, row_w: float = ROW_W) -> Plan:
+def make_plan(netlist: Path, protos_dir: Path, row_w: float = ROW_W,
+              protos: dict[str, kit.Proto] | None = None) -> Plan:
+    """`protos`: kit geometry from an earlier call (same netlist), to skip the Magic run."""
     subs, devs = netparse.read(netlist)
     plan = Plan([], devices=devs, row_w=row_w)
     cells = needed_cells(devs)
-    P = kit.protos(cells, protos_dir)
+    P = protos if protos is not None else kit.protos(cells, protos_dir)
+    plan.protos = P
     plan.kit_cells = cells
     top = subs["obtau"]
     by_path: dict[tuple[str, ...], list[netparse.Device]] = {}

@@ -29,6 +29,7 @@ class Rect:
 
     @classmethod
     def centered(cls, cx: float, cy: float, w: float, h: float) -> "Rect":
+        cx, cy = snap(cx), snap(cy)  # on-grid centre: a w=0.26 via stays 0.26 wide
         return cls(cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
 
     @property

@@ -4,19 +4,17 @@ metal4 top plate, and a via3/metal4 strip on the bottom plate at the unit's righ
 
 `array_item`: a matched pair (p, n) of capacitors to a common bottom net (vss):
 
-    * interior grid of C columns x R rows, columns interleaved p n n p p n n p ...
-      (pairs of columns mirrored: common centroid along x), slots beyond the unit
-      counts become dummies;
-    * a ring of dummy units around it; dummies short their top plate to the bottom
-      plate (metal4 bridge to the unit's bottom strip), so they are shorted capacitors
-      on the bottom net;
-    * one metal3 sheet under all units (the bottom net) with one via2 exit;
-    * between unit rows a band with two metal4 straps: the lower one collects the p
-      units of the row below (tabs up), the upper one the n units of the row above
-      (tabs down); p straps run left to a metal4 bus, n straps right to another bus,
-      so no strap crosses another;
-    * each bus ends above the array on a metal3 island (>= 1.34 um from any capm,
-      capm.11) with via3 + via2 to a metal2 pad: the terminal stub goes up.
+    * C columns x R rows of units at the tightest pitch (capm 0.9 um apart in y; in x
+      the unit's own bottom-contact strip sets the pitch), on one metal3 sheet (the
+      bottom net) with one via2 exit;
+    * interior columns interleaved p n n p p n n p ... (common centroid along x), one
+      dummy column at each end (no dummy ring); slots beyond the unit count are dummies
+      (p columns fill top-down, n bottom-up); dummies short their top plate to the
+      unit's bottom strip;
+    * the top plates of a column are joined by a metal4 bar; p columns run up to a
+      metal4 strap above the array, n columns down to one below (no crossing);
+    * each strap exits on a metal3 island >= capm.11 (+margin) from every capm with
+      via3 + via2 to a metal2 pad: p goes up, n down into the channels.
 
 `pair_item`: two single units with separate bottom plates and a common top net (the
 CMFB capacitors of a transconductor).
@@ -33,6 +31,7 @@ from .rows import PAD2, VIA2, VIA3, Inst, Item, Term
 
 CAPM_M3_SPACE = 1.34
 STRAP_W = 0.40
+CAPM_GAP = 0.9  # capm.2a 0.84
 
 
 class UnitGeom:
@@ -60,37 +59,42 @@ def column_pattern(c: int) -> str:
     return "".join("pn" if j % 2 == 0 else "np" for j in range(c // 2))
 
 
-def choose_grid(count: int, ring: bool = True) -> tuple[int, int]:
+def choose_grid(count: int, px: float = 12.9, py: float = 11.9, max_width: float = 200.0) -> tuple[int, int]:
+    """Interior columns (even: p/n pairs) and rows for `count` units per net; two dummy
+    columns are added at the ends. Fewest slots within max_width, then the squarest."""
     best = None
-    for c in range(2, 17, 2):
+    for c in range(2, 41, 2):
         r = math.ceil(count / (c // 2))
-        extra = 2 if ring else 0
-        area = (c + extra) * (r + extra * 1.1)
-        if best is None or area < best[0] - 1e-9:
-            best = (area, c, r)
+        w, h = (c + 2) * px, r * py + 6.0
+        key = (w > max_width, (c + 2) * r, abs(h - w))
+        if best is None or key < best[0]:
+            best = (key, c, r)
     return best[1], best[2]
 
 
 def array_item(name: str, proto: Proto, p: str, n: str, count: int, bottom: str,
-               ring: bool = True) -> Item:
+               max_width: float = 200.0) -> Item:
+    """Matched pair of capacitors: a grid of units on one metal3 sheet (the bottom net),
+    columns interleaved p n n p ..., a dummy column at each end (and dummy slots where the
+    interior is not full). The top plates of a column are joined by a metal4 bar; the p
+    columns run up to a metal4 strap above the array, the n columns down to one below;
+    dummies short their top plate to the unit's bottom strip."""
     u = UnitGeom(proto)
-    c_int, r_int = choose_grid(count, ring)
-    d = 1 if ring else 0
-    cols, rows = c_int + 2 * d, r_int + 2 * d
+    c_int, r_int = choose_grid(count, u.m3.width, snap(u.capm.height + CAPM_GAP), max_width - 3.0)
+    cols, rows = c_int + 2, r_int
     px = u.m3.width
-    band = 0.45 + STRAP_W + 0.3 + STRAP_W + 0.45  # met4.5a: 0.4 from the wide plates
-    py = snap(2 * u.m4_half + band)
+    py = snap(max(u.capm.height + CAPM_GAP, 2 * u.m4_half + 0.3))
     pattern = column_pattern(c_int)
-    # slot -> net ('p', 'n' or None = dummy); fill columns bottom-up
-    used = {"p": 0, "n": 0}
     slot: dict[tuple[int, int], str | None] = {}
+    used = {"p": 0, "n": 0}
     for cc in range(cols):
-        for rr in range(rows):
-            inner = d <= cc < cols - d and d <= rr < rows - d
-            if not inner:
+        which = pattern[cc - 1] if 0 < cc < cols - 1 else None
+        # p columns fill top-down (their bar runs up), n columns bottom-up: a bar never
+        # crosses a dummy slot of its own column
+        for rr in (range(rows - 1, -1, -1) if which == "p" else range(rows)):
+            if which is None:
                 slot[(cc, rr)] = None
                 continue
-            which = pattern[cc - d]
             if used[which] < count:
                 used[which] += 1
                 slot[(cc, rr)] = which
@@ -101,13 +105,11 @@ def array_item(name: str, proto: Proto, p: str, n: str, count: int, bottom: str,
     insts, shapes = [], []
     xs = lambda cc: snap(cc * px)  # noqa: E731
     ys = lambda rr: snap(rr * py)  # noqa: E731
-    k = 0
     dummies = 0
     units: list[tuple[str, Rect]] = []
-    for (cc, rr), which in sorted(slot.items()):
+    for k, ((cc, rr), which) in enumerate(sorted(slot.items())):
         x, y = xs(cc), ys(rr)
         insts.append(Inst(proto.cell, x, y, f"{name}_u{k}"))
-        k += 1
         capm = u.capm.moved(x, y)
         if which is None:
             dummies += 1
@@ -119,51 +121,47 @@ def array_item(name: str, proto: Proto, p: str, n: str, count: int, bottom: str,
         units.append((net[which], capm))
     sheet = Rect(xs(0) + u.m3.x1, ys(0) + u.m3.y1, xs(cols - 1) + u.m3.x2, ys(rows - 1) + u.m3.y2)
     shapes.append(Shape("metal3", sheet, f"capsheet:{name}"))
-    bus_p = snap(sheet.x1 - 0.7)
-    bus_n = snap(sheet.x2 + 0.7)
-    strap_y: list[float] = []
-    top_tab = lambda cc, rr: u.top.moved(xs(cc), ys(rr))  # noqa: E731
-    for rr in range(rows):
-        x, y = 0, ys(rr)
-        lower = snap(y + u.m4_half + 0.45 + STRAP_W / 2)  # band above row rr: p strap of row rr
-        upper = snap(ys(rr) - u.m4_half - 0.45 - STRAP_W / 2)  # band below row rr: n strap of row rr
-        p_cols = [cc for cc in range(cols) if slot[(cc, rr)] == "p"]
-        n_cols = [cc for cc in range(cols) if slot[(cc, rr)] == "n"]
-        if p_cols:
-            for cc in p_cols:
-                t = top_tab(cc, rr)
-                shapes.append(Shape("metal4", Rect(t.cx - 0.5, t.y2 - 0.1, t.cx + 0.5, lower + STRAP_W / 2),
-                                    f"captab:{p}"))
-            xr = top_tab(max(p_cols), rr).cx + 0.5
-            shapes.append(Shape("metal4", Rect(bus_p - STRAP_W / 2, lower - STRAP_W / 2, xr, lower + STRAP_W / 2),
-                                f"capstrap:{p}"))
-            strap_y.append(lower)
-        if n_cols:
-            for cc in n_cols:
-                t = top_tab(cc, rr)
-                shapes.append(Shape("metal4", Rect(t.cx - 0.5, upper - STRAP_W / 2, t.cx + 0.5, t.y1 + 0.1),
-                                    f"captab:{n}"))
-            xl = top_tab(min(n_cols), rr).cx - 0.5
-            shapes.append(Shape("metal4", Rect(xl, upper - STRAP_W / 2, bus_n + STRAP_W / 2, upper + STRAP_W / 2),
-                                f"capstrap:{n}"))
-            strap_y.append(upper)
     capm_top = ys(rows - 1) + u.capm.y2
-    y_isl = snap(max(capm_top + CAPM_M3_SPACE, sheet.y2 + 0.3) + 0.25)
-    ylo = min(strap_y) - STRAP_W / 2
-    for bx, nn in ((bus_p, p), (bus_n, n)):
-        shapes.append(Shape("metal4", Rect(bx - STRAP_W / 2, ylo, bx + STRAP_W / 2, y_isl + 0.2), f"capbus:{nn}"))
-        shapes += _island(bx, y_isl, nn)
+    capm_bot = u.capm.y1
+    strip_top = ys(rows - 1) + u.m4_half
+    y_ps = snap(max(capm_top, strip_top) + 0.35 + STRAP_W / 2)  # p strap above
+    y_ns = snap(min(capm_bot, -u.m4_half) - 0.35 - STRAP_W / 2)  # n strap below
+    tab = lambda cc, rr: u.top.moved(xs(cc), ys(rr))  # noqa: E731
+    bar_w = min(2.0, u.top.width - 0.4)
+    cols_of = {w: [cc for cc in range(1, cols - 1) if any(slot[(cc, rr)] == w for rr in range(rows))]
+               for w in "pn"}
+    for w, ystrap, nn in (("p", y_ps, p), ("n", y_ns, n)):
+        for cc in cols_of[w]:
+            rr_used = [rr for rr in range(rows) if slot[(cc, rr)] == w]
+            t_lo, t_hi = tab(cc, min(rr_used)), tab(cc, max(rr_used))
+            y1 = min(t_lo.y1 + 0.1, ystrap - STRAP_W / 2)
+            y2 = max(t_hi.y2 - 0.1, ystrap + STRAP_W / 2)
+            if w == "p":
+                y1 = t_lo.y1 + 0.1
+            else:
+                y2 = t_hi.y2 - 0.1
+            shapes.append(Shape("metal4", Rect(t_lo.cx - bar_w / 2, y1, t_lo.cx + bar_w / 2, y2), f"captab:{nn}"))
+        xl, xr = tab(min(cols_of[w]), 0).cx - bar_w / 2, tab(max(cols_of[w]), 0).cx + bar_w / 2
+        shapes.append(Shape("metal4", Rect(xl, ystrap - STRAP_W / 2, xr, ystrap + STRAP_W / 2), f"capstrap:{nn}"))
+    # exits: metal3 islands >= capm.11 from every capm, joined to the straps by metal4 risers
+    y_pi = snap(capm_top + CAPM_M3_SPACE + 0.35)
+    y_ni = snap(capm_bot - CAPM_M3_SPACE - 0.65)
+    xp = tab(cols_of["p"][0], 0).cx
+    xn = tab(cols_of["n"][-1], 0).cx
+    shapes.append(Shape("metal4", Rect(xp - STRAP_W / 2, y_ps, xp + STRAP_W / 2, y_pi + 0.2), f"capbus:{p}"))
+    shapes.append(Shape("metal4", Rect(xn - STRAP_W / 2, y_ni - 0.2, xn + STRAP_W / 2, y_ns), f"capbus:{n}"))
+    shapes += _island(xp, y_pi, p)
+    shapes += _island(xn, y_ni, n)
     # bottom net: via2 on the sheet in the top-right unit's bottom-strip margin
     xv = snap(xs(cols - 1) + u.capm.x2 + 0.1 + VIA2 / 2 + 0.1)
     yv = snap(ys(rows - 1) + u.capm.y2 - 1.0)
     shapes += [Shape("via2", Rect.centered(xv, yv, VIA2, VIA2), f"capexit:{bottom}"),
                Shape("metal2", Rect.centered(xv, yv, PAD2, PAD2), f"capexit:{bottom}")]
-    terms = [Term(p, bus_p, y_isl, True), Term(n, bus_n, y_isl, True), Term(bottom, xv, yv, True)]
-    # keep the channel tracks below >= capm.11 from the capm
-    bbox = Rect(bus_p - 0.6, sheet.y1 - 1.2, bus_n + 0.6, y_isl + 0.7)
+    terms = [Term(p, xp, y_pi, True), Term(n, xn, y_ni, False), Term(bottom, xv, yv, True)]
+    bbox = Rect(sheet.x1 - 0.8, y_ni - 0.9, sheet.x2 + 0.8, y_pi + 0.9)
     info = {"array": True, "p": p, "n": n, "count": count, "grid": (cols, rows), "interior": (c_int, r_int),
-            "ring": ring, "dummies": dummies, "units": units, "sheet": sheet, "unit_w": proto.cell.args[0][1],
-            "unit_l": proto.cell.args[1][1]}
+            "dummy_columns": 2, "dummies": dummies, "units": units, "sheet": sheet,
+            "unit_w": proto.cell.args[0][1], "unit_l": proto.cell.args[1][1], "pattern": pattern}
     return Item(name, "cap", insts, shapes, terms, bbox, info)
 
 

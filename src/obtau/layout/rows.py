@@ -40,11 +40,14 @@ VIA3 = 0.32
 TRACK_W = 0.40  # metal3 track
 TRACK_PITCH = 0.70
 COL_W = 0.40  # metal4 column
-COL_PITCH = 0.80
-POWER_COL_W = 3.4
+COL_PITCH = 0.70
+POWER_COL_W = 3.4  # vss: holds the shield's via4 raster
+VDD_COL_W = 2.0
 ITEM_GAP = 0.60
 ROW_MARGIN = 0.30
-MIN_STUB_DX = 0.40  # stubs of different nets with overlapping y spans
+MIN_STUB_DX = 0.40
+NVT_GAP = 1.6
+RES_GAP = 1.6  # stubs of different nets with overlapping y spans
 
 
 @dataclass
@@ -210,8 +213,80 @@ def _channel_height(n: int) -> float:
     return 1.2 if n == 0 else 0.55 * 2 + TRACK_PITCH * (n - 1) + 0.4
 
 
-def place_block(block: Block, x0: float, y0: float) -> PlacedBlock:
-    """Place rows bottom-up from (x0, y0) (lower-left of the contents)."""
+def _row_x(row: list[Item], x0: float) -> list[Item]:
+    """Items of a row placed left to right from x0 (y unchanged)."""
+    x = x0
+    out = []
+    prev_kind = None
+    for it in row:
+        gap = ITEM_GAP
+        if prev_kind is not None and (prev_kind == "nvt") != (it.kind == "nvt"):
+            gap = 1.5
+        if prev_kind is not None and (prev_kind in ("pmos", "ntap")) != it.well:
+            gap = 1.5
+        if prev_kind == "nvt" and it.kind == "nvt":
+            gap = NVT_GAP  # hvntm of neighbours apart (hvntm.1/.2)
+        if prev_kind == "res" and it.kind == "res":
+            gap = RES_GAP  # urpm of neighbouring xhigh_po apart (urpm.1a/.2)
+        if prev_kind is not None:
+            x += gap
+        pit = it.moved(snap(x - it.bbox.x1), 0.0)
+        x = pit.bbox.x2
+        prev_kind = it.kind
+        out.append(pit)
+    return out
+
+
+TRACK_MARGIN = 0.6  # half the free metal3 between two tracks sharing a level, + via pad
+
+
+def _levels(nets: list[str], xs: dict[str, list[float]], column_nets: set[str], side: str) -> dict[str, int]:
+    """Left-edge interval packing of one channel group: nets whose x spans do not overlap
+    share a level (a y). A net with a spine column runs to the spine (right for side L,
+    left for side R), so its span is open on that side."""
+    inf = float("inf")
+    spans = {}
+    for n in nets:
+        lo, hi = min(xs[n]) - TRACK_MARGIN, max(xs[n]) + TRACK_MARGIN
+        if n in column_nets:
+            if side == "L":
+                hi = inf
+            else:
+                lo = -inf
+        spans[n] = (lo, hi)
+    order = sorted(nets, key=lambda n: (spans[n][0], spans[n][1]))
+    ends: list[float] = []
+    out = {}
+    for n in order:
+        lo, hi = spans[n]
+        for k, e in enumerate(ends):
+            if e < lo:
+                ends[k] = hi
+                out[n] = k
+                break
+        else:
+            out[n] = len(ends)
+            ends.append(hi)
+    return out
+
+
+def block_nets(block: Block) -> dict[str, int]:
+    """Per net, the number of channel groups of this block it has stubs in."""
+    cnt: dict[str, int] = defaultdict(int)
+    rows_ = block.rows
+    for i in range(len(rows_) + 1):
+        g1 = _groups(rows_[i - 1], True) if i > 0 else []
+        g2 = _groups(rows_[i], False) if i < len(rows_) else []
+        for n in g1 + g2:
+            cnt[n] += 1
+    return cnt
+
+
+def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None = None,
+                side: str = "L") -> PlacedBlock:
+    """Place rows bottom-up from (x0, y0) (lower-left of the contents). `global_nets`:
+    nets that get a spine column anyway (terminals in other blocks, pins, power); with
+    None every net is treated as one (one track per level, no sharing)."""
     inset = (block.ring_width + block.ring_gap) if block.ring else 0.0
     x0 += inset
     y0 += inset
@@ -220,22 +295,43 @@ def place_block(block: Block, x0: float, y0: float) -> PlacedBlock:
     stubs: list[tuple[str, float, float, float]] = []
     shapes: list[Shape] = []
     nrows = len(block.rows)
+    xrows = [_row_x(r, x0) for r in block.rows]
+    if global_nets is None:
+        column_nets = {t.net for r in xrows for it in r for t in it.terms}
+    else:
+        column_nets = set(global_nets) | {n for n, c in block_nets(block).items() if c > 1}
     y = y0
     rows_y = []
     placed_rows: list[list[Item]] = []
     for i in range(nrows + 1):
         below = placed_rows[i - 1] if i > 0 else []
-        above_row = block.rows[i] if i < nrows else []
+        above_row = xrows[i] if i < nrows else []
         g1 = _groups(below, True)
         g2 = _groups(above_row, False)
-        h = _channel_height(len(g1) + len(g2))
-        # tracks of this channel
-        for k, net in enumerate(g1 + g2):
-            ty = snap(y + 0.55 + TRACK_PITCH * k)
-            tracks.append(Track(net, ty, [], block.name, i))
-        ch_tracks = tracks[len(tracks) - len(g1) - len(g2):]
-        t_up = {t.net: t for t in ch_tracks[:len(g1)]}
-        t_dn = {t.net: t for t in ch_tracks[len(g1):]}
+        xs1: dict[str, list[float]] = defaultdict(list)
+        for it in below:
+            for t in it.terms:
+                if t.up:
+                    xs1[t.net].append(t.x)
+        xs2: dict[str, list[float]] = defaultdict(list)
+        for it in above_row:
+            for t in it.terms:
+                if not t.up:
+                    xs2[t.net].append(t.x)
+        l1 = _levels(g1, xs1, column_nets, side)
+        l2 = _levels(g2, xs2, column_nets, side)
+        n1 = max(l1.values(), default=-1) + 1
+        n2 = max(l2.values(), default=-1) + 1
+        h = _channel_height(n1 + n2)
+        t_up, t_dn = {}, {}
+        for net in g1:
+            tr = Track(net, snap(y + 0.55 + TRACK_PITCH * l1[net]), [], block.name, i)
+            tracks.append(tr)
+            t_up[net] = tr
+        for net in g2:
+            tr = Track(net, snap(y + 0.55 + TRACK_PITCH * (n1 + l2[net])), [], block.name, i)
+            tracks.append(tr)
+            t_dn[net] = tr
         for it in below:
             for t in it.terms:
                 if t.up:
@@ -245,24 +341,10 @@ def place_block(block: Block, x0: float, y0: float) -> PlacedBlock:
         y = snap(y + h)
         if i == nrows:
             break
-        row = block.rows[i]
+        row = xrows[i]
         height = max(it.bbox.height for it in row) + 2 * ROW_MARGIN
         mid = y + height / 2
-        x = x0
-        prow = []
-        prev_kind = None
-        for it in row:
-            gap = ITEM_GAP
-            if prev_kind is not None and (prev_kind == "nvt") != (it.kind == "nvt"):
-                gap = 1.5
-            if prev_kind is not None and (prev_kind in ("pmos", "ntap")) != it.well:
-                gap = 1.5
-            if prev_kind is not None:
-                x += gap
-            pit = it.moved(snap(x - it.bbox.x1), snap(mid - it.bbox.cy))
-            x = pit.bbox.x2
-            prev_kind = it.kind
-            prow.append(pit)
+        prow = [it.moved(0.0, snap(mid - it.bbox.cy)) for it in row]
         rows_y.append((y, y + height))
         # one nwell over each run of adjacent pMOS/n-tap items of the row
         runs: list[list[Rect]] = []
@@ -357,10 +439,17 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
     left blocks run right to their column, tracks of right blocks run left."""
     placed: list[PlacedBlock] = []
     lplaced: list[PlacedBlock] = []
+    owners: dict[str, set[str]] = defaultdict(set)
+    for b in left + right:
+        for r in b.rows:
+            for it in r:
+                for t in it.terms:
+                    owners[t.net].add(b.name)
+    global_nets = {n for n, o in owners.items() if len(o) > 1} | set(ports) | set(power)
     for side in (left, right):
         y = 0.0
         for b in side:
-            pb = place_block(b, 0.0, y)
+            pb = place_block(b, 0.0, y, global_nets, "L" if side is left else "R")
             (lplaced if side is left else placed).append(pb)
             y = pb.outline.y2 + block_gap
 
@@ -398,8 +487,9 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
         target = columns if side == 0 else rcolumns
         if side == 1:  # power columns first (nearest the L group)
             for n in n_power:
-                target[n] = Column(n, snap(x + POWER_COL_W / 2), POWER_COL_W, ylo, yhi + 0.3)
-                x += POWER_COL_W + 1.0
+                pw = POWER_COL_W if n == power[1] else VDD_COL_W
+                target[n] = Column(n, snap(x + pw / 2), pw, ylo, yhi + 0.3)
+                x += pw + 1.0
         col_end: list[float] = []
         base = x
         for n in sig:
@@ -415,8 +505,9 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
         x = base + COL_PITCH * len(col_end) + 0.6
         if side == 0:
             for n in [n for n in power if n in need]:
-                target[n] = Column(n, snap(x + POWER_COL_W / 2), POWER_COL_W, ylo, yhi + 0.3)
-                x += POWER_COL_W + 1.0
+                pw = POWER_COL_W if n == power[1] else VDD_COL_W
+                target[n] = Column(n, snap(x + pw / 2), pw, ylo, yhi + 0.3)
+                x += pw + 1.0
         del order
     spine_end = x + 1.0
     if placed:

@@ -26,6 +26,7 @@ class Shield:
     origin: tuple[float, float]
     shapes: list[Shape]
     covered: list[tuple[str, Rect]]  # what it was asked to cover
+    untied: int = 0  # connected metal5 regions without a via4 (must be 0)
 
     def cell_rect(self, i: int, j: int) -> Rect:
         x0, y0 = self.origin
@@ -92,6 +93,7 @@ def build(targets: list[tuple[str, Rect]], vss_col: Rect, origin: tuple[float, f
                     changed = True
     # 1-cell gaps are 1.6 um: fine. Merge runs per raster row into rectangles
     shapes: list[Shape] = []
+    last_via = [-10**9]
     for j in sorted({c[1] for c in cells}):
         xs = sorted(i for i, jj in cells if jj == j)
         start = prev = xs[0]
@@ -101,12 +103,36 @@ def build(targets: list[tuple[str, Rect]], vss_col: Rect, origin: tuple[float, f
                 continue
             shapes.append(Shape("metal5", Rect(x0 + start * CELL, y0 + j * CELL, x0 + (prev + 1) * CELL,
                                                y0 + (j + 1) * CELL), "shield"))
-            if start <= col_i <= prev and j % 4 == 0:
+            if start <= col_i <= prev and j - last_via[0] >= 2:
+                # a via4 on every other raster row over the column: each region that
+                # reaches the column gets at least one (via4 spacing 0.8 < 2 rows)
                 cx = snap(x0 + (col_i + 0.5) * CELL)
                 cy = snap(y0 + (j + 0.5) * CELL)
                 if vss_col.y1 + 0.8 < cy < vss_col.y2 - 0.8:
                     shapes.append(Shape("via4", Rect.centered(cx, cy, VIA4, VIA4), "shield:via4"))
+                    last_via[0] = j
             if i is not None:
                 start = prev = i
     sh = Shield(cells, origin, shapes, targets)
+    sh.untied = _untied(cells, shapes, origin)
     return sh
+
+
+def _untied(cells: set[tuple[int, int]], shapes: list[Shape], origin: tuple[float, float]) -> int:
+    """Connected regions of raster cells that hold no via4."""
+    x0, y0 = origin
+    vias = {(math.floor((s.rect.cx - x0) / CELL), math.floor((s.rect.cy - y0) / CELL))
+            for s in shapes if s.layer == "via4"}
+    left, n = set(cells), 0
+    while left:
+        seed = left.pop()
+        comp, stack = {seed}, [seed]
+        while stack:
+            i, j = stack.pop()
+            for nb in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if nb in left:
+                    left.remove(nb)
+                    comp.add(nb)
+                    stack.append(nb)
+        n += not (comp & vias)
+    return n
