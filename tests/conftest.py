@@ -36,6 +36,6 @@ def typical_build(tmp_path_factory):
         fig = ac.run_typical("short", progress=lambda s: None)
     finally:
         ngspice.BUILD = saved
-    fig["netlist"] = (build / "sim" / "tt" / "obtau.spice").read_text()
+    fig["netlist"] = (build / "sim" / "tt" / "obtau_est.spice").read_text()  # what the benches simulate
     fig["build"] = build
     return fig

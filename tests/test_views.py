@@ -48,12 +48,12 @@ def model(typical_build, tmp_path_factory):
                            typical_build["off_current"] * 1e-9, typical_build["enable_time"] * 1e-6)
         verilog_a.write(mp, va)
         osdi = verilog_a.compile_model(va, folder / "obtau.osdi")
-        res = verilog_a.bench(folder / "bench", osdi, tt / "obtau.spice")
+        res = verilog_a.bench(folder / "bench", osdi, tt / "obtau_est.spice")
         # the planted fault: the model's time scale 10 % off
         bad = folder / "bad.va"
         verilog_a.write(dataclasses.replace(mp, k_w0=mp.k_w0 * 1.1), bad)
         bad_res = verilog_a.bench(folder / "bad_bench", verilog_a.compile_model(bad, folder / "bad.osdi"),
-                                  tt / "obtau.spice")
+                                  tt / "obtau_est.spice")
     finally:
         ngspice.BUILD = saved
     return res, bad_res

@@ -140,6 +140,40 @@ def cmd_signoff(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_backannotate(args: argparse.Namespace) -> int:
+    """Iterate: calibrate and netlist with the current routing capacitance, lay out, extract, read the
+    integrating nodes' routing capacitance, until it moves less than --tol between iterations."""
+    from .benches import ac, ngspice
+    from .cells import top
+    from .layout import filter as lf
+    from .layout import parasitics
+
+    pex = ngspice.BUILD / "layout" / "obtau" / "obtau.pex.spice"
+    prev = top.route_caps()
+    for it in range(1, args.iterations + 1):
+        print(f"back-annotation {it}/{args.iterations}: calibrate and netlist (routing C {_caps_ff(prev)} fF), lay out, extract")
+        ac.run_typical("short", progress=lambda s: None)
+        lf.main(["--no-klayout", "--no-lvs"] + (["--free-floorplan"] if it == 1 and args.free else []))
+        caps = parasitics.read(pex)
+        plan = json.loads((pex.parent / "summary.json").read_text())["floorplan"]
+        new = tuple((caps[k]["c1"], caps[k]["c2"]) for k in sorted(caps))
+        if prev and len(prev) == len(new) and it > 2:  # damped from the third pass on
+            caps = {k + 1: {"c1": (a + c) / 2, "c2": (b + d) / 2} for k, ((a, b), (c, d)) in enumerate(zip(new, prev))}
+        top.write_route_caps(caps, f"iteration {it}", plan)
+        moved = max((abs(a - b) / max(b, 1e-15) for n, o in zip(new, prev) for a, b in zip(n, o)), default=1.0)
+        print(f"  extracted routing C per side {_caps_ff(new)} fF; largest change {100 * moved:.1f} %")
+        if prev and len(prev) == len(new) and moved < args.tol:
+            print(f"converged: {top.ROUTE_CAPS} (re-run make sim-tt and make layout to use it)")
+            return 0
+        prev = new
+    print(f"not converged within {args.iterations} iterations: {top.ROUTE_CAPS} holds the last extraction")
+    return 1
+
+
+def _caps_ff(caps) -> str:
+    return "; ".join(f"s{k + 1} c1 {c1 * 1e15:.0f} c2 {c2 * 1e15:.0f}" for k, (c1, c2) in enumerate(caps)) or "none"
+
+
 def cmd_postlayout(args: argparse.Namespace) -> int:
     """The benches on the extracted netlist at typical and the CI corners, trimmed by the same test."""
     from .benches import ngspice
@@ -213,6 +247,12 @@ def build_parser() -> argparse.ArgumentParser:
     so.add_argument("--runs", type=_integer, default=0, help="Monte Carlo seeds (default: the specification's)")
     so.add_argument("--ci", action="store_true", help="the CI subset: the specification's CI corners and seeds")
     so.set_defaults(func=cmd_signoff)
+    ba = sub.add_parser("backannotate", help="routing capacitance of the integrating nodes from the layout, "
+                        "iterated to a fixed point (writes src/obtau/cells/route_caps.toml)")
+    ba.add_argument("--iterations", type=_integer, default=4)
+    ba.add_argument("--tol", type=_number, default=0.03)
+    ba.add_argument("--free", action="store_true", help="search a new floorplan in the first pass")
+    ba.set_defaults(func=cmd_backannotate)
     pl = sub.add_parser("postlayout", help="every bench on the extracted netlist at typical and the CI corners")
     pl.add_argument("--form", choices=("short", "full"), default="short")
     pl.set_defaults(func=cmd_postlayout)

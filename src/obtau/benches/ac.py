@@ -11,6 +11,8 @@ from ..design import synthesis
 from . import ngspice
 
 FORMS = {"short": 401, "full": 2001}
+# the pre-layout simulation netlist that run_typical writes beside the block's (cells.top.netlist)
+SIM_NETLIST = "obtau_est.spice"
 
 
 def deck(form: str, dut: str, dut_name: str, corner_lib: str, vdd: float, temp: float, options: str = "",
@@ -55,7 +57,7 @@ def run_typical(form: str = "short", progress=print) -> dict:
 
     spec = specification.load()
     c = spec["conditions"]
-    d, tp = FilterDesign(), top.TopParams()
+    d, tp = FilterDesign(), top.TopParams(c_route=top.route_caps())
     pr = pair(d)
     cell, bias = top.parts(d, tp, pr)
     folder = ngspice.BUILD / "sim" / "tt"
@@ -70,14 +72,14 @@ def run_typical(form: str = "short", progress=print) -> dict:
         cal = top.calibrate(d, tp, cell, bias, folder / f"cal{rnd + 1}", iterations=1, progress=progress, cm=cm,
                             start=cal)
     top.netlist(folder / "obtau.spice", d, tp, pr, cal)
-    dk = deck(form, "obtau.spice", top.TOP, lib, c["vdd_nom"], c["temp_nom"],
+    dk = deck(form, SIM_NETLIST, top.TOP, lib, c["vdd_nom"], c["temp_nom"],
               nodeset=top.nodeset(d))
     ngspice.run(ngspice.Run("ac/tt", folder, dk))
     fig = figures(folder)
     cond = f"tt/nom/nom/{c['vdd_nom']:g}V/{c['temp_nom']:g}C"
     from . import suite
 
-    other = suite.run_all(folder, suite.Condition(cond, lib, c["vdd_nom"], c["temp_nom"]), "obtau.spice", top.TOP,
+    other = suite.run_all(folder, suite.Condition(cond, lib, c["vdd_nom"], c["temp_nom"]), SIM_NETLIST, top.TOP,
                           top.nodeset(d), form, progress=progress)
     fig.update(other)
     rows = [("delay_swing", fig["swing_pct"]), ("linearity", fig["linearity_pct"]), ("ripple", fig["ripple_db"]),

@@ -1,5 +1,7 @@
 """obtau top cell: bias and two cascaded all-pass sections, sized from obtau.design."""
 
+from pathlib import Path
+
 import hdl21 as h
 
 from ..design import FilterDesign, sections
@@ -12,6 +14,38 @@ TRIM_BITS = 4
 TRIM_MID = 8  # the code at which the bias resistor is nominal
 # vcm: the input common mode the driver must use; trim0..3: the bias resistor trim code (trim0 is the LSB)
 PINS = ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm") + tuple(f"trim{i}" for i in range(TRIM_BITS))
+
+
+ROUTE_CAPS = Path(__file__).with_name("route_caps.toml")
+
+
+def route_caps(path: Path = ROUTE_CAPS) -> tuple:
+    """The back-annotated routing capacitance per section, (c1, c2) in F per side ((): none yet)."""
+    import tomllib
+
+    if not path.exists():
+        return ()
+    data = tomllib.loads(path.read_text())
+    return tuple((float(s["c1"]), float(s["c2"])) for s in data.get("section", []))
+
+
+def floorplan(path: Path = ROUTE_CAPS) -> dict:
+    """The layout floorplan the routing capacitance was measured on ({}: none yet)."""
+    import tomllib
+
+    return tomllib.loads(path.read_text()).get("floorplan", {}) if path.exists() else {}
+
+
+def write_route_caps(caps: dict[int, dict[str, float]], source: str, plan: dict, path: Path = ROUTE_CAPS) -> Path:
+    lines = ["# Routing and shield capacitance on the integrating nodes, per side (F), back-annotated from",
+             f"# the extracted layout ({source}) by `make backannotate`; do not edit.",
+             "# cells.top subtracts it from the drawn MIM capacitors so the laid-out nodes hold the synthesized C;",
+             "# the layout keeps the floorplan it was measured on.", "",
+             "[floorplan]", f"row_w = {plan['row_w']:g}", f"sides = {list(plan['sides'])}", ""]
+    for k in sorted(caps):
+        lines += ["[[section]]", f"c1 = {caps[k]['c1']:.4e}", f"c2 = {caps[k]['c2']:.4e}", ""]
+    path.write_text("\n".join(lines))
+    return path
 
 
 def trim_pins() -> str:
@@ -28,6 +62,8 @@ def trim_sources(code: int, vdd: float) -> str:
 @h.paramclass
 class TopParams:
     c_par = h.Param(dtype=float, desc="F, node parasitic subtracted from the drawn integrating capacitors", default=0.0)
+    c_route = h.Param(dtype=tuple, desc="per section (c1, c2): F per side, the layout's routing and shield "
+                      "capacitance on the integrating nodes (back-annotated), also subtracted", default=())
     a0_comp = h.Param(dtype=float, desc="A0 that gq is compensated for (0: none)", default=0.0)
     gm_cal = h.Param(dtype=float, desc="in-cell Gm of a reference pair over its bench Gm (sizes the pairs)", default=1.0)
 
@@ -55,7 +91,9 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
         g = {n: c.get("req_" + n, t[n]) for n in NAMES}
         if tp.a0_comp and not cal:
             g["gq"] = t["gq"] - (t["gi"] + t["gq"] + t["g12"]) / tp.a0_comp
-        out.append(SectionParams(**g, c1=t["c1"] - c.get("c_par1", tp.c_par), c2=t["c2"] - c.get("c_par2", tp.c_par),
+        r1, r2 = tp.c_route[k] if k < len(tp.c_route) else (0.0, 0.0)
+        out.append(SectionParams(**g, c1=t["c1"] - c.get("c_par1", tp.c_par) - r1,
+                                 c2=t["c2"] - c.get("c_par2", tp.c_par) - r2,
                                  cell=cell, b_sink=d.b_sink))
     return out
 
@@ -143,11 +181,31 @@ def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, Bia
 
 def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None,
             cal: list[dict] | None = None) -> None:
+    """Write the block's netlist to `path` (what the layout is drawn from and LVS compares) and,
+    beside it as <stem>_est.spice, the pre-layout simulation netlist: the same with the
+    back-annotated routing capacitance (tp.c_route) as ideal capacitors on the integrating nodes
+    (a bench-side estimate of the layout; never part of the block)."""
     import io
 
     buf = io.StringIO()
     h.netlist(build(d, tp, pair, cal), buf, fmt="spice")
     path.write_text(buf.getvalue())
+    path.with_name(path.stem + "_est.spice").write_text(with_estimates(buf.getvalue(), tp.c_route))
+
+
+def with_estimates(text: str, c_route: tuple) -> str:
+    """The netlist with ideal capacitors of c_route on each section's v1p/v1n/v2p/v2n to vss."""
+    import re
+
+    for k, (c1, c2) in enumerate(c_route, 1):
+        m = re.search(rf"\nxxs{k}\n(?:\+ .*\n)*?\+ (Section_\w+)\n", text)
+        if not m:
+            raise ValueError(f"section {k} not found in the netlist")
+        start = text.index(f".SUBCKT {m.group(1)}\n")
+        end = text.index(".ENDS", start)
+        caps = "".join(f"cest{n}{side} v{n}{side} vss {c:.6e}\n" for n, c in ((1, c1), (2, c2)) for side in "pn")
+        text = text[:end] + "* pre-layout estimate of the routing capacitance (bench only)\n" + caps + text[end:]
+    return text
 
 
 def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0.715, vgate: float = 0.6) -> str:
@@ -172,7 +230,7 @@ def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0
 def node_levels(folder, d: FilterDesign = FilterDesign(), corner_lib: str = "", vdd: float = 1.2, temp: float = 27.0,
                 progress=print) -> list[dict]:
     """DC level of every section's signal nodes relative to vcm, from an operating point of the
-    netlisted top in `folder` (obtau.spice)."""
+    netlisted top in `folder` (its pre-layout simulation netlist, obtau_est.spice)."""
     from ..benches import ngspice
 
     n = len(sections(d))
@@ -180,7 +238,7 @@ def node_levels(folder, d: FilterDesign = FilterDesign(), corner_lib: str = "", 
     for k in range(1, n + 1):
         names += [f"v(xdut.xxs{k}.v1p)", f"v(xdut.xxs{k}.v2p)"]
         names += [f"v(xdut.o{k}p)"] if k < n else ["v(outp)"]
-    deck = ngspice.render("op.spice", form="op", models=corner_lib, dut="obtau.spice", dut_name=TOP, vdd=vdd,
+    deck = ngspice.render("op.spice", form="op", models=corner_lib, dut="obtau_est.spice", dut_name=TOP, vdd=vdd,
                           nodeset=nodeset(d), temp=temp, nodes=" ".join(names), trim_pins=trim_pins(),
                           trim_sources=trim_sources(TRIM_MID, vdd))
     ngspice.run(ngspice.Run("op", folder, deck))

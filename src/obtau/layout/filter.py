@@ -60,6 +60,8 @@ class Design:
     shield: shield.Shield
     extra: list[Shape] = field(default_factory=list)  # planted shapes (tests)
     removed: tuple[str, ...] = ()  # tag prefixes of removed shapes (tests)
+    row_w: float = 0.0  # the floorplan chosen: row width and each block's stack (0 left, 1 right)
+    sides: tuple[int, ...] = ()
 
     def shapes(self) -> list[Shape]:
         out = [s for s in self.chip.shapes + self.shield.shapes
@@ -120,44 +122,47 @@ ROW_WIDTHS = tuple(float(w) for w in range(110, 205, 5))
 MAX_ASPECT = 2.2  # height / width of the chip
 
 
-def _stacks(plan: floorplan.Plan) -> tuple[list, list]:
+def _stacks(plan: floorplan.Plan, sides: tuple[int, ...] | None = None) -> tuple[list, list, tuple[int, ...]]:
     """Split the blocks in two stacks of about equal height (bias at the bottom left;
-    within a stack the blocks keep the netlist order)."""
+    within a stack the blocks keep the netlist order), or as `sides` says."""
     import itertools
-    h = {b.name: rows.place_block(b, 0.0, 0.0).outline.height + 2.0 for b in plan.blocks}
     names = [b.name for b in plan.blocks]
-    best = None
-    for mask in itertools.product((0, 1), repeat=len(names) - 1):
-        side = (0,) + mask
-        hl = sum(h[n] for n, s_ in zip(names, side) if s_ == 0)
-        hr = sum(h[n] for n, s_ in zip(names, side) if s_ == 1)
-        if best is None or max(hl, hr) < best[0]:
-            best = (max(hl, hr), side)
+    if sides is None or len(sides) != len(names):
+        h = {b.name: rows.place_block(b, 0.0, 0.0).outline.height + 2.0 for b in plan.blocks}
+        best = None
+        for mask in itertools.product((0, 1), repeat=len(names) - 1):
+            side = (0,) + mask
+            hl = sum(h[n] for n, s_ in zip(names, side) if s_ == 0)
+            hr = sum(h[n] for n, s_ in zip(names, side) if s_ == 1)
+            if best is None or max(hl, hr) < best[0]:
+                best = (max(hl, hr), side)
+        sides = best[1]
     by = {b.name: b for b in plan.blocks}
-    return ([by[n] for n, s_ in zip(names, best[1]) if s_ == 0],
-            [by[n] for n, s_ in zip(names, best[1]) if s_ == 1])
+    return ([by[n] for n, s_ in zip(names, sides) if s_ == 0],
+            [by[n] for n, s_ in zip(names, sides) if s_ == 1], tuple(sides))
 
 
-def design(netlist: Path, work: Path, row_w: float | None = None) -> Design:
-    """Floorplan at row width `row_w`, or the smallest bounding box over ROW_WIDTHS."""
+def design(netlist: Path, work: Path, row_w: float | None = None, sides: tuple[int, ...] | None = None) -> Design:
+    """Floorplan at row width `row_w` (and stacks `sides`), or the smallest bounding box over
+    ROW_WIDTHS.  The back-annotation pins the floorplan so that the routing it measured stays."""
     protos = None
     best = None
     for w in ([row_w] if row_w else ROW_WIDTHS):
         plan = floorplan.make_plan(netlist, work / "kit", row_w=w, protos=protos)
         protos = plan.protos
-        left, right = _stacks(plan)
+        left, right, side = _stacks(plan, sides)
         chip = rows.assemble(left, right, PORTS)
         a = chip.bbox.width * chip.bbox.height
         if chip.bbox.height > MAX_ASPECT * chip.bbox.width and row_w is None:
             continue
         if best is None or a < best[0]:
-            best = (a, plan, chip)
-    _, plan, chip = best
+            best = (a, plan, chip, w, side)
+    _, plan, chip, w, side = best
     targets = delay_shapes(plan, chip)
     vss = chip.columns["vss"]
     sh = shield.build(targets, rows.Rect(vss.x - vss.width / 2, vss.y1, vss.x + vss.width / 2, vss.y2),
                       (chip.bbox.x1, chip.bbox.y1))
-    return Design(plan, chip, sh)
+    return Design(plan, chip, sh, row_w=w, sides=side)
 
 
 def delay_shapes(plan: floorplan.Plan, chip: rows.Chip) -> list[tuple[str, rows.Rect]]:
@@ -256,6 +261,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--no-klayout", action="store_true")
     ap.add_argument("--no-lvs", action="store_true")
+    ap.add_argument("--free-floorplan", action="store_true",
+                    help="search the floorplan instead of the one the back-annotation was made with")
     a = ap.parse_args(argv)
     netlist = a.netlist or default_netlist()
     work = a.out or default_out()
@@ -264,11 +271,15 @@ def main(argv: list[str] | None = None) -> int:
     work.mkdir(parents=True)
     times: dict[str, float] = {}
     t = time.time()
-    d = design(netlist, work)
+    from ..cells import top
+
+    fp = top.floorplan() if not a.free_floorplan else {}
+    d = design(netlist, work, fp.get("row_w"), tuple(fp["sides"]) if "sides" in fp else None)
     times["plan_s"] = round(time.time() - t, 1)
     r = realize(d, work)
     times["magic_draw_extract_drc_gds_s"] = r["magic_s"]
-    summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(work / f"{TOP}.gds")}
+    summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(work / f"{TOP}.gds"),
+                     "floorplan": {"row_w": d.row_w, "sides": list(d.sides)}}
     summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules}
     x1, y1, x2, y2 = r["bbox"]  # as Magic measures the drawn cell
     bb = rows.Rect(x1, y1, x2, y2)

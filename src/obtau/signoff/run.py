@@ -45,7 +45,7 @@ class Point:
 
 
 def netlist() -> Path:
-    src = ngspice.BUILD / "sim" / "tt" / "obtau.spice"
+    src = ngspice.BUILD / "sim" / "tt" / "obtau_est.spice"
     if not src.exists():
         raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
     return src.resolve()

@@ -42,7 +42,7 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
     with `seeds`, for each mismatch draw of the typical part instead (keys are the seeds).
     `src`: the part's netlist (default: the calibrated schematic); `nodeset` its starting point."""
     cond = specification.conditions()
-    src = src or ngspice.BUILD / "sim" / "tt" / "obtau.spice"
+    src = src or ngspice.BUILD / "sim" / "tt" / "obtau_est.spice"
     if not src.exists():
         raise ngspice.SimError(f"no netlist {src}: run `obtau sim` (make sim-tt) first")
     runs, keys = [], []

@@ -207,7 +207,7 @@ def reference_netlist(build: Path) -> tuple[Path, str]:
     pex = build / "layout" / "obtau" / "obtau.pex.spice"
     if pex.exists():
         return pex, "extracted"
-    return build / "sim" / "tt" / "obtau.spice", "schematic"
+    return build / "sim" / "tt" / "obtau_est.spice", "schematic"
 
 
 def make(build: Path | None = None, progress=print) -> dict:
