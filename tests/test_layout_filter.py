@@ -34,7 +34,7 @@ def work(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def design(work, netlist):
-    return F.design(netlist, work / "plan")
+    return F.design_pinned(netlist, work / "plan")
 
 
 @pytest.fixture(scope="module")

@@ -42,3 +42,26 @@ current past 500 uA; noise as at typical."""
 condition = "mc seed 1004"
 rows = ["noise", "hd3"]
 reason = """Mismatch: output offset drives HD3 to about -39 dBc; noise as at typical."""
+
+# ---- post-layout (tests/test_postlayout.py): the extracted netlist at typical and the CI corners ----
+
+[[postlayout]]
+condition = "tt/nom/nom/1.2V/27C"
+rows = ["linearity", "active_current", "noise"]
+reason = """The extracted filter's delay shape departs from the schematic's (linearity about 10 % of swing,
+untrimmed swing 103 %): parasitics beyond the back-annotated integrating nodes (device junction
+areas the schematic does not carry, coupling between the delay nodes) shift the sections' Q; the
+production test at 5 MHz then picks code 11 and the bias current rises past 500 uA.  Noise as in
+the schematic (input devices)."""
+
+[[postlayout]]
+condition = "fs/high/high/1.26V/-40C"
+rows = ["active_current", "hd3"]
+reason = """Trim at the highest code (parasitics slow the part, high R and C) raises the bias current past
+500 uA; HD3 about -38 dBc at the cold high-supply corner."""
+
+[[postlayout]]
+condition = "ss/nom/high/1.14V/85C"
+rows = ["linearity", "ripple", "band_edge", "active_current", "enable_time"]
+reason = """As in the schematic at this corner (headroom of the PMOS loads at 1.14 V and 85 C at the highest
+trim code), worse with the layout's parasitics: ripple about 14 dB, enable just past 2 us."""

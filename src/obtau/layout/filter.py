@@ -165,6 +165,14 @@ def design(netlist: Path, work: Path, row_w: float | None = None, sides: tuple[i
     return Design(plan, chip, sh, row_w=w, sides=side)
 
 
+def design_pinned(netlist: Path, work: Path) -> Design:
+    """The design on the floorplan the back-annotation measured (cells/route_caps.toml), if any."""
+    from ..cells import top
+
+    fp = top.floorplan()
+    return design(netlist, work, fp.get("row_w"), tuple(fp["sides"]) if "sides" in fp else None)
+
+
 def delay_shapes(plan: floorplan.Plan, chip: rows.Chip) -> list[tuple[str, rows.Rect]]:
     """Every drawn shape of a delay net, and the capacitor arrays of those nets."""
     nets = set(plan.delay_nets)
@@ -271,10 +279,7 @@ def main(argv: list[str] | None = None) -> int:
     work.mkdir(parents=True)
     times: dict[str, float] = {}
     t = time.time()
-    from ..cells import top
-
-    fp = top.floorplan() if not a.free_floorplan else {}
-    d = design(netlist, work, fp.get("row_w"), tuple(fp["sides"]) if "sides" in fp else None)
+    d = design_pinned(netlist, work) if not a.free_floorplan else design(netlist, work)
     times["plan_s"] = round(time.time() - t, 1)
     r = realize(d, work)
     times["magic_draw_extract_drc_gds_s"] = r["magic_s"]

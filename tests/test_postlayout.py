@@ -1,0 +1,61 @@
+"""Post-layout: the layout of this session's calibrated netlist, extracted, simulated with the
+sign-off benches (short form) at typical and at the specification's CI corners, each part
+trimmed by the production test, and held against the specification.  Where the extracted
+filter does not meet a row, the (condition, row) pair is in tests/cases/known_failures.toml
+under [[postlayout]]; the test asserts the failures are exactly those."""
+
+import tomllib
+
+import pytest
+
+from obtau import specification
+from obtau.benches import ngspice
+from obtau.layout import filter as F
+from obtau.layout import magic
+from obtau.signoff import corners, run
+
+from conftest import CASES
+
+
+@pytest.fixture(scope="module")
+def pex(typical_build, tmp_path_factory):
+    work = tmp_path_factory.mktemp("pexlayout")
+    d = F.design_pinned(typical_build["build"] / "sim" / "tt" / "obtau.spice", work / "plan")
+    F.realize(d, work, drc=False)
+    return work / "obtau.pex.spice"
+
+
+@pytest.fixture(scope="module")
+def post(typical_build, pex):
+    saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
+    try:
+        res = run.signoff("short", ("matrix",), corners=[corners.typical()] + corners.ci_corners(), tag="pex",
+                          src=pex, nodeset=F.pex_nodeset(), progress=lambda s: None)
+    finally:
+        ngspice.BUILD = saved
+    return res["matrix"]
+
+
+def known() -> set[tuple[str, str]]:
+    data = tomllib.loads((CASES / "known_failures.toml").read_text())
+    return {(f["condition"], r) for f in data.get("postlayout", []) for r in f["rows"]}
+
+
+def test_extraction_carries_parasitics(pex):
+    par = magic.count_parasitics(pex.read_text())
+    assert par.caps > 0 and par.cap_total_f > 0
+
+
+def test_every_bench_measured_post_layout(post):
+    assert len(post) == 1 + len(corners.ci_corners())
+    for r in post:
+        missing = [k for _, k in run.ROWS if r.get(k) is None]
+        assert not missing, f"{r['label']}: no figure for {missing}"
+
+
+def test_post_layout_failures_are_exactly_the_ledger(post):
+    rows = specification.rows()
+    got = {(f["key"], f["row"]) for f in run.figures_for_check(post) if not rows[f["row"]].passes(f["value"])}
+    want = known()
+    assert not got - want, f"new post-layout failures: {sorted(got - want)}"
+    assert not want - got, f"post-layout rows that now pass: take them out of the ledger: {sorted(want - got)}"
