@@ -24,12 +24,13 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `src/obtau/benches/` | ngspice control-script templates (`templates/`, one per bench, short and full form), the runner, the ideal behavioural bench |
 | `src/obtau/signoff/` | `corners.py` composed kit corners and the CI subset; `trim.py` the production trim test; `run.py` every bench over the corner matrix and the Monte Carlo; `check.py` every measured figure against the specification, brief's limit beside the limit in force |
 | `src/obtau/measure.py` | group delay from the phase derivative, least-squares linearity, ripple: shared by every bench |
-| `src/obtau/views/` | `datasheet.py`: the datasheet from the measured results |
+| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router, `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (both DRC decks, LVS, extraction, layout check, LEF, picture), `parasitics.py` the back-annotation of the integrating nodes |
+| `src/obtau/views/` | `symbol.py` xschem symbol, `verilog_a.py` the Verilog-A model (fit, OpenVAF, bench beside the netlist), `datasheet.py` the datasheet from the measured results |
+| `views/` | committed small views: `obtau.sym`, `obtau.va` (the LEF is built: `build/layout/obtau/obtau.lef`) |
 | `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (the brief, the ledger of known specification failures) |
 | `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward, `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench |
 
-Layout and the other views arrive with milestones 3 and 4 (issues 4, 5).
 
 ## Make targets
 
@@ -41,25 +42,35 @@ Layout and the other views arrive with milestones 3 and 4 (issues 4, 5).
 | `make sim-tt` | calibrates the cells, runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
 | `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (5 MHz phase test at 27 C, 1.2 V), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
 | `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
+| `make layout` | the whole filter laid out on the back-annotated floorplan: GDS, Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), Netgen LVS read from its log, extraction with coupling capacitance (`obtau.pex.spice`), layout check, LEF, picture; summary in `build/layout/obtau/summary.json` |
+| `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the integrating nodes' routing capacitance until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
+| `make postlayout` | every bench on the extracted netlist at typical and the CI corners, trimmed by the same production test, held by the check |
+| `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
 | `make datasheet` | `docs/datasheet.md` and `docs/datasheet/*.png` from whatever has been measured |
 | `make check` | the specification table from `build/results/*.json`; exits non-zero on any failing row |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
 `obtau ideal [--form short|full]`, `obtau sim [--form short|full]`,
-`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci]`, `obtau datasheet`,
+`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci]`, `obtau backannotate`,
+`obtau postlayout`, `obtau views`, `obtau datasheet`, `python -m obtau.layout.filter`,
 `obtau check [--require-all] [--json F]`.
 
 `make` runs synthesis, hand analysis, the ideal bench, the typical run, the sign-off and the datasheet,
 and ends with the specification table (`make report`); it prints plainly which rows fail where, and
 `make check` is the gate that exits non-zero. The sign-off takes the longest (see the datasheet's run times).
 
-`make test` runs the transistor-level flow at typical, the CI subset of the sign-off and the planted
-faults. Where the block does not meet its specification yet, the failing (condition, row) pairs are
-listed in `tests/cases/known_failures.toml` with the reason; the test asserts the measured failures
+`make test` runs the transistor-level flow at typical, the CI subset of the sign-off, the layout with
+both DRC decks, LVS and extraction, the post-layout benches, the views and the planted faults (halved
+gm device, opened CMFB net; layout: delay-node short, opened CMFB, MIM spacing; a detuned model; a
+symbol missing a pin). Where the block does not meet its specification yet, the failing (condition, row) pairs are
+listed in `tests/cases/known_failures.toml` (schematic and post-layout) with the reason; the test asserts the measured failures
 are exactly those, so a new failure, or a row that starts to pass, turns CI red.
 
 ## Packages
 
 hdl21 7.0.0 and sky130-hdl21 7.0.0 are pinned and installed from PyPI with numpy, scipy, matplotlib and
-pytest. Every named package was served; nothing was replaced. ngspice is run directly in batch
+pytest. Every named package was served; nothing was replaced. The Hdl21 generators write SPICE through
+vlsirtools; where the bench or layout needs plain text (pre-layout estimates, the LVS copy) the same
+Python edits that SPICE. Magic, Netgen, KLayout (the `klayout` binary in batch), OpenVAF and xschem
+are used as installed on PATH. ngspice is run directly in batch
 (vlsirtools cannot read ngspice 45 raw files); tables come back through `wrdata`.
