@@ -39,3 +39,14 @@ def typical_build(tmp_path_factory):
     fig["netlist"] = (build / "sim" / "tt" / "obtau_est.spice").read_text()  # what the benches simulate
     fig["build"] = build
     return fig
+
+
+@pytest.fixture(scope="session")
+def pex_netlist(typical_build, tmp_path_factory):
+    """This session's netlist laid out on the back-annotated floorplan and extracted (no DRC)."""
+    from obtau.layout import filter as F
+
+    work = tmp_path_factory.mktemp("pexlayout")
+    d = F.design_pinned(typical_build["build"] / "sim" / "tt" / "obtau.spice", work / "plan")
+    F.realize(d, work, drc=False)
+    return work / "obtau.pex.spice"

@@ -18,11 +18,8 @@ from conftest import CASES
 
 
 @pytest.fixture(scope="module")
-def pex(typical_build, tmp_path_factory):
-    work = tmp_path_factory.mktemp("pexlayout")
-    d = F.design_pinned(typical_build["build"] / "sim" / "tt" / "obtau.spice", work / "plan")
-    F.realize(d, work, drc=False)
-    return work / "obtau.pex.spice"
+def pex(pex_netlist):
+    return pex_netlist
 
 
 @pytest.fixture(scope="module")

@@ -32,8 +32,8 @@ def test_committed_symbol_is_the_generated_one():
 
 
 @pytest.fixture(scope="module")
-def model(typical_build, tmp_path_factory):
-    """Fit the model to the typical netlist of this session and bench it beside the netlist."""
+def model(typical_build, pex_netlist, tmp_path_factory):
+    """Fit the model to the extracted netlist of this session at typical and bench it beside it."""
     build = typical_build["build"]
     saved, ngspice.BUILD = ngspice.BUILD, build
     try:
@@ -42,18 +42,24 @@ def model(typical_build, tmp_path_factory):
         from obtau.benches import ac
         from obtau.benches import suite
 
-        tt = build / "sim" / "tt"
-        a = ac.figures(tt)
-        mp = verilog_a.fit(a["f"], a["h"], typical_build["active_current"] * 1e-6,
-                           typical_build["off_current"] * 1e-9, typical_build["enable_time"] * 1e-6)
+        from obtau.layout import filter as F
+        from obtau.signoff import run
+        from obtau.signoff.corners import typical
+
+        p = run.Point(typical(), top.TRIM_MID, "typical (extracted)", "typical", folder / "fit")
+        run.prepare(p, "short", pex_netlist, F.pex_nodeset())
+        ngspice.run_many([p.runs[k] for k in ("ac", "on", "off", "enable")], progress=lambda s: None)
+        a = ac.figures(p.folder)
+        mp = verilog_a.fit(a["f"], a["h"], suite.supply_result(p.runs["on"]), suite.supply_result(p.runs["off"]),
+                           suite.enable_result(p.runs["enable"])["settle_s"])
         verilog_a.write(mp, va)
         osdi = verilog_a.compile_model(va, folder / "obtau.osdi")
-        res = verilog_a.bench(folder / "bench", osdi, tt / "obtau_est.spice")
+        res = verilog_a.bench(folder / "bench", osdi, pex_netlist, F.pex_nodeset())
         # the planted fault: the model's time scale 10 % off
         bad = folder / "bad.va"
         verilog_a.write(dataclasses.replace(mp, k_w0=mp.k_w0 * 1.1), bad)
         bad_res = verilog_a.bench(folder / "bad_bench", verilog_a.compile_model(bad, folder / "bad.osdi"),
-                                  tt / "obtau_est.spice")
+                                  pex_netlist, F.pex_nodeset())
     finally:
         ngspice.BUILD = saved
     return res, bad_res

@@ -289,6 +289,11 @@ def main(argv: list[str] | None = None) -> int:
     x1, y1, x2, y2 = r["bbox"]  # as Magic measures the drawn cell
     bb = rows.Rect(x1, y1, x2, y2)
     summary["area_mm2"] = round(bb.width * bb.height / 1e6, 5)
+    if a.out is None:  # the block's own layout: its area is a specification row
+        from ..signoff import check
+
+        check.write("layout", [{"row": "area", "value": summary["area_mm2"], "typical": True,
+                                "condition": f"layout bounding box {bb.width:.1f} x {bb.height:.1f} um"}])
     summary["bbox_um"] = [bb.x1, bb.y1, bb.x2, bb.y2]
     lf = lef.read(work / f"{TOP}.lef")
     summary["lef"] = {"path": str(work / f"{TOP}.lef"), "size_um": list(lf.size), "pins": lf.pins,
