@@ -23,7 +23,10 @@ def ci(typical_build):
     try:
         res = run.signoff("short", ("matrix", "mc"), corners=corners.ci_corners(), mc_runs=corners.ci_runs(),
                           tag="ci", progress=lambda s: None)
-        verdicts, unknown = check.judge(check.gather(typical_build["build"] / "results"), specification.rows())
+        # the check over this module's results only (the typical run and the CI subset)
+        figs = [f for f in check.gather(typical_build["build"] / "results")
+                if f["bench"] == "ac_tt_schematic" or f["bench"].startswith("ci_")]
+        verdicts, unknown = check.judge(figs, specification.rows())
     finally:
         ngspice.BUILD = saved
     return {"res": res, "verdicts": verdicts, "unknown": unknown}

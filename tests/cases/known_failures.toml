@@ -6,11 +6,11 @@
 
 [[fail]]
 condition = "fs/high/high/1.26V/-40C"
-rows = ["delay_swing", "active_current"]
-reason = """Cold, high supply, slow PMOS, high resistor and MIM: the trim code chosen at 27 C / 1.2 V leaves
-the swing just under 80 % (gm/C still moves about 7 % with supply, the pair gm against the core's
-L = 1 um devices); the trim raised the bias current for the high R and C, and the current rises past
-500 uA at 1.26 V."""
+rows = ["ripple", "band_edge", "active_current"]
+reason = """Cold, high supply, slow PMOS, high resistor and MIM: the trim code chosen at 27 C / 1.2 V does
+not hold the sections' Q here (gm/C still moves about 7 % with supply; the pair gm against the core's
+L = 1 um devices), the magnitude peaks just past 1 dB; the trim raised the bias current for the high
+R and C, and the current rises past 500 uA at 1.26 V."""
 
 [[fail]]
 condition = "ss/nom/high/1.14V/85C"
