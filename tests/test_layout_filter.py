@@ -148,3 +148,9 @@ def test_mim_spacing_cut_fails_drc(design, work):
     w.mkdir()
     r = F.realize(bad, w)
     assert r["drc"].count > 0
+
+
+def test_the_make_layout_entry_point_runs(netlist, tmp_path):
+    """`make layout` runs F.main: the whole flow end to end (DRC decks off here, checked above)."""
+    assert F.main(["--netlist", str(netlist), "--out", str(tmp_path / "main"), "--no-klayout", "--no-lvs"]) == 0
+    assert (tmp_path / "main" / "summary.json").exists()

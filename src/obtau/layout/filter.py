@@ -290,9 +290,9 @@ def main(argv: list[str] | None = None) -> int:
     bb = rows.Rect(x1, y1, x2, y2)
     summary["area_mm2"] = round(bb.width * bb.height / 1e6, 5)
     if a.out is None:  # the block's own layout: its area is a specification row
-        from ..signoff import check
+        from ..signoff import check as spec_check
 
-        check.write("layout", [{"row": "area", "value": summary["area_mm2"], "typical": True,
+        spec_check.write("layout", [{"row": "area", "value": summary["area_mm2"], "typical": True,
                                 "condition": f"layout bounding box {bb.width:.1f} x {bb.height:.1f} um"}])
     summary["bbox_um"] = [bb.x1, bb.y1, bb.x2, bb.y2]
     lf = lef.read(work / f"{TOP}.lef")
