@@ -271,6 +271,11 @@ def main(argv: list[str] | None = None) -> int:
 
     signal.signal(signal.SIGPIPE, signal.SIG_DFL)  # `obtau ... | head` ends quietly, as a shell tool should
     np.seterr(all="ignore")
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:  # its own options (argparse's REMAINDER drops leading ones in a subparser)
+        from .signoff import check
+
+        return check.main(argv[1:])
     args = build_parser().parse_args(argv)
     return args.func(args)
 
