@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import magic
-from .geometry import Rect
+from .geometry import Rect, bound, merge_touching
 
 
 @dataclass(frozen=True)
@@ -60,7 +60,7 @@ def mos_terminals(p: magic.DeviceParams, workdir: Path) -> MosTerminals:
         raise magic.MagicError(f"device generation failed:\n{res.log[-2000:]}")
     rects = magic.read_mag_rects(workdir / f"{m.group(1)}.mag")
     # Magic stores metal1 as non-overlapping pieces; merge touching pieces into shapes
-    shapes = _merge_touching(rects.get("metal1", []))
+    shapes = merge_touching(rects.get("metal1", []))
     strips = [r for r in shapes if r.height > r.width]
     pads = [r for r in shapes if r.width >= r.height]
     left = _bound([r for r in strips if r.cx < 0])
@@ -74,23 +74,4 @@ def mos_terminals(p: magic.DeviceParams, workdir: Path) -> MosTerminals:
 
 
 def _bound(rs: list[Rect]) -> Rect | None:
-    if not rs:
-        return None
-    out = rs[0]
-    for r in rs[1:]:
-        out = out.union(r)
-    return out
-
-
-def _touch(a: Rect, b: Rect) -> bool:
-    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
-
-
-def _merge_touching(rs: list[Rect]) -> list[Rect]:
-    """Bounding boxes of groups of touching rectangles."""
-    members: list[list[Rect]] = []
-    for r in rs:
-        hit = [i for i, g in enumerate(members) if any(_touch(r, m) for m in g)]
-        merged = [r] + [m for i in hit for m in members[i]]
-        members = [g for i, g in enumerate(members) if i not in hit] + [merged]
-    return [_bound(g) for g in members]
+    return bound(rs) if rs else None

@@ -71,3 +71,25 @@ class Rect:
             Rect(self.x1, self.y1, self.x1 + w, self.y2),  # left
             Rect(self.x2 - w, self.y1, self.x2, self.y2),  # right
         ]
+
+
+def bound(rs: list[Rect]) -> Rect:
+    """The bounding box of rectangles (at least one)."""
+    out = rs[0]
+    for r in rs[1:]:
+        out = out.union(r)
+    return out
+
+
+def touch(a: Rect, b: Rect) -> bool:
+    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+
+
+def merge_touching(rs: list[Rect]) -> list[Rect]:
+    """Bounding boxes of groups of touching rectangles."""
+    groups: list[list[Rect]] = []
+    for r in rs:
+        hit = [i for i, g in enumerate(groups) if any(touch(r, m) for m in g)]
+        merged = [r] + [m for i in hit for m in groups[i]]
+        groups = [g for i, g in enumerate(groups) if i not in hit] + [merged]
+    return [bound(g) for g in groups]

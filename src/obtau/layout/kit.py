@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import magic
-from .geometry import Rect, snap
+from .geometry import Rect, bound, merge_touching, snap
 
 XHIGH_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -67,26 +67,6 @@ class Proto:
     def bbox(self) -> Rect:
         rs = [r for n, v in self.rects.items() if n not in ("checkpaint",) for r in v]
         return bound(rs)
-
-
-def bound(rs: list[Rect]) -> Rect:
-    out = rs[0]
-    for r in rs[1:]:
-        out = out.union(r)
-    return out
-
-
-def touch(a: Rect, b: Rect) -> bool:
-    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
-
-
-def merge_touching(rs: list[Rect]) -> list[Rect]:
-    groups: list[list[Rect]] = []
-    for r in rs:
-        hit = [i for i, g in enumerate(groups) if any(touch(r, m) for m in g)]
-        merged = [r] + [m for i in hit for m in groups[i]]
-        groups = [g for i, g in enumerate(groups) if i not in hit] + [merged]
-    return [bound(g) for g in groups]
 
 
 def protos(cells: list[KitCell], workdir: Path) -> dict[str, Proto]:
