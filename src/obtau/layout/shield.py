@@ -58,23 +58,8 @@ def build(targets: list[tuple[str, Rect]], vss_col: Rect, origin: tuple[float, f
         raise ValueError("vss column too narrow for a shield raster cell")
 
     # tie every region to the vss column
-    def regions() -> list[set[tuple[int, int]]]:
-        left = set(cells)
-        out = []
-        while left:
-            seed = left.pop()
-            comp, stack = {seed}, [seed]
-            while stack:
-                i, j = stack.pop()
-                for n in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-                    if n in left:
-                        left.remove(n)
-                        comp.add(n)
-                        stack.append(n)
-            out.append(comp)
-        return out
 
-    for comp in regions():
+    for comp in components(cells):
         if any(i == col_i for i, _ in comp):
             continue
         i, j = min(comp, key=lambda c: abs(c[0] - col_i))
@@ -118,12 +103,9 @@ def build(targets: list[tuple[str, Rect]], vss_col: Rect, origin: tuple[float, f
     return sh
 
 
-def _untied(cells: set[tuple[int, int]], shapes: list[Shape], origin: tuple[float, float]) -> int:
-    """Connected regions of raster cells that hold no via4."""
-    x0, y0 = origin
-    vias = {(math.floor((s.rect.cx - x0) / CELL), math.floor((s.rect.cy - y0) / CELL))
-            for s in shapes if s.layer == "via4"}
-    left, n = set(cells), 0
+def components(cells: set[tuple[int, int]]) -> list[set[tuple[int, int]]]:
+    """The 4-connected regions of a set of raster cells."""
+    left, out = set(cells), []
     while left:
         seed = left.pop()
         comp, stack = {seed}, [seed]
@@ -134,5 +116,13 @@ def _untied(cells: set[tuple[int, int]], shapes: list[Shape], origin: tuple[floa
                     left.remove(nb)
                     comp.add(nb)
                     stack.append(nb)
-        n += not (comp & vias)
-    return n
+        out.append(comp)
+    return out
+
+
+def _untied(cells: set[tuple[int, int]], shapes: list[Shape], origin: tuple[float, float]) -> int:
+    """Connected regions of raster cells that hold no via4."""
+    x0, y0 = origin
+    vias = {(math.floor((s.rect.cx - x0) / CELL), math.floor((s.rect.cy - y0) / CELL))
+            for s in shapes if s.layer == "via4"}
+    return sum(not (comp & vias) for comp in components(cells))
