@@ -58,7 +58,6 @@ def build(targets: list[tuple[str, Rect]], vss_col: Rect, origin: tuple[float, f
         raise ValueError("vss column too narrow for a shield raster cell")
 
     # tie every region to the vss column
-
     for comp in components(cells):
         if any(i == col_i for i, _ in comp):
             continue
