@@ -118,7 +118,7 @@ def pex_nodeset(inst: str = "xdut", **kw) -> str:
                   lambda m: f"v({inst}.{net_label(m.group(1).replace('.', '/'))})", text)
 
 
-ROW_WIDTHS = tuple(float(w) for w in range(110, 205, 5))
+ROW_WIDTHS = tuple(float(w) for w in range(90, 205, 5))
 MAX_ASPECT = 2.2  # height / width of the chip
 
 

@@ -84,42 +84,49 @@ def needed_cells(devs: list[netparse.Device]) -> list[kit.KitCell]:
     return out
 
 
+def _with_taps(name: str, i: int, r: list[Item]) -> list[Item]:
+    """Row `i` of a block with its taps: a substrate tap first, an n-tap at the start of
+    each run of pMOS and wherever a diffusion would be further than TAP_REACH from a tap
+    of its kind (latch-up)."""
+    row = [rows.tap_item(f"{name}_ptap{i}", GND, False)]
+    x, last_p, last_n = 0.0, 0.0, None
+    prev_well = False
+    for k, it in enumerate(r):
+        well = it.kind == "pmos"
+        if well and (not prev_well or x + it.bbox.width - last_n > TAP_REACH):
+            row.append(rows.tap_item(f"{name}_ntap{i}_{k}", VDD, True))
+            last_n = x
+            x += 1.5
+        in_pair = "pair" in it.info or (it.info.get("dummy") and it.name.endswith("dumR"))
+        if not well and it.kind != "cap" and not in_pair and x + it.bbox.width - last_p > TAP_REACH:
+            row.append(rows.tap_item(f"{name}_ptap{i}_{k}", GND, False))
+            last_p = x
+            x += 1.5
+        row.append(it)
+        x += it.bbox.width + rows.ITEM_GAP
+        prev_well = well
+    return row
+
+
+def row_width(row: list[Item]) -> float:
+    """Drawn width of a row as rows.place_block spaces it (taps included)."""
+    placed = rows._row_x(row, 0.0)
+    return placed[-1].bbox.x2 - placed[0].bbox.x1 if placed else 0.0
+
+
 def _rows_with_taps(name: str, groups: list[list[Item]], width: float) -> list[list[Item]]:
-    """Pack groups of items (a group stays in one row) into rows; each row starts with
-    a substrate tap, each run of pMOS starts with an n-tap."""
+    """Pack groups of items (a group stays in one row) into rows no wider than `width`,
+    measured with the taps each row gets (_with_taps) and the router's item gaps."""
     packed: list[list[Item]] = []
     cur: list[Item] = []
-    x = 0.0
     for g in groups:
-        w = sum(it.bbox.width + rows.ITEM_GAP for it in g) + 2.0
-        if cur and x + w > width:
+        if cur and row_width(_with_taps(name, len(packed), cur + g)) > width:
             packed.append(cur)
-            cur, x = [], 0.0
-        cur += g
-        x += w
+            cur = []
+        cur = cur + g
     if cur:
         packed.append(cur)
-    out = []
-    for i, r in enumerate(packed):
-        row = [rows.tap_item(f"{name}_ptap{i}", GND, False)]
-        x, last_p, last_n = 0.0, 0.0, None
-        prev_well = False
-        for k, it in enumerate(r):
-            well = it.kind == "pmos"
-            if well and (not prev_well or x + it.bbox.width - last_n > TAP_REACH):
-                row.append(rows.tap_item(f"{name}_ntap{i}_{k}", VDD, True))
-                last_n = x
-                x += 1.5
-            in_pair = "pair" in it.info or (it.info.get("dummy") and it.name.endswith("dumR"))
-            if not well and it.kind != "cap" and not in_pair and x + it.bbox.width - last_p > TAP_REACH:
-                row.append(rows.tap_item(f"{name}_ptap{i}_{k}", GND, False))
-                last_p = x
-                x += 1.5
-            row.append(it)
-            x += it.bbox.width + rows.ITEM_GAP
-            prev_well = well
-        out.append(row)
-    return out
+    return [_with_taps(name, i, r) for i, r in enumerate(packed)]
 
 
 def _pack(items: list[Item], width: float) -> list[list[Item]]:

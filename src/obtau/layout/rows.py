@@ -190,6 +190,7 @@ class PlacedBlock:
     rows_y: list[tuple[float, float]] = field(default_factory=list)
     ring_mid_left: float | None = None
     right_side: bool = False
+    inner: dict[str, float] = field(default_factory=dict)  # net -> x of its metal4 column inside the block
 
     @property
     def outline(self) -> Rect:
@@ -240,14 +241,18 @@ def _row_x(row: list[Item], x0: float) -> list[Item]:
 TRACK_MARGIN = 0.6  # half the free metal3 between two tracks sharing a level, + via pad
 
 
-def _levels(nets: list[str], xs: dict[str, list[float]], column_nets: set[str], side: str) -> dict[str, int]:
+def _levels(nets: list[str], xs: dict[str, list[float]], column_nets: set[str], side: str,
+            inner: dict[str, float] | None = None) -> dict[str, int]:
     """Left-edge interval packing of one channel group: nets whose x spans do not overlap
     share a level (a y). A net with a spine column runs to the spine (right for side L,
-    left for side R), so its span is open on that side."""
+    left for side R), so its span is open on that side; a net with an inner column
+    reaches that column's x."""
     inf = float("inf")
     spans = {}
+    inner = inner or {}
     for n in nets:
-        lo, hi = min(xs[n]) - TRACK_MARGIN, max(xs[n]) + TRACK_MARGIN
+        pts = list(xs[n]) + ([inner[n]] if n in inner else [])
+        lo, hi = min(pts) - TRACK_MARGIN, max(pts) + TRACK_MARGIN
         if n in column_nets:
             if side == "L":
                 hi = inf
@@ -299,7 +304,9 @@ def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None
     if global_nets is None:
         column_nets = {t.net for r in xrows for it in r for t in it.terms}
     else:
-        column_nets = set(global_nets) | {n for n, c in block_nets(block).items() if c > 1}
+        column_nets = set(global_nets)
+    local = [n for n, c in block_nets(block).items() if c > 1 and n not in column_nets]
+    inner = _inner_columns(xrows, local) if global_nets is not None else {}
     y = y0
     rows_y = []
     placed_rows: list[list[Item]] = []
@@ -318,8 +325,8 @@ def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None
             for t in it.terms:
                 if not t.up:
                     xs2[t.net].append(t.x)
-        l1 = _levels(g1, xs1, column_nets, side)
-        l2 = _levels(g2, xs2, column_nets, side)
+        l1 = _levels(g1, xs1, column_nets, side, inner)
+        l2 = _levels(g2, xs2, column_nets, side, inner)
         n1 = max(l1.values(), default=-1) + 1
         n2 = max(l2.values(), default=-1) + 1
         h = _channel_height(n1 + n2)
@@ -371,7 +378,7 @@ def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None
         y = snap(y + height)
     right = max(it.bbox.x2 for it in items)
     bbox = Rect(x0, y0, right, y)
-    pb = PlacedBlock(block, items, tracks, stubs, shapes, bbox, None, rows_y=rows_y)
+    pb = PlacedBlock(block, items, tracks, stubs, shapes, bbox, None, rows_y=rows_y, inner=inner)
     _check_stubs(pb)
     if block.ring:
         outer = bbox.grown(inset)
@@ -384,6 +391,50 @@ def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None
             for k, r in enumerate(mid_r.grown(width / 2).frame(width)):
                 pb.shapes.append(Shape(layer, r, f"ring:{block.name}:{layer}:{k}"))
     return pb
+
+
+def _inner_columns(xrows: list[list[Item]], nets: list[str]) -> dict[str, float]:
+    """A metal4 column inside the block for each net local to it that has tracks in more
+    than one channel: at the x nearest the median of its terminals that keeps COL_PITCH
+    from every other inner column whose channel range overlaps and stays off the items
+    that carry metal4 (MIM capacitors). Metal4 crosses the rows (li to metal2) and the
+    channels (metal3) freely, and the net's tracks need not run to the spine."""
+    chans: dict[str, list[int]] = defaultdict(list)
+    xs: dict[str, list[float]] = defaultdict(list)
+    for i, r in enumerate(xrows):
+        for it in r:
+            for t in it.terms:
+                chans[t.net].append(i + 1 if t.up else i)
+                xs[t.net].append(t.x)
+    allit = [it for r in xrows for it in r]
+    if not allit or not nets:
+        return {}
+    lo = min(it.bbox.x1 for it in allit) + COL_W
+    hi = max(it.bbox.x2 for it in allit) - COL_W
+    keep_off = [(it.bbox.x1 - 0.8, it.bbox.x2 + 0.8) for it in allit if it.kind == "cap"]
+    placed: list[tuple[float, int, int]] = []
+    out: dict[str, float] = {}
+    for n in sorted(nets, key=lambda n: (min(chans[n]) - max(chans[n]), n)):
+        c1, c2 = min(chans[n]), max(chans[n])
+        v = sorted(xs[n])
+        xm = v[len(v) // 2]
+        steps = range(0, int((hi - lo) / 0.05) + 2)
+        for k in steps:
+            for x in ((xm + 0.05 * k, xm - 0.05 * k) if k else (xm,)):
+                x = snap(x)
+                if not lo <= x <= hi or any(a <= x <= b for a, b in keep_off):
+                    continue
+                if any(abs(x - px) < COL_PITCH and not (c2 < p1 or p2 < c1) for px, p1, p2 in placed):
+                    continue
+                break
+            else:
+                continue
+            break
+        else:
+            raise RouteError(f"no room for an inner column of {n}")
+        out[n] = x
+        placed.append((x, c1, c2))
+    return out
 
 
 def _check_stubs(pb: PlacedBlock) -> None:
@@ -422,6 +473,88 @@ class Chip:
     rcolumns: dict[str, Column] = field(default_factory=dict)
 
 
+TRACK_CLEAR = TRACK_W + 0.3  # two metal3 tracks closer than this in y must not overlap in x
+
+
+def _colour_columns(nets: list[str], spans: dict[str, tuple[float, float]], x: float,
+                    target: dict[str, "Column"]) -> float:
+    """Columns for `nets` from x on, shared by nets whose y spans do not overlap
+    (interval colouring); returns the x after the group."""
+    col_end: list[float] = []
+    base = x
+    for n in nets:
+        y1, y2 = spans[n]
+        for k, end in enumerate(col_end):
+            if end + 1.0 < y1:
+                col_end[k] = y2
+                break
+        else:
+            k = len(col_end)
+            col_end.append(y2)
+        target[n] = Column(n, snap(base + COL_PITCH * k + COL_W / 2), COL_W, y1, y2)
+    return base + COL_PITCH * len(col_end) + 0.6
+
+
+def _precedence(nets: list[str], left: dict[str, list[Track]], right: dict[str, list[Track]]) -> dict[str, set[str]]:
+    """a -> b when a track of a from the left and a track of b from the right lie within
+    TRACK_CLEAR in y: a's column must then be left of b's, so that the two tracks, which
+    run towards each other, end before they meet."""
+    after: dict[str, set[str]] = {n: set() for n in nets}
+    for a in nets:
+        ya = [t.y for t in left[a]]
+        for b in nets:
+            if a != b and any(abs(y - t.y) < TRACK_CLEAR for t in right[b] for y in ya):
+                after[a].add(b)
+    return after
+
+
+def _central_order(nets: list[str], left: dict[str, list[Track]], right: dict[str, list[Track]]
+                   ) -> tuple[list[str], set[str]]:
+    """Nets with tracks on both sides, in an order that satisfies _precedence (a
+    topological order); a net caught in a cycle is bridged at the top instead."""
+    nets = list(nets)
+    bridged: set[str] = set()
+    while True:
+        after = _precedence(nets, left, right)
+        indeg = {n: 0 for n in nets}
+        for a in nets:
+            for b in after[a]:
+                indeg[b] += 1
+        order, ready = [], sorted(n for n in nets if indeg[n] == 0)
+        while ready:
+            a = ready.pop(0)
+            order.append(a)
+            for b in sorted(after[a]):
+                indeg[b] -= 1
+                if indeg[b] == 0:
+                    ready.append(b)
+        if len(order) == len(nets):
+            return order, bridged
+        stuck = [n for n in nets if n not in order]
+        worst = max(stuck, key=lambda n: (len(after[n]) + sum(n in after[m] for m in stuck), n))
+        nets.remove(worst)
+        bridged.add(worst)
+
+
+def _central_positions(order: list[str], spans: dict[str, tuple[float, float]],
+                       left: dict[str, list[Track]], right: dict[str, list[Track]]) -> dict[str, int]:
+    """Column index per central net: right of every net that must precede it, and
+    sharing an index with nets whose y spans do not overlap."""
+    after = _precedence(order, left, right)
+    pos: dict[str, int] = {}
+    used: list[list[tuple[float, float]]] = []
+    for n in order:
+        k = max((pos[a] + 1 for a in pos if n in after[a]), default=0)
+        y1, y2 = spans[n]
+        while k < len(used) and any(not (e + 1.0 < y1 or y2 + 1.0 < s_) for s_, e in used[k]):
+            k += 1
+        if k == len(used):
+            used.append([])
+        used[k].append((y1, y2))
+        pos[n] = k
+    return pos
+
+
 def _shift(pb: PlacedBlock, dx: float) -> PlacedBlock:
     return PlacedBlock(
         pb.block, [it.moved(dx, 0) for it in pb.items],
@@ -430,7 +563,8 @@ def _shift(pb: PlacedBlock, dx: float) -> PlacedBlock:
         [Shape(s.layer, s.rect.moved(dx, 0), s.tag) for s in pb.shapes],
         pb.bbox.moved(dx, 0), pb.ring.moved(dx, 0) if pb.ring else None,
         snap(pb.ring_mid_right + dx) if pb.ring_mid_right is not None else None,
-        pb.rows_y, snap(pb.ring_mid_left + dx) if pb.ring_mid_left is not None else None, True)
+        pb.rows_y, snap(pb.ring_mid_left + dx) if pb.ring_mid_left is not None else None, True,
+        {n: snap(x + dx) for n, x in pb.inner.items()})
 
 
 def assemble(left: list[Block], right: list[Block], ports: list[str],
@@ -469,46 +603,47 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
     for p in ports:
         if not any(p in ns for ns in nets_in_side):
             raise RouteError(f"port {p} has no terminal in the layout")
+    by_side: list[dict[str, list[Track]]] = []
+    need_side: list[list[str]] = []
     for side, ts in enumerate(side_tracks):
         by_net: dict[str, list[Track]] = defaultdict(list)
         for t in ts:
             by_net[t.net].append(t)
         other = nets_in_side[1 - side]
-        need = [n for n, tt in by_net.items() if len(tt) > 1 or n in ports or n in power or n in other]
+        by_side.append(by_net)
+        inner = {n for pb in (lplaced if side == 0 else placed) for n in pb.inner}
+        need_side.append([n for n, tt in by_net.items()
+                          if n not in inner and (len(tt) > 1 or n in ports or n in power or n in other)])
+    both = [n for n in need_side[0] if n in need_side[1] and n not in power]
+    central, bridged = _central_order(both, by_side[0], by_side[1])
+    for side in (0, 1):
+        by_net, need = by_side[side], need_side[side]
         spans = {n: (min(t.y for t in by_net[n]) - 0.3, max(t.y for t in by_net[n]) + 0.3) for n in need}
         for n in need:
-            if n in other or n in power:  # bridged at the top: run the column up to the band
+            if n in bridged or n in power:  # bridged at the top: run the column up to the band
                 spans[n] = (spans[n][0], yhi + 0.3)
-        if n_power := [n for n in power if n in need]:
-            order = list(n_power) if side == 1 else []
-        else:
-            order = []
-        sig = sorted((n for n in need if n not in power), key=lambda n: spans[n][0])
+        n_power = [n for n in power if n in need]
+        sig = sorted((n for n in need if n not in power and n not in central), key=lambda n: spans[n][0])
         target = columns if side == 0 else rcolumns
-        if side == 1:  # power columns first (nearest the L group)
+        if side == 1:  # power columns first (nearest the central group)
             for n in n_power:
                 pw = POWER_COL_W if n == power[1] else VDD_COL_W
                 target[n] = Column(n, snap(x + pw / 2), pw, ylo, yhi + 0.3)
                 x += pw + 1.0
-        col_end: list[float] = []
-        base = x
-        for n in sig:
-            y1, y2 = spans[n]
-            for k, end in enumerate(col_end):
-                if end + 1.0 < y1:
-                    col_end[k] = y2
-                    break
-            else:
-                k = len(col_end)
-                col_end.append(y2)
-            target[n] = Column(n, snap(base + COL_PITCH * k + COL_W / 2), COL_W, y1, y2)
-        x = base + COL_PITCH * len(col_end) + 0.6
+        x = _colour_columns(sig, spans, x, target)
         if side == 0:
-            for n in [n for n in power if n in need]:
+            for n in n_power:
                 pw = POWER_COL_W if n == power[1] else VDD_COL_W
                 target[n] = Column(n, snap(x + pw / 2), pw, ylo, yhi + 0.3)
                 x += pw + 1.0
-        del order
+            # the central group: one column serves a net's tracks from both sides
+            cspans = {n: (min(t.y for s_ in (0, 1) for t in by_side[s_][n]) - 0.3,
+                          max(t.y for s_ in (0, 1) for t in by_side[s_][n]) + 0.3) for n in central}
+            pos = _central_positions(central, cspans, by_side[0], by_side[1])
+            for n in central:
+                c = Column(n, snap(x + COL_PITCH * pos[n] + COL_W / 2), COL_W, *cspans[n])
+                columns[n] = rcolumns[n] = c
+            x += COL_PITCH * (max(pos.values(), default=-1) + 1) + (0.6 if central else 0.0)
     spine_end = x + 1.0
     if placed:
         dx = snap(spine_end - min(pb.outline.x1 for pb in placed))
@@ -517,7 +652,7 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
     bridge: list[Shape] = []
     yb = yhi + 1.0
     for n in list(columns):
-        if n not in rcolumns:
+        if n not in rcolumns or columns[n] is rcolumns[n]:
             continue
         a, b = columns[n], rcolumns[n]
         w = 2.0 if n in power else TRACK_W
@@ -546,7 +681,11 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
             if x2 - x1 < 0.7:  # metal3 minimum area
                 x1, x2 = (x1 + x2) / 2 - 0.35, (x1 + x2) / 2 + 0.35
             cols_side = rcolumns if pb.right_side else columns
-            if t.net in cols_side:
+            if t.net in pb.inner:
+                xc = pb.inner[t.net]
+                x1, x2 = min(x1, xc - COL_W / 2), max(x2, xc + COL_W / 2)
+                shapes.append(Shape("via3", Rect.centered(xc, t.y, VIA3, VIA3), f"via3:{t.net}"))
+            elif t.net in cols_side:
                 c = cols_side[t.net]
                 if pb.right_side:
                     x1 = c.x - c.width / 2
@@ -571,11 +710,24 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
                            Shape("metal2", Rect(xr - 0.2 * sgn, t.y - PAD2 / 2, xr + 0.8 * sgn, t.y + PAD2 / 2),
                                  "ringtie"),
                            Shape("via2", Rect.centered(xr + 0.5 * sgn, t.y, VIA2, VIA2), "ringtie")]
+        for net, xc in pb.inner.items():
+            ys = [t.y for t in pb.tracks if t.net == net]
+            shapes.append(Shape("metal4", Rect(xc - COL_W / 2, min(ys) - 0.3, xc + COL_W / 2, max(ys) + 0.3),
+                                f"col:{net}"))
         for net, x, yf, yt in pb.stubs:
             shapes.append(Shape("metal2", Rect(x - STUB_W / 2, min(yf, yt), x + STUB_W / 2, max(yf, yt)),
                                 f"stub:{net}"))
     shapes += bridge
-    for c in list(columns.values()) + list(rcolumns.values()):
+    # a central net's tracks from the two sides may end on its column closer in y than the
+    # metal3 spacing: fill the notch between them on the column
+    for n, c in columns.items():
+        if rcolumns.get(n) is not c:
+            continue
+        ys = sorted(t.y for pb in allp for t in pb.tracks if t.net == n)
+        for a, b in zip(ys, ys[1:]):
+            if 0 < b - a < TRACK_CLEAR:
+                shapes.append(Shape("metal3", Rect(c.x - c.width / 2, a, c.x + c.width / 2, b), f"track:{n}:notch"))
+    for c in list(columns.values()) + [c for n, c in rcolumns.items() if columns.get(n) is not c]:
         shapes.append(Shape("metal4", Rect(c.x - c.width / 2, c.y1, c.x + c.width / 2, c.y2), f"col:{c.net}"))
     pins = []
     for p in ports:
