@@ -108,19 +108,13 @@ def _with_taps(name: str, i: int, r: list[Item]) -> list[Item]:
     return row
 
 
-def row_width(row: list[Item]) -> float:
-    """Drawn width of a row as rows.place_block spaces it (taps included)."""
-    placed = rows._row_x(row, 0.0)
-    return placed[-1].bbox.x2 - placed[0].bbox.x1 if placed else 0.0
-
-
 def _rows_with_taps(name: str, groups: list[list[Item]], width: float) -> list[list[Item]]:
     """Pack groups of items (a group stays in one row) into rows no wider than `width`,
     measured with the taps each row gets (_with_taps) and the router's item gaps."""
     packed: list[list[Item]] = []
     cur: list[Item] = []
     for g in groups:
-        if cur and row_width(_with_taps(name, len(packed), cur + g)) > width:
+        if cur and rows.row_width(_with_taps(name, len(packed), cur + g)) > width:
             packed.append(cur)
             cur = []
         cur = cur + g

@@ -214,23 +214,38 @@ def _channel_height(n: int) -> float:
     return 1.2 if n == 0 else 0.55 * 2 + TRACK_PITCH * (n - 1) + 0.4
 
 
+def _gap(prev_kind: str | None, it: Item) -> float:
+    """Space between two neighbours of a row (0 before the first item)."""
+    if prev_kind is None:
+        return 0.0
+    gap = ITEM_GAP
+    if (prev_kind == "nvt") != (it.kind == "nvt"):
+        gap = 1.5
+    if (prev_kind in ("pmos", "ntap")) != it.well:
+        gap = 1.5
+    if prev_kind == "nvt" and it.kind == "nvt":
+        gap = NVT_GAP  # hvntm of neighbours apart (hvntm.1/.2)
+    if prev_kind == "res" and it.kind == "res":
+        gap = RES_GAP  # urpm of neighbouring xhigh_po apart (urpm.1a/.2)
+    return gap
+
+
+def row_width(row: list[Item]) -> float:
+    """Width of a row as _row_x places it."""
+    x, prev = 0.0, None
+    for it in row:
+        x = snap(x + _gap(prev, it)) + it.bbox.width
+        prev = it.kind
+    return x
+
+
 def _row_x(row: list[Item], x0: float) -> list[Item]:
     """Items of a row placed left to right from x0 (y unchanged)."""
     x = x0
     out = []
     prev_kind = None
     for it in row:
-        gap = ITEM_GAP
-        if prev_kind is not None and (prev_kind == "nvt") != (it.kind == "nvt"):
-            gap = 1.5
-        if prev_kind is not None and (prev_kind in ("pmos", "ntap")) != it.well:
-            gap = 1.5
-        if prev_kind == "nvt" and it.kind == "nvt":
-            gap = NVT_GAP  # hvntm of neighbours apart (hvntm.1/.2)
-        if prev_kind == "res" and it.kind == "res":
-            gap = RES_GAP  # urpm of neighbouring xhigh_po apart (urpm.1a/.2)
-        if prev_kind is not None:
-            x += gap
+        x += _gap(prev_kind, it)
         pit = it.moved(snap(x - it.bbox.x1), 0.0)
         x = pit.bbox.x2
         prev_kind = it.kind
