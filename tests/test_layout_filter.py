@@ -105,9 +105,14 @@ def test_layout_check(design):
     assert c.shield_info["layer"] == "metal5" and set(c.shield_info["nets"]) == set(design.plan.delay_nets)
 
 
-def test_area_reported(design):
-    bb = design.chip.bbox
-    assert bb.width * bb.height > 0
+def test_area_meets_specification(clean):
+    """The drawn bounding box (as Magic measures it) against the specification's area row."""
+    from obtau import specification
+    row = specification.rows()["area"]
+    x1, y1, x2, y2 = clean[1]["bbox"]
+    area = (x2 - x1) * (y2 - y1) / 1e6
+    assert area > 0.05  # a whole filter, not an empty cell
+    assert row.passes(area), f"area {area:.4f} mm2 against {row.kind} {row.limit}"
 
 
 # ------------------------------------------------------------------ planted faults
@@ -154,3 +159,16 @@ def test_the_make_layout_entry_point_runs(netlist, tmp_path):
     """`make layout` runs F.main: the whole flow end to end (DRC decks off here, checked above)."""
     assert F.main(["--netlist", str(netlist), "--out", str(tmp_path / "main"), "--no-klayout", "--no-lvs"]) == 0
     assert (tmp_path / "main" / "summary.json").exists()
+
+
+def test_area_fault_fails_specification(design, work):
+    """A stray metal1 piece 80 um beyond the right edge: Magic's bounding box grows and the
+    area row no longer passes."""
+    from dataclasses import replace
+    from obtau import specification
+    bb = design.chip.bbox
+    piece = Shape("metal1", Rect(bb.x2 + 80.0, bb.y1, bb.x2 + 81.0, bb.y1 + 1.0), "fault")
+    w = work / "areafault"
+    w.mkdir()
+    x1, y1, x2, y2 = F.realize(replace(design, extra=[piece]), w, drc=False)["bbox"]
+    assert not specification.rows()["area"].passes((x2 - x1) * (y2 - y1) / 1e6)
