@@ -14,6 +14,7 @@ import numpy as np
 
 from ..benches import ngspice
 from ..specification import load
+from . import devices
 from .bias import Bias
 from .gmcell import GmCell, GmCellParams
 
@@ -47,7 +48,7 @@ def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: fl
     folder.mkdir(parents=True, exist_ok=True)
     buf = io.StringIO()
     h.netlist(_wrapper(cell, bias), buf, fmt="spice")
-    (folder / "cell.spice").write_text(buf.getvalue())
+    (folder / "cell.spice").write_text(devices.with_junctions(buf.getvalue()))
     n = len(cell.gms)
     pins = "vdd 0 en outp outn vcmo vdd 0 " + " ".join(f"in{k}p in{k}n" for k in range(n))
     runs = []

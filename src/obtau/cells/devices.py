@@ -6,6 +6,9 @@ The kit sets `.option scale=1u`, so w and l are written as plain numbers; only
 
 from __future__ import annotations
 
+import math
+import re
+
 import hdl21 as h
 
 
@@ -59,3 +62,34 @@ def plvt(w: float, l: float, m: int = 1, nf: int = 1):
 
 def nnat(w: float, l: float, m: int = 1, nf: int = 1):
     return NNAT(MosParams(w=w, l=l, nf=nf, m=m))
+
+
+# Source/drain junctions.  The kit's single-finger generator draws each diffusion SD_EXT
+# beyond the gate, and the layout splits a device wider than SPLIT_W into ceil(w / FINGER_W)
+# fingers (layout.floorplan); Magic extracts ad = as = SD_EXT * w and pd = ps = 2 (w + SD_EXT)
+# per finger.  Without ad/as/pd/ps ngspice gives a MOS no junction capacitance at all, so the
+# schematic carries the same estimate: the calibration then sees the drain capacitance the
+# laid-out integrating nodes have.
+SD_EXT = 0.29
+SPLIT_W = 12.5
+FINGER_W = 10.0
+
+
+def junctions(w: float, nf: int = 1) -> dict[str, float]:
+    """ad/as (um^2) and pd/ps (um) of one instance of width w per finger, nf fingers."""
+    k = math.ceil(w / FINGER_W) if w > SPLIT_W else 1
+    area = SD_EXT * w * nf
+    perim = (2 * w + 2 * SD_EXT * k) * nf
+    return {"ad": area, "as": area, "pd": perim, "ps": perim}
+
+
+_MOS_PARAMS = re.compile(r"^(\+ w='([0-9.eE+-]+)' l='[0-9.eE+-]+' nf='(\d+)' m='\d+')[ \t]*$", re.M)
+
+
+def with_junctions(spice: str) -> str:
+    """Hdl21's netlist of our cells with ad/as/pd/ps on every MOS instance (its parameter
+    classes cannot name a field `as`, so the same generator writes them into the SPICE)."""
+    def add(m: re.Match) -> str:
+        j = junctions(float(m.group(2)), int(m.group(3)))
+        return m.group(1) + " " + " ".join(f"{k}={v:.6g}" for k, v in j.items()) + " "
+    return _MOS_PARAMS.sub(add, spice)

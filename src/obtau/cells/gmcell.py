@@ -4,7 +4,8 @@ One output node pair, any number of input pairs summing into it (one circuit
 idea: a multi-input Gm stage).  Per input pair k with transconductance Gm_k,
 a pseudo-differential pair (no tail, see docs/hand_analysis.md section 4):
 
-* two nfet_01v8_lvt input devices, W = w_pair * Gm_k / gm_ref, L = l_pair,
+* two nfet_01v8_lvt input devices, W = w_pair * Gm_k / gm_ref, L = l_pair, each drawn
+  as two parallel halves (m = 2, the layout's common-centroid units),
 * each source to ground through an nfet_01v8_lvt in triode, gate `vdeg` from the
   bias: the source degeneration when enabled (the bias's loop holds it at
   r_deg_ratio x the bias resistor, drawn deg_scale x w_deg wide) and the
@@ -91,6 +92,11 @@ def _pload(p: GmCellParams, current: float, fast: bool = False):
     return plvt(round(max(w / nf, 0.42), 2), l, m=nf)
 
 
+def pair_half(w: float) -> float:
+    """Width of one half of an input device of total width w, on the 5 nm grid."""
+    return round(round(w / 2 / 0.005) * 0.005, 3)
+
+
 @h.generator
 def GmCell(p: GmCellParams) -> h.Module:
     m = h.Module()
@@ -102,8 +108,10 @@ def GmCell(p: GmCellParams) -> h.Module:
         inp, inn = m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n")) 
         sa, sb = m.add(h.Signal(name=f"s{k}a")), m.add(h.Signal(name=f"s{k}b"))
         # in{k}p pulls current from outn's side: outp rises (positive Gm)
-        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
-        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
+        # each input device as the layout draws it: two parallel halves (common centroid A B B A)
+        half = pair_half(p.w_pair * r)
+        m.add(nlvt(half, p.l_pair, m=2)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
+        m.add(nlvt(half, p.l_pair, m=2)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
         m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}a")
         m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}b")
     i_side = side_current(p)

@@ -5,6 +5,7 @@ from pathlib import Path
 import hdl21 as h
 
 from ..design import FilterDesign, sections
+from . import devices
 from .bias import Bias, BiasParams
 from .biquad import Section, SectionParams
 from .gmcell import GmCellParams
@@ -189,8 +190,9 @@ def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(),
 
     buf = io.StringIO()
     h.netlist(build(d, tp, pair, cal), buf, fmt="spice")
-    path.write_text(buf.getvalue())
-    path.with_name(path.stem + "_est.spice").write_text(with_estimates(buf.getvalue(), tp.c_route))
+    text = devices.with_junctions(buf.getvalue())
+    path.write_text(text)
+    path.with_name(path.stem + "_est.spice").write_text(with_estimates(text, tp.c_route))
 
 
 def with_estimates(text: str, c_route: tuple) -> str:

@@ -8,8 +8,8 @@ bottom to top (one column; the spine of metal4 columns is at the right):
 
 Inside a transconductor block:
     row 0   the input pairs, common centroid with end dummies:
-            D  A0 B0 B0 A0  A1 B1 B1 A1 ...  D   (every input device split in two
-            parallel halves of w/2: netgen adds parallel widths)
+            D  A0 B0 B0 A0  A1 B1 B1 A1 ...  D   (every input device is m = 2
+            parallel halves in the schematic; each half is one unit here)
     rows    other nMOS (and the 3.3 V nvt devices at the row end), a substrate tap first
     rows    pMOS, an n-tap first, one nwell per row; the CMFB capacitor pair at the end
 
@@ -57,12 +57,20 @@ class Plan:
 
 def _mos_cells(d: netparse.Device, halves: bool = False) -> list[tuple[kit.KitCell, float]]:
     """(cell, w) per finger instance for one schematic device (m copies x fingers)."""
-    if halves:
-        k = 2
+    if halves:  # an input device: its m = 2 halves are the common-centroid units
+        if d.m != 2:
+            raise ValueError(f"{d.local}: an input device is drawn as m = 2 halves, got m = {d.m}")
+        k = 1
     else:
         k = math.ceil(d.w / 10.0) if d.w > SPLIT_W else 1
     w = snap(d.w / k)
     return [(kit.mos(d.model, w, d.l), w)] * (k * d.m)
+
+
+def is_input(d: netparse.Device) -> bool:
+    """An input device of a transconductor (min<k>a / min<k>b)."""
+    loc = d.local
+    return loc.startswith("min") and loc[-1] in "ab" and loc[3:-1].isdigit()
 
 
 def _short(d: netparse.Device) -> str:
@@ -73,10 +81,10 @@ def needed_cells(devs: list[netparse.Device]) -> list[kit.KitCell]:
     out = []
     for d in devs:
         if d.kind in ("nmos", "pmos", "nvt"):
-            halves = d.local.startswith("min")
+            halves = is_input(d)
             out += [c for c, _ in _mos_cells(d, halves)]
             if halves:
-                out.append(kit.mos(d.model, snap(d.w / 2), d.l))
+                out.append(kit.mos(d.model, d.w, d.l))
         elif d.kind == "res":
             out.append(kit.res(d.model, d.w, d.l))
         else:
@@ -153,7 +161,7 @@ def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], pl
     caps: list[netparse.Device] = []
     for d in devs:
         loc = d.local
-        if loc.startswith("min") and loc[-1] in "ab" and loc[3:-1].isdigit():
+        if is_input(d):
             pairs.setdefault(int(loc[3:-1]), {})[loc[-1]] = d
         elif d.kind == "cap":
             caps.append(d)
@@ -162,14 +170,14 @@ def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], pl
     # row 0: common-centroid input pairs with end dummies
     pair_row: list[Item] = []
     first = pairs[min(pairs)]["a"]
-    wd = snap(first.w / 2)
+    wd = first.w
     dcell = kit.mos(first.model, wd, first.l)
     pair_row.append(rows.mos_item(f"{name}_dumL", P[dcell.key], "nmos", GND, GND, GND, {"dummy": True}))
     for k in sorted(pairs):
         a, b = pairs[k]["a"], pairs[k]["b"]
         seq = [("A", a, 0), ("B", b, 0), ("B", b, 1), ("A", a, 1)]
         for role, d, h in seq:
-            c = kit.mos(d.model, snap(d.w / 2), d.l)
+            c = kit.mos(d.model, d.w, d.l)
             dn, g, s, _ = d.nets
             pair_row.append(rows.mos_item(f"{_short(d)}_h{h}", P[c.key], "nmos", dn, g, s,
                                           {"dev": d, "pair": k, "role": role}))
