@@ -118,7 +118,7 @@ def pex_nodeset(inst: str = "xdut", **kw) -> str:
                   lambda m: f"v({inst}.{net_label(m.group(1).replace('.', '/'))})", text)
 
 
-ROW_WIDTHS = tuple(float(w) for w in range(90, 205, 5))
+ROW_WIDTHS = tuple(90.0 + 2.5 * k for k in range(45))  # 90 .. 200 um
 MAX_ASPECT = 2.2  # height / width of the chip
 
 
@@ -128,12 +128,14 @@ def _stacks(plan: floorplan.Plan, sides: tuple[int, ...] | None = None) -> tuple
     import itertools
     names = [b.name for b in plan.blocks]
     if sides is None or len(sides) != len(names):
-        h = {b.name: rows.place_block(b, 0.0, 0.0).outline.height + 2.0 for b in plan.blocks}
+        g = rows.spine_nets(plan.blocks, PORTS)
+        h = {(b.name, k): rows.place_block(b, 0.0, 0.0, g, "LR"[k]).outline.height + 2.0
+             for b in plan.blocks for k in (0, 1)}
         best = None
         for mask in itertools.product((0, 1), repeat=len(names) - 1):
             side = (0,) + mask
-            hl = sum(h[n] for n, s_ in zip(names, side) if s_ == 0)
-            hr = sum(h[n] for n, s_ in zip(names, side) if s_ == 1)
+            hl = sum(h[n, 0] for n, s_ in zip(names, side) if s_ == 0)
+            hr = sum(h[n, 1] for n, s_ in zip(names, side) if s_ == 1)
             if best is None or max(hl, hr) < best[0]:
                 best = (max(hl, hr), side)
         sides = best[1]

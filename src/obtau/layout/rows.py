@@ -582,19 +582,24 @@ def _shift(pb: PlacedBlock, dx: float) -> PlacedBlock:
         {n: snap(x + dx) for n, x in pb.inner.items()})
 
 
+def spine_nets(blocks: list[Block], ports: list[str], power: tuple[str, str] = ("vdd", "vss")) -> set[str]:
+    """Nets that need a spine column: terminals in more than one block, pins, power."""
+    owners: dict[str, set[str]] = defaultdict(set)
+    for b in blocks:
+        for r in b.rows:
+            for it in r:
+                for t in it.terms:
+                    owners[t.net].add(b.name)
+    return {n for n, o in owners.items() if len(o) > 1} | set(ports) | set(power)
+
+
 def assemble(left: list[Block], right: list[Block], ports: list[str],
              power: tuple[str, str] = ("vdd", "vss"), block_gap: float = 2.0) -> Chip:
     """Blocks stacked in two columns, the spine of metal4 columns between them: tracks of
     left blocks run right to their column, tracks of right blocks run left."""
     placed: list[PlacedBlock] = []
     lplaced: list[PlacedBlock] = []
-    owners: dict[str, set[str]] = defaultdict(set)
-    for b in left + right:
-        for r in b.rows:
-            for it in r:
-                for t in it.terms:
-                    owners[t.net].add(b.name)
-    global_nets = {n for n, o in owners.items() if len(o) > 1} | set(ports) | set(power)
+    global_nets = spine_nets(left + right, ports, power)
     for side in (left, right):
         y = 0.0
         for b in side:
