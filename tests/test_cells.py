@@ -68,3 +68,37 @@ def test_top_has_its_pins_and_only_allowed_devices(netlist):
 def test_check_catches_a_planted_fault(netlist, planted):
     text = netlist.replace(".ENDS", planted + ".ENDS", 1)
     assert check(text) != []
+
+
+def junction_errors(text):
+    """MOS instances whose ad/as/pd/ps are missing or differ from the layout's estimate."""
+    from obtau.cells import devices
+    bad = []
+    for name, model, params in instances(text):
+        if "fet" not in model:
+            continue
+        want = devices.junctions(float(params["w"]), int(params.get("nf", 1)))
+        for k, v in want.items():
+            if k not in params or abs(float(params[k]) - v) > 1e-4 * max(1.0, v):
+                bad.append(f"{name}: {k}={params.get(k)} (want {v:.6g})")
+    return bad
+
+
+def test_every_mos_carries_its_junctions(netlist):
+    """ngspice gives a MOS without ad/as/pd/ps no junction capacitance: every device of the
+    block has the areas and perimeters Magic extracts from the kit's single-finger layout."""
+    assert sum("fet" in m for _, m, _ in instances(netlist)) > 100
+    assert junction_errors(netlist) == []
+
+
+def test_missing_junctions_are_caught(netlist):
+    bad = re.sub(r" ad=\S+", "", netlist, count=1)
+    assert len(junction_errors(bad)) == 1
+
+
+def test_input_devices_are_the_layouts_halves(netlist):
+    """Each input device of a transconductor is m = 2 equal halves (the common-centroid units
+    the layout draws), so pre-layout simulation sees the devices the layout has."""
+    pairs = [(n, p) for n, m, p in instances(netlist) if re.fullmatch(r"xmin\d+[ab]", n)]
+    assert len(pairs) >= 12
+    assert all(p["m"] == "2" for _, p in pairs), pairs

@@ -694,6 +694,7 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
         for it in pb.items:
             shapes += it.shapes
             insts += it.insts
+    col_vias: dict[int, list[float]] = defaultdict(list)
     for pb in allp:
         for t in pb.tracks:
             x1 = min(t.xs) - PAD2 / 2 - 0.05
@@ -711,7 +712,11 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
                     x1 = c.x - c.width / 2
                 else:
                     x2 = c.x + c.width / 2
-                shapes.append(Shape("via3", Rect.centered(c.x, t.y, VIA3, VIA3), f"via3:{t.net}"))
+                # a central column's tracks from the two sides closer than TRACK_CLEAR share
+                # one via3 (the notch fill below joins their metal3; two cuts would be too close)
+                if not any(0 < abs(t.y - y) < TRACK_CLEAR for y in col_vias[id(c)]):
+                    col_vias[id(c)].append(t.y)
+                    shapes.append(Shape("via3", Rect.centered(c.x, t.y, VIA3, VIA3), f"via3:{t.net}"))
             shapes.append(Shape("metal3", Rect(x1, t.y - TRACK_W / 2, x2, t.y + TRACK_W / 2),
                                 f"track:{t.net}:{pb.block.name}:{t.channel}"))
             xs = sorted(set(t.xs))

@@ -24,12 +24,12 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `src/obtau/benches/` | ngspice control-script templates (`templates/`, one per bench, short and full form), the runner, the ideal behavioural bench |
 | `src/obtau/signoff/` | `corners.py` composed kit corners and the CI subset; `trim.py` the production trim test; `run.py` every bench over the corner matrix and the Monte Carlo; `check.py` every measured figure against the specification, brief's limit beside the limit in force |
 | `src/obtau/measure.py` | group delay from the phase derivative, least-squares linearity, ripple: shared by every bench |
-| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router, `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (both DRC decks, LVS, extraction, layout check, LEF, picture), `parasitics.py` the back-annotation of the integrating nodes |
+| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it), `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (both DRC decks, LVS, extraction, layout check, LEF, picture), `parasitics.py` the back-annotation of the integrating nodes |
 | `src/obtau/views/` | `symbol.py` xschem symbol, `verilog_a.py` the Verilog-A model (fit, OpenVAF, bench beside the netlist), `datasheet.py` the datasheet from the measured results |
 | `views/` | committed small views: `obtau.sym`, `obtau.va` (the LEF is built: `build/layout/obtau/obtau.lef`) |
 | `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (the brief, the ledger of known specification failures) |
-| `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward, `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench |
+| `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward (each input device drawn as the layout's two common-centroid halves, m = 2), `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench; `devices.py` the kit devices, every MOS with the junction areas and perimeters Magic extracts (ad/as/pd/ps, else ngspice gives it no junction capacitance) |
 
 
 ## Make targets
