@@ -105,7 +105,9 @@ def run(d) -> CheckResult:  # d: filter.Design
 
 def _covered(r, metal5) -> bool:
     """r inside the union of metal5 rectangles (checked on a 0.1 um sample grid)."""
-    cand = [s.rect for s in metal5 if s.rect.x1 < r.x2 and r.x1 < s.rect.x2 and s.rect.y1 < r.y2 and r.y1 < s.rect.y2]
+    e = 1e-6  # sample points on a rectangle's edge are compared with this rounding tolerance
+    cand = [s.rect for s in metal5
+            if s.rect.x1 <= r.x2 + e and r.x1 <= s.rect.x2 + e and s.rect.y1 <= r.y2 + e and r.y1 <= s.rect.y2 + e]
     if not cand:
         return False
     nx = max(2, int(r.width / 0.5) + 2)
@@ -114,6 +116,6 @@ def _covered(r, metal5) -> bool:
         x = r.x1 + (r.x2 - r.x1) * i / (nx - 1)
         for j in range(ny):
             y = r.y1 + (r.y2 - r.y1) * j / (ny - 1)
-            if not any(c.x1 <= x <= c.x2 and c.y1 <= y <= c.y2 for c in cand):
+            if not any(c.x1 - e <= x <= c.x2 + e and c.y1 - e <= y <= c.y2 + e for c in cand):
                 return False
     return True
