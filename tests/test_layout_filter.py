@@ -105,6 +105,18 @@ def test_layout_check(design):
     assert c.shield_info["layer"] == "metal5" and set(c.shield_info["nets"]) == set(design.plan.delay_nets)
 
 
+def test_layout_check_catches_planted_faults(design):
+    """The layout check fails on a design without its shield, and on one whose first
+    transconductor lost a side of its guard ring."""
+    from dataclasses import replace
+    from obtau.layout import check
+    c = check.run(replace(design, removed=("shield",)))
+    assert not c.ok and any("shield misses" in p for p in c.problems), c.problems
+    gm = design.plan.gm_blocks[0]
+    c = check.run(replace(design, removed=(f"ring:{gm}:psubdiff:0",)))
+    assert not c.ok and any(gm in p and "guard ring" in p for p in c.problems), c.problems
+
+
 def test_area_meets_specification(clean):
     """The drawn bounding box (as Magic measures it) against the specification's area row."""
     from obtau import specification
