@@ -208,10 +208,28 @@ def _layout_section(build: Path, img_dir: Path) -> list[str]:
     summ = _load(build / "layout" / "obtau" / "summary.json")
     if not summ:
         return ["## Layout", "", "Not built when this was generated (`make layout`).", ""]
-    L = ["## Layout", "", "| item | result |", "|---|---|"]
-    for k, v in summ.items():
-        if isinstance(v, (int, float, str, bool)):
-            L.append(f"| {k} | {v:.4g} |" if isinstance(v, float) else f"| {k} | {v} |")
+    L = ["## Layout", "", "Sign-off of the drawn top cell (`make layout`, build/layout/obtau/summary.json).", "",
+         "| item | result |", "|---|---|"]
+    bb = summ.get("bbox_um")
+    L.append(f"| area | {summ['area_mm2']:.4g} mm2"
+             + (f" ({bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um)" if bb else "") + " |")
+    if "floorplan" in summ:
+        L.append(f"| floorplan | row width {summ['floorplan']['row_w']:g} um, two stacks and a metal4 spine |")
+    L.append(f"| Magic drc(full) | {summ['magic_drc']['count']} errors |")
+    if "klayout_drc" in summ:
+        k = summ["klayout_drc"]
+        L.append(f"| KLayout sky130A_mr.drc ({', '.join(k['sections'])}) | {k['count']} errors |")
+    if "lvs" in summ:
+        v = summ["lvs"]
+        L.append(f"| Netgen LVS | {'clean' if v['clean'] else 'NOT clean'}: {v['final'].strip()}; "
+                 f"property errors: {'none' if not v['property_errors'] else v['property_errors']}; "
+                 f"dummies {v['dummies_removed']} of {v['dummies_drawn']} |")
+    if "parasitics" in summ:
+        L.append(f"| extraction | {summ['parasitics']['caps']} capacitors, {summ['parasitics']['cap_total_fF']:.0f} fF "
+                 "(coupling included; no resistance) |")
+    if "layout_check" in summ:
+        c = summ["layout_check"]
+        L.append(f"| layout check (guard rings, centroid, dummies, shield) | {'ok' if c['ok'] else c['problems']} |")
     png = build / "layout" / "obtau" / "obtau.png"
     if png.exists():
         import shutil
