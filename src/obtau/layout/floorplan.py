@@ -24,11 +24,11 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cells.devices import FINGER_W, SPLIT_W  # the split the schematic's junction estimate assumes
 from . import kit, mim, netparse, rows
 from .geometry import snap
 from .rows import Block, Item
 
-SPLIT_W = 12.5
 TAP_REACH = 13.0  # latch-up: every diffusion within 15 um of a tap of its kind
 ROW_W = 190.0
 GND = "vss"
@@ -62,7 +62,7 @@ def _mos_cells(d: netparse.Device, halves: bool = False) -> list[tuple[kit.KitCe
             raise ValueError(f"{d.local}: an input device is drawn as m = 2 halves, got m = {d.m}")
         k = 1
     else:
-        k = math.ceil(d.w / 10.0) if d.w > SPLIT_W else 1
+        k = math.ceil(d.w / FINGER_W) if d.w > SPLIT_W else 1
     w = snap(d.w / k)
     return [(kit.mos(d.model, w, d.l), w)] * (k * d.m)
 
@@ -81,10 +81,7 @@ def needed_cells(devs: list[netparse.Device]) -> list[kit.KitCell]:
     out = []
     for d in devs:
         if d.kind in ("nmos", "pmos", "nvt"):
-            halves = is_input(d)
-            out += [c for c, _ in _mos_cells(d, halves)]
-            if halves:
-                out.append(kit.mos(d.model, d.w, d.l))
+            out += [c for c, _ in _mos_cells(d, is_input(d))]  # the pair row's dummies are the same cell
         elif d.kind == "res":
             out.append(kit.res(d.model, d.w, d.l))
         else:

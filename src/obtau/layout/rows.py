@@ -433,19 +433,12 @@ def _inner_columns(xrows: list[list[Item]], nets: list[str]) -> dict[str, float]
         c1, c2 = min(chans[n]), max(chans[n])
         v = sorted(xs[n])
         xm = v[len(v) // 2]
-        steps = range(0, int((hi - lo) / 0.05) + 2)
-        for k in steps:
-            for x in ((xm + 0.05 * k, xm - 0.05 * k) if k else (xm,)):
-                x = snap(x)
-                if not lo <= x <= hi or any(a <= x <= b for a, b in keep_off):
-                    continue
-                if any(abs(x - px) < COL_PITCH and not (c2 < p1 or p2 < c1) for px, p1, p2 in placed):
-                    continue
-                break
-            else:
-                continue
-            break
-        else:
+        # candidates outward from the median in 50 nm steps, right before left
+        cands = (snap(xm + sgn * 0.05 * k) for k in range(int((hi - lo) / 0.05) + 2) for sgn in (1, -1))
+        x = next((x for x in cands if lo <= x <= hi and not any(a <= x <= b for a, b in keep_off)
+                  and not any(abs(x - px) < COL_PITCH and not (c2 < p1 or p2 < c1) for px, p1, p2 in placed)),
+                 None)
+        if x is None:
             raise RouteError(f"no room for an inner column of {n}")
         out[n] = x
         placed.append((x, c1, c2))
@@ -524,9 +517,10 @@ def _precedence(nets: list[str], left: dict[str, list[Track]], right: dict[str, 
 
 
 def _central_order(nets: list[str], left: dict[str, list[Track]], right: dict[str, list[Track]]
-                   ) -> tuple[list[str], set[str]]:
+                   ) -> tuple[list[str], set[str], dict[str, set[str]]]:
     """Nets with tracks on both sides, in an order that satisfies _precedence (a
-    topological order); a net caught in a cycle is bridged at the top instead."""
+    topological order), the nets caught in a cycle (bridged at the top instead) and the
+    precedence among the ordered ones."""
     nets = list(nets)
     bridged: set[str] = set()
     while True:
@@ -544,7 +538,7 @@ def _central_order(nets: list[str], left: dict[str, list[Track]], right: dict[st
                 if indeg[b] == 0:
                     ready.append(b)
         if len(order) == len(nets):
-            return order, bridged
+            return order, bridged, after
         stuck = [n for n in nets if n not in order]
         worst = max(stuck, key=lambda n: (len(after[n]) + sum(n in after[m] for m in stuck), n))
         nets.remove(worst)
@@ -552,10 +546,9 @@ def _central_order(nets: list[str], left: dict[str, list[Track]], right: dict[st
 
 
 def _central_positions(order: list[str], spans: dict[str, tuple[float, float]],
-                       left: dict[str, list[Track]], right: dict[str, list[Track]]) -> dict[str, int]:
+                       after: dict[str, set[str]]) -> dict[str, int]:
     """Column index per central net: right of every net that must precede it, and
     sharing an index with nets whose y spans do not overlap."""
-    after = _precedence(order, left, right)
     pos: dict[str, int] = {}
     used: list[list[tuple[float, float]]] = []
     for n in order:
@@ -635,7 +628,7 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
         need_side.append([n for n, tt in by_net.items()
                           if n not in inner and (len(tt) > 1 or n in ports or n in power or n in other)])
     both = [n for n in need_side[0] if n in need_side[1] and n not in power]
-    central, bridged = _central_order(both, by_side[0], by_side[1])
+    central, bridged, after = _central_order(both, by_side[0], by_side[1])
     for side in (0, 1):
         by_net, need = by_side[side], need_side[side]
         spans = {n: (min(t.y for t in by_net[n]) - 0.3, max(t.y for t in by_net[n]) + 0.3) for n in need}
@@ -645,21 +638,22 @@ def assemble(left: list[Block], right: list[Block], ports: list[str],
         n_power = [n for n in power if n in need]
         sig = sorted((n for n in need if n not in power and n not in central), key=lambda n: spans[n][0])
         target = columns if side == 0 else rcolumns
-        if side == 1:  # power columns first (nearest the central group)
+        def power_columns(x: float) -> float:
             for n in n_power:
                 pw = POWER_COL_W if n == power[1] else VDD_COL_W
                 target[n] = Column(n, snap(x + pw / 2), pw, ylo, yhi + 0.3)
                 x += pw + 1.0
+            return x
+
+        if side == 1:  # power columns first (nearest the central group)
+            x = power_columns(x)
         x = _colour_columns(sig, spans, x, target)
         if side == 0:
-            for n in n_power:
-                pw = POWER_COL_W if n == power[1] else VDD_COL_W
-                target[n] = Column(n, snap(x + pw / 2), pw, ylo, yhi + 0.3)
-                x += pw + 1.0
+            x = power_columns(x)
             # the central group: one column serves a net's tracks from both sides
             cspans = {n: (min(t.y for s_ in (0, 1) for t in by_side[s_][n]) - 0.3,
                           max(t.y for s_ in (0, 1) for t in by_side[s_][n]) + 0.3) for n in central}
-            pos = _central_positions(central, cspans, by_side[0], by_side[1])
+            pos = _central_positions(central, cspans, after)
             for n in central:
                 c = Column(n, snap(x + COL_PITCH * pos[n] + COL_W / 2), COL_W, *cspans[n])
                 columns[n] = rcolumns[n] = c
