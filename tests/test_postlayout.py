@@ -56,3 +56,13 @@ def test_post_layout_failures_are_exactly_the_ledger(post):
     want = known()
     assert not got - want, f"new post-layout failures: {sorted(got - want)}"
     assert not want - got, f"post-layout rows that now pass: take them out of the ledger: {sorted(want - got)}"
+
+
+def test_the_typical_part_trims_at_the_mid_code(post):
+    """The time scale is centred (benches.ac.centre, with the section outputs' routing estimated):
+    the production test picks the mid code, give or take one, on the extracted typical part."""
+    from obtau.cells import top
+
+    typ = corners.typical()
+    (r,) = [r for r in post if r["label"].startswith(typ.name)]
+    assert abs(r["code"] - top.TRIM_MID) <= 1, f"typical extracted part trims at code {r['code']}"

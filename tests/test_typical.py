@@ -75,6 +75,22 @@ def _ac_check(tmp_path, text: str) -> list[str]:
     return [r for r, v in figs.items() if not rows[r].passes(v)]
 
 
+def _suite_check(tmp_path) -> list[str]:
+    """The other benches (supply, noise, PSRR, HD3, enable) at typical on the netlist _ac_check wrote;
+    the rows that fail."""
+    from obtau.benches import suite
+    from obtau.cells import top
+
+    c = specification.conditions()
+    cond = suite.Condition("tt", f".lib {ngspice.pdk_lib()} tt", c["vdd_nom"], c["temp_nom"])
+    try:
+        fig = suite.run_all(tmp_path, cond, "obtau.spice", top.TOP, top.nodeset(), "short", progress=lambda s: None)
+    except ngspice.SimError:
+        return ["sim"]
+    rows = specification.rows()
+    return [r for r, v in fig.items() if r in rows and not rows[r].passes(v)]
+
+
 def test_planted_halved_gm_device_is_caught(typical, tmp_path):
     """One biquad's gm device halved (section 1, the g12 pair of cell A): the check must fail."""
     text = typical["netlist"]
@@ -98,4 +114,8 @@ def test_planted_open_cmfb_net_is_caught(typical, tmp_path):
     body2 = re.sub(r"(\nxmlp\n\+ outp )vcmfb", r"\1vcmfb_open", body)
     body2 = re.sub(r"(\nxmln\n\+ outn )vcmfb", r"\1vcmfb_open", body2)
     assert body2 != body
-    assert _ac_check(tmp_path, text[:start] + body2 + text[end:]) != []
+    # the AC shape alone may survive it (the delay swing is a one-sided row); the operating point does not
+    bad = _ac_check(tmp_path, text[:start] + body2 + text[end:]) + _suite_check(tmp_path)
+    rows = specification.rows()
+    healthy = {r for r in rows if r in typical and not rows[r].passes(typical[r])}  # noise, as at typical
+    assert set(bad) - healthy, f"open CMFB net not caught: failing rows {bad}"

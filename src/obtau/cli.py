@@ -142,7 +142,7 @@ def cmd_signoff(args: argparse.Namespace) -> int:
 
 def cmd_backannotate(args: argparse.Namespace) -> int:
     """Iterate: calibrate and netlist with the current routing capacitance, lay out, extract, read the
-    integrating nodes' routing capacitance, until it moves less than --tol between iterations."""
+    integrating and output nodes' routing capacitance, until it moves less than --tol between iterations."""
     from .benches import ac, ngspice
     from .cells import top
     from .layout import filter as lf
@@ -156,9 +156,9 @@ def cmd_backannotate(args: argparse.Namespace) -> int:
         lf.main(["--no-klayout", "--no-lvs"] + (["--free-floorplan"] if it == 1 and args.free else []))
         caps = parasitics.read(pex)
         plan = json.loads((pex.parent / "summary.json").read_text())["floorplan"]
-        new = tuple((caps[k]["c1"], caps[k]["c2"]) for k in sorted(caps))
+        new = tuple(tuple(caps[k].get(n, 0.0) for n in NODES) for k in sorted(caps))
         if prev and len(prev) == len(new) and it > 2:  # damped from the third pass on
-            caps = {k + 1: {"c1": (a + c) / 2, "c2": (b + d) / 2} for k, ((a, b), (c, d)) in enumerate(zip(new, prev))}
+            caps = {k + 1: {n: (a + b) / 2 for n, a, b in zip(NODES, nw, pv)} for k, (nw, pv) in enumerate(zip(new, prev))}
         top.write_route_caps(caps, f"iteration {it}", plan)
         moved = max((abs(a - b) / max(b, 1e-15) for n, o in zip(new, prev) for a, b in zip(n, o)), default=1.0)
         print(f"  extracted routing C per side {_caps_ff(new)} fF; largest change {100 * moved:.1f} %")
@@ -170,8 +170,12 @@ def cmd_backannotate(args: argparse.Namespace) -> int:
     return 1
 
 
+NODES = ("c1", "c2", "co")  # the back-annotated nodes of a section (cells/route_caps.toml)
+
+
 def _caps_ff(caps) -> str:
-    return "; ".join(f"s{k + 1} c1 {c1 * 1e15:.0f} c2 {c2 * 1e15:.0f}" for k, (c1, c2) in enumerate(caps)) or "none"
+    return "; ".join(f"s{k + 1} " + " ".join(f"{n} {c * 1e15:.0f}" for n, c in zip(NODES, cs))
+                     for k, cs in enumerate(caps)) or "none"
 
 
 def cmd_postlayout(args: argparse.Namespace) -> int:

@@ -21,13 +21,14 @@ ROUTE_CAPS = Path(__file__).with_name("route_caps.toml")
 
 
 def route_caps(path: Path = ROUTE_CAPS) -> tuple:
-    """The back-annotated routing capacitance per section, (c1, c2) in F per side ((): none yet)."""
+    """The back-annotated routing capacitance per section, (c1, c2, co) in F per side: the two
+    integrating nodes and the section's output ((): none yet; co 0 where not measured)."""
     import tomllib
 
     if not path.exists():
         return ()
     data = tomllib.loads(path.read_text())
-    return tuple((float(s["c1"]), float(s["c2"])) for s in data.get("section", []))
+    return tuple((float(s["c1"]), float(s["c2"]), float(s.get("co", 0.0))) for s in data.get("section", []))
 
 
 def floorplan(path: Path = ROUTE_CAPS) -> dict:
@@ -38,13 +39,14 @@ def floorplan(path: Path = ROUTE_CAPS) -> dict:
 
 
 def write_route_caps(caps: dict[int, dict[str, float]], source: str, plan: dict, path: Path = ROUTE_CAPS) -> Path:
-    lines = ["# Routing and shield capacitance on the integrating nodes, per side (F), back-annotated from",
-             f"# the extracted layout ({source}) by `make backannotate`; do not edit.",
-             "# cells.top subtracts it from the drawn MIM capacitors so the laid-out nodes hold the synthesized C;",
-             "# the layout keeps the floorplan it was measured on.", "",
+    lines = ["# Routing and shield capacitance on the integrating nodes (c1, c2) and on each section's output",
+             f"# (co), per side (F), back-annotated from the extracted layout ({source}) by `make backannotate`;",
+             "# do not edit.  cells.top subtracts c1/c2 from the drawn MIM capacitors so the laid-out nodes hold",
+             "# the synthesized C; co goes to the pre-layout simulation netlist as an estimate (the time scale",
+             "# is centred with it).  The layout keeps the floorplan it was measured on.", "",
              "[floorplan]", f"row_w = {plan['row_w']:g}", f"sides = {list(plan['sides'])}", ""]
     for k in sorted(caps):
-        lines += ["[[section]]", f"c1 = {caps[k]['c1']:.4e}", f"c2 = {caps[k]['c2']:.4e}", ""]
+        lines += ["[[section]]"] + [f"{n} = {caps[k][n]:.4e}" for n in ("c1", "c2", "co") if n in caps[k]] + [""]
     path.write_text("\n".join(lines))
     return path
 
@@ -63,8 +65,12 @@ def trim_sources(code: int, vdd: float) -> str:
 @h.paramclass
 class TopParams:
     c_par = h.Param(dtype=float, desc="F, node parasitic subtracted from the drawn integrating capacitors", default=0.0)
-    c_route = h.Param(dtype=tuple, desc="per section (c1, c2): F per side, the layout's routing and shield "
-                      "capacitance on the integrating nodes (back-annotated), also subtracted", default=())
+    c_route = h.Param(dtype=tuple, desc="per section (c1, c2, co): F per side, the layout's routing and shield "
+                      "capacitance on the integrating nodes (back-annotated, also subtracted) and on the "
+                      "section output (a pre-layout estimate only)", default=())
+    c_scale = h.Param(dtype=float, desc="time-scale centring: the synthesized integrating capacitance is "
+                      "multiplied by this (run_typical sets it so the trim's mid code meets the test phase)",
+                      default=1.0)
     a0_comp = h.Param(dtype=float, desc="A0 that gq is compensated for (0: none)", default=0.0)
     gm_cal = h.Param(dtype=float, desc="in-cell Gm of a reference pair over its bench Gm (sizes the pairs)", default=1.0)
 
@@ -92,9 +98,9 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
         g = {n: c.get("req_" + n, t[n]) for n in NAMES}
         if tp.a0_comp and not cal:
             g["gq"] = t["gq"] - (t["gi"] + t["gq"] + t["g12"]) / tp.a0_comp
-        r1, r2 = tp.c_route[k] if k < len(tp.c_route) else (0.0, 0.0)
-        out.append(SectionParams(**g, c1=t["c1"] - c.get("c_par1", tp.c_par) - r1,
-                                 c2=t["c2"] - c.get("c_par2", tp.c_par) - r2,
+        r1, r2 = tp.c_route[k][:2] if k < len(tp.c_route) else (0.0, 0.0)
+        out.append(SectionParams(**g, c1=tp.c_scale * t["c1"] - c.get("c_par1", tp.c_par) - r1,
+                                 c2=tp.c_scale * t["c2"] - c.get("c_par2", tp.c_par) - r2,
                                  cell=cell, b_sink=d.b_sink))
     return out
 
@@ -196,10 +202,13 @@ def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(),
 
 
 def with_estimates(text: str, c_route: tuple) -> str:
-    """The netlist with ideal capacitors of c_route on each section's v1p/v1n/v2p/v2n to vss."""
+    """The netlist with ideal capacitors of c_route to vss: c1/c2 on each section's v1p/v1n/v2p/v2n,
+    co on each section's output pair (o<k>p/o<k>n, outp/outn for the last)."""
     import re
 
-    for k, (c1, c2) in enumerate(c_route, 1):
+    outs = []
+    for k, cr in enumerate(c_route, 1):
+        c1, c2 = cr[:2]
         m = re.search(rf"\nxxs{k}\n(?:\+ .*\n)*?\+ (Section_\w+)\n", text)
         if not m:
             raise ValueError(f"section {k} not found in the netlist")
@@ -207,6 +216,15 @@ def with_estimates(text: str, c_route: tuple) -> str:
         end = text.index(".ENDS", start)
         caps = "".join(f"cest{n}{side} v{n}{side} vss {c:.6e}\n" for n, c in ((1, c1), (2, c2)) for side in "pn")
         text = text[:end] + "* pre-layout estimate of the routing capacitance (bench only)\n" + caps + text[end:]
+        co = cr[2] if len(cr) > 2 else 0.0
+        if co > 0:
+            node = "out" if k == len(c_route) else f"o{k}"
+            outs += [f"cesto{k}{side} {node}{side} vss {co:.6e}\n" for side in "pn"]
+    if outs:
+        start = re.search(rf"^\.SUBCKT {TOP}\s", text, re.M).start()
+        end = text.index(".ENDS", start)
+        text = text[:end] + "* pre-layout estimate of the section outputs' routing capacitance (bench only)\n" + \
+            "".join(outs) + text[end:]
     return text
 
 

@@ -7,6 +7,12 @@ and n node of the same pair counts twice (each side sees it against an opposite 
 capacitance to any other net counts once.  The per-side equivalent is what the schematic
 subtracts from the drawn MIM (cells.top.TopParams.c_route), so that the laid-out filter has
 the synthesized node capacitance.
+
+The section outputs (o1p/o1n between the sections, outp/outn at the block's output) have no
+capacitor to take the routing from: their capacitance sets a parasitic pole gL/Co in series
+with each section.  Their per-side equivalent ("co") goes to the pre-layout simulation netlist
+as a bench-side estimate, so that the schematic's time scale is centred with it
+(cells.top.TopParams.c_scale).
 """
 
 from __future__ import annotations
@@ -17,6 +23,18 @@ from pathlib import Path
 
 UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
 NODE = re.compile(r"xxs(\d+)_v([12])([pn])$")
+OUT = re.compile(r"o(\d+)([pn])$|out([pn])$")
+
+
+def _key(net: str, last: int) -> tuple[int, str, str] | None:
+    """(section, node, side) of a delay node or a section output; None for any other net."""
+    m = NODE.match(net)
+    if m:
+        return int(m.group(1)), f"c{m.group(2)}", m.group(3)
+    m = OUT.match(net)
+    if m:
+        return (int(m.group(1)), "co", m.group(2)) if m.group(1) else (last, "co", m.group(3))
+    return None
 
 
 def _value(text: str) -> float:
@@ -26,9 +44,10 @@ def _value(text: str) -> float:
     return float(m.group(1)) * UNITS[m.group(2)[:1].lower()]
 
 
-def node_caps(pex_text: str) -> dict[int, dict[str, float]]:
-    """{section: {"c1": F, "c2": F}}: the per-side differential equivalent routing capacitance
-    of each integrating node pair (mean of the p and n sides)."""
+def node_caps(pex_text: str, sections: int = 2) -> dict[int, dict[str, float]]:
+    """{section: {"c1": F, "c2": F, "co": F}}: the per-side differential equivalent routing
+    capacitance of each integrating node pair and of the section's output pair (mean of the p
+    and n sides).  `sections`: how many there are (outp/outn belong to the last)."""
     eq: dict[tuple[int, str, str], float] = defaultdict(float)
     for line in pex_text.replace("\n+", " ").splitlines():
         tok = line.split()
@@ -36,16 +55,16 @@ def node_caps(pex_text: str) -> dict[int, dict[str, float]]:
             continue
         a, b, c = tok[1], tok[2], _value(tok[3])
         for n, o in ((a, b), (b, a)):
-            m = NODE.match(n)
-            if not m:
+            k = _key(n, sections)
+            if k is None:
                 continue
-            mo = NODE.match(o)
-            same_pair = mo is not None and mo.group(1, 2) == m.group(1, 2) and mo.group(3) != m.group(3)
-            eq[m.groups()] += 2 * c if same_pair else c
+            ko = _key(o, sections)
+            same_pair = ko is not None and ko[:2] == k[:2] and ko[2] != k[2]
+            eq[k] += 2 * c if same_pair else c
     out: dict[int, dict[str, float]] = {}
-    for (sec, node, side), c in eq.items():
-        out.setdefault(int(sec), {}).setdefault(f"c{node}", 0.0)
-        out[int(sec)][f"c{node}"] += c / 2
+    for (sec, node, _side), c in eq.items():
+        out.setdefault(sec, {}).setdefault(node, 0.0)
+        out[sec][node] += c / 2
     return out
 
 

@@ -1,8 +1,16 @@
 """Production trim: the code a production test would choose, per process corner.
 
-The test (datasheet): at 27 C and 1.2 V, apply a tone at 5 MHz and choose the trim code whose
-output phase, against the input, is closest to the synthesized filter's phase there.  A test
-at one frequency measures the filter's time scale (w0 = gm/C), which is what the code sets.
+The test (datasheet): at 27 C and 1.2 V, measure the output phase against the input at 1 MHz
+and at 5 MHz, and choose the trim code whose delay-shape reading, phi(5 MHz) - 5 phi(1 MHz),
+is closest to the synthesized filter's.
+
+Why this reading and not the phase at one tone: the specification holds the delay swing and its
+linearity, not the absolute delay.  Anything in series with the all-pass sections that only adds
+a nearly constant delay (the sections' output poles gL/Co, a few ns) shifts the phase at one tone
+by w * delay, and a one-tone test reads that as a slow filter and picks a faster code: more
+current and less delay swing.  phi(f2) - (f2/f1) phi(f1) is blind to any phase linear in
+frequency, and for the all-pass it grows with the square of the time scale C/gm that the code
+sets.
 """
 
 from __future__ import annotations
@@ -15,11 +23,23 @@ from ..cells import top
 from ..design import synthesis
 from .corners import Corner, library
 
-F_TEST = 5e6  # Hz
-PROCEDURE = ("at 27 C and 1.2 V, apply a differential tone at 5 MHz and set the trim code (trim3..trim0) "
-             "whose output phase against the input is closest to the synthesized filter's phase at 5 MHz; "
-             "the code sets the bias resistor and so the filter's time scale gm/C.")
-POINTS = 51  # AC points from F_TEST/POINTS to F_TEST: enough to unwrap the phase
+F_TEST = 5e6  # Hz, the upper tone
+F_REF = 1e6  # Hz, the lower tone
+PROCEDURE = ("at 27 C and 1.2 V, measure the output phase against the input (differential tones) at 1 MHz and at "
+             "5 MHz and set the trim code (trim3..trim0) whose reading phi(5 MHz) - 5 phi(1 MHz) is closest to the "
+             "synthesized filter's; the reading ignores a constant delay and measures the delay's slope, which "
+             "the code sets through the bias resistor and so the filter's time scale C/gm.")
+POINTS = 50  # AC points F_TEST/POINTS, 2 F_TEST/POINTS, ... F_TEST (0.1 MHz steps: both tones on the grid)
+
+
+def reading(f: np.ndarray, h: np.ndarray) -> float:
+    """The test's reading from a sweep from F_TEST/POINTS to F_TEST: phi(F_TEST) - F_TEST/F_REF phi(F_REF)
+    (rad, phase unwrapped from the lowest point)."""
+    ph = np.unwrap(np.angle(h))
+    i = int(np.argmin(np.abs(f - F_REF)))
+    if abs(f[i] - F_REF) > 1e-6 * F_REF or abs(f[-1] - F_TEST) > 1e-6 * F_TEST:
+        raise ValueError("the sweep does not hold both test tones")
+    return float(ph[-1] - F_TEST / F_REF * ph[i])
 
 
 def _deck(src: str, c: Corner, code: int, options: str = "", nodeset: str | None = None) -> str:
@@ -30,10 +50,14 @@ def _deck(src: str, c: Corner, code: int, options: str = "", nodeset: str | None
                    sweep=(POINTS, F_TEST / POINTS, F_TEST))
 
 
-def target_phase() -> float:
-    t = specification.target()
-    f = np.linspace(F_TEST / POINTS, F_TEST, POINTS)
-    return float(np.unwrap(np.angle(synthesis().H(1j * f / t["f_norm_hz"])))[-1])
+def sweep() -> np.ndarray:
+    return np.linspace(F_TEST / POINTS, F_TEST, POINTS)
+
+
+def target() -> float:
+    """The synthesized filter's reading."""
+    f = sweep()
+    return reading(f, synthesis().H(1j * f / specification.target()["f_norm_hz"]))
 
 
 def choose(process: list[Corner], progress=print, seeds: list[int] | None = None, src=None,
@@ -60,16 +84,26 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
             keys.append((key, code))
     progress(f"production trim: {len(runs)} probes ({len(parts)} parts x {2**top.TRIM_BITS} codes)")
     failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
-    want = target_phase()
+    want = target()
     best: dict[tuple, tuple[float, int]] = {}
     for (key, code), r in zip(keys, runs):
         if r.name in failed:
             continue  # a probe that did not converge cannot be chosen
-        f, h = ngspice.read_complex(r.folder / "ac.dat")
-        err = abs(float(np.unwrap(np.angle(h))[-1]) - want)
+        err = abs(reading(*ngspice.read_complex(r.folder / "ac.dat")) - want)
         if key not in best or err < best[key][0]:
             best[key] = (err, code)
     missing = [k for _, k, _ in parts if k not in best]
     if missing:
         raise ngspice.SimError(f"production trim: no code converged for {missing} (see {runs[0].folder.parent})")
     return {k: v[1] for k, v in best.items()}
+
+
+def probe(src, folder, code: int | None = None, nodeset: str | None = None) -> float:
+    """The production test's reading on the typical part (netlist `src`) at `code` (default: the mid code)."""
+    from .corners import typical
+
+    folder.mkdir(parents=True, exist_ok=True)
+    code = top.TRIM_MID if code is None else code
+    run = ngspice.Run(f"trim probe code {code}", folder, _deck(str(src.resolve()), typical(), code, "", nodeset))
+    ngspice.run(run)
+    return reading(*ngspice.read_complex(folder / "ac.dat"))

@@ -1,0 +1,37 @@
+"""The production test's reading (signoff.trim): blind to a constant delay, sensitive to the time scale."""
+
+import numpy as np
+import pytest
+
+from obtau import specification
+from obtau.design import synthesis
+from obtau.signoff import trim
+
+
+def _h(scale: float = 1.0, delay: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
+    """The synthesized filter with its time scale multiplied by `scale`, in series with a pure delay."""
+    f = trim.sweep()
+    h = synthesis().H(1j * scale * f / specification.target()["f_norm_hz"]) * np.exp(-2j * np.pi * f * delay)
+    return f, h
+
+
+def test_a_constant_delay_does_not_move_the_reading():
+    # 5 ns: about the sections' output poles gL/Co in series; a one-tone phase would move by w*5 ns
+    assert trim.reading(*_h(delay=5e-9)) == pytest.approx(trim.target(), rel=1e-9)
+    f, h = _h(delay=5e-9)
+    one_tone = np.unwrap(np.angle(h))[-1] - np.unwrap(np.angle(_h()[1]))[-1]
+    assert abs(one_tone) > 0.1  # rad: what the earlier one-tone test would have read as a slow filter
+
+
+@pytest.mark.parametrize("scale", [0.9, 0.96, 1.04, 1.1])
+def test_the_reading_follows_the_time_scale(scale):
+    # the reading grows a little faster than the square of the time scale C/gm, the quantity the code sets
+    r = trim.reading(*_h(scale)) / trim.target()
+    assert min(scale**2, scale**2.6) <= r <= max(scale**2, scale**2.6)
+    assert (r > 1) == (scale > 1)
+
+
+def test_a_sweep_without_the_tones_is_refused():
+    f, h = _h()
+    with pytest.raises(ValueError):
+        trim.reading(f[:-1], h[:-1])

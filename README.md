@@ -24,7 +24,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `src/obtau/benches/` | ngspice control-script templates (`templates/`, one per bench, short and full form), the runner, the ideal behavioural bench |
 | `src/obtau/signoff/` | `corners.py` composed kit corners and the CI subset; `trim.py` the production trim test; `run.py` every bench over the corner matrix and the Monte Carlo; `check.py` every measured figure against the specification, brief's limit beside the limit in force |
 | `src/obtau/measure.py` | group delay from the phase derivative, least-squares linearity, ripple: shared by every bench |
-| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it), `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (both DRC decks, LVS, extraction, layout check, LEF, picture), `parasitics.py` the back-annotation of the integrating nodes |
+| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it), `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (both DRC decks, LVS, extraction, layout check, LEF, picture), `parasitics.py` the back-annotation of the integrating nodes and the section outputs |
 | `src/obtau/views/` | `symbol.py` xschem symbol, `verilog_a.py` the Verilog-A model (fit, OpenVAF, bench beside the netlist), `datasheet.py` the datasheet from the measured results |
 | `views/` | committed small views: `obtau.sym`, `obtau.va` (the LEF is built: `build/layout/obtau/obtau.lef`) |
 | `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
@@ -39,11 +39,11 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make synth` | `build/synth.json`, `docs/synthesis_report.md` |
 | `make hand` | `docs/hand_analysis.md` (runs small ngspice device decks) |
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
-| `make sim-tt` | calibrates the cells, runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
-| `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (5 MHz phase test at 27 C, 1.2 V), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
+| `make sim-tt` | calibrates the cells, centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the section outputs), runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
+| `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (two-tone delay-shape test at 27 C, 1.2 V: phi(5 MHz) - 5 phi(1 MHz), blind to a constant delay; `signoff/trim.py`), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
 | `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
 | `make layout` | the whole filter laid out on the back-annotated floorplan: GDS, Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), Netgen LVS read from its log, extraction with coupling capacitance (`obtau.pex.spice`), layout check, LEF, picture; summary in `build/layout/obtau/summary.json` |
-| `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the integrating nodes' routing capacitance until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
+| `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the routing capacitance of the integrating nodes and the section outputs until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
 | `make postlayout` | every bench on the extracted netlist at typical and the CI corners, trimmed by the same production test, held by the check |
 | `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
 | `make datasheet` | `docs/datasheet.md` and `docs/datasheet/*.png` from whatever has been measured |

@@ -319,6 +319,12 @@ The design holds the swing with two measures:
    apply a tone and pick the code whose output phase at 5 MHz is closest to the synthesized phase; the
    residual is half a step, 1.9 %. Cost: 4 digital pins, a few um2 of switches, no current,
    and no effect on enable time (static code). Figures are reported trimmed and untrimmed.
+   Milestone 3 addendum (no limit changes): the test now reads two tones, phi(5 MHz) - 5 phi(1 MHz).
+   The one-tone phase also counted the near-constant delay of the section outputs' poles gL/Co
+   (about 3 to 5 ns with the layout's routing), read it as a slow filter and chose a faster code:
+   post-layout code 10, 535 uA, swing 88.6 %. The two-tone reading is blind to any phase linear in
+   frequency and follows the time scale about as its square. The design's integrating capacitance is
+   scaled (benches/ac.py, `centre`) so that the typical part meets the test at the mid code.
 
 Supply: constant-gm is first-order supply independent; +-5 % VDD moves gm by about 1 % through output
 conductance.
