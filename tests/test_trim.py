@@ -1,4 +1,5 @@
-"""The production test's reading (signoff.trim): blind to a constant delay, sensitive to the time scale."""
+"""The design-time shape reading that centres the time scale (signoff.trim.shape): blind to a constant
+delay, sensitive to the time scale; and the production test's golden phase."""
 
 import numpy as np
 import pytest
@@ -17,7 +18,7 @@ def _h(scale: float = 1.0, delay: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
 
 def test_a_constant_delay_does_not_move_the_reading():
     # 5 ns: about the sections' output poles gL/Co in series; a one-tone phase would move by w*5 ns
-    assert trim.reading(*_h(delay=5e-9)) == pytest.approx(trim.target(), rel=1e-9)
+    assert trim.shape(*_h(delay=5e-9)) == pytest.approx(trim.shape_target(), rel=1e-9)
     f, h = _h(delay=5e-9)
     one_tone = np.unwrap(np.angle(h))[-1] - np.unwrap(np.angle(_h()[1]))[-1]
     assert abs(one_tone) > 0.1  # rad: what the earlier one-tone test would have read as a slow filter
@@ -26,7 +27,7 @@ def test_a_constant_delay_does_not_move_the_reading():
 @pytest.mark.parametrize("scale", [0.9, 0.96, 1.04, 1.1])
 def test_the_reading_follows_the_time_scale(scale):
     # the reading grows a little faster than the square of the time scale C/gm, the quantity the code sets
-    r = trim.reading(*_h(scale)) / trim.target()
+    r = trim.shape(*_h(scale)) / trim.shape_target()
     assert min(scale**2, scale**2.6) <= r <= max(scale**2, scale**2.6)
     assert (r > 1) == (scale > 1)
 
@@ -34,4 +35,4 @@ def test_the_reading_follows_the_time_scale(scale):
 def test_a_sweep_without_the_tones_is_refused():
     f, h = _h()
     with pytest.raises(ValueError):
-        trim.reading(f[:-1], h[:-1])
+        trim.shape(f[:-1], h[:-1])

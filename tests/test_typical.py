@@ -119,3 +119,16 @@ def test_planted_open_cmfb_net_is_caught(typical, tmp_path):
     rows = specification.rows()
     healthy = {r for r in rows if r in typical and not rows[r].passes(typical[r])}  # noise, as at typical
     assert set(bad) - healthy, f"open CMFB net not caught: failing rows {bad}"
+
+
+def test_golden_phase_is_the_ideal_plus_the_output_poles_delay(typical):
+    """The production test's golden phase (the centred typical part's at the mid code) lags the
+    synthesized phase by the near-constant delay of the section outputs' poles, a few ns; far from
+    it means the centring or the test tone is wrong."""
+    import json
+    import math
+
+    g = json.loads((typical["build"] / "sim" / "tt" / "golden_phase.json").read_text())
+    extra = (g["ideal_phase_rad"] - g["phase_rad"]) / (2 * math.pi * g["f_hz"])
+    assert 1e-9 < extra < 10e-9, f"golden phase lags the ideal by {extra * 1e9:.2f} ns"
+    assert 0.9 < g["c_scale"] < 1.1

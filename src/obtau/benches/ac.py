@@ -47,43 +47,44 @@ def figures(folder: Path) -> dict:
     return fig
 
 
-CENTRE_TOL = 0.004  # relative error of the test reading (about 0.2 % in time scale: a tenth of a trim step)
+CENTRE_TOL = 0.004  # relative error of the shape reading (about 0.2 % in time scale: a tenth of a trim step)
 CENTRE_PASSES = 4
 
 
 def centre(d, tp, pr, cal, folder: Path, progress=print):
     """Centre the time scale on the trim's mid code; returns the TopParams with c_scale set.
 
-    The production test (signoff.trim) chooses the code whose delay-shape reading meets the
-    synthesized filter's.  What the cells add to the shape besides the ideal integrators (finite
-    gain, the section outputs' poles gL/Co with their estimated routing, the pairs' parasitic
-    poles) would make the typical part choose another code than the mid one, and leave the trim
-    range lopsided.  The synthesized integrating capacitance is scaled instead (secant on the
-    test's reading at the mid code), so that the typical part meets the test at the mid code.
-    Writes the block's netlists with the result."""
+    What the cells add to the response besides the ideal integrators (finite gain, the section
+    outputs' poles gL/Co with their estimated routing, the pairs' parasitic poles) moves the delay
+    shape away from the synthesized one at the mid code.  The synthesized integrating capacitance
+    is scaled (secant on the two-tone shape reading, signoff.trim.shape, which ignores a constant
+    delay) until the typical part has the synthesized shape at the mid code.  Its one-tone phase
+    there becomes the production test's golden phase.  Writes the block's netlists."""
     import dataclasses
 
     from ..cells import top
     from ..signoff import trim
 
-    want = trim.target()
+    want = trim.shape_target()
     pts: list[tuple[float, float]] = []
     scale = tp.c_scale
     for k in range(CENTRE_PASSES):
         tp = dataclasses.replace(tp, c_scale=scale)
         top.netlist(folder / "obtau.spice", d, tp, pr, cal)
-        got = trim.probe(folder / SIM_NETLIST, folder / "centre", nodeset=top.nodeset(d))
+        f, h = trim.probe(folder / SIM_NETLIST, folder / "centre", nodeset=top.nodeset(d))
+        got = trim.shape(f, h)
         err = got / want - 1
-        progress(f"  time-scale centring {k + 1}/{CENTRE_PASSES}: C scale {scale:.4f}, test reading {100 * err:+.2f} %")
+        progress(f"  time-scale centring {k + 1}/{CENTRE_PASSES}: C scale {scale:.4f}, shape reading {100 * err:+.2f} %")
         if abs(err) < CENTRE_TOL:
+            trim.write_golden(trim.phase(f, h), scale)
             return tp
         pts.append((scale, got))
         if len(pts) == 1:
-            scale = scale * (want / got) ** 0.5  # the reading grows about as the square (to the 2.3) of the time scale C/gm
+            scale = scale * (want / got) ** 0.5  # the reading grows about as the square (to the 2.3) of the time scale
         else:
             (s0, p0), (s1, p1) = pts[-2:]
             scale = s1 + (want - p1) * (s1 - s0) / (p1 - p0)
-    raise ngspice.SimError(f"time-scale centring did not converge: test reading {100 * err:+.2f} % at C scale "
+    raise ngspice.SimError(f"time-scale centring did not converge: shape reading {100 * err:+.2f} % at C scale "
                            f"{tp.c_scale:.4f}")
 
 

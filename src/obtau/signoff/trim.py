@@ -1,16 +1,18 @@
 """Production trim: the code a production test would choose, per process corner.
 
-The test (datasheet): at 27 C and 1.2 V, measure the output phase against the input at 1 MHz
-and at 5 MHz, and choose the trim code whose delay-shape reading, phi(5 MHz) - 5 phi(1 MHz),
-is closest to the synthesized filter's.
+The test (datasheet): at 27 C and 1.2 V, apply a tone at 5 MHz and choose the trim code whose
+output phase, against the input, is closest to the nominal part's phase there (the golden
+phase, characterised on the centred typical part and printed in the datasheet).  A test at one
+frequency measures the filter's time scale (C/gm), which is what the code sets.
 
-Why this reading and not the phase at one tone: the specification holds the delay swing and its
-linearity, not the absolute delay.  Anything in series with the all-pass sections that only adds
-a nearly constant delay (the sections' output poles gL/Co, a few ns) shifts the phase at one tone
-by w * delay, and a one-tone test reads that as a slow filter and picks a faster code: more
-current and less delay swing.  phi(f2) - (f2/f1) phi(f1) is blind to any phase linear in
-frequency, and for the all-pass it grows with the square of the time scale C/gm that the code
-sets.
+Why the nominal part's phase and not the synthesized H(s)'s: besides the all-pass sections the
+cells add a nearly constant delay (the section outputs' poles gL/Co, a few ns with the layout's
+routing).  Held against the ideal phase, a one-tone test read that delay as a slow filter and
+chose a faster code: more current and less delay swing (post-layout code 10, 535 uA, 88.6 %).
+The delay shape, which the specification holds, is set at design time instead: the time scale
+is centred (benches.ac.centre) with the two-tone shape reading phi(5 MHz) - 5 phi(1 MHz), which
+is blind to any phase linear in frequency, so that the typical part has the synthesized delay
+shape at the mid code; its one-tone phase there is the golden phase.
 """
 
 from __future__ import annotations
@@ -23,23 +25,51 @@ from ..cells import top
 from ..design import synthesis
 from .corners import Corner, library
 
-F_TEST = 5e6  # Hz, the upper tone
-F_REF = 1e6  # Hz, the lower tone
-PROCEDURE = ("at 27 C and 1.2 V, measure the output phase against the input (differential tones) at 1 MHz and at "
-             "5 MHz and set the trim code (trim3..trim0) whose reading phi(5 MHz) - 5 phi(1 MHz) is closest to the "
-             "synthesized filter's; the reading ignores a constant delay and measures the delay's slope, which "
-             "the code sets through the bias resistor and so the filter's time scale C/gm.")
+F_TEST = 5e6  # Hz, the test tone (and the upper tone of the design-time shape reading)
+F_REF = 1e6  # Hz, the lower tone of the shape reading
+PROCEDURE = ("at 27 C and 1.2 V, apply a differential tone at 5 MHz and set the trim code (trim3..trim0) "
+             "whose output phase against the input is closest to the golden phase (the nominal part's phase "
+             "at 5 MHz, below); the code sets the bias resistor and so the filter's time scale C/gm.")
 POINTS = 50  # AC points F_TEST/POINTS, 2 F_TEST/POINTS, ... F_TEST (0.1 MHz steps: both tones on the grid)
+GOLDEN = "golden_phase.json"  # beside the typical netlist (build/sim/tt): written by benches.ac.centre
 
 
-def reading(f: np.ndarray, h: np.ndarray) -> float:
-    """The test's reading from a sweep from F_TEST/POINTS to F_TEST: phi(F_TEST) - F_TEST/F_REF phi(F_REF)
-    (rad, phase unwrapped from the lowest point)."""
+def phase(f: np.ndarray, h: np.ndarray) -> float:
+    """The one-tone reading: the output phase at F_TEST (rad, unwrapped from the sweep's lowest point)."""
+    if abs(f[-1] - F_TEST) > 1e-6 * F_TEST:
+        raise ValueError("the sweep does not end on the test tone")
+    return float(np.unwrap(np.angle(h))[-1])
+
+
+def shape(f: np.ndarray, h: np.ndarray) -> float:
+    """The design-time shape reading from a sweep from F_TEST/POINTS to F_TEST:
+    phi(F_TEST) - F_TEST/F_REF phi(F_REF) (rad)."""
     ph = np.unwrap(np.angle(h))
     i = int(np.argmin(np.abs(f - F_REF)))
     if abs(f[i] - F_REF) > 1e-6 * F_REF or abs(f[-1] - F_TEST) > 1e-6 * F_TEST:
-        raise ValueError("the sweep does not hold both test tones")
+        raise ValueError("the sweep does not hold both tones")
     return float(ph[-1] - F_TEST / F_REF * ph[i])
+
+
+def golden_path():
+    return ngspice.BUILD / "sim" / "tt" / GOLDEN
+
+
+def write_golden(value: float, c_scale: float) -> None:
+    import json
+
+    golden_path().write_text(json.dumps({"phase_rad": value, "f_hz": F_TEST, "c_scale": c_scale,
+                                         "ideal_phase_rad": ideal_phase()}, indent=1))
+
+
+def golden() -> float:
+    """The production test's target phase (rad): the centred typical part's at the mid code."""
+    import json
+
+    p = golden_path()
+    if not p.exists():
+        raise ngspice.SimError(f"no golden phase {p}: run `obtau sim` (make sim-tt) first")
+    return float(json.loads(p.read_text())["phase_rad"])
 
 
 def _deck(src: str, c: Corner, code: int, options: str = "", nodeset: str | None = None) -> str:
@@ -54,10 +84,19 @@ def sweep() -> np.ndarray:
     return np.linspace(F_TEST / POINTS, F_TEST, POINTS)
 
 
-def target() -> float:
-    """The synthesized filter's reading."""
+def _ideal():
     f = sweep()
-    return reading(f, synthesis().H(1j * f / specification.target()["f_norm_hz"]))
+    return f, synthesis().H(1j * f / specification.target()["f_norm_hz"])
+
+
+def shape_target() -> float:
+    """The synthesized filter's shape reading."""
+    return shape(*_ideal())
+
+
+def ideal_phase() -> float:
+    """The synthesized filter's phase at the test tone (reported beside the golden phase)."""
+    return phase(*_ideal())
 
 
 def choose(process: list[Corner], progress=print, seeds: list[int] | None = None, src=None,
@@ -84,12 +123,12 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
             keys.append((key, code))
     progress(f"production trim: {len(runs)} probes ({len(parts)} parts x {2**top.TRIM_BITS} codes)")
     failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
-    want = target()
+    want = golden()
     best: dict[tuple, tuple[float, int]] = {}
     for (key, code), r in zip(keys, runs):
         if r.name in failed:
             continue  # a probe that did not converge cannot be chosen
-        err = abs(reading(*ngspice.read_complex(r.folder / "ac.dat")) - want)
+        err = abs(phase(*ngspice.read_complex(r.folder / "ac.dat")) - want)
         if key not in best or err < best[key][0]:
             best[key] = (err, code)
     missing = [k for _, k, _ in parts if k not in best]
@@ -98,12 +137,12 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
     return {k: v[1] for k, v in best.items()}
 
 
-def probe(src, folder, code: int | None = None, nodeset: str | None = None) -> float:
-    """The production test's reading on the typical part (netlist `src`) at `code` (default: the mid code)."""
+def probe(src, folder, code: int | None = None, nodeset: str | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """The test sweep of the typical part (netlist `src`) at `code` (default: the mid code): (f, H)."""
     from .corners import typical
 
     folder.mkdir(parents=True, exist_ok=True)
     code = top.TRIM_MID if code is None else code
     run = ngspice.Run(f"trim probe code {code}", folder, _deck(str(src.resolve()), typical(), code, "", nodeset))
     ngspice.run(run)
-    return reading(*ngspice.read_complex(folder / "ac.dat"))
+    return ngspice.read_complex(folder / "ac.dat")
