@@ -9,6 +9,7 @@ built yet is named in the datasheet as missing, never filled in.
 from __future__ import annotations
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -172,7 +173,18 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
     from ..signoff import trim
 
     codes = sorted({("/".join(r["key"].split("/")[:3]), r["code"]) for r in parts.get("matrix", [])})
-    L += ["", "## Trim", "", "The production test: " + trim.PROCEDURE, "",
+    gp = build / "sim" / "tt" / trim.GOLDEN
+    golden = []
+    if gp.exists():
+        g = json.loads(gp.read_text())
+        golden = [f"Golden phase at {g['f_hz'] / 1e6:g} MHz: {math.degrees(g['phase_rad']):.1f} deg "
+                  f"(the synthesized H(s): {math.degrees(g['ideal_phase_rad']):.1f} deg; the difference is the "
+                  f"near-constant delay, mostly of the section outputs' poles, "
+                  f"{(g['ideal_phase_rad'] - g['phase_rad']) / (2 * math.pi * g['f_hz']) * 1e9:.1f} ns). "
+                  f"The design's integrating capacitors are {g['c_scale']:.4f} of the synthesized values so that the "
+                  f"typical part has the synthesized delay shape at code {top.TRIM_MID} (time-scale centring, "
+                  f"`benches/ac.py`).", ""]
+    L += ["", "## Trim", "", "The production test: " + trim.PROCEDURE, ""] + golden + [
           "Codes it chose per process corner (FET/resistor/MIM): "
           + (", ".join(f"{k} {c}" for k, c in codes) or "-") + "."]
     L += ["", "## Plots", ""]
