@@ -19,8 +19,7 @@ def _h(scale: float = 1.0, delay: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
 def test_a_constant_delay_does_not_move_the_reading():
     # 5 ns: about the sections' output poles gL/Co in series; a one-tone phase would move by w*5 ns
     assert trim.shape(*_h(delay=5e-9)) == pytest.approx(trim.shape_target(), rel=1e-9)
-    f, h = _h(delay=5e-9)
-    one_tone = np.unwrap(np.angle(h))[-1] - np.unwrap(np.angle(_h()[1]))[-1]
+    one_tone = trim.phase(*_h(delay=5e-9)) - trim.phase(*_h())
     assert abs(one_tone) > 0.1  # rad: what the earlier one-tone test would have read as a slow filter
 
 

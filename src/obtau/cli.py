@@ -156,9 +156,9 @@ def cmd_backannotate(args: argparse.Namespace) -> int:
         lf.main(["--no-klayout", "--no-lvs"] + (["--free-floorplan"] if it == 1 and args.free else []))
         caps = parasitics.read(pex)
         plan = json.loads((pex.parent / "summary.json").read_text())["floorplan"]
-        new = tuple(tuple(caps[k].get(n, 0.0) for n in NODES) for k in sorted(caps))
+        new = tuple(tuple(caps[k].get(n, 0.0) for n in top.ROUTE_NODES) for k in sorted(caps))
         if prev and len(prev) == len(new) and it > 2:  # damped from the third pass on
-            caps = {k + 1: {n: (a + b) / 2 for n, a, b in zip(NODES, nw, pv)} for k, (nw, pv) in enumerate(zip(new, prev))}
+            caps = {k + 1: {n: (a + b) / 2 for n, a, b in zip(top.ROUTE_NODES, nw, pv)} for k, (nw, pv) in enumerate(zip(new, prev))}
         top.write_route_caps(caps, f"iteration {it}", plan)
         moved = max((abs(a - b) / max(b, 1e-15) for n, o in zip(new, prev) for a, b in zip(n, o)), default=1.0)
         print(f"  extracted routing C per side {_caps_ff(new)} fF; largest change {100 * moved:.1f} %")
@@ -170,11 +170,10 @@ def cmd_backannotate(args: argparse.Namespace) -> int:
     return 1
 
 
-NODES = ("c1", "c2", "co")  # the back-annotated nodes of a section (cells/route_caps.toml)
-
-
 def _caps_ff(caps) -> str:
-    return "; ".join(f"s{k + 1} " + " ".join(f"{n} {c * 1e15:.0f}" for n, c in zip(NODES, cs))
+    from .cells.top import ROUTE_NODES
+
+    return "; ".join(f"s{k + 1} " + " ".join(f"{n} {c * 1e15:.0f}" for n, c in zip(ROUTE_NODES, cs))
                      for k, cs in enumerate(caps)) or "none"
 
 

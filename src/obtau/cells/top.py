@@ -18,6 +18,7 @@ PINS = ("inp", "inn", "outp", "outn", "vdd", "vss", "en", "vcm") + tuple(f"trim{
 
 
 ROUTE_CAPS = Path(__file__).with_name("route_caps.toml")
+ROUTE_NODES = ("c1", "c2", "co")  # per section: the two integrating nodes and the section output
 
 
 def route_caps(path: Path = ROUTE_CAPS) -> tuple:
@@ -28,7 +29,7 @@ def route_caps(path: Path = ROUTE_CAPS) -> tuple:
     if not path.exists():
         return ()
     data = tomllib.loads(path.read_text())
-    return tuple((float(s["c1"]), float(s["c2"]), float(s.get("co", 0.0))) for s in data.get("section", []))
+    return tuple(tuple(float(s.get(n, 0.0)) for n in ROUTE_NODES) for s in data.get("section", []))
 
 
 def floorplan(path: Path = ROUTE_CAPS) -> dict:
@@ -46,7 +47,7 @@ def write_route_caps(caps: dict[int, dict[str, float]], source: str, plan: dict,
              "# is centred with it).  The layout keeps the floorplan it was measured on.", "",
              "[floorplan]", f"row_w = {plan['row_w']:g}", f"sides = {list(plan['sides'])}", ""]
     for k in sorted(caps):
-        lines += ["[[section]]"] + [f"{n} = {caps[k][n]:.4e}" for n in ("c1", "c2", "co") if n in caps[k]] + [""]
+        lines += ["[[section]]"] + [f"{n} = {caps[k][n]:.4e}" for n in ROUTE_NODES if n in caps[k]] + [""]
     path.write_text("\n".join(lines))
     return path
 
@@ -69,7 +70,7 @@ class TopParams:
                       "capacitance on the integrating nodes (back-annotated, also subtracted) and on the "
                       "section output (a pre-layout estimate only)", default=())
     c_scale = h.Param(dtype=float, desc="time-scale centring: the synthesized integrating capacitance is "
-                      "multiplied by this (run_typical sets it so the trim's mid code meets the test phase)",
+                      "multiplied by this (benches.ac.centre sets it: the synthesized delay shape at the mid code)",
                       default=1.0)
     a0_comp = h.Param(dtype=float, desc="A0 that gq is compensated for (0: none)", default=0.0)
     gm_cal = h.Param(dtype=float, desc="in-cell Gm of a reference pair over its bench Gm (sizes the pairs)", default=1.0)
@@ -98,7 +99,7 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
         g = {n: c.get("req_" + n, t[n]) for n in NAMES}
         if tp.a0_comp and not cal:
             g["gq"] = t["gq"] - (t["gi"] + t["gq"] + t["g12"]) / tp.a0_comp
-        r1, r2 = tp.c_route[k][:2] if k < len(tp.c_route) else (0.0, 0.0)
+        r1, r2, _ = tp.c_route[k] if k < len(tp.c_route) else (0.0, 0.0, 0.0)
         out.append(SectionParams(**g, c1=tp.c_scale * t["c1"] - c.get("c_par1", tp.c_par) - r1,
                                  c2=tp.c_scale * t["c2"] - c.get("c_par2", tp.c_par) - r2,
                                  cell=cell, b_sink=d.b_sink))
@@ -207,8 +208,7 @@ def with_estimates(text: str, c_route: tuple) -> str:
     import re
 
     outs = []
-    for k, cr in enumerate(c_route, 1):
-        c1, c2 = cr[:2]
+    for k, (c1, c2, co) in enumerate(c_route, 1):
         m = re.search(rf"\nxxs{k}\n(?:\+ .*\n)*?\+ (Section_\w+)\n", text)
         if not m:
             raise ValueError(f"section {k} not found in the netlist")
@@ -216,7 +216,6 @@ def with_estimates(text: str, c_route: tuple) -> str:
         end = text.index(".ENDS", start)
         caps = "".join(f"cest{n}{side} v{n}{side} vss {c:.6e}\n" for n, c in ((1, c1), (2, c2)) for side in "pn")
         text = text[:end] + "* pre-layout estimate of the routing capacitance (bench only)\n" + caps + text[end:]
-        co = cr[2] if len(cr) > 2 else 0.0
         if co > 0:
             node = "out" if k == len(c_route) else f"o{k}"
             outs += [f"cesto{k}{side} {node}{side} vss {co:.6e}\n" for side in "pn"]

@@ -17,6 +17,8 @@ shape at the mid code; its one-tone phase there is the golden phase.
 
 from __future__ import annotations
 
+import json
+
 import numpy as np
 
 from .. import specification
@@ -51,21 +53,18 @@ def shape(f: np.ndarray, h: np.ndarray) -> float:
     return float(ph[-1] - F_TEST / F_REF * ph[i])
 
 
-def golden_path():
-    return ngspice.BUILD / "sim" / "tt" / GOLDEN
+def golden_path(build=None):
+    """Where the golden phase lives, under `build` (default: the benches' build folder)."""
+    return (build or ngspice.BUILD) / "sim" / "tt" / GOLDEN
 
 
 def write_golden(value: float, c_scale: float) -> None:
-    import json
-
     golden_path().write_text(json.dumps({"phase_rad": value, "f_hz": F_TEST, "c_scale": c_scale,
                                          "ideal_phase_rad": ideal_phase()}, indent=1))
 
 
 def golden() -> float:
     """The production test's target phase (rad): the centred typical part's at the mid code."""
-    import json
-
     p = golden_path()
     if not p.exists():
         raise ngspice.SimError(f"no golden phase {p}: run `obtau sim` (make sim-tt) first")

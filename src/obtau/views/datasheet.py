@@ -174,7 +174,7 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
     from ..signoff import trim
 
     codes = sorted({("/".join(r["key"].split("/")[:3]), r["code"]) for r in parts.get("matrix", [])})
-    gp = build / "sim" / "tt" / trim.GOLDEN
+    gp = trim.golden_path(build)
     golden = []
     if gp.exists():
         g = json.loads(gp.read_text())
