@@ -132,6 +132,8 @@ def cmd_signoff(args: argparse.Namespace) -> int:
     cs, n, tag = None, args.runs or None, "signoff"
     if args.ci:
         cs, n, tag = corners.ci_corners(), args.runs or corners.ci_runs(), "ci"
+    elif args.stress:
+        cs, n, tag = corners.stress_corners(), args.runs or corners.stress_runs(), "stress"
     res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag)
     for part, r in res.items():
         print(f"\n{part}:")
@@ -249,6 +251,7 @@ def build_parser() -> argparse.ArgumentParser:
     so.add_argument("--form", choices=("short", "full"), default="full")
     so.add_argument("--runs", type=_integer, default=0, help="Monte Carlo seeds (default: the specification's)")
     so.add_argument("--ci", action="store_true", help="the CI subset: the specification's CI corners and seeds")
+    so.add_argument("--stress", action="store_true", help="the candidate-selection stress set (specification [stress])")
     so.set_defaults(func=cmd_signoff)
     ba = sub.add_parser("backannotate", help="routing capacitance of the integrating nodes from the layout, "
                         "iterated to a fixed point (writes src/obtau/cells/route_caps.toml)")

@@ -84,3 +84,12 @@ def ci_corners() -> list[Corner]:
 
 def ci_runs() -> int:
     return int(specification.load()["ci"]["mc_runs"])
+
+
+def stress_corners() -> list[Corner]:
+    """The candidate-selection stress set (issue 11): the specification's [stress] corners, typical first."""
+    return [typical()] + [parse(n) for n in specification.load()["stress"]["corners"]]
+
+
+def stress_runs() -> int:
+    return int(specification.load()["stress"]["mc_runs"])

@@ -213,10 +213,18 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
 
 
 def table(results: list[dict]) -> str:
-    """One line per condition: the figures of each row (cicsim-style summary)."""
-    keys = [k for _, k in ROWS if any(k in r for r in results)]
-    head = ["condition"] + keys
-    lines = [head] + [[r["label"]] + ["FAILED" if r.get(k, 0) is None else f"{r[k]:.4g}" if k in r else "-"
-                                      for k in keys] for r in results]
+    """One line per condition: the figures of each row (cicsim-style summary); * marks a failing figure."""
+    spec = specification.rows()
+    rows = [(row, k) for row, k in ROWS if any(k in r for r in results)]
+    head = ["condition"] + [k for _, k in rows]
+
+    def cell(r: dict, row: str, k: str) -> str:
+        if k not in r:
+            return "-"
+        if r[k] is None:
+            return "FAILED"
+        return f"{r[k]:.4g}" + ("" if spec[row].passes(r[k]) else "*")
+
+    lines = [head] + [[r["label"]] + [cell(r, row, k) for row, k in rows] for r in results]
     w = [max(len(l[i]) for l in lines) for i in range(len(head))]
     return "\n".join("  ".join(c.ljust(w[i]) for i, c in enumerate(l)) for l in lines)
