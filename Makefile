@@ -83,13 +83,14 @@ views: sim-tt
 datasheet: venv
 	$(OBTAU) datasheet
 
-# Every measured figure against the specification
+# Every row of the specification against its measured figures; fails unless every row is measured
+# and passes (a damaged specification or results file: one line, exit 2)
 check: venv
 	$(OBTAU) check --json build/check.json
 
-# The same table without stopping make: the main job ends with it, pass or fail
+# The partial table without stopping make: what has been measured, and which rows have not been
 report: venv
-	@$(OBTAU) check --json build/check.json || echo "make: the specification check FAILED at the rows above (make check exits non-zero)"
+	@$(OBTAU) check --partial --json build/check.json || echo "make: the specification check FAILED at the rows above (make check exits non-zero)"
 
 test: venv
 	$(PY) -m pytest -q -ra

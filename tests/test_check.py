@@ -26,7 +26,7 @@ def _outside(row, frac=0.1):
 def test_all_inside_passes(tmp_path, spec):
     figs = [{"row": r.id, "value": _inside(r), "condition": "tt", "typical": True} for r in spec["rows"].values()]
     _write(tmp_path, figs)
-    assert check.main(["--results", str(tmp_path), "--require-all", "--json", str(tmp_path / "v.json")]) == 0
+    assert check.main(["--results", str(tmp_path), "--json", str(tmp_path / "v.json")]) == 0
     v = json.loads((tmp_path / "v.json").read_text())
     assert {x["result"] for x in v} == {"pass"}
 
@@ -56,7 +56,19 @@ def test_unknown_row_fails(tmp_path):
     assert check.main(["--results", str(tmp_path)]) == 1
 
 
-def test_missing_rows_fail_when_required(tmp_path):
-    _write(tmp_path, [])
-    assert check.main(["--results", str(tmp_path)]) == 0
-    assert check.main(["--results", str(tmp_path), "--require-all"]) == 1
+def test_nothing_measured_fails_closed(tmp_path, capsys):
+    """A block that was never simulated does not pass: every unmeasured row fails the gate; the
+    partial table (make report) names the unmeasured rows plainly."""
+    assert check.main(["--results", str(tmp_path / "none")]) == 1
+    out = capsys.readouterr().out
+    assert "NOT MEASURED (12 of 12 rows" in out and "FAILED" in out
+    assert check.main(["--results", str(tmp_path / "none"), "--partial"]) == 0
+    assert "NOT MEASURED" in capsys.readouterr().out
+
+
+def test_one_unmeasured_row_fails(tmp_path, spec, capsys):
+    figs = [{"row": r.id, "value": _inside(r), "condition": "tt", "typical": True} for r in spec["rows"].values()
+            if r.id != "noise"]
+    _write(tmp_path, figs)
+    assert check.main(["--results", str(tmp_path)]) == 1
+    assert "NOT MEASURED (1 of 12 rows have no figure): noise" in capsys.readouterr().out

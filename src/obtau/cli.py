@@ -283,7 +283,13 @@ def main(argv: list[str] | None = None) -> int:
 
         return check.main(argv[1:])
     args = build_parser().parse_args(argv)
-    return args.func(args)
+    from .specification import SpecError
+
+    try:
+        return args.func(args)
+    except SpecError as exc:  # a damaged specification file: one line, never a traceback
+        sys.stderr.write(f"obtau: error: {exc}\n")
+        return EXIT_BAD_INPUT
 
 
 if __name__ == "__main__":

@@ -51,19 +51,55 @@ class Row:
         return self.tol - abs(value - self.limit)
 
 
+NUMBERS = ("brief", "limit", "tol")
+TEXTS = ("id", "parameter", "unit", "kind", "reason", "bench", "conditions")
+
+
+def _row(r: object, k: int, where: str) -> Row:
+    """One [[row]] table as a Row, or a SpecError that names the row and what is wrong."""
+    if not isinstance(r, dict):
+        raise SpecError(f"{where}: row {k + 1} is not a table")
+    name = f"row {k + 1} ({r['id']!r})" if isinstance(r.get("id"), str) else f"row {k + 1}"
+    required = [f.name for f in Row.__dataclass_fields__.values() if f.name != "tol"]
+    missing = [f for f in required if f not in r]
+    if missing:
+        raise SpecError(f"{where}: {name}: missing key {', '.join(missing)}")
+    extra = sorted(set(r) - set(Row.__dataclass_fields__))
+    if extra:
+        raise SpecError(f"{where}: {name}: unknown key {', '.join(extra)}")
+    for f in NUMBERS:
+        if f in r and (isinstance(r[f], bool) or not isinstance(r[f], (int, float))):
+            raise SpecError(f"{where}: {name}: {f} must be a number, not {r[f]!r}")
+    for f in TEXTS:
+        if not isinstance(r[f], str):
+            raise SpecError(f"{where}: {name}: {f} must be text, not {r[f]!r}")
+    row = Row(**{**r, **{f: float(r[f]) for f in NUMBERS if f in r}})
+    if row.kind not in KINDS:
+        raise SpecError(f"{where}: {name}: kind {row.kind!r} not in {KINDS}")
+    if row.revised and not row.reason.strip():
+        raise SpecError(f"{where}: {name}: limit {row.limit:g} differs from the brief's {row.brief:g} without a reason")
+    return row
+
+
 @lru_cache(maxsize=None)
 def load(path: str | None = None) -> dict:
+    """The specification; any fault in the file is a SpecError naming the file, the row or line and
+    what is wrong."""
     p = Path(path) if path else SPEC_PATH
-    with open(p, "rb") as fh:
-        data = tomllib.load(fh)
-    rows = []
-    for r in data.get("row", []):
-        row = Row(**r)
-        if row.kind not in KINDS:
-            raise SpecError(f"row {row.id}: kind {row.kind!r} not in {KINDS}")
-        if row.revised and not row.reason.strip():
-            raise SpecError(f"row {row.id}: limit {row.limit} differs from the brief's {row.brief} without a reason")
-        rows.append(row)
+    try:
+        with open(p, "rb") as fh:
+            data = tomllib.load(fh)
+    except OSError as exc:
+        raise SpecError(f"{p}: cannot read: {exc.strerror or exc}") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise SpecError(f"{p}: not valid TOML: {exc}") from None
+    if not isinstance(data.get("row"), list) or not data["row"]:
+        raise SpecError(f"{p}: no [[row]] tables")
+    rows = [_row(r, k, str(p)) for k, r in enumerate(data["row"])]
+    ids = [r.id for r in rows]
+    dup = sorted({i for i in ids if ids.count(i) > 1})
+    if dup:
+        raise SpecError(f"{p}: row id {', '.join(dup)} given twice")
     data["rows"] = {r.id: r for r in rows}
     return data
 
