@@ -14,6 +14,9 @@ ALLOWED = {
     # bias resistor pair, reason in docs/hand_analysis.md section 11
     "sky130_fd_pr__res_xhigh_po",
     "sky130_fd_pr__res_generic_nd",
+    # standard-Vt enable and trim logic (off-state leakage), reason in docs/hand_analysis.md section 10
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
 }
 
 

@@ -7,7 +7,7 @@ sizes.  Limits, corners and seeds live in specification/obtau.toml.
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 
 from . import specification
@@ -29,7 +29,13 @@ class FilterDesign:
     # the degeneration devices are drawn deg_scale x wider; the bias's vdeg loop holds their gate where
     # they show the reference R_deg (w_deg at gate = VDD nominal) x R / R_nom, well below VDD
     deg_scale: float = 3.0
-    vcm: float = 0.72  # V, common mode of every node (the CMFB reference)
+    vcm: float = 0.72  # V, common mode of every node (the CMFB reference; with the Gm loop a DC starting point)
+    # the transconductor scheme (hand analysis section 15 compares them on the stress set)
+    bias: str = "constgm"  # "constgm": constant-gm core and degeneration loop; "gmloop": replica Gm-setting loop
+    gm_r: float = 2.67  # with the Gm loop: the unit pair's Gm x the bias resistor at the mid trim code
+    damping: str = "pair"  # gq and gL: "pair", "resistor" (differential composite resistors) or "q" (gq only)
+    cmff: str = "g12"  # pairs with a common-mode feedforward: "g12", "internal" or "all" (cells.biquad.cells)
+    cell_extra: dict = field(default_factory=dict)  # further GmCellParams of a candidate
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
@@ -56,6 +62,31 @@ class FilterDesign:
         """Output current noise of a pair and its load, in units of 8 k T Gm: (gamma + N)/(1 + N)
         from the device and its degeneration, plus gamma gm_load/Gm = gamma (gm/Id)_p / (2 Gm/Itot)."""
         return (self.gamma + n) / (1 + n) + self.gamma * self.gm_id_load / (2.0 * gm_per_itot)
+
+
+# The candidate schemes measured on the stress set (specification [stress]); "today" is the design.
+CANDIDATES = {
+    "today": FilterDesign(),
+    # today's degenerated pair (its degeneration gate at the enable level) on the replica Gm-setting loop
+    "gmloop": FilterDesign(bias="gmloop", deg_scale=1.0, gm_r=2.67, cell_extra={"cmff_scale": 0.5, "j_ff": 0.6e-6, "l_ff": 2.0}),
+    # a moderate-inversion L = 1 um pair without degeneration on the Gm loop, gq a damping resistor
+    "mi": FilterDesign(bias="gmloop", l_pair=1.0, w_pair=1.45, deg_scale=0.0, gm_r=1.31, vcm=0.67, damping="q",
+                       cell_extra={"cmff_scale": 0.5, "j_ff": 0.6e-6, "l_ff": 2.0}),
+}
+
+
+def current() -> FilterDesign:
+    """The design the flow builds: today's, or the candidate named by OBTAU_CANDIDATE (a study run,
+    with its own OBTAU_BUILD)."""
+    import os
+
+    return candidate(os.environ.get("OBTAU_CANDIDATE", "today"))
+
+
+def candidate(name: str) -> FilterDesign:
+    if name not in CANDIDATES:
+        raise KeyError(f"no candidate {name!r}; there are {', '.join(CANDIDATES)}")
+    return CANDIDATES[name]
 
 
 @lru_cache(maxsize=None)

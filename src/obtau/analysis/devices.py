@@ -17,6 +17,8 @@ from ..specification import load
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
 NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
+NSVT = "sky130_fd_pr__nfet_01v8"
+PSVT = "sky130_fd_pr__pfet_01v8"
 W_CHAR = 10.0  # um
 
 
@@ -78,14 +80,24 @@ def operating_points(candidates=CANDIDATES, vds: float | None = None) -> list[Po
     return out
 
 
-def leakage_per_um(corner: str = "ff") -> dict[str, float]:
-    """Drain current at Vgs = 0, |Vds| = vdd_max, temp_max, per um (A/um)."""
+def leakage_per_um(corner: str = "ff", models: tuple = (NMOS, PMOS, NATIVE), l: float = 0.5) -> dict[str, float]:
+    """Drain current at Vgs = 0, |Vds| = vdd_max, temp_max, per um (A/um), at length l."""
     c = load()["conditions"]
     out = {}
-    for model in (NMOS, PMOS, NATIVE):
-        tag = f"leak_{model.split('__')[1]}_{corner}"
-        d = _run(model, 0.5, corner, c["temp_max"], c["vdd_max"], tag, 0.0)
+    for model in models:
+        tag = f"leak_{model.split('__')[1]}_{corner}" + ("" if l == 0.5 else f"_l{l:g}")
+        d = _run(model, l, corner, c["temp_max"], c["vdd_max"], tag, 0.0)
         out[model] = float(d[0, 1] / W_CHAR)
+    return out
+
+
+def logic_leakage() -> list[tuple[str, float, str, float]]:
+    """Off-state leakage of the enable/trim logic's devices at the hot corners that leak most (ff, and fs:
+    fast PMOS), as drawn: (device, L, corner, A/um)."""
+    out = []
+    for corner in ("ff", "fs"):
+        for model, l in ((NMOS, 0.15), (NSVT, 0.35), (PMOS, 0.35), (PSVT, 0.35)):
+            out.append((model, l, corner, leakage_per_um(corner, (model,), l)[model]))
     return out
 
 
@@ -97,8 +109,12 @@ def pseudo_pair(l: float, w: float, w_deg: float, l_deg: float, vcm: float, vp: 
     c = load()["conditions"]
     tag = f"pseudo_l{l:g}_w{w:g}_wd{w_deg:g}_ld{l_deg:g}_cm{vcm:g}"
     folder = ngspice.BUILD / "devices" / tag
+    if w_deg > 0:
+        deg = "\n".join(f"xd{k} s{k} vg 0 0 {NMOS} w={w_deg} l={l_deg}" for k in (1, 2))
+    else:  # no degeneration: the sources at ground
+        deg = "\n".join(f"vs{k} s{k} 0 0" for k in (1, 2))
     deck = ngspice.render("pair.spice", form=tag, lib=str(ngspice.pdk_lib()), temp=c["temp_nom"], vdd=c["vdd_nom"],
-                          vd=0.9, vcm=vcm, model=NMOS, w=w, l=l, wdeg=w_deg, ldeg=l_deg)
+                          vd=0.9, vcm=vcm, model=NMOS, w=w, l=l, degeneration=deg)
     ngspice.run(ngspice.Run(tag, folder, deck))
     d = ngspice.read_table(folder / "pair.dat")
     x, y, idev, vs = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
@@ -108,7 +124,7 @@ def pseudo_pair(l: float, w: float, w_deg: float, l_deg: float, vcm: float, vp: 
     gm_pair = abs(np.gradient(y, x)[mid])  # d(i1 - i2)/d(vd) = Gm (half-circuit)
     hd3 = float(20 * np.log10(abs(spec[3]) / abs(spec[1])))
     # degeneration: R_deg = Vs/I, device gm from the device table at the same current density
-    r_deg = vs[mid] / idev[mid]
+    r_deg = vs[mid] / idev[mid] if w_deg > 0 else 0.0
     operating_points(((NMOS, 10.0, (l,)),))  # runs the device sweep whose table is read next
     folder_op = ngspice.BUILD / "devices" / f"op_{NMOS.split('__')[1]}_l{l:g}"
     t = ngspice.read_table(folder_op / "dc.dat")

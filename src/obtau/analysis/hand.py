@@ -70,9 +70,24 @@ def noise(d: FilterDesign, pr: dict | None = None, temp_k: float = 300.0) -> dic
 
 
 def pair(d: FilterDesign) -> dict:
-    """The pseudo-differential pair of the design point, simulated (ngspice, drains held)."""
+    """The reference pair of the design point.  With the constant-gm bias: the pseudo-differential pair
+    simulated at vcm (drains held).  With the Gm-setting loop: the unit pair as the bias runs it (the
+    loop sets its vcm; ngspice at typical, the mid code), its distortion simulated at that vcm."""
     s = specification.load()["signal"]
-    return devices.pseudo_pair(d.l_pair, d.w_pair, d.w_deg, d.l_deg, d.vcm, s["amplitude_vppd"] / 2.0)
+    if d.bias != "gmloop":
+        return devices.pseudo_pair(d.l_pair, d.w_pair, d.w_deg, d.l_deg, d.vcm, s["amplitude_vppd"] / 2.0)
+    from ..benches import ngspice
+    from ..cells import calibrate, top
+
+    i_guess = 6.5e-6
+    for k in range(2):  # the bias's loads and cascodes are sized for the unit current: once more with it
+        u = calibrate.unit_pair(top.bias_params(d, i_guess), ngspice.BUILD / "devices" / f"unit{k}", d.vcm)
+        i_guess = u["i_dev"]
+    pr = devices.pseudo_pair(d.l_pair, d.w_pair, d.w_deg * d.deg_scale, d.l_deg, round(u["vcm"], 4),
+                             s["amplitude_vppd"] / 2.0)
+    # Gm and current as the loop sets them (the fixed-vcm pair bench agrees to its drain-level difference)
+    return {**pr, "gm": u["gm"], "i_dev": u["i_dev"], "gm_per_itot": u["gm"] / (2 * u["i_dev"]), "vcm": u["vcm"],
+            "i_bias": u["i_bias"], "vds": u["vds"]}
 
 
 def current(d: FilterDesign, pr: dict | None = None) -> dict:
@@ -525,6 +540,17 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         "",
         f"About {lk['w_footer_um']:.0f} um of switch width gives {lk['off_a']*1e9:.1f} nA off current (limit",
         f"{rows['off_current'].limit:g} nA). The PMOS LVT devices leak far more, which is why no off path may rely on them.",
+        "",
+        "The enable and trim inverters and the start-up's enable device are static CMOS whose one off device",
+        "carries the whole leakage of the gate. Drawn in lvt (nfet L = 0.15, pfet L = 0.35 um) they gave",
+        "309 nA of off current at fs/nom/low/1.26 V/85 C (milestone-3 sign-off): a fast-PMOS corner, which the",
+        "ff table above does not show. They are therefore standard-Vt nfet_01v8 and pfet_01v8 (L = 0.35 um),",
+        "two kit devices outside the four named ones; this is their reason. Per um, Vgs = 0, |Vds| = 1.26 V, 85 C:",
+        "",
+    ]
+    L += _tbl(["device", "L (um)", "corner", "A/um"],
+              [[m.replace("sky130_fd_pr__", ""), f"{l:g}", c, f"{v:.2e}"] for m, l, c, v in devices.logic_leakage()])
+    L += [
         "",
         f"Enable: bias core start-up and the bias lines charging (2 pF through 0.7 V at 10 uA) {en['bias_s']*1e9:.0f} ns;",
         f"CMFB settling {en['cmfb_s']*1e9:.0f} ns; the filter's slowest pole has tau = {en['tau_s']*1e9:.1f} ns, so a disturbance",

@@ -94,11 +94,11 @@ def run_typical(form: str = "short", progress=print) -> dict:
     The corner matrix and the Monte Carlo run on the netlist this writes (obtau.signoff.run)."""
     from ..analysis.hand import pair
     from ..cells import top
-    from ..design import FilterDesign
+    from ..design import current
 
     spec = specification.load()
     c = spec["conditions"]
-    d, tp = FilterDesign(), top.TopParams(c_route=top.route_caps())
+    d, tp = current(), top.TopParams(c_route=top.route_caps())
     pr = pair(d)
     cell, bias = top.parts(d, tp, pr)
     folder = ngspice.BUILD / "sim" / "tt"

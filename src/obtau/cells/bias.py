@@ -38,7 +38,8 @@
 
 import hdl21 as h
 
-from .devices import RND, RXHIGH, ResParams, nlvt, nnat, plvt
+from .devices import RND, RXHIGH, ResParams, nlvt, nnat, nsvt, plvt, psvt
+from .gmcell import w_deg_drawn
 
 
 @h.paramclass
@@ -107,11 +108,6 @@ def _resistor(m: h.Module, p: BiasParams, top: h.Signal, bottom: h.Signal, tag: 
         node = nxt
 
 
-def w_deg_drawn(w_deg: float, deg_scale: float, ratio: float) -> float:
-    """um, drawn width of a degeneration device for `ratio` reference pairs (shared with the cells)."""
-    return round(w_deg * deg_scale * ratio, 3)
-
-
 def _mirror(p: BiasParams, ratio: float):
     """pfet_01v8_lvt mirror branch carrying ratio x i_ref (gate vpg)."""
     return plvt(round(p.w_pmir * ratio, 3), p.l_pmir)
@@ -126,8 +122,8 @@ def Bias(p: BiasParams) -> h.Module:
         m.add(h.Inout(name=f"trim{i}"))
     vdd, vss, en = m.vdd, m.vss, m.en
     enb = m.add(h.Signal(name="enb"))
-    m.add(plvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
-    m.add(nlvt(0.5, 0.15)(d=enb, g=en, s=vss, b=vss), name="minvn")
+    m.add(psvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
+    m.add(nsvt(0.5, 0.35)(d=enb, g=en, s=vss, b=vss), name="minvn")
     # constant-gm core: mp1 (diode) over mn2 + R, mp2 over mn1 (diode)
     vpg, vn1, s2, sw1, sw2 = (m.add(h.Signal(name=n)) for n in ("vpg", "vn1", "s2", "sw1", "sw2"))
     m.add(_mirror(p, 1.0)(d=vpg, g=vpg, s=vdd, b=vdd), name="mp1")
@@ -140,10 +136,10 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(plvt(1.0, 0.35)(d=vpg, g=en, s=vdd, b=vdd), name="mpoff")
     # start-up: su high while vn1 is low and en is high
     su, sup = m.add(h.Signal(name="su")), m.add(h.Signal(name="sup"))
-    m.add(plvt(0.42, 0.35)(d=sup, g=enb, s=vdd, b=vdd), name="msuen")
+    m.add(psvt(0.42, 0.35)(d=sup, g=enb, s=vdd, b=vdd), name="msuen")
     m.add(plvt(0.42, 8.0)(d=su, g=vss, s=sup, b=vdd), name="msuw")
     m.add(nlvt(1.0, 0.5)(d=su, g=vn1, s=vss, b=vss), name="msun")
-    m.add(nlvt(0.5, 0.15)(d=su, g=enb, s=vss, b=vss), name="msuoff")
+    m.add(nsvt(0.5, 0.35)(d=su, g=enb, s=vss, b=vss), name="msuoff")
     m.add(nlvt(0.5, 0.5)(d=vpg, g=su, s=vss, b=vss), name="msu")
     # replica stacks: vcm (gate tied to the cascode drain) and vbp (into the static-load diode)
     r = p.rep_ratio * p.i_ref / p.i_pair_ref  # replica size in reference pair devices

@@ -4,12 +4,17 @@
     cell B: g21 (V1)                       ->  V2, C2 per side to ground
     cell C: gx (Vin), gy (-V1), gL (-Vo)   ->  Vo (the section output)
 
+gq and gL feed a node back to itself: with damping = "resistor" they are differential
+resistors across V1 and Vo (the bias resistor's composite, which the pairs' Gm tracks),
+not pairs.
+
 A sign is a crossing of the differential pair.  Element values come from
 obtau.synthesis.gmc.section_values through obtau.design.
 """
 
 import dataclasses
 import math
+from dataclasses import dataclass
 
 import hdl21 as h
 
@@ -31,6 +36,11 @@ class SectionParams:
     cell = h.Param(dtype=GmCellParams, desc="transconductor template (gms replaced per cell)")
     c_unit_max = h.Param(dtype=float, desc="F, largest unit capacitor", default=250e-15)
     b_sink = h.Param(dtype=float, desc="cell B's fixed sink, share of its side current", default=0.25)
+    damping = h.Param(dtype=str, desc="'pair': gq and gL are pairs fed back from their own output; 'resistor': "
+                      "differential resistors across v1 and vo (no common-mode current, no pair noise); 'q': "
+                      "gq a resistor, gL a pair (whose nonlinearity matches the summer's gx and gy)",
+                      default="pair")
+    cmff = h.Param(dtype=str, desc="which pairs get a common-mode feedforward (biquad.cells)", default="g12")
 
 
 def mim(c: float, c_unit_max: float):
@@ -41,9 +51,44 @@ def mim(c: float, c_unit_max: float):
     return MIM(MimParams(w=round(side, 3), l=round(side, 3), m=m))
 
 
-def _cell(p: SectionParams, gms: tuple, cmff: tuple = (), sink: float = 0.0, static: float | None = None) -> h.Module:
-    extra = {} if static is None else {"static_share": static}
-    return GmCell(dataclasses.replace(p.cell, gms=gms, cmff=cmff, sink_share=sink, **extra))
+@dataclass(frozen=True)
+class CellRole:
+    """One transconductor cell of a section: the node it drives and its input pairs."""
+
+    name: str
+    out: str  # the node it drives
+    pairs: tuple  # (Gm name, input node, sign) of each input pair, in the cell's input order
+    cmff: tuple = ()  # indices of the inputs with a common-mode feedforward
+    sink: str | float = 0.0  # a fixed sink share (or the SectionParams field holding it)
+    static: float | None = None  # static load share (None: the cell's default)
+    damp: str | None = None  # the Gm name realised as a damping resistor across the output
+
+
+def cells(damping: str, cmff: str = "g12") -> tuple[CellRole, ...]:
+    """The three cells of a section.  `cmff`: which pairs get a common-mode feedforward: "g12" (the
+    input that closes the A-B common-mode loop), "internal" (every pair fed by V1 or V2, which swing
+    twice the input) or "all"; a cell whose every pair has one gets a fixed sink, so that its
+    CMFB-steered loads keep a current to steer."""
+    q_res, l_res = damping in ("resistor", "q"), damping == "resistor"
+    a = [("gi", "in", 1)] + ([] if q_res else [("gq", "v1", -1)]) + [("g12", "v2", -1)]
+    c = [("gx", "in", 1), ("gy", "v1", -1)] + ([] if l_res else [("gl", "vo", -1)])
+    b = [("g21", "v1", 1)]
+
+    def ff(pairs):
+        if cmff == "all":
+            return tuple(range(len(pairs)))
+        if cmff == "internal":
+            return tuple(k for k, (_, node, _) in enumerate(pairs) if node in ("v1", "v2"))
+        return tuple(k for k, (n, _, _) in enumerate(pairs) if n == "g12")
+
+    def role(name, out, pairs, damp, b_cell=False):
+        full = len(ff(pairs)) == len(pairs)
+        sink = "b_sink" if (b_cell or full) else 0.0
+        return CellRole(name, out, tuple(pairs), ff(pairs), sink, 0.0 if (b_cell or full) else None, damp)
+
+    return (role("A", "v1", a, "gq" if q_res else None),
+            role("B", "v2", b, None, b_cell=True),
+            role("C", "vo", c, "gl" if l_res else None))
 
 
 @h.generator
@@ -53,15 +98,19 @@ def Section(p: SectionParams) -> h.Module:
         m.add(h.Inout(name=name))
     v1p, v1n, v2p, v2n = (m.add(h.Signal(name=n)) for n in ("v1p", "v1n", "v2p", "v2n"))
     common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vbp=m.vbp, vbs=m.vbs, vcas=m.vcas, vcm=m.vcm, vdeg=m.vdeg)
-    # g12 (input 2) closes the A-B common-mode loop: it gets the common-mode feedforward
-    m.add(_cell(p, (p.gi, p.gq, p.g12), cmff=(2,))(
-        outp=v1p, outn=v1n, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=v2n, in2n=v2p, **common), name="xa")
-    # cell B: all loads steered plus a fixed sink, so that V2 stays defined when V1's common mode
-    # turns B's pair off (the A-B latch seen at cold corners)
-    m.add(_cell(p, (p.g21,), sink=p.b_sink, static=0.0)(outp=v2p, outn=v2n, in0p=v1p, in0n=v1n, **common), name="xb")
-    m.add(_cell(p, (p.gx, p.gy, p.gl))(
-        outp=m.outp, outn=m.outn, in0p=m.inp, in0n=m.inn, in1p=v1n, in1n=v1p, in2p=m.outn, in2n=m.outp, **common),
-        name="xc")
+    nodes = {"in": (m.inp, m.inn), "v1": (v1p, v1n), "v2": (v2p, v2n), "vo": (m.outp, m.outn)}
+    for role in cells(p.damping, p.cmff):
+        gms = tuple(getattr(p, n) for n, _, _ in role.pairs)
+        extra = {} if role.static is None else {"static_share": role.static}
+        sink = getattr(p, role.sink) if isinstance(role.sink, str) else role.sink
+        damp = getattr(p, role.damp) if role.damp else 0.0
+        cell = GmCell(dataclasses.replace(p.cell, gms=gms, cmff=role.cmff, sink_share=sink, g_damp=damp, **extra))
+        conns = {}
+        for k, (_, node, sign) in enumerate(role.pairs):
+            pos, neg = nodes[node] if sign > 0 else nodes[node][::-1]  # a sign is a crossing of the pair
+            conns[f"in{k}p"], conns[f"in{k}n"] = pos, neg
+        out = nodes[role.out]
+        m.add(cell(outp=out[0], outn=out[1], **conns, **common), name=f"x{role.name.lower()}")
     for tag, c, (np_, nn) in (("c1", p.c1, (v1p, v1n)), ("c2", p.c2, (v2p, v2n))):
         m.add(mim(c, p.c_unit_max)(c0=np_, c1=m.vss), name=f"{tag}p")
         m.add(mim(c, p.c_unit_max)(c0=nn, c1=m.vss), name=f"{tag}n")

@@ -15,7 +15,7 @@ import numpy as np
 from ..benches import ngspice
 from ..specification import load
 from . import devices
-from .bias import Bias
+from .loopbias import LoopBias
 from .gmcell import GmCell, GmCellParams
 
 F_MEAS = 1e6  # Hz: far above every cell's output pole with cbig, far below its parasitic poles
@@ -33,7 +33,9 @@ def _wrapper(cell: GmCellParams, bias) -> h.Module:
     lines = {n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn", "vdeg")}
     # the bias at its mid trim code (the cells are characterised at the nominal resistor)
     trims = {f"trim{i}": (m.trimhi if bias.trim_mid >> i & 1 else m.trimlo) for i in range(bias.trim_bits)}
-    m.add(Bias(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **trims), name="xb")
+    from .top import bias_generator
+
+    m.add(bias_generator(bias)(vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **trims), name="xb")
     conns = {f"in{k}{s}": m.get(f"in{k}{s}") for k in range(len(cell.gms)) for s in "pn"}
     m.add(GmCell(cell)(outp=m.outp, outn=m.outn, vdd=m.vdd, vss=vss, en=m.en, vcm=m.vcmo, **lines, **conns),
           name="xc")
@@ -94,3 +96,58 @@ def read(folder: Path, n: int) -> dict:
     out["g_out"] = float(2 * y.real)
     out["c_out"] = float(2 * y.imag / w)
     return out
+
+
+def _unit_wrapper(bias) -> h.Module:
+    m = h.Module(name="unitwrap")
+    names = ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg") + tuple(
+        f"trim{i}" for i in range(bias.trim_bits))
+    for n in names:
+        m.add(h.Inout(name=n))
+    m.add(LoopBias(bias)(**{n: m.get(n) for n in names}), name="xb")
+    return m
+
+
+def _unit_device(bias) -> str:
+    """The test unit: two halves (the cells' drawing) and, when the cells have one, its degeneration."""
+    from .gmcell import pair_half
+
+    nmos = "sky130_fd_pr__nfet_01v8_lvt"
+    if bias.w_deg > 0:
+        return (f"xu tc g su vss {nmos} w={pair_half(bias.w_pair)} l={bias.l_pair} m=2\n"
+                f"xud su vdeg vss vss {nmos} w={bias.w_deg} l={bias.l_deg}")
+    return f"xu tc g vss vss {nmos} w={pair_half(bias.w_pair)} l={bias.l_pair} m=2"
+
+
+def unit_pair(bias, folder: Path, vcm_guess: float, corner: str = "tt", temp: float | None = None,
+              vdd: float | None = None, code: int | None = None) -> dict:
+    """The cells' unit device as the bias runs it: the loop's vcm, the device current, its Gm and the
+    bias's own supply current (the unit as the cells draw it: two halves of w_pair/2 under a cascode
+    at the cells' density, drain at the output common mode)."""
+    from . import top
+
+    c = load()["conditions"]
+    temp = c["temp_nom"] if temp is None else temp
+    vdd = c["vdd_nom"] if vdd is None else vdd
+    code = bias.trim_mid if code is None else code
+    folder.mkdir(parents=True, exist_ok=True)
+    buf = io.StringIO()
+    h.netlist(_unit_wrapper(bias), buf, fmt="spice")
+    (folder / "unit.spice").write_text(devices.with_junctions(buf.getvalue()))
+    deck = ngspice.render("unit.spice", form="unit", models=f".lib {ngspice.pdk_lib()} {corner}", dut="unit.spice",
+                          vdd=vdd, trim_sources=top.trim_sources(code, vdd), trim_pins=top.trim_pins(),
+                          vout=0.65, wcas=round(bias.i_pair_ref / bias.j_cas, 2), unit=_unit_device(bias),
+                          nodeset=".nodeset " + " ".join([f"v(vcm)={vcm_guess}"] + top.loop_nodes("xb.xxb.xxloop", vcm_guess)), temp=temp)
+    ngspice.run(ngspice.Run(f"unit/{folder.name}", folder, deck))
+    text = (folder / "ngspice.log").read_text()
+
+    def val(name: str) -> float:
+        import re
+
+        mm = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, flags=re.M)
+        if not mm:
+            raise ngspice.SimError(f"{name} not printed in {folder}")
+        return float(mm[-1])
+
+    return {"vcm": val("v(vcm)"), "i_dev": val("-i(vdt)"), "gm": val("gmu"), "vds": val("v(tc)"),
+            "i_bias": val("-i(vdd)")}

@@ -42,6 +42,8 @@ def _mos(name: str) -> h.ExternalModule:
 NLVT = _mos("sky130_fd_pr__nfet_01v8_lvt")
 PLVT = _mos("sky130_fd_pr__pfet_01v8_lvt")
 NNAT = _mos("sky130_fd_pr__nfet_03v3_nvt")
+NSVT = _mos("sky130_fd_pr__nfet_01v8")  # standard Vt: the logic and switches that must not leak hot
+PSVT = _mos("sky130_fd_pr__pfet_01v8")
 MIM = h.ExternalModule(name="sky130_fd_pr__cap_mim_m3_1", port_list=[h.Inout(name="c0"), h.Inout(name="c1")],
                        paramtype=MimParams, desc="MIM capacitor, metal3 bottom plate (c1) to capm top plate (c0)")
 RXHIGH = h.ExternalModule(name="sky130_fd_pr__res_xhigh_po", port_list=[h.Inout(name=p) for p in ("r0", "r1", "sub")],
@@ -58,6 +60,14 @@ def nlvt(w: float, l: float, m: int = 1, nf: int = 1):
 
 def plvt(w: float, l: float, m: int = 1, nf: int = 1):
     return PLVT(MosParams(w=w, l=l, nf=nf, m=m))
+
+
+def nsvt(w: float, l: float, m: int = 1, nf: int = 1):
+    return NSVT(MosParams(w=w, l=l, nf=nf, m=m))
+
+
+def psvt(w: float, l: float, m: int = 1, nf: int = 1):
+    return PSVT(MosParams(w=w, l=l, nf=nf, m=m))
 
 
 def nnat(w: float, l: float, m: int = 1, nf: int = 1):

@@ -31,8 +31,13 @@ import math
 
 import hdl21 as h
 
-from .bias import w_deg_drawn
 from .devices import MIM, MimParams, nlvt, nnat, plvt
+from .resistor import composite
+
+
+def w_deg_drawn(w_deg: float, deg_scale: float, ratio: float) -> float:
+    """um, drawn width of a degeneration device for `ratio` unit pairs."""
+    return round(w_deg * deg_scale * ratio, 3)
 
 
 def mim_cc(c: float):
@@ -46,6 +51,10 @@ class GmCellParams:
     gm_ref = h.Param(dtype=float, desc="S, Gm of the reference pair (w_pair, w_deg)")
     i_ref = h.Param(dtype=float, desc="A, device current of the reference pair at vcm")
     cmff = h.Param(dtype=tuple, desc="indices of the inputs that get a common-mode feedforward", default=())
+    cmff_scale = h.Param(dtype=float, desc="the feedforward replica's size / its pair's", default=1.0)
+    j_ff = h.Param(dtype=float, desc="A/um, the feedforward mirror's density (default: the static loads')",
+                   default=0.27e-6)
+    l_ff = h.Param(dtype=float, desc="um, the feedforward mirror's length (default: the static loads')", default=8.0)
     w_pair = h.Param(dtype=float, desc="um, reference input device width", default=2.0)
     l_pair = h.Param(dtype=float, desc="um, input device length", default=0.5)
     w_deg = h.Param(dtype=float, desc="um, reference degeneration width (its size at gate = VDD nominal)",
@@ -72,6 +81,11 @@ class GmCellParams:
     j_cas = h.Param(dtype=float, desc="A/um, cascode current density", default=3.5e-6)
     w_nat_per_a = h.Param(dtype=float, desc="um per A of native tail current", default=0.5e6)
     l_nat = h.Param(dtype=float, desc="um, native tail length", default=0.9)
+    g_damp = h.Param(dtype=float, desc="S per side: a differential resistor across the outputs (0: none), the "
+                     "bias resistor's composite, so that it tracks the pairs' Gm over temperature", default=0.0)
+    r_ref = h.Param(dtype=float, desc="ohm, the reference composite (rx_l, rn_l) at typical", default=19.49e3)
+    rx_l = h.Param(dtype=float, desc="um, xhigh_po length of the reference composite (0.69 um wide)", default=2.5)
+    rn_l = h.Param(dtype=float, desc="um, n-diffusion length of the reference composite (0.5 um wide)", default=50.0)
 
 
 def side_current(p: GmCellParams) -> float:
@@ -92,6 +106,14 @@ def _pload(p: GmCellParams, current: float, fast: bool = False):
     return plvt(round(max(w / nf, 0.42), 2), l, m=nf)
 
 
+def _pmirror(p: GmCellParams, current: float):
+    """pfet_01v8_lvt of the common-mode feedforward mirror for `current` (j_ff, l_ff: faster than the
+    static loads, so that it cancels the common-mode current at the second harmonic too)."""
+    w = current / p.j_ff
+    nf = max(1, math.ceil(w / p.w_load_max))
+    return plvt(round(max(w / nf, 0.42), 2), p.l_ff, m=nf)
+
+
 def pair_half(w: float) -> float:
     """Width of one half of an input device of total width w, on the 5 nm grid."""
     return round(round(w / 2 / 0.005) * 0.005, 3)
@@ -106,14 +128,20 @@ def GmCell(p: GmCellParams) -> h.Module:
     for k, g in enumerate(p.gms):
         r = g / p.gm_ref
         inp, inn = m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n")) 
-        sa, sb = m.add(h.Signal(name=f"s{k}a")), m.add(h.Signal(name=f"s{k}b"))
         # in{k}p pulls current from outn's side: outp rises (positive Gm)
         # each input device as the layout draws it: two parallel halves (common centroid A B B A)
         half = pair_half(p.w_pair * r)
-        m.add(nlvt(half, p.l_pair, m=2)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
-        m.add(nlvt(half, p.l_pair, m=2)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
-        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}a")
-        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}b")
+        if p.deg_scale > 0:
+            sa, sb = m.add(h.Signal(name=f"s{k}a")), m.add(h.Signal(name=f"s{k}b"))
+            m.add(nlvt(half, p.l_pair, m=2)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
+            m.add(nlvt(half, p.l_pair, m=2)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
+            m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sa, g=m.vdeg, s=m.vss, b=m.vss),
+                  name=f"mdeg{k}a")
+            m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sb, g=m.vdeg, s=m.vss, b=m.vss),
+                  name=f"mdeg{k}b")
+        else:  # no degeneration: the cascode (vcas at ground) is the branch's off switch
+            m.add(nlvt(half, p.l_pair, m=2)(d=cn, g=inp, s=m.vss, b=m.vss), name=f"min{k}a")
+            m.add(nlvt(half, p.l_pair, m=2)(d=cp, g=inn, s=m.vss, b=m.vss), name=f"min{k}b")
     i_side = side_current(p)
     w_cas = round(i_side / p.j_cas, 2)
     m.add(nlvt(w_cas, 0.5)(d=m.outp, g=m.vcas, s=cp, b=m.vss), name="mcasp")
@@ -125,14 +153,18 @@ def GmCell(p: GmCellParams) -> h.Module:
         r = p.gms[k] / p.gm_ref
         ff, fa, fb = (m.add(h.Signal(name=f"ff{k}{t}")) for t in ("d", "a", "b"))
         inp, inn = m.get(f"in{k}p"), m.get(f"in{k}n")
-        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=ff, g=inp, s=fa, b=m.vss), name=f"mff{k}a")
-        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=ff, g=inn, s=fb, b=m.vss), name=f"mff{k}b")
-        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=fa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mffdeg{k}a")
-        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=fb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mffdeg{k}b")
-        i_ff = 2 * r * p.i_ref
-        m.add(_pload(p, i_ff)(d=ff, g=ff, s=m.vdd, b=m.vdd), name=f"mffd{k}")
-        m.add(_pload(p, i_ff / 2)(d=m.outp, g=ff, s=m.vdd, b=m.vdd), name=f"mffp{k}")
-        m.add(_pload(p, i_ff / 2)(d=m.outn, g=ff, s=m.vdd, b=m.vdd), name=f"mffn{k}")
+        # the replica is cmff_scale of the pair (its current with it); the mirror gives each output the
+        # pair's common-mode current, 1 / (2 cmff_scale) of the diode's
+        w_ff = max(0.42, round(p.w_pair * r * p.cmff_scale, 3))
+        m.add(nlvt(w_ff, p.l_pair)(d=ff, g=inp, s=fa, b=m.vss), name=f"mff{k}a")
+        m.add(nlvt(w_ff, p.l_pair)(d=ff, g=inn, s=fb, b=m.vss), name=f"mff{k}b")
+        w_sw = max(0.42, round(w_deg_drawn(p.w_deg, max(p.deg_scale, 1.0), r) * p.cmff_scale, 3))
+        m.add(nlvt(w_sw, p.l_deg)(d=fa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mffdeg{k}a")
+        m.add(nlvt(w_sw, p.l_deg)(d=fb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mffdeg{k}b")
+        i_ff = 2 * r * p.i_ref * p.cmff_scale
+        m.add(_pmirror(p, i_ff)(d=ff, g=ff, s=m.vdd, b=m.vdd), name=f"mffd{k}")
+        m.add(_pmirror(p, r * p.i_ref)(d=m.outp, g=ff, s=m.vdd, b=m.vdd), name=f"mffp{k}")
+        m.add(_pmirror(p, r * p.i_ref)(d=m.outn, g=ff, s=m.vdd, b=m.vdd), name=f"mffn{k}")
         m.add(plvt(1.0, 0.35)(d=ff, g=m.en, s=m.vdd, b=m.vdd), name=f"mffoff{k}")
     i_sink = p.sink_share * i_side
     if i_sink > 0:
@@ -169,6 +201,13 @@ def GmCell(p: GmCellParams) -> h.Module:
     cc = mim_cc(p.c_comp)
     m.add(cc(c0=vcf, c1=m.outp), name="ccp")
     m.add(cc(c0=vcf, c1=m.outn), name="ccn")
+    # damping: a resistor across the outputs, drawn as two composite halves to a centre node (symmetric);
+    # per side it is a conductance g_damp for the differential signal and none for the common mode
+    if p.g_damp > 0:
+        scale = 2.0 / p.g_damp / p.r_ref / 2  # each half: R/2 of the composite
+        mid = m.add(h.Signal(name="rdc"))
+        composite(m, m.outp, mid, "dp", 0.69, p.rx_l * scale, 0.5, p.rn_l * scale)
+        composite(m, m.outn, mid, "dn", 0.69, p.rx_l * scale, 0.5, p.rn_l * scale)
     m.add(plvt(1.0, 0.35)(d=vcf, g=m.en, s=m.vdd, b=m.vdd), name="mpdcf")
     m.add(plvt(1.0, 0.35)(d=vcd, g=m.en, s=m.vdd, b=m.vdd), name="mpdcd")
     return m

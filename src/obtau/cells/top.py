@@ -4,10 +4,11 @@ from pathlib import Path
 
 import hdl21 as h
 
-from ..design import FilterDesign, sections
+from ..design import FilterDesign, current, sections
 from . import devices
 from .bias import Bias, BiasParams
-from .biquad import Section, SectionParams
+from .loopbias import LoopBias, LoopBiasParams
+from .biquad import Section, SectionParams, cells
 from .gmcell import GmCellParams
 
 TOP = "obtau"
@@ -79,9 +80,6 @@ class TopParams:
 NAMES = ("gi", "gq", "g12", "g21", "gx", "gy", "gl")
 LATCH_LEVEL = 0.1  # V: a node this far from vcm is not a CMFB offset but a latched common mode
 REQ_RANGE = (0.5, 2.0)  # a calibrated Gm request outside this range of its target means a broken measurement
-# (cell, its pairs, CM feedforward inputs, sink share, static share or None for the default)
-CELLS = (("A", ("gi", "gq", "g12"), (2,), 0.0, None), ("B", ("g21",), (), "b_sink", 0.0),
-         ("C", ("gx", "gy", "gl"), (), 0.0, None))
 
 
 def targets(d: FilterDesign) -> list[dict]:
@@ -102,7 +100,7 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
         r1, r2, _ = tp.c_route[k] if k < len(tp.c_route) else (0.0, 0.0, 0.0)
         out.append(SectionParams(**g, c1=tp.c_scale * t["c1"] - c.get("c_par1", tp.c_par) - r1,
                                  c2=tp.c_scale * t["c2"] - c.get("c_par2", tp.c_par) - r2,
-                                 cell=cell, b_sink=d.b_sink))
+                                 cell=cell, b_sink=d.b_sink, damping=d.damping, cmff=d.cmff))
     return out
 
 
@@ -116,47 +114,66 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
     from .calibrate import prepare, read
 
     tg = targets(d)
+    roles = cells(d.damping, d.cmff)
     cal = [dict(x) for x in start] if start else [dict() for _ in tg]
     for it in range(iterations):
         sps = section_params(d, tp, cell, cal if (it or start) else None)
         jobs = []
         for k, sp in enumerate(sps):
             lv = cm[k] if cm else {}
-            ins = {"A": ("in", "v1", "v2"), "B": ("v1",), "C": ("in", "v1", "vo")}
-            for name, gnames, ff, sink, static in CELLS:
-                gms = tuple(getattr(sp, n) for n in gnames)
-                extra = {} if static is None else {"static_share": static}
-                sink = getattr(sp, sink) if isinstance(sink, str) else sink
-                jobs.append((k, name, gnames, dataclasses.replace(cell, gms=gms, cmff=ff, sink_share=sink, **extra),
-                             tuple(lv.get(x, 0.0) for x in ins[name])))
+            for role in roles:
+                gms = tuple(getattr(sp, n) for n, _, _ in role.pairs)
+                extra = {} if role.static is None else {"static_share": role.static}
+                sink = getattr(sp, role.sink) if isinstance(role.sink, str) else role.sink
+                damp = getattr(sp, role.damp) if role.damp else 0.0
+                jobs.append((k, role, dataclasses.replace(cell, gms=gms, cmff=role.cmff, sink_share=sink,
+                                                          g_damp=damp, **extra),
+                             tuple(lv.get(node, 0.0) for _, node, _ in role.pairs)))
         progress(f"  calibration pass {it + 1}/{iterations}: {len(jobs)} cells")
-        runs = [prepare(j[3], bias, folder / f"it{it}_s{j[0] + 1}{j[1]}", cm=j[4]) for j in jobs]
+        runs = [prepare(j[2], bias, folder / f"it{it}_s{j[0] + 1}{j[1].name}", cm=j[3]) for j in jobs]
         ngspice.run_many([r for r, _ in runs], progress=progress)
         res = [read(r.folder, n) for r, n in runs]
         meas = {}
-        for (k, name, gnames, _, _), r in zip(jobs, res):
-            meas[(k, name)] = r
-            for n, gm_got in zip(gnames, r["gm"]):
+        for (k, role, _, _), r in zip(jobs, res):
+            meas[(k, role.name)] = r
+            for (n, _, _), gm_got in zip(role.pairs, r["gm"]):
                 # the damping the bandpass node needs is gq; its own output conductance provides part of it
                 want = tg[k][n] - (r["g_out"] if n == "gq" else 0.0)
                 # the next request: the last one, scaled by how far the cell fell short
                 req = getattr(sps[k], n) * want / max(gm_got, 1e-12)
-                if not REQ_RANGE[0] <= req / tg[k][n] <= REQ_RANGE[1]:
-                    raise ngspice.SimError(f"section {k + 1} cell {name}: {n} measured {gm_got * 1e6:.1f} uS for a "
-                                           f"request of {getattr(sps[k], n) * 1e6:.1f} uS; calibration refused")
+                _check_request(k, role.name, n, req, tg[k][n], gm_got, getattr(sps[k], n))
+                cal[k]["req_" + n] = req
+            if role.damp:
+                # the resistor and the pairs' own output conductance together make the damping
+                n = role.damp
+                req = getattr(sps[k], n) + tg[k][n] - r["g_out"]
+                _check_request(k, role.name, n, req, tg[k][n], r["g_out"], getattr(sps[k], n))
                 cal[k]["req_" + n] = req
         for k in range(len(tg)):
-            a, b, c = meas[(k, "A")], meas[(k, "B")], meas[(k, "C")]
-            cal[k]["g_out_a"] = a["g_out"]
-            cal[k]["c_par1"] = a["c_out"] + a["c_in"][1] + b["c_in"][0] + c["c_in"][1]
-            cal[k]["c_par2"] = b["c_out"] + a["c_in"][2]
-            cal[k]["measured"] = {"A": a, "B": b, "C": c}
+            cal[k]["g_out_a"] = meas[(k, "A")]["g_out"]
+            par = {}
+            for role in roles:
+                r = meas[(k, role.name)]
+                par[role.out] = par.get(role.out, 0.0) + r["c_out"]
+                for (_, node, _), c_in in zip(role.pairs, r["c_in"]):
+                    par[node] = par.get(node, 0.0) + c_in
+            cal[k]["c_par1"], cal[k]["c_par2"] = par["v1"], par["v2"]
+            cal[k]["measured"] = {role.name: meas[(k, role.name)] for role in roles}
     return cal
 
 
-def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None,
+def _check_request(k: int, cell: str, n: str, req: float, target: float, got: float, asked: float) -> None:
+    from ..benches import ngspice
+
+    if not REQ_RANGE[0] <= req / target <= REQ_RANGE[1]:
+        raise ngspice.SimError(f"section {k + 1} cell {cell}: {n} measured {got * 1e6:.1f} uS for a "
+                               f"request of {asked * 1e6:.1f} uS; calibration refused")
+
+
+def build(d: FilterDesign | None = None, tp: TopParams = TopParams(), pair: dict | None = None,
           cal: list[dict] | None = None) -> h.Module:
     """The top module.  `pair` is the simulated reference pair (obtau.analysis.hand.pair)."""
+    d = d or current()
     if pair is None:
         from ..analysis.hand import pair as sim_pair
 
@@ -167,7 +184,7 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
         m.add(h.Inout(name=name))
     lines = {"vcm": m.vcm, **{n: m.add(h.Signal(name=n)) for n in ("vbp", "vbs", "vcas", "vbn", "vdeg")}}
     trims = {f"trim{i}": m.get(f"trim{i}") for i in range(TRIM_BITS)}
-    m.add(Bias(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines, **trims), name="xbias")
+    m.add(bias_generator(bias)(vdd=m.vdd, vss=m.vss, en=m.en, **lines, **trims), name="xbias")
     prev = (m.inp, m.inn)
     secs = section_params(d, tp, cell, cal)
     for k, sp in enumerate(secs, 1):
@@ -179,20 +196,35 @@ def build(d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: d
     return m
 
 
-def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams]:
+def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams | LoopBiasParams]:
     cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
-                        w_deg=d.w_deg, l_deg=d.l_deg, deg_scale=d.deg_scale, l_load=d.l_load)
-    bias = BiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg, l_deg=d.l_deg, i_pair_ref=pair["i_dev"], deg_scale=d.deg_scale,
-                      l_load=d.l_load, j_load=cell.j_load)
-    return cell, bias
+                        w_deg=d.w_deg, l_deg=d.l_deg, deg_scale=d.deg_scale, l_load=d.l_load, **d.cell_extra)
+    return cell, bias_params(d, pair["i_dev"])
 
 
-def netlist(path, d: FilterDesign = FilterDesign(), tp: TopParams = TopParams(), pair: dict | None = None,
+def bias_params(d: FilterDesign, i_unit: float) -> BiasParams | LoopBiasParams:
+    """The bias for the design's unit pair carrying i_unit (A) at typical: the constant-gm core with the
+    degeneration loop (d.bias == "constgm") or the replica Gm-setting loop ("gmloop")."""
+    j_load = GmCellParams(gms=(), gm_ref=1.0, i_ref=1.0).j_load
+    if d.bias == "gmloop":
+        return LoopBiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair,
+                              w_deg=d.w_deg * d.deg_scale, l_deg=d.l_deg, i_pair_ref=i_unit, gm_r=d.gm_r,
+                              l_load=d.l_load, j_load=j_load)
+    return BiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg,
+                      l_deg=d.l_deg, i_pair_ref=i_unit, deg_scale=d.deg_scale, l_load=d.l_load, j_load=j_load)
+
+
+def bias_generator(p: BiasParams | LoopBiasParams):
+    return LoopBias(p) if isinstance(p, LoopBiasParams) else Bias(p)
+
+
+def netlist(path, d: FilterDesign | None = None, tp: TopParams = TopParams(), pair: dict | None = None,
             cal: list[dict] | None = None) -> None:
     """Write the block's netlist to `path` (what the layout is drawn from and LVS compares) and,
     beside it as <stem>_est.spice, the pre-layout simulation netlist: the same with the
     back-annotated routing capacitance (tp.c_route) as ideal capacitors on the integrating nodes
     (a bench-side estimate of the layout; never part of the block)."""
+    d = d or current()
     import io
 
     buf = io.StringIO()
@@ -227,12 +259,20 @@ def with_estimates(text: str, c_route: tuple) -> str:
     return text
 
 
-def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0.715, vgate: float = 0.6) -> str:
+def loop_nodes(loop: str, vcm: float) -> list[str]:
+    """Nodeset terms for the bias's Gm-setting loop (instance path `loop`) near its operating point."""
+    return [f"v({loop}.ga)={vcm + 0.045:.3f}", f"v({loop}.gb)={vcm - 0.045:.3f}", f"v({loop}.da)=0.65",
+            f"v({loop}.db)=0.5"]
+
+
+def nodeset(d: FilterDesign | None = None, inst: str = "xdut", vgate: float = 0.6) -> str:
     """A .nodeset line that starts the DC solution at the intended common-mode state.
 
     The pseudo-differential integrator loop also has a latched DC state (hand analysis,
     section 7); small-signal benches start from the intended one, and the enable
     transient bench checks that a real power-up reaches it."""
+    d = d or current()
+    vcm = d.vcm
     vals = []
     n = len(sections(d))
     for k in range(1, n + 1):
@@ -243,13 +283,16 @@ def nodeset(d: FilterDesign = FilterDesign(), inst: str = "xdut", vcm: float = 0
         if k < n:
             vals += [f"v({inst}.o{k}p)={vcm}", f"v({inst}.o{k}n)={vcm}"]
     vals += [f"v(outp)={vcm}", f"v(outn)={vcm}"]
+    if d.bias == "gmloop":
+        vals += loop_nodes(f"{inst}.xxbias.xxloop", vcm)
     return ".nodeset " + " ".join(vals)
 
 
-def node_levels(folder, d: FilterDesign = FilterDesign(), corner_lib: str = "", vdd: float = 1.2, temp: float = 27.0,
+def node_levels(folder, d: FilterDesign | None = None, corner_lib: str = "", vdd: float = 1.2, temp: float = 27.0,
                 progress=print) -> list[dict]:
     """DC level of every section's signal nodes relative to vcm, from an operating point of the
     netlisted top in `folder` (its pre-layout simulation netlist, obtau_est.spice)."""
+    d = d or current()
     from ..benches import ngspice
 
     n = len(sections(d))

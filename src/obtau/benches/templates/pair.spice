@@ -11,9 +11,8 @@ ep gp cm vd 0 0.5
 en gn cm vd 0 -0.5
 x1 dp gp s1 0 $model w=$w l=$l
 x2 dn gn s2 0 $model w=$w l=$l
-* source degeneration: a triode $model per side to ground, gate at the enable level
-xd1 s1 vg 0 0 $model w=$wdeg l=$ldeg
-xd2 s2 vg 0 0 $model w=$wdeg l=$ldeg
+* source degeneration: a triode device per side to ground, gate at the enable level (or none)
+$degeneration
 .control
 dc vd -0.3 0.3 0.001
 let di = i(vdp) - i(vdn)
