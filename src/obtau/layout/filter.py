@@ -16,9 +16,10 @@ extracted netlist has them by name; pex_nodeset() gives the nodeset for it.
 LVS schematic: the schematic netlist unchanged. LVS layout netlist: the dummies (MOS
 with d=g=s=b on one net, MIM units with both plates on one net; Netgen does not drop
 shorted devices) are removed and their number must equal the number the generator
-drew. Magic names a w=0.69 xhigh_po resistor by its width bin
-(`sky130_fd_pr__res_xhigh_po_0p69`, no w written); the copy given to Netgen calls it
-`sky130_fd_pr__res_xhigh_po w=0.69` like the schematic. The simulation netlist
+drew. Magic names an xhigh_po resistor by its width bin
+(`sky130_fd_pr__res_xhigh_po_5p73`, no w written: the kit draws only its five widths,
+kit.xhigh_generator); the copy given to Netgen calls it `sky130_fd_pr__res_xhigh_po w=5.73`
+like the schematic. The simulation netlist
 (obtau.pex.spice) gets the same name, so that it simulates with the same corner-composed model.
 """
 
@@ -209,12 +210,21 @@ def lvs_schematic(netlist: Path, plan: floorplan.Plan, out: Path) -> Path:
 NODES = {"sky130_fd_pr__cap_mim_m3_1": 2}
 
 
+def xhigh_by_width(text: str) -> str:
+    """Magic names an xhigh_po of a kit width by its width bin (`..._res_xhigh_po_5p73`, no w
+    written); name it `sky130_fd_pr__res_xhigh_po w=5.73` as the schematic does."""
+    from .kit import XHIGH_WIDTHS
+    for w, tag in XHIGH_WIDTHS.items():
+        text = re.sub(rf"sky130_fd_pr__res_xhigh_po_{tag}(\s)", rf"sky130_fd_pr__res_xhigh_po w={w:g}\1", text)
+    return text
+
+
 def lvs_layout_netlist(src: Path, out: Path) -> tuple[Path, list[str]]:
     """Copy of the extracted netlist for Netgen: the w=0.69 xhigh_po class renamed, and
     the dummies (devices with every terminal on one net) taken out; the caller checks
     their number against the generator's dummy list."""
     text = re.sub(r"\n\+", " ", src.read_text())
-    text = re.sub(r"sky130_fd_pr__res_xhigh_po_0p69(\s)", r"sky130_fd_pr__res_xhigh_po w=0.69\1", text)
+    text = xhigh_by_width(text)
     kept, removed = [], []
     for line in text.splitlines():
         tok = line.split()
@@ -250,7 +260,7 @@ def realize(d: Design, work: Path, name: str = "layout", drc: bool = True) -> di
     # the simulation copy names the w = 0.69 um xhigh_po by the class the schematic uses, so that both
     # netlists take the same (continuous, corner-composed) resistor model
     pex = work / f"{TOP}.pex.spice"
-    pex.write_text(re.sub(r"sky130_fd_pr__res_xhigh_po_0p69(\s)", r"sky130_fd_pr__res_xhigh_po w=0.69\1", pex.read_text()))
+    pex.write_text(xhigh_by_width(pex.read_text()))
     if drc:
         out["drc"] = magic.parse_drc(res.log)
     out["bbox"] = lef.parse_bbox(res.log)

@@ -80,7 +80,7 @@ def _short(d: netparse.Device) -> str:
 def needed_cells(devs: list[netparse.Device]) -> list[kit.KitCell]:
     out = []
     for d in devs:
-        if d.kind in ("nmos", "pmos", "nvt"):
+        if d.kind in rows.MOS_KINDS:
             out += [c for c, _ in _mos_cells(d, is_input(d))]  # the pair row's dummies are the same cell
         elif d.kind == "res":
             out.append(kit.res(d.model, d.w, d.l))
@@ -97,7 +97,7 @@ def _with_taps(name: str, i: int, r: list[Item]) -> list[Item]:
     x, last_p, last_n = 0.0, 0.0, None
     prev_well = False
     for k, it in enumerate(r):
-        well = it.kind == "pmos"
+        well = it.well and it.kind != "ntap"
         if well and (not prev_well or x + it.bbox.width - last_n > TAP_REACH):
             row.append(rows.tap_item(f"{name}_ntap{i}_{k}", VDD, True))
             last_n = x
@@ -152,6 +152,16 @@ def _mos_items(d: netparse.Device, P: dict[str, kit.Proto]) -> list[Item]:
     return out
 
 
+def _mos_groups(devs: list[netparse.Device], P: dict[str, kit.Proto]) -> tuple[list[Item], list[Item], list[Item]]:
+    """The MOS items of a block as (nMOS, nvt, pMOS), each sorted by height; within the nMOS
+    and the pMOS the low-Vt and the standard-Vt devices stay in runs of their own (one LVTN
+    edge per run, not one per device)."""
+    def items(kind: str) -> list[Item]:
+        out = [it for d in devs if d.kind == kind for it in _mos_items(d, P)]
+        return sorted(out, key=lambda it: it.bbox.height)
+    return items("nmos") + items("nsvt"), items("nvt"), items("psvt") + items("pmos")
+
+
 def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], plan: Plan) -> Block:
     pairs: dict[int, dict[str, netparse.Device]] = {}
     rest: list[netparse.Device] = []
@@ -181,11 +191,7 @@ def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], pl
     pair_row.append(rows.mos_item(f"{name}_dumR", P[dcell.key], "nmos", GND, GND, GND, {"dummy": True}))
     plan.dummies += [Dummy(first.model, wd, first.l)] * 2
 
-    n_items = [it for d in rest if d.kind == "nmos" for it in _mos_items(d, P)]
-    nvt_items = [it for d in rest if d.kind == "nvt" for it in _mos_items(d, P)]
-    p_items = [it for d in rest if d.kind == "pmos" for it in _mos_items(d, P)]
-    n_items.sort(key=lambda it: it.bbox.height)
-    p_items.sort(key=lambda it: it.bbox.height)
+    n_items, nvt_items, p_items = _mos_groups(rest, P)
     extra: list[Item] = []
     if caps:
         cp = {c.local: c for c in caps}
@@ -198,9 +204,7 @@ def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], pl
 
 
 def bias_block(devs: list[netparse.Device], P: dict[str, kit.Proto], plan: Plan) -> Block:
-    n_items = [it for d in devs if d.kind == "nmos" for it in _mos_items(d, P)]
-    nvt_items = [it for d in devs if d.kind == "nvt" for it in _mos_items(d, P)]
-    p_items = [it for d in devs if d.kind == "pmos" for it in _mos_items(d, P)]
+    n_items, nvt_items, p_items = _mos_groups(devs, P)
     r_items = []
     for d in devs:
         if d.kind == "res":
@@ -209,8 +213,6 @@ def bias_block(devs: list[netparse.Device], P: dict[str, kit.Proto], plan: Plan)
                 r_items.append(rows.res_item(_short(d) + (f"_{i}" if d.m > 1 else ""), P[c.key],
                                              d.nets[0], d.nets[1],
                                              rotate="generic_nd" in d.model and d.l >= 4))
-    n_items.sort(key=lambda it: it.bbox.height)
-    p_items.sort(key=lambda it: it.bbox.height)
     r_items.sort(key=lambda it: it.bbox.height)
     out = _rows_with_taps("bias", [[it] for it in r_items + n_items + nvt_items + p_items], plan.row_w)
     return Block("bias", out, ring=True)

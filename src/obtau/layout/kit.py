@@ -41,13 +41,25 @@ def mos(model: str, w: float, l: float) -> KitCell:
                            ("topc", 1), ("botc", 0)))
 
 
+class KitWidthError(ValueError):
+    """A resistor asked at a width the kit has no generator (and no model bin) for."""
+
+
+def xhigh_generator(w: float) -> str:
+    """The kit's xhigh_po generator for width `w` (um): only the widths the kit offers
+    (XHIGH_WIDTHS); any other width is an error, never the nearest generator."""
+    for kw, tag in XHIGH_WIDTHS.items():
+        if abs(w - kw) < 1e-6:
+            return f"sky130_fd_pr__res_xhigh_po_{tag}"
+    raise KitWidthError(f"sky130_fd_pr__res_xhigh_po w={w:g} um: the kit draws xhigh_po only at "
+                        f"w = {', '.join(f'{k:g}' for k in XHIGH_WIDTHS)} um; put the schematic's "
+                        f"resistor at one of these widths")
+
+
 def res(model: str, w: float, l: float) -> KitCell:
     if model == "sky130_fd_pr__res_xhigh_po":
-        # generators exist per standard width; any width draws and extracts as the
-        # generic res_xhigh_po (standard widths extract as the _0pXX class)
-        near = min(XHIGH_WIDTHS, key=lambda s: abs(s - w) if s >= w - 1e-9 else 99)
-        gen = f"{model}_{XHIGH_WIDTHS[near]}"
-        return KitCell(gen, (("w", snap(w)), ("l", snap(l)), ("guard", 0)))
+        # one generator per kit width; it draws at its own width (the schematic's w, exactly)
+        return KitCell(xhigh_generator(w), (("w", snap(w)), ("l", snap(l)), ("guard", 0)))
     return KitCell(model, (("w", snap(w)), ("l", snap(l)), ("guard", 0)))
 
 

@@ -119,6 +119,8 @@ class Device(str, Enum):
     NFET_01V8_LVT = "sky130_fd_pr__nfet_01v8_lvt"
     PFET_01V8_LVT = "sky130_fd_pr__pfet_01v8_lvt"
     NFET_03V3_NVT = "sky130_fd_pr__nfet_03v3_nvt"
+    NFET_01V8 = "sky130_fd_pr__nfet_01v8"  # standard Vt
+    PFET_01V8 = "sky130_fd_pr__pfet_01v8"
     CAP_MIM_M3_1 = "sky130_fd_pr__cap_mim_m3_1"
 
     @property

@@ -13,7 +13,16 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-MOS_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt")
+# kind of each MOS model the layout draws (netparse.Device.kind): low-Vt (LVTN implant), standard Vt
+# (no LVTN: the enable/trim/start-up logic), the 3.3 V native device (HVNTM, thick oxide)
+MOS_KINDS = {
+    "sky130_fd_pr__nfet_01v8_lvt": "nmos",
+    "sky130_fd_pr__pfet_01v8_lvt": "pmos",
+    "sky130_fd_pr__nfet_01v8": "nsvt",
+    "sky130_fd_pr__pfet_01v8": "psvt",
+    "sky130_fd_pr__nfet_03v3_nvt": "nvt",
+}
+MOS_MODELS = tuple(MOS_KINDS)
 RES_MODELS = ("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_generic_nd")
 CAP_MODELS = ("sky130_fd_pr__cap_mim_m3_1",)
 
@@ -49,11 +58,13 @@ class Device:
 
     @property
     def kind(self) -> str:
-        if self.model in MOS_MODELS:
-            return "pmos" if "pfet" in self.model else ("nvt" if "nvt" in self.model else "nmos")
+        if self.model in MOS_KINDS:
+            return MOS_KINDS[self.model]
         if self.model in RES_MODELS:
             return "res"
-        return "cap"
+        if self.model in CAP_MODELS:
+            return "cap"
+        raise ValueError(f"{self.name}: model {self.model} is not a device the layout draws")
 
     @property
     def local(self) -> str:

@@ -47,6 +47,13 @@ ITEM_GAP = 0.60
 ROW_MARGIN = 0.30
 MIN_STUB_DX = 0.40
 NVT_GAP = 1.6
+# MOS kinds of the items (netparse.MOS_KINDS): low-Vt nmos/pmos carry the LVTN implant, the
+# standard-Vt nsvt/psvt none.  Magic grows LVTN 0.18 um around an LVT gate; lvtn.3a/3b want
+# 0.36/0.415 um from it to a standard-Vt FET.  A gate lies >= 0.29 um inside its cell's
+# diffusion on both sides, so ITEM_GAP (0.6 um between cell outlines) keeps both rules with
+# margin (tests/test_layout.py draws LVT/SVT neighbours at ITEM_GAP through both decks).
+MOS_KINDS = ("nmos", "pmos", "nsvt", "psvt", "nvt")
+WELL_KINDS = ("pmos", "psvt", "ntap")  # items inside an nwell
 RES_GAP = 1.6  # stubs of different nets with overlapping y spans
 
 
@@ -70,7 +77,7 @@ class Term:
 @dataclass
 class Item:
     name: str
-    kind: str  # nmos pmos nvt res cap tap ntap
+    kind: str  # a MOS kind (MOS_KINDS), res, cap, tap, ntap
     insts: list[Inst] = field(default_factory=list)
     shapes: list[Shape] = field(default_factory=list)
     terms: list[Term] = field(default_factory=list)
@@ -88,7 +95,7 @@ class Item:
 
     @property
     def well(self) -> bool:
-        return self.kind in ("pmos", "ntap")
+        return self.kind in WELL_KINDS
 
 
 def via1_stack(cx: float, cy: float, tag: str, m1: bool = True) -> list[Shape]:
@@ -221,7 +228,7 @@ def _gap(prev_kind: str | None, it: Item) -> float:
     gap = ITEM_GAP
     if (prev_kind == "nvt") != (it.kind == "nvt"):
         gap = 1.5
-    if (prev_kind in ("pmos", "ntap")) != it.well:
+    if (prev_kind in WELL_KINDS) != it.well:
         gap = 1.5
     if prev_kind == "nvt" and it.kind == "nvt":
         gap = NVT_GAP  # hvntm of neighbours apart (hvntm.1/.2)
