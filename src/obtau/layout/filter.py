@@ -242,28 +242,49 @@ def lvs_layout_netlist(src: Path, out: Path) -> tuple[Path, list[str]]:
 
 
 def realize(d: Design, work: Path, name: str = "layout", drc: bool = True) -> dict:
-    """One Magic session: draw, save, extract (LVS, PEX), DRC, GDS."""
+    """Two Magic sessions. The first draws the design, saves it (.mag in work/draw) and writes
+    the GDS and the LEF; nothing else happens in it (Magic dropped URPM and HVNTM from a
+    `gds write` that followed `drc check`). The second (signoff_gds) reads that GDS file back
+    from disk and extracts and checks it: what is signed off is the delivered file."""
     work = Path(work)
-    for f in list(work.glob("*.mag")) + list(work.glob("*.ext")):
-        f.unlink()
-    parts = [d.tcl(), magic.save(TOP), magic.extract_lvs(TOP), magic.extract_pex(TOP)]
-    if drc:
-        parts.append(magic.drc_full(TOP))
-    parts.append(magic.write_gds(TOP, f"{TOP}.gds"))
-    parts.append(lef.write_tcl(TOP))
+    draw = work / "draw"
+    if draw.exists():
+        shutil.rmtree(draw)
+    parts = [d.tcl(), magic.save(TOP), magic.write_gds(TOP, f"{TOP}.gds"), lef.write_tcl(TOP)]
     t = time.time()
-    res = magic.run(magic.script(*parts), work, name=name, timeout=3600)
-    out = {"magic_s": round(time.time() - t, 1), "log": res.log}
-    for f in (f"{TOP}.gds", f"{TOP}.lvs.spice", f"{TOP}.pex.spice"):
-        if not (work / f).exists():
+    res = magic.run(magic.script(*parts), draw, name=name, timeout=3600)
+    out = {"magic_draw_s": round(time.time() - t, 1), "log": res.log}
+    for f in (f"{TOP}.gds", f"{TOP}.lef"):
+        if not (draw / f).exists():
             raise magic.MagicError(f"Magic did not write {f}; log tail:\n{res.log[-3000:]}")
-    # the simulation copy names the w = 0.69 um xhigh_po by the class the schematic uses, so that both
+        shutil.move(draw / f, work / f)
+    out["bbox"] = lef.parse_bbox(res.log)
+    out.update(signoff_gds(work / f"{TOP}.gds", work, drc=drc))
+    return out
+
+
+def signoff_gds(gds: Path, work: Path, drc: bool = True) -> dict:
+    """A Magic session of its own on the GDS file `gds` as it is on disk: extraction (LVS
+    netlist and netlist with coupling C, written to work/) and the full DRC (`drc listall why`)."""
+    work = Path(work)
+    fromgds = work / "fromgds"
+    if fromgds.exists():
+        shutil.rmtree(fromgds)
+    t = time.time()
+    res = magic.run(magic.signoff_gds(str(Path(gds).resolve()), TOP, drc=drc), fromgds, name="signoff",
+                    timeout=3600)
+    out: dict = {"magic_gds_s": round(time.time() - t, 1), "gds": str(Path(gds).resolve()),
+                 "signoff_log": res.log}
+    for f in (f"{TOP}.lvs.spice", f"{TOP}.pex.spice"):
+        if not (fromgds / f).exists():
+            raise magic.MagicError(f"Magic did not extract {f} from {gds}; log tail:\n{res.log[-3000:]}")
+        shutil.move(fromgds / f, work / f)
+    # the simulation copy names the xhigh_po by the class the schematic uses, so that both
     # netlists take the same (continuous, corner-composed) resistor model
     pex = work / f"{TOP}.pex.spice"
     pex.write_text(xhigh_by_width(pex.read_text()))
     if drc:
         out["drc"] = magic.parse_drc(res.log)
-    out["bbox"] = lef.parse_bbox(res.log)
     return out
 
 
@@ -294,7 +315,8 @@ def main(argv: list[str] | None = None) -> int:
     d = design_pinned(netlist, work) if not a.free_floorplan else design(netlist, work)
     times["plan_s"] = round(time.time() - t, 1)
     r = realize(d, work)
-    times["magic_draw_extract_drc_gds_s"] = r["magic_s"]
+    times["magic_draw_gds_lef_s"] = r["magic_draw_s"]
+    times["magic_from_gds_extract_drc_s"] = r["magic_gds_s"]
     summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(work / f"{TOP}.gds"),
                      "floorplan": {"row_w": d.row_w, "sides": list(d.sides)}}
     summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules}

@@ -1,5 +1,6 @@
-"""Layout flow for one cell: draw (Magic) -> .mag + GDS -> Magic DRC -> extraction
-(LVS netlist, netlist with parasitic C, optional extresist R+C) -> KLayout DRC -> LVS."""
+"""Layout flow for one cell: draw (Magic) -> .mag + GDS; then from the GDS file: Magic DRC,
+extraction (LVS netlist, netlist with parasitic C; optional extresist R+C on the .mag) ->
+KLayout DRC -> LVS."""
 
 from __future__ import annotations
 
@@ -26,36 +27,37 @@ class FlowResult:
 
 
 def realize(cell: CellLayout, workdir: Path, *, fresh: bool = True) -> tuple[Path, magic.DrcResult, Path, Path]:
-    """Draw the cell, save .mag and GDS, run full Magic DRC and extract, in one Magic run."""
+    """Draw the cell and write .mag and GDS in one Magic session; then, in a session of its own
+    that reads the GDS back from disk, extract it and run the full DRC on it (Magic drops
+    implant layers from `gds write` after `drc check` in the same session: the file is what is
+    signed off)."""
     workdir = Path(workdir)
     if fresh and workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     name = cell.name
-    tcl = magic.script(
-        cell.draw_tcl(),
-        magic.save(name),
-        # extraction first: after `drc check` (style drc(full)) or `gds write`, an
-        # extraction in the same session lost the nfet_03v3_nvt device (Magic 8.3.629)
-        magic.extract_lvs(name),
-        magic.extract_pex(name),
-        magic.drc_full(name),
-        magic.write_gds(name, f"{name}.gds"),
-    )
-    res = magic.run(tcl, workdir, name="layout")
+    draw = workdir / "draw"
+    res = magic.run(magic.script(cell.draw_tcl(), magic.save(name), magic.write_gds(name, f"{name}.gds")),
+                    draw, name="layout")
     gds = workdir / f"{name}.gds"
-    lvs_net = workdir / f"{name}.lvs.spice"
-    pex_net = workdir / f"{name}.pex.spice"
-    for f in (gds, lvs_net, pex_net):
-        if not f.exists():
-            raise magic.MagicError(f"Magic did not write {f.name}; log tail:\n{res.log[-3000:]}")
-    return gds, magic.parse_drc(res.log), lvs_net, pex_net
+    if not (draw / f"{name}.gds").exists():
+        raise magic.MagicError(f"Magic did not write {name}.gds; log tail:\n{res.log[-3000:]}")
+    shutil.move(draw / f"{name}.gds", gds)
+    res = magic.run(magic.signoff_gds(str(gds.resolve()), name), workdir / "fromgds", name="signoff")
+    for f in (f"{name}.lvs.spice", f"{name}.pex.spice"):
+        if not (workdir / "fromgds" / f).exists():
+            raise magic.MagicError(f"Magic did not write {f} from the GDS; log tail:\n{res.log[-3000:]}")
+        shutil.move(workdir / "fromgds" / f, workdir / f)
+    return gds, magic.parse_drc(res.log), workdir / f"{name}.lvs.spice", workdir / f"{name}.pex.spice"
 
 
 def extract_rc(cell_name: str, workdir: Path) -> Path | None:
-    """extresist on the saved .mag (separate run: it needs its own extraction)."""
-    res = magic.run(magic.extract_rc(cell_name), Path(workdir), name="extresist")
-    out = Path(workdir) / f"{cell_name}.rc.spice"
+    """extresist on the GDS file read back (a session of its own: it needs its own extraction)."""
+    workdir = Path(workdir)
+    gds = (workdir / f"{cell_name}.gds").resolve()
+    res = magic.run(magic.script(magic.read_gds(str(gds), cell_name), magic.extract_rc(cell_name)),
+                    workdir / "rc", name="extresist")
+    out = workdir / "rc" / f"{cell_name}.rc.spice"
     return out if out.exists() and res.returncode == 0 else None
 
 
