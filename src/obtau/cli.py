@@ -225,6 +225,70 @@ def cmd_check(args: argparse.Namespace) -> int:
     return check.main(args.rest)
 
 
+def cmd_egd(args: argparse.Namespace) -> int:
+    """Equiripple group-delay synthesis of the singly terminated Gm-C ladder (block 3)."""
+    from .synthesis import egd, zeros
+
+    try:
+        if args.table:
+            egd.check_inputs(egd.ORDER_MIN, args.ripple)
+            print(egd_table(args.ripple))
+            return 0
+        if args.order is None:
+            raise egd.EgdError("--order is required (or --table)")
+        egd.check_inputs(args.order, args.ripple)
+        if args.numerator is not None and (args.numerator < 0 or args.numerator % 2 or args.numerator > args.order - 2):
+            raise egd.EgdError(f"--numerator {args.numerator} must be even and between 0 and N - 2 = {args.order - 2}")
+        res = egd.synthesize(args.order, args.ripple)
+        num = zeros.flatten(res, args.numerator) if args.numerator is not None else None
+    except egd.EgdError as exc:
+        sys.stderr.write(f"obtau: error: {exc}\n")
+        return EXIT_BAD_INPUT
+    d = {
+        "order": res.order,
+        "ripple": res.ripple,
+        "D": [float(c) for c in res.D],
+        "caps": [float(c) for c in res.caps],
+        "wc": res.wc,
+        "delay_extrema": [float(t) for t in res.ext.tau],
+        "delay_extrema_w": [float(w) for w in res.ext.w],
+        "extrema_error": res.extrema_error,
+        "hurwitz": res.hurwitz,
+        "lowpass_db_at_wc": res.lowpass_db_at_wc(),
+        "delay_bandwidth_rad": res.delay_bandwidth_rad,
+    }
+    if num is not None:
+        d["num"] = [float(c) for c in num]
+        d["lowpass_db_at_wc_with_zeros"] = zeros.figures(res, num)["at_wc_db"]
+    if args.json:
+        print(json.dumps(d))
+        return 0
+    print(f"equiripple group delay: order {res.order}, ripple {res.ripple:g} s (all-pass delay peaks at 1 s)")
+    print("caps     " + " ".join(_fmt(c) for c in res.caps) + "   (C1 .. CN from the input node, Gm = 1 S)")
+    print("D(s)     " + " ".join(_fmt(c) for c in res.D) + "   (ascending, d0 = 1)")
+    print("extrema  " + " ".join(f"{t:.9f}" for t in res.ext.tau) + f"   (largest error {res.extrema_error:.1e} s)")
+    print(f"wc       {res.wc:.6g} rad/s (last crossing of 1 - r); delay-bandwidth {res.delay_bandwidth_rad:.4f} rad")
+    print(f"hurwitz  {'yes' if res.hurwitz else 'no'}; Newton iterations {res.trace.iterations} in {len(res.trace.tries)} tries")
+    print(f"lowpass 1/D at wc: {d['lowpass_db_at_wc']:.3f} dB")
+    if num is not None:
+        print("num      " + " ".join(_fmt(c) for c in num) + "   (coefficients of s^0, s^2, s^4, ...)")
+        print(f"lowpass N/D at wc: {d['lowpass_db_at_wc_with_zeros']:.3f} dB")
+    return 0
+
+
+def egd_table(ripple: float) -> str:
+    """Delay-bandwidth product of the equiripple ladders of order 4 .. 12 (the report's figure 2.9)."""
+    from .synthesis import egd
+
+    lines = [f"delay-bandwidth product, ripple {ripple:g} (peak delay 1 s, wc the last crossing of 1 - r)",
+             "order  wc (rad/s)  tau x wc (rad)  tau x fc (cycles)  per order (rad)"]
+    for n in range(egd.ORDER_MIN, egd.ORDER_MAX + 1):
+        r = egd.synthesize(n, ripple)
+        dbw = r.delay_bandwidth_rad
+        lines.append(f"{n:5d}  {r.wc:10.4f}  {dbw:14.4f}  {dbw / (2 * math.pi):17.4f}  {dbw / n:15.4f}")
+    return "\n".join(lines)
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = _Parser(prog="obtau", description="obtau all-pass delay filter tools")
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
@@ -266,6 +330,14 @@ def build_parser() -> argparse.ArgumentParser:
     ds.set_defaults(func=cmd_datasheet)
     vw = sub.add_parser("views", help="symbol and Verilog-A model (fitted and checked against the netlist)")
     vw.set_defaults(func=cmd_views)
+    eg = sub.add_parser("egd", help="block 3: equiripple group-delay synthesis of the Gm-C ladder")
+    eg.add_argument("--order", type=_integer, default=None, help="ladder order N, 4..12")
+    eg.add_argument("--ripple", type=_number, required=True, help="delay ripple r, 0 < r < 1 (s; peak delay 1 s)")
+    eg.add_argument("--numerator", type=_integer, default=None,
+                    help="order K of the even lowpass numerator (0, 2, .., N - 2): zeros that flatten the droop")
+    eg.add_argument("--json", action="store_true", help="print one JSON object")
+    eg.add_argument("--table", action="store_true", help="the delay-bandwidth table of orders 4..12 at this ripple")
+    eg.set_defaults(func=cmd_egd)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)
     c.set_defaults(func=cmd_check)
