@@ -95,5 +95,16 @@ report: venv
 test: venv
 	$(PY) -m pytest -q -ra
 
+# The one list of figures not met: the ledger (tests/cases/known_failures.toml), each (condition, row)
+# with the figure the last test run left in build/ci/ledger, the limit and the reason (.ci/run ends with it)
+.PHONY: ledger release
+ledger: venv
+	@$(PY) -m obtau.signoff.ledger
+
+# Cut a release: make release VERSION=x.y.z tags vx.y.z at HEAD; refused (one line, non-zero) while
+# the ledger holds any row.  DRY_RUN=1 checks and says what it would tag, and tags nothing.
+release: venv
+	@$(PY) -m obtau.signoff.ledger release "$(VERSION)" $(if $(DRY_RUN),--dry-run)
+
 clean:
 	rm -rf build

@@ -22,10 +22,10 @@ def test_design_point_inside_limits_in_force(numbers, spec):
 
 def test_noise_revision_is_backed_by_the_analysis(numbers, spec):
     """The noise limit was relaxed because the brief's figure needs more current than allowed:
-    the analysis must still say so, or the revision has lost its reason."""
+    the analysis must still say so, or the revision has lost its reason.  The specification revises
+    it (limit in force above the brief's); should the revision go, so must this test."""
     r = spec["rows"]["noise"]
-    if not r.revised:
-        pytest.skip("noise not revised")
+    assert r.revised and r.limit > r.brief, "the noise row is no longer revised: this test has no subject"
     d = numbers["d"]
     n = numbers["noise"]["total_v"] * 1e6
     cur = numbers["current"]["total_a"]

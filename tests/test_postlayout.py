@@ -2,9 +2,8 @@
 sign-off benches (short form) at typical and at the specification's CI corners, each part
 trimmed by the production test, and held against the specification.  Where the extracted
 filter does not meet a row, the (condition, row) pair is in tests/cases/known_failures.toml
-under [[postlayout]]; the test asserts the failures are exactly those."""
-
-import tomllib
+under [[postlayout]]; the test asserts the failures are exactly those, and leaves the figures in
+build/ci/ledger/postlayout.json for the printed list (python -m obtau.signoff.ledger)."""
 
 import pytest
 
@@ -12,9 +11,7 @@ from obtau import specification
 from obtau.benches import ngspice
 from obtau.layout import filter as F
 from obtau.layout import magic
-from obtau.signoff import corners, run
-
-from conftest import CASES
+from obtau.signoff import corners, ledger, run
 
 
 @pytest.fixture(scope="module")
@@ -30,12 +27,12 @@ def post(typical_build, pex):
                           src=pex, nodeset=F.pex_nodeset(), progress=lambda s: None)
     finally:
         ngspice.BUILD = saved
+    ledger.record("postlayout", ledger.from_signoff(run.figures_for_check(res["matrix"])))
     return res["matrix"]
 
 
 def known() -> set[tuple[str, str]]:
-    data = tomllib.loads((CASES / "known_failures.toml").read_text())
-    return {(f["condition"], r) for f in data.get("postlayout", []) for r in f["rows"]}
+    return ledger.pairs("postlayout")
 
 
 def test_extraction_carries_parasitics(pex):

@@ -3,18 +3,16 @@ corners and over its first Monte Carlo seeds, trimmed as the production test tri
 against the specification.
 
 The block does not yet meet every row at every condition (milestone 2 open): the set of
-(condition, row) pairs that fail must be exactly the ledger in tests/cases/known_failures.toml.
+(condition, row) pairs that fail must be exactly the ledger's [[fail]] section in
+tests/cases/known_failures.toml.  The figures are left in build/ci/ledger/fail.json for the
+printed list (python -m obtau.signoff.ledger).
 """
-
-import tomllib
 
 import pytest
 
 from obtau import specification
 from obtau.benches import ngspice
-from obtau.signoff import check, corners, run
-
-from conftest import CASES
+from obtau.signoff import check, corners, ledger, run
 
 
 @pytest.fixture(scope="module")
@@ -29,22 +27,16 @@ def ci(typical_build):
         verdicts, unknown = check.judge(figs, specification.rows())
     finally:
         ngspice.BUILD = saved
+    ledger.record("fail", ledger.from_signoff(run.figures_for_check(res["matrix"] + res["mc"])))
     return {"res": res, "verdicts": verdicts, "unknown": unknown}
 
 
 def known_failures() -> set[tuple[str, str]]:
-    data = tomllib.loads((CASES / "known_failures.toml").read_text())
-    return {(f["condition"], r) for f in data.get("fail", []) for r in f["rows"]}
+    return ledger.pairs("fail")
 
 
 def failing(res: dict) -> set[tuple[str, str]]:
-    rows = specification.rows()
-    out = set()
-    for part in ("matrix", "mc"):
-        for f in run.figures_for_check(res[part]):
-            if not rows[f["row"]].passes(f["value"]):
-                out.add((f["key"], f["row"]))
-    return out
+    return ledger.failing(ledger.from_signoff(run.figures_for_check(res["matrix"] + res["mc"])))
 
 
 def test_ci_subset_is_the_specifications():
@@ -64,16 +56,16 @@ def test_every_bench_measured_at_every_ci_condition(ci):
 
 
 def test_failing_rows_are_exactly_the_ledger(ci):
-    got, want = failing(ci["res"]), known_failures()
-    assert not got - want, f"new failures against the specification: {sorted(got - want)}"
-    assert not want - got, f"rows that now pass: take them out of the ledger: {sorted(want - got)}"
+    diff = ledger.compare(known_failures(), failing(ci["res"]))
+    assert not diff, "; ".join(diff)
 
 
 def test_the_check_fails_where_the_ledger_says(ci):
-    """obtau check, over the typical and CI results, names every failing row of the ledger."""
+    """obtau check, over the typical and CI results, names every failing row of the ledger's
+    typical and CI sections."""
     assert not ci["unknown"]
     failed_rows = {v.row.id for v in ci["verdicts"] if v.measured and not v.ok}
-    assert failed_rows == {r for _, r in known_failures()}
+    assert failed_rows == {r for _, r in known_failures() | ledger.pairs("typical")}
 
 
 def test_a_planted_figure_beyond_its_limit_is_caught(ci):
@@ -81,11 +73,13 @@ def test_a_planted_figure_beyond_its_limit_is_caught(ci):
     rows = specification.rows()
     res = {p: [dict(r) for r in ci["res"][p]] for p in ("matrix", "mc")}
     known = known_failures()
-    for r in res["mc"]:
-        for row, key in run.ROWS:
-            if (r["key"], row) not in known:
-                lim = rows[row]
-                r[key] = lim.limit * (2 if lim.kind == "max" else 0.5) + (1 if lim.kind == "max" else -1)
-                assert (r["key"], row) in failing(res) - known
-                return
-    pytest.skip("every figure of the first draw fails already")
+    # the first passing figure outside the ledger, draws first, then the corners, in the order of run.ROWS
+    free = [(p, i, row, key) for p in ("mc", "matrix") for i, r in enumerate(res[p]) for row, key in run.ROWS
+            if r.get(key) is not None and rows[row].passes(r[key]) and (r["key"], row) not in known]
+    assert free, "every figure of the CI subset fails: there is no passing figure to plant a fault in"
+    p, i, row, key = free[0]
+    r, lim = res[p][i], rows[row]
+    before = failing(res)
+    r[key] = lim.limit * (2 if lim.kind == "max" else 0.5) + (1 if lim.kind == "max" else -1)
+    assert failing(res) - before == {(r["key"], row)}
+    assert ledger.compare(known, failing(res)) != []

@@ -1,7 +1,10 @@
 """The transistor-level filter at typical: calibration, AC and the other benches, held against the spec.
 
-Milestone 2 in progress: the rows that pass at typical are asserted; noise does not pass yet and is
-marked as an expected failure (strict: the mark must come off when it starts to pass).
+Every row measured at typical is held against its limit in force.  Where the block does not meet a
+row there yet (milestone 2 open: noise), the pair is in the ledger tests/cases/known_failures.toml,
+section [[typical]], with the reason; the failing set must be exactly that section, so a new failure,
+or a row that starts to pass, turns CI red.  The figures are left in build/ci/ledger/typical.json for
+the printed list (python -m obtau.signoff.ledger).
 """
 
 import re
@@ -10,6 +13,7 @@ import pytest
 
 from obtau import specification
 from obtau.benches import ngspice
+from obtau.signoff import check, corners, ledger
 
 
 @pytest.fixture(scope="module")
@@ -17,24 +21,41 @@ def typical(typical_build):
     return typical_build
 
 
-@pytest.mark.parametrize("row,key,scale", [
-    ("delay_swing", "swing_pct", 1.0),
-    ("linearity", "linearity_pct", 1.0),
-    ("ripple", "ripple_db", 1.0),
-    ("band_edge", "band_edge_hz", 1e-6),
-    ("active_current", "active_current", 1.0),
-    ("off_current", "off_current", 1.0),
-    ("enable_time", "enable_time", 1.0),
-    ("hd3", "hd3", 1.0),
-])
-def test_row_passes_at_typical(typical, row, key, scale):
+@pytest.fixture(scope="module")
+def measured(typical):
+    """The typical figures as the check reads them (build/results/ac_tt_schematic.json), recorded
+    for the ledger's printed list."""
+    figs = [f for f in check.gather(typical["build"] / "results") if f["bench"] == "ac_tt_schematic"]
+    out = ledger.from_results(figs)
+    ledger.record("typical", out)
+    return out
+
+
+def test_typical_figures_are_of_the_typical_condition(measured):
+    assert measured and {f["condition"] for f in measured} == {corners.typical().name}
+
+
+# every row a transistor-level bench measures at typical (the area comes from the layout)
+TYPICAL_ROWS = sorted(r for r in specification.rows() if r != "area")
+
+
+@pytest.mark.parametrize("row", TYPICAL_ROWS)
+def test_row_at_typical_is_as_the_ledger_says(measured, row):
+    """Each row passes at typical, unless the ledger's [[typical]] section lists it: then it fails."""
     r = specification.rows()[row]
-    assert r.passes(typical[key] * scale), f"{row}: {typical[key] * scale:.4g} against {r.kind} {r.limit}"
+    figs = [f for f in measured if f["row"] == row]
+    assert len(figs) == 1, f"{row}: {len(figs)} figures at typical"
+    v = figs[0]["value"]
+    listed = (corners.typical().name, row) in ledger.pairs("typical")
+    if listed:
+        assert not r.passes(v), f"{row} now passes at typical ({v:.4g} against {r.kind} {r.limit}): take it out of the ledger"
+    else:
+        assert r.passes(v), f"{row}: {v:.4g} against {r.kind} {r.limit}"
 
 
-@pytest.mark.xfail(strict=True, reason="milestone 2 open: noise above the limit in force at typical (input devices, flicker)")
-def test_noise_at_typical(typical):
-    assert specification.rows()["noise"].passes(typical["noise"])
+def test_failing_rows_at_typical_are_exactly_the_ledger(measured):
+    diff = ledger.compare(ledger.pairs("typical"), ledger.failing(measured))
+    assert not diff, "; ".join(diff)
 
 
 def _subckt_of(text: str, parent: str, inst: str) -> str:

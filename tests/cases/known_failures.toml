@@ -68,3 +68,13 @@ rows = ["ripple", "band_edge", "active_current"]
 reason = """As in the schematic at this corner (headroom of the PMOS loads at 1.14 V and 85 C at trim code
 12): ripple about 5.4 dB, band edge 1.2 MHz, current 682 uA.  HD3 -40.3 dBc passes here, where the
 schematic gives -39.7 dBc."""
+
+# ---- typical (tests/test_typical.py): the schematic at the typical condition ----
+
+[[typical]]
+condition = "tt/nom/nom/1.2V/27C"
+rows = ["noise"]
+reason = """Milestone 2 open: noise 388 uVrms against the limit in force of 340 uVrms (brief 250).  The
+cells' white floor (about 110 nV/rtHz, rising toward 10 MHz) alone integrates to about 350 uVrms and
+the input devices' flicker (corner near 200 kHz) adds the rest.  Every other row passes at typical
+(swing 101 %, linearity 6.1 %, ripple 0.22 dB, band edge 16.3 MHz, current 472 uA, HD3 -44.0 dBc)."""

@@ -48,6 +48,8 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
 | `make datasheet` | `docs/datasheet.md` and `docs/datasheet/*.png` from whatever has been measured |
 | `make check` | the specification table from `build/results/*.json`; exits non-zero on any failing row |
+| `make ledger` | the one list of figures not met (the ledger) with the figures the last test run measured |
+| `make release VERSION=x.y.z` | tags vx.y.z; refused while the ledger holds any row |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
 `obtau ideal [--form short|full]`, `obtau sim [--form short|full]`,
@@ -63,8 +65,27 @@ and ends with the specification table (`make report`); it prints plainly which r
 both DRC decks, LVS and extraction, the post-layout benches, the views and the planted faults (halved
 gm device, opened CMFB net; layout: delay-node short, opened CMFB, MIM spacing; a detuned model; a
 symbol missing a pin). Where the block does not meet its specification yet, the failing (condition, row) pairs are
-listed in `tests/cases/known_failures.toml` (schematic and post-layout) with the reason; the test asserts the measured failures
-are exactly those, so a new failure, or a row that starts to pass, turns CI red.
+listed in `tests/cases/known_failures.toml` (schematic at typical, schematic over the CI subset, post-layout) with the
+reason; the test asserts the measured failures are exactly those, so a new failure, or a row that starts to pass, turns CI red.
+
+## Figures not met and releases
+
+The ledger `tests/cases/known_failures.toml` is the one list of figures not met; no test is skipped
+or marked as an expected failure instead. Its sections are held by the tests that measure them:
+`[[typical]]` by `tests/test_typical.py`, `[[fail]]` (the CI subset) by `tests/test_signoff_ci.py`,
+`[[postlayout]]` by `tests/test_postlayout.py`; each entry is `condition`, `rows` and `reason`. Those
+tests leave every figure they measured in `build/ci/ledger/<section>.json`, and `make ledger`
+(`python -m obtau.signoff.ledger`) prints the list: each (condition, row), the measured value, the
+limit in force (the brief's beside it where revised) and the reason; a pair this run did not
+measure is printed as not measured. `.ci/run` ends with the list, whether `make test` passed or
+not, and exits with `make test`'s status.
+
+A release is cut from a commit whose `.ci/run` passed, with
+
+    make release VERSION=x.y.z     # tags vx.y.z at HEAD (DRY_RUN=1: check only, no tag)
+
+which refuses, with one line and a non-zero exit, while the ledger holds any row (and for a
+version that is not x.y.z, or a tag that exists). Push the tag with `git push origin vx.y.z`.
 
 ## Packages
 
