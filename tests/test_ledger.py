@@ -31,6 +31,15 @@ def _figures(folder, drop=(), add=()):
     return folder
 
 
+def _passing_figures(folder):
+    """Only the figures of the case that meet their limits, every section: what a release needs."""
+    rows = specification.rows()
+    for section, data in FIGS.items():
+        ledger.record(section, [f for f in data["figures"] if not f.get("simulation_failed")
+                                and rows[f["row"]].passes(f["value"])], folder)
+    return folder
+
+
 def _typical_figures():
     return [f for f in FIGS["typical"]["figures"]]
 
@@ -212,13 +221,34 @@ def test_the_gate_refuses_a_ledger_with_a_row(tmp_path):
 
 def test_the_gate_accepts_an_empty_ledger_and_tags(tmp_path):
     r = _repo(tmp_path)
-    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, dry_run=True)
+    figs = _passing_figures(tmp_path / "figures")
+    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, dry_run=True, figures=figs)
     assert rc == 0 and "dry run" in line and _tags(r) == []
-    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r)
+    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, figures=figs)
     assert rc == 0 and "tagged" in line, line
     assert _tags(r) == ["v1.2.3"]
-    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r)
+    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, figures=figs)
     assert rc == 1 and "exists already" in line
+
+
+def test_the_gate_refuses_an_empty_ledger_that_was_not_measured(tmp_path):
+    """Planted: the ledger emptied by hand, and no test run left figures (or one section's is gone)."""
+    r = _repo(tmp_path)
+    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, figures=tmp_path / "none")
+    assert rc == 1 and "no figures of [[typical]]" in line and "\n" not in line
+    figs = _passing_figures(tmp_path / "figures")
+    (figs / "postlayout.json").unlink()
+    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, figures=figs)
+    assert rc == 1 and "no figures of [[postlayout]]" in line
+    assert _tags(r) == []
+
+
+def test_the_gate_refuses_an_empty_ledger_against_measured_failures(tmp_path):
+    """Planted: the ledger emptied by hand while the last run measured the typical noise failing."""
+    r = _repo(tmp_path)
+    rc, line = ledger.release("1.2.3", CASES / "ledger_empty.toml", repo=r, figures=_figures(tmp_path / "f"))
+    assert rc == 1 and "failures" in line and "'noise'" in line and "\n" not in line
+    assert _tags(r) == []
 
 
 @pytest.mark.parametrize("version", ["", "1.2", "v1.2.3", "1.2.3-rc1"])
@@ -227,8 +257,10 @@ def test_the_gate_refuses_a_version_that_is_not_x_y_z(tmp_path, version):
     assert rc == 1 and "VERSION must be x.y.z" in line
 
 
-def _make_release(*args, ledger_case):
+def _make_release(*args, ledger_case, build=None):
     env = {**os.environ, "OBTAU_LEDGER": str(CASES / ledger_case)}
+    if build is not None:
+        env["OBTAU_BUILD"] = str(build)
     env.pop("MAKEFLAGS", None)
     env.pop("MFLAGS", None)
     return subprocess.run(["make", "-s", "--no-print-directory", "-C", str(REPO), "release", *args], env=env,
@@ -243,8 +275,9 @@ def test_make_release_refuses_while_the_ledger_holds_a_row():
     assert "v9.9.9" not in _tags(REPO)
 
 
-def test_make_release_dry_run_accepts_an_empty_ledger():
-    p = _make_release("VERSION=9.9.9", "DRY_RUN=1", ledger_case="ledger_empty.toml")
+def test_make_release_dry_run_accepts_an_empty_ledger(tmp_path):
+    _passing_figures(tmp_path / "ci" / "ledger")
+    p = _make_release("VERSION=9.9.9", "DRY_RUN=1", ledger_case="ledger_empty.toml", build=tmp_path)
     assert p.returncode == 0 and "would tag" in p.stdout and "dry run" in p.stdout, p.stdout + p.stderr
     assert "v9.9.9" not in _tags(REPO)
 

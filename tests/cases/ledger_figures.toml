@@ -17,3 +17,9 @@ figures = [
   { condition = "fs/high/high/1.26V/-40C", row = "active_current", value = 494.0 },
   { condition = "mc seed 1001", row = "hd3", value = 1e9, simulation_failed = true },
 ]
+
+[postlayout]
+figures = [
+  { condition = "tt/nom/nom/1.2V/27C", row = "ripple", value = 0.36 },
+  { condition = "tt/nom/nom/1.2V/27C", row = "linearity", value = 5.9 },
+]

@@ -18,7 +18,8 @@ expected to fail.  Each also writes every figure it measured to build/ci/ledger/
 
 A figure not measured in this run (no figures file, one older than --since, or a file without that
 pair) is printed as not measured, never guessed.  `release` tags vX.Y.Z and refuses, one line and a
-non-zero exit, while the ledger holds any row.  A damaged ledger or figures file is one line, exit 2.
+non-zero exit, while the ledger holds any row (or the last test run left no figures for a section,
+or measured a failure there).  A damaged ledger or figures file is one line, exit 2.
 """
 
 from __future__ import annotations
@@ -249,8 +250,11 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
     return "\n".join(lines)
 
 
-def release(version: str, ledger: Path | None = None, repo: Path = REPO, dry_run: bool = False) -> tuple[int, str]:
-    """Tag v<version> at HEAD of `repo`, or refuse: (exit status, the one line to print)."""
+def release(version: str, ledger: Path | None = None, repo: Path = REPO, dry_run: bool = False,
+            figures: Path | None = None) -> tuple[int, str]:
+    """Tag v<version> at HEAD of `repo`, or refuse: (exit status, the one line to print).  Refused
+    while the ledger holds a row, and unless the last test run left figures for every section with
+    none failing (an emptied ledger is not a measured one)."""
     if not re.fullmatch(r"\d+\.\d+\.\d+", version or ""):
         return 1, f"release refused: VERSION must be x.y.z (make release VERSION=1.0.0), got {version!r}"
     lp = Path(ledger) if ledger is not None else path()
@@ -264,6 +268,18 @@ def release(version: str, ledger: Path | None = None, repo: Path = REPO, dry_run
                         if any(e.section == s for e in entries))
         return 1, (f"release refused: the ledger {lp} holds {n} (condition, row) pairs not met ({per}); "
                    f"`make ledger` lists them")
+    for section in SECTIONS:
+        try:
+            figs, when = read_figures(section, figures)
+        except LedgerError as exc:
+            return 2, f"release refused: {exc}"
+        if not figs:
+            return 1, (f"release refused: no figures of [[{section}]] from a test run "
+                       f"({when if figs is None else 'the file holds none'}); run .ci/run first")
+        bad = sorted(k for k, f in figs.items()
+                     if f.get("simulation_failed") or not specification.rows()[k[1]].passes(f["value"]))
+        if bad:
+            return 1, f"release refused: the last test run measured [[{section}]] failures {bad} ({when})"
     tag = f"v{version}"
 
     def git(*args: str) -> subprocess.CompletedProcess:
@@ -293,9 +309,10 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("version", nargs="?", default="")
         p.add_argument("--ledger", type=Path, default=None)
         p.add_argument("--repo", type=Path, default=REPO)
+        p.add_argument("--figures", type=Path, default=None, help="the tests' figures (default build/ci/ledger)")
         p.add_argument("--dry-run", action="store_true", help="check and say what would be tagged; tag nothing")
         a = p.parse_args(argv[1:])
-        rc, line = release(a.version, a.ledger, a.repo, a.dry_run)
+        rc, line = release(a.version, a.ledger, a.repo, a.dry_run, a.figures)
         (sys.stdout if rc == 0 else sys.stderr).write(line + "\n")
         return rc
     p = argparse.ArgumentParser(prog="obtau.signoff.ledger", description="print the one list of figures not met")

@@ -84,8 +84,9 @@ A release is cut from a commit whose `.ci/run` passed, with
 
     make release VERSION=x.y.z     # tags vx.y.z at HEAD (DRY_RUN=1: check only, no tag)
 
-which refuses, with one line and a non-zero exit, while the ledger holds any row (and for a
-version that is not x.y.z, or a tag that exists). Push the tag with `git push origin vx.y.z`.
+which refuses, with one line and a non-zero exit, while the ledger holds any row; also when the last
+test run left no figures in `build/ci/ledger` for a section or measured a failure there (an emptied
+ledger is not a measured one), for a version that is not x.y.z, and for a tag that exists. Push the tag with `git push origin vx.y.z`.
 
 ## Packages
 
