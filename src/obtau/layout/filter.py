@@ -34,7 +34,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import check, floorplan, klayout_drc, lef, lvs, magic, rows, shield
+from . import floorplan, gdscheck, klayout_drc, lef, lvs, magic, parasitics, rows, shield
 from .cell import Shape
 from .geometry import snap
 
@@ -177,7 +177,8 @@ def design_pinned(netlist: Path, work: Path) -> Design:
 
 
 def delay_shapes(plan: floorplan.Plan, chip: rows.Chip) -> list[tuple[str, rows.Rect]]:
-    """Every drawn shape of a delay net, and the capacitor arrays of those nets."""
+    """Every drawn shape of a delay net, the capacitor arrays of those nets and the CMFB
+    capacitor pairs whose bottom plates are on them (found unshielded by the GDS check)."""
     nets = set(plan.delay_nets)
     out = []
     for s in chip.shapes:
@@ -189,6 +190,10 @@ def delay_shapes(plan: floorplan.Plan, chip: rows.Chip) -> list[tuple[str, rows.
         for it in pb.items:
             if it.info.get("array") and (it.info["p"] in nets or it.info["n"] in nets):
                 out.append((it.info["p"], it.bbox))
+            # a transconductor's CMFB capacitor pair: its bottom plates (metal3) are the outputs
+            bots = [n for n in it.info.get("bottoms", ()) if n in nets]
+            if bots:
+                out.append((bots[0], it.bbox))
     return out
 
 
@@ -317,9 +322,12 @@ def main(argv: list[str] | None = None) -> int:
     r = realize(d, work)
     times["magic_draw_gds_lef_s"] = r["magic_draw_s"]
     times["magic_from_gds_extract_drc_s"] = r["magic_gds_s"]
-    summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(work / f"{TOP}.gds"),
+    gds = work / f"{TOP}.gds"
+    checked = checked_file(gds)
+    summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(gds), "checked_file": checked,
                      "floorplan": {"row_w": d.row_w, "sides": list(d.sides)}}
-    summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules}
+    summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules, "on": checked["path"],
+                            "how": "gds read, drc style drc(full), drc check, drc listall why"}
     x1, y1, x2, y2 = r["bbox"]  # as Magic measures the drawn cell
     bb = rows.Rect(x1, y1, x2, y2)
     summary["area_mm2"] = round(bb.width * bb.height / 1e6, 5)
@@ -332,20 +340,26 @@ def main(argv: list[str] | None = None) -> int:
     lf = lef.read(work / f"{TOP}.lef")
     summary["lef"] = {"path": str(work / f"{TOP}.lef"), "size_um": list(lf.size), "pins": lf.pins,
                       "obstruction_layers": lf.obstruction_layers}
+    if a.out is None:  # the block's own layout: refresh the committed view (views/obtau.lef)
+        summary["lef"]["view"] = str(lef.commit_view(work / f"{TOP}.lef"))
     t = time.time()
     try:
-        summary["png"] = str(lef.picture(work / f"{TOP}.gds", work / f"{TOP}.png"))
+        summary["png"] = str(lef.picture(gds, work / f"{TOP}.png"))
     except (RuntimeError, OSError, subprocess.SubprocessError) as e:
         summary["png"] = f"failed: {e}"
     times["picture_s"] = round(time.time() - t, 1)
-    par = magic.count_parasitics((work / f"{TOP}.pex.spice").read_text())
-    summary["parasitics"] = {"caps": par.caps, "cap_total_fF": round(par.cap_total_f * 1e15, 2)}
+    pex_text = (work / f"{TOP}.pex.spice").read_text()
+    par = magic.count_parasitics(pex_text)
+    delay = parasitics.net_totals(pex_text, [net_label(n) for n in d.plan.delay_nets])
+    summary["parasitics"] = {"caps": par.caps, "zero_valued_caps": par.zero, "cap_total_fF": round(par.cap_total_f * 1e15, 2),
+                             "delay_nodes_fF": {n: round(c * 1e15, 2) for n, c in delay.items()},
+                             "extracted_from": checked["path"]}
     summary["pex_netlist"] = str(work / f"{TOP}.pex.spice")
     if not a.no_klayout:
         t = time.time()
-        k = klayout_drc.run(work / f"{TOP}.gds", work / "klayout", top=TOP, threads=2, timeout=3600)
+        k = klayout_drc.run(gds, work / "klayout", top=TOP, threads=2, timeout=3600)
         times["klayout_s"] = round(time.time() - t, 1)
-        summary["klayout_drc"] = {"count": k.count, "rules": k.rules, "sections": k.sections}
+        summary["klayout_drc"] = {"count": k.count, "rules": k.rules, "sections": k.sections, "on": checked["path"]}
     if not a.no_lvs:
         t = time.time()
         L, removed = run_lvs(d, netlist, work)
@@ -354,26 +368,43 @@ def main(argv: list[str] | None = None) -> int:
         summary["lvs"] = {"clean": L.clean and dummies_ok, "match": L.match,
                           "property_errors": L.property_errors, "pin_mismatch": L.pin_mismatch,
                           "final": L.final, "log": str(L.log_path),
-                          "dummies_removed": len(removed), "dummies_drawn": len(d.plan.dummies)}
+                          "dummies_removed": len(removed), "dummies_drawn": len(d.plan.dummies),
+                          "layout": f"extracted by Magic from {checked['path']}"}
     t = time.time()
-    c = check.run(d)
-    times["check_s"] = round(time.time() - t, 1)
-    summary["layout_check"] = {"ok": c.ok, "problems": c.problems, "shield": c.shield_info}
+    cen, c, _m = gdscheck.check_file(gds, d.plan, work / "gdscheck")
+    times["gds_check_s"] = round(time.time() - t, 1)
+    census_ok = all(row.ok for row in cen)
+    summary["layer_census"] = {"ok": census_ok, "on": checked["path"],
+                               "rows": [{"what": row.what, "measured": row.measured, "expected": row.expected}
+                                        for row in cen]}
+    summary["layout_check"] = {"ok": c.ok, "problems": c.problems, "on": checked["path"], **c.info}
     summary["times_s"] = times
     (work / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    print(f"checked file {checked['path']} ({checked['bytes']} bytes, sha256 {checked['sha256'][:16]}...)")
     print(f"Magic DRC    {summary['magic_drc']['count']} {summary['magic_drc']['rules'] or ''}")
     if "klayout_drc" in summary:
         print(f"KLayout DRC  {summary['klayout_drc']['count']} {summary['klayout_drc']['rules'] or ''}")
     if "lvs" in summary:
         print(f"LVS          clean={summary['lvs']['clean']} ({summary['lvs']['final'].strip()})")
     print(f"area         {summary['area_mm2']} mm^2  ({bb.width:.1f} x {bb.height:.1f} um)")
-    print(f"parasitics   {par.caps} C ({summary['parasitics']['cap_total_fF']} fF)")
+    print(f"parasitics   {par.caps} non-zero C ({summary['parasitics']['cap_total_fF']} fF; {par.zero} zero-valued "
+          f"not counted); delay nodes {summary['parasitics']['delay_nodes_fF']} fF")
+    print(f"census       ok={census_ok} " + "; ".join(f"{row.what}: {row.measured} != {row.expected}"
+                                                   for row in cen if not row.ok))
     print(f"check        ok={c.ok} {c.problems or ''}")
     print(f"times        {times}")
     print(f"summary      {work / 'summary.json'}")
     ok = (summary["magic_drc"]["count"] == 0 and summary.get("klayout_drc", {"count": 0})["count"] == 0
-          and summary.get("lvs", {"clean": True})["clean"] and c.ok and par.caps > 0)
+          and summary.get("lvs", {"clean": True})["clean"] and c.ok and census_ok and par.caps > 0)
     return 0 if ok else 1
+
+
+def checked_file(gds: Path) -> dict:
+    """The GDS file the sign-off reads: path, size and SHA-256."""
+    import hashlib
+
+    data = Path(gds).read_bytes()
+    return {"path": str(Path(gds).resolve()), "bytes": len(data), "sha256": hashlib.sha256(data).hexdigest()}
 
 
 if __name__ == "__main__":

@@ -306,9 +306,10 @@ def extract_rc(cell: str, out: str | None = None) -> str:
 
 @dataclass
 class Parasitics:
-    caps: int
+    caps: int  # non-zero capacitors
     cap_total_f: float
     resistors: int
+    zero: int = 0  # zero-valued capacitors ext2spice wrote (cthresh 0): not counted in caps
 
 
 _SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -322,10 +323,11 @@ def spice_number(tok: str) -> float:
 
 
 def count_parasitics(netlist: str) -> Parasitics:
-    """Count the parasitic C elements (lines `C...` with a plain value, as ext2spice
-    writes them) and R elements in an extracted netlist (continuation lines joined)."""
+    """Count the parasitic C elements (lines `C...` with a plain value, as ext2spice writes
+    them) that have a non-zero value, the zero-valued ones apart, and the R elements in an
+    extracted netlist (continuation lines joined)."""
     text = re.sub(r"\n\+", " ", netlist)
-    caps, total, res = 0, 0.0, 0
+    caps, zero, total, res = 0, 0, 0.0, 0
     for line in text.splitlines():
         tok = line.split()
         if len(tok) < 4 or tok[0].startswith("*"):
@@ -333,13 +335,17 @@ def count_parasitics(netlist: str) -> Parasitics:
         kind = tok[0][0].upper()
         if kind == "C":
             try:
-                total += spice_number(tok[3])
+                v = spice_number(tok[3])
             except ValueError:
                 continue
+            if v == 0.0:
+                zero += 1
+                continue
+            total += v
             caps += 1
         elif kind == "R":
             res += 1
-    return Parasitics(caps=caps, cap_total_f=total, resistors=res)
+    return Parasitics(caps=caps, cap_total_f=total, resistors=res, zero=zero)
 
 
 # ---------------------------------------------------------------- reading .mag

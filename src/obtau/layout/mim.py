@@ -184,4 +184,4 @@ def pair_item(name: str, proto: Proto, top: str, bot_a: str, bot_b: str) -> Item
                    Shape("metal2", Rect.centered(xv, yv, PAD2, PAD2), f"capexit:{bot}")]
         terms.append(Term(bot, xv, yv, False))
     bbox = Rect(u.m3.x1, u.capm.y1 - 1.4, px + u.m3.x2, y_isl + 0.7)
-    return Item(name, "cap", insts, shapes, terms, bbox, {"cappair": True})
+    return Item(name, "cap", insts, shapes, terms, bbox, {"cappair": True, "top": top, "bottoms": (bot_a, bot_b)})

@@ -70,3 +70,21 @@ def node_caps(pex_text: str, sections: int = 2) -> dict[int, dict[str, float]]:
 
 def read(pex: Path) -> dict[int, dict[str, float]]:
     return node_caps(Path(pex).read_text())
+
+
+def net_totals(pex_text: str, nets: list[str]) -> dict[str, float]:
+    """Total extracted capacitance (F) on each of `nets`: every capacitor with the net as a
+    terminal, to ground or to any other net (coupling counted once per net it touches)."""
+    want = {n.lower(): n for n in nets}
+    out = {n: 0.0 for n in nets}
+    for line in pex_text.replace("\n+", " ").splitlines():
+        tok = line.split()
+        if len(tok) < 4 or not tok[0].upper().startswith("C"):
+            continue
+        for t in {tok[1].lower(), tok[2].lower()}:
+            if t in want:
+                out[want[t]] += _value(tok[3])
+    missing = [n for n, c in out.items() if c == 0.0]
+    if missing:
+        raise ValueError(f"no capacitance on {missing} in the extracted netlist")
+    return out

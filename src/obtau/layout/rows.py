@@ -784,5 +784,6 @@ def chip_tcl(chip: Chip, name: str, extra_shapes: list[Shape] = ()) -> str:
         out.append(f"box {r.x1:.3f}um {r.y1:.3f}um {r.x2:.3f}um {r.y2:.3f}um")
         out.append(f"paint {s.layer}")
     for k, p in enumerate(chip.pins, start=1):
-        out.append(magic.pin(p.name, p.layer, p.rect, k).rstrip())
+        use = {"vdd": "power", "vss": "ground"}.get(p.name, "signal")
+        out.append(magic.pin(p.name, p.layer, p.rect, k, use=use).rstrip())
     return "\n".join(out) + "\n"
