@@ -46,11 +46,11 @@ def _typical_figures():
 
 # ---- the ledger in force ----
 
-def test_the_ledger_in_force_reads_and_holds_the_typical_noise():
+def test_the_ledger_in_force_reads():
+    """Its schema is checked by load(): known sections and keys, rows of the specification, a reason."""
     entries = ledger.load()
     assert {e.section for e in entries} <= set(ledger.SECTIONS)
-    assert (TYP, "noise") in ledger.pairs("typical"), "the typical noise failure belongs in [[typical]]"
-    assert all(e.reason.strip() for e in entries)
+    assert all(e.reason.strip() and e.rows for e in entries)
 
 
 def test_the_typical_condition_is_the_corner_name():

@@ -179,7 +179,7 @@ def read_figures(section: str, folder: Path | None = None, since: float | None =
     rows = rows if rows is not None else specification.rows()
     p = (Path(folder) if folder is not None else figures_dir()) / f"{section}.json"
     if not p.exists():
-        return None, "no figures file (its test did not run)"
+        return None, "no figures file (its test has not run)"
     try:
         data = json.loads(p.read_text())
     except json.JSONDecodeError as exc:
@@ -229,7 +229,8 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
         mine = [e for e in entries if e.section == section]
         figs, when = read_figures(section, folder, since, rows)
         src = f"figures of {when}" if figs is not None else f"not measured in this run: {when}"
-        lines.append(f"-- [[{section}]] {what}: {sum(len(e.rows) for e in mine)} pairs; {src}")
+        k = sum(len(e.rows) for e in mine)
+        lines.append(f"-- [[{section}]] {what}: {k} pair{'' if k == 1 else 's'}; {src}")
         for e in mine:
             for r in e.rows:
                 f = None if figs is None else figs.get((e.condition, r))
