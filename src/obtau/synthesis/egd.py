@@ -258,15 +258,17 @@ def _values(caps: np.ndarray, order: int) -> np.ndarray:
     return ex.tau
 
 
-def jacobian(caps: np.ndarray, order: int) -> np.ndarray:
-    """d(extrema)/d(C_k) by central differences (eq. 2.5)."""
+def jacobian(caps: np.ndarray, order: int, fun=None) -> np.ndarray:
+    """d(objectives)/d(C_k) by central differences (eq. 2.5); the objectives are the delay extrema
+    unless `fun` gives others."""
+    fun = fun or (lambda c: _values(c, order))
     j = np.empty((order, order))
     for k in range(order):
         dc = DELTA_REL * caps[k]
         up, dn = caps.copy(), caps.copy()
         up[k] += dc
         dn[k] -= dc
-        j[:, k] = (_values(up, order) - _values(dn, order)) / (2.0 * dc)
+        j[:, k] = (fun(up) - fun(dn)) / (2.0 * dc)
     return j
 
 
@@ -278,13 +280,15 @@ class Trace:
     iterations: int = 0
 
 
-def _newton(caps: np.ndarray, order: int, goal: np.ndarray, gamma: float, tol: float, trace: Trace) -> np.ndarray:
+def _newton(caps: np.ndarray, order: int, goal: np.ndarray, gamma: float, tol: float, trace: Trace,
+            fun=None) -> np.ndarray:
+    fun = fun or (lambda c: _values(c, order))
     for _ in range(ITER_MAX):
-        f = _values(caps, order) - goal
+        f = fun(caps) - goal
         err = float(np.max(np.abs(f)))
         if err <= tol:
             return caps
-        j = jacobian(caps, order)
+        j = jacobian(caps, order, fun)
         try:
             step = np.linalg.solve(j, f)
         except np.linalg.LinAlgError:
@@ -398,3 +402,50 @@ def synthesize(order: int, ripple: float, gamma0: float = GAMMA0) -> Egd:
     poles = poles_of(caps)
     ex = extrema(poles)
     return Egd(int(order), float(ripple), caps, d, poles, ex, band_edge(poles, 1.0 - ripple, ex), trace)
+
+
+# ---------------------------------------------------------------------------------------------
+# bandpass-shaped targets (chapter 4): a peak delay above 1 at the lowpass filter's band edge
+
+
+def _bandpass_objectives(caps: np.ndarray, order: int, peak: float, ripple: float) -> np.ndarray:
+    """The N - 1 extrema above DC and the upper cut-off (last crossing of peak - ripple)."""
+    tau = _values(caps, order)
+    p = poles_of(caps)
+    return np.concatenate([tau[1:], [band_edge(p, peak - ripple)]])
+
+
+def bandpass(order: int, ripple: float, peak: float, step: float = 0.05, gamma0: float = GAMMA0) -> Egd:
+    """Chapter 4's normalised bandpass-shaped delay: extrema alternating between `peak` and
+    peak - ripple above DC, with the upper cut-off at the lowpass filter's w_c (same order and
+    ripple); the DC value is left free.
+
+    The report reaches it by raising the un-normalised peak in steps p, rescaling to the cut-off
+    and bisecting on the peak.  Here the cut-off is the N-th Newton condition beside the N - 1
+    extrema, so the normalised target is solved directly; the peak is raised from 1 in jumps of
+    `step` (the report's p), each jump retried with gamma and the jump halved on failure."""
+    check_inputs(order, ripple)
+    if not (isinstance(peak, (int, float)) and math.isfinite(peak) and peak >= 1.0):
+        raise EgdError(f"peak {peak!r} must be a number >= 1 (the lowpass peak is 1)")
+    lp = synthesize(order, ripple, gamma0)
+    caps, trace = lp.caps.copy(), Trace()
+    level, gamma, p = 1.0, gamma0, step
+    while level < peak:
+        nxt = min(peak, level + p)
+        goal = np.concatenate([targets(order, ripple)[1:] + (nxt - 1.0), [lp.wc]])
+        fun = lambda c, pk=nxt: _bandpass_objectives(c, order, pk, ripple)  # noqa: E731
+        try:
+            caps = _newton(caps, order, goal, gamma, TOL, trace, fun)
+            trace.tries.append({"to": nxt, "gamma": gamma, "p": p, "ok": True})
+            level = nxt
+        except _Lost as exc:
+            trace.tries.append({"to": nxt, "gamma": gamma, "p": p, "ok": False, "why": str(exc)})
+            gamma, p = gamma / 2.0, p / 2.0
+            if gamma < GAMMA_MIN:
+                raise EgdError(f"order {order}, ripple {ripple:g}, peak {peak:g}: did not converge ({exc})") from None
+            caps = last if level > 1.0 else lp.caps.copy()
+            continue
+        last = caps.copy()
+    poles = poles_of(caps)
+    ex = extrema(poles)
+    return Egd(order, float(ripple), caps, denominator(caps), poles, ex, band_edge(poles, peak - ripple, ex), trace)
