@@ -60,8 +60,8 @@ def node_peaks(e: Egd, w_norm: np.ndarray | None = None) -> np.ndarray:
 class LadderDesign:
     """The designer's numbers of block 3 (not limits)."""
 
-    g_unit: float = 65e-6  # S, half-circuit Gm of the unscaled ladder's transconductors (block 1's unit)
-    g_sum: float = 80e-6  # S, summer loads (block 1's)
+    g_unit: float = 75e-6  # S, half-circuit Gm of the unscaled ladder's transconductors (hand analysis sec. 5)
+    g_sum: float = 80e-6  # S, summer loads gL (block 1's; hand analysis sec. 5)
 
 
 @dataclass
