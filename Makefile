@@ -108,3 +108,15 @@ release: venv
 
 clean:
 	rm -rf build
+
+# Block 3 (issue 15, next release): the equiripple group-delay ladder -- the delay-bandwidth table
+# at the report's ripple, the synthesis report against Sahu (2021), the hand analysis (one small
+# ngspice deck), the ideal Gm-C ladder bench (full form) and block 3's specification table
+# (nothing is measured at transistor level yet: the partial table names every row)
+.PHONY: block3
+block3: venv
+	$(OBTAU) egd --table --ripple 0.05
+	$(PY) -m obtau.synthesis.egd_report --out docs/block3_synthesis.md
+	$(PY) -m obtau.synthesis.ladder_hand --out docs/block3_hand_analysis.md
+	$(PY) -m obtau.benches.ladder --form full
+	@$(OBTAU) check --spec specification/block3.toml --results build/block3/results --partial || echo "make: block 3's specification check FAILED at the rows above"

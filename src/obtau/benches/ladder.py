@@ -136,3 +136,27 @@ def summary(r: dict) -> str:
 def passes(r: dict) -> bool:
     ib = spec()["ideal_bench"]
     return r["delay_error_max_pct"] <= ib["tolerance_pct"] and r["lowpass_db_error_max"] <= ib["magnitude_tol_db"]
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m obtau.benches.ladder [--form short|full]`: the bench, its summary, exit 1 when it
+    disagrees with the synthesis."""
+    import argparse
+
+    p = argparse.ArgumentParser(prog="python -m obtau.benches.ladder")
+    p.add_argument("--form", choices=("short", "full"), default="short")
+    a = p.parse_args(argv)
+    lad = design()
+    t = spec()["target"]
+    print(f"block 3 ladder (specification/block3.toml): N = {lad.e.order}, r = {lad.e.ripple:g}, numerator order "
+          f"{t['numerator']}, band edge {lad.f_edge / 1e6:g} MHz; C = "
+          + ", ".join(f"{c * 1e12:.3f}" for c in lad.caps_f()) + " pF per side")
+    r = run(a.form)
+    print(summary(r))
+    ok = passes(r)
+    print("  ideal ladder bench: " + ("agrees with the synthesis" if ok else "DISAGREES with the synthesis"))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

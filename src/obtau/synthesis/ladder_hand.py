@@ -243,7 +243,7 @@ def render(pr: dict | None = None, fig: dict | None = None) -> str:
     lines += [
         "",
         f"Chosen: **r = {t['ripple']:g}** (specification/block3.toml, `[target]`). Its delay varies by {100 * t['ripple']:g} % over",
-        f"the band, which leaves {rows['delay_ripple'].limit - 100 * t['ripple']:g} point(s) of the {rows['delay_ripple'].limit:g} % delay-ripple limit for the circuit; with the",
+        f"the band, which leaves {rows['delay_ripple'].limit - 100 * t['ripple']:g} percentage point(s) of the {rows['delay_ripple'].limit:g} % delay-ripple limit for the circuit; with the",
         f"fourth-order numerator the lowpass output droops {-chosen['droop'][-1]:.2f} dB at the band edge, inside the",
         f"{rows['flatness'].limit:g} dB flatness limit with {rows['flatness'].limit + chosen['droop'][-1]:.2f} dB to spare. A smaller r flattens both",
         f"but costs delay ({r01['delay_ap_ns']:.1f} ns at r = {r01['r']:g} against {chosen['delay_ap_ns']:.1f} ns) and a wider capacitor",

@@ -96,3 +96,33 @@ vlsirtools; where the bench or layout needs plain text (pre-layout estimates, th
 Python edits that SPICE. Magic, Netgen, KLayout (the `klayout` binary in batch), OpenVAF and xschem
 are used as installed on PATH. ngspice is run directly in batch
 (vlsirtools cannot read ngspice 45 raw files); tables come back through `wrdata`.
+
+## Block 3 (next release, issue 15): the equiripple group-delay ladder
+
+A sixth-order singly terminated Gm-C ladder all-pass, sized by a Newton-Raphson equiripple
+group-delay solver coded from Sahu (IIT Madras, 2021; `../shared/references/`), with even-order
+numerator zeros on its lowpass output. Milestone 1 is synthesis, an ideal bench, the hand analysis
+and the specification; the transistor level comes later. `make block3` runs all of it (about a
+minute); one at a time:
+
+    obtau egd --order 6 --ripple 0.05 [--numerator 4] [--json]   # one solution (JSON keys: D, caps, wc,
+                                                                 # delay_extrema, lowpass_db_at_wc; with
+                                                                 # --numerator K also num, lowpass_db_at_wc_with_zeros)
+    obtau egd --table --ripple 0.05                              # delay-bandwidth product, orders 4..12 (rad and cycles)
+    python -m obtau.synthesis.egd_report --out docs/block3_synthesis.md      # against the report's figures
+    python -m obtau.synthesis.ladder_hand --out docs/block3_hand_analysis.md # hand analysis (one ngspice deck)
+    python -m obtau.benches.ladder --form short|full             # ideal Gm-C ladder bench (ngspice), exit 1 on disagreement
+    obtau check --spec specification/block3.toml --results build/block3/results [--partial]
+
+| file | what |
+|---|---|
+| `src/obtau/synthesis/egd.py` | the ladder's state-space model, the N delay extrema, Newton-Raphson over C_1..C_N with a central-difference Jacobian, the report's initialisation and step control (retry with the step size and the jump halved); chapter 4's bandpass-shaped targets (`bandpass`) |
+| `src/obtau/synthesis/zeros.py` | the even numerator that flattens the lowpass droop: maximise the smallest in-band magnitude, never above 0 dB, no zero in the band (linear programme, exchange-refined) |
+| `src/obtau/synthesis/ladder.py` | the ladder scaled to the band edge, node scaling, the two output summers (all-pass 2 V_1 - Vi; lowpass with zeros read from nodes N, N-2, N-4) |
+| `src/obtau/synthesis/egd_report.py`, `ladder_hand.py` | `docs/block3_synthesis.md`, `docs/block3_hand_analysis.md` (generated; do not edit) |
+| `src/obtau/benches/ladder.py`, `templates/ladder_ac.spice` | the ideal bench: ideal transconductors in the bench only, group delay with `obtau.measure` |
+| `specification/block3.toml` | block 3's target (N, r, K, band edge), bench tolerances, conditions and rows with their reasons; read by the same loader and check as block 1's |
+| `tests/test_egd.py`, `test_egd_zeros.py`, `test_block3_bench.py`, `test_block3_spec.py` | solver at N = 4..12, zeros, bench (with a planted 10 % detuned transconductor), specification and hand analysis (`tests/cases/block3/`) |
+
+`obtau egd` rejects an order outside 4..12, a ripple outside (0, 1), a numerator order that is odd
+or above N - 2, and a solve that does not converge, with one line on stderr and exit status 2.

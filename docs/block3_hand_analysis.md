@@ -21,7 +21,7 @@ the fourth-order numerator on the lowpass output, at the design's transconductan
 | 0.1 | 14.485 | 230.5 | -18.50 / -18.50 / -1.48 | 4.34 | 27.5 | 356 |
 
 Chosen: **r = 0.02** (specification/block3.toml, `[target]`). Its delay varies by 2 % over
-the band, which leaves 1 point(s) of the 3 % delay-ripple limit for the circuit; with the
+the band, which leaves 1 percentage point(s) of the 3 % delay-ripple limit for the circuit; with the
 fourth-order numerator the lowpass output droops 0.68 dB at the band edge, inside the
 1 dB flatness limit with 0.32 dB to spare. A smaller r flattens both
 but costs delay (180.6 ns at r = 0.01 against 192.4 ns) and a wider capacitor
