@@ -101,6 +101,7 @@ def test_the_list_gives_value_limit_and_reason(tmp_path):
     assert "measured 387 uVrms" in line and f"<= {lim.limit:g}" in line and "fails" in line
     assert "reason: Planted: noise above the limit in force at typical." in out
     assert "1 (condition, row) pairs" in out and "no release" in out
+    assert "this run against the ledger" in out  # the CI subset's figures fail outside this ledger
 
 
 def test_a_figure_missing_from_the_results_is_not_measured_not_invented(tmp_path):
@@ -108,6 +109,7 @@ def test_a_figure_missing_from_the_results_is_not_measured_not_invented(tmp_path
     out = ledger.report(CASES / "ledger_one_row.toml", _figures(tmp_path, drop={("typical", TYP, "noise")}))
     line = _line(out, TYP, "noise")
     assert "not measured in this run" in line and "387" not in line and "measured 3" not in line
+    assert "0 new failures, 0 listed pairs pass now, 1 listed pairs not measured" in out
 
 
 def test_figures_of_an_earlier_run_are_not_this_runs(tmp_path):
@@ -128,11 +130,13 @@ def test_a_failure_outside_the_ledger_is_printed_as_new(tmp_path):
     assert "NEW FAILURE" in _line(out, "fs/high/high/1.26V/-40C", "ripple")
     assert "simulation failed" in _line(out, "mc seed 1001", "hd3") and "1e+09" not in out
     assert not [l for l in out.splitlines() if "active_current" in l]
+    assert "2 new failures" in out
 
 
 def test_a_row_that_passes_is_flagged(tmp_path):
     out = ledger.report(CASES / "ledger_extra_row.toml", _figures(tmp_path))
     assert "PASSES NOW" in _line(out, TYP, "ripple") and "PASSES NOW" not in _line(out, TYP, "noise")
+    assert "1 listed pairs pass now" in out
 
 
 def test_the_printer_runs_as_a_module_on_the_ledger_in_force(tmp_path):

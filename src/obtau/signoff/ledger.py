@@ -225,6 +225,7 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
     entries = load(lp, rows)
     lines = [f"== Figures not met: the ledger {lp.relative_to(REPO) if lp.is_relative_to(REPO) else lp}, "
              f"{sum(len(e.rows) for e in entries)} (condition, row) pairs"]
+    passing_now, new_total, unmeasured = 0, 0, 0
     for section, what in SECTIONS.items():
         mine = [e for e in entries if e.section == section]
         figs, when = read_figures(section, folder, since, rows)
@@ -235,6 +236,8 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
             for r in e.rows:
                 f = None if figs is None else figs.get((e.condition, r))
                 value, status = _value(f, rows[r])
+                passing_now += status.startswith("PASSES")
+                unmeasured += f is None
                 lines.append(f"  {e.condition:26s} {r:15s} {value:28s} {_limit(rows[r]):34s} {status}")
             reason = " ".join(e.reason.split())
             lines += textwrap.wrap(reason, 100, initial_indent="      reason: ", subsequent_indent="      ")
@@ -242,12 +245,16 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
             listed = {(e.condition, r) for e in mine for r in e.rows}
             new = sorted(k for k, f in figs.items() if k not in listed and
                          (f.get("simulation_failed") or not rows[k[1]].passes(f["value"])))
+            new_total += len(new)
             for c, r in new:
                 value, _ = _value(figs[(c, r)], rows[r])
                 lines.append(f"  {c:26s} {r:15s} {value:28s} {_limit(rows[r]):34s} NEW FAILURE, not in the ledger")
     n = sum(len(e.rows) for e in entries)
     lines.append("== " + (f"{n} figures not met: no release is cut while the ledger holds a row" if n else
-                          "the ledger is empty: every figure measured is met"))
+                          "the ledger is empty: no figure is listed as not met"))
+    if passing_now or new_total or unmeasured:
+        lines.append(f"== this run against the ledger: {new_total} new failures, {passing_now} listed pairs pass now, "
+                     f"{unmeasured} listed pairs not measured")
     return "\n".join(lines)
 
 
