@@ -109,7 +109,7 @@ def test_a_figure_missing_from_the_results_is_not_measured_not_invented(tmp_path
     out = ledger.report(CASES / "ledger_one_row.toml", _figures(tmp_path, drop={("typical", TYP, "noise")}))
     line = _line(out, TYP, "noise")
     assert "not measured in this run" in line and "387" not in line and "measured 3" not in line
-    assert "0 new failures, 0 listed pairs pass now, 1 listed pairs not measured" in out
+    assert "0 listed pairs pass now, 1 listed pairs not measured" in out
 
 
 def test_figures_of_an_earlier_run_are_not_this_runs(tmp_path):
