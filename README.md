@@ -24,9 +24,9 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `src/obtau/benches/` | ngspice control-script templates (`templates/`, one per bench, short and full form), the runner, the ideal behavioural bench |
 | `src/obtau/signoff/` | `corners.py` composed kit corners and the CI subset; `trim.py` the production trim test; `run.py` every bench over the corner matrix and the Monte Carlo; `check.py` every measured figure against the specification, brief's limit beside the limit in force |
 | `src/obtau/measure.py` | group delay from the phase derivative, least-squares linearity, ripple: shared by every bench |
-| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it), `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (both DRC decks, LVS, extraction, layout check, LEF, picture), `parasitics.py` the back-annotation of the integrating nodes and the section outputs |
+| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it), `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (GDS written, then both DRC decks, extraction, LVS, layer census and layout check on that file; LEF, picture), `gdsmeasure.py`/`gdscheck.py` the GDS file measured with KLayout's database and judged against the schematic, `parasitics.py` the back-annotation of the integrating nodes and the section outputs |
 | `src/obtau/views/` | `symbol.py` xschem symbol, `verilog_a.py` the Verilog-A model (fit, OpenVAF, bench beside the netlist), `datasheet.py` the datasheet from the measured results |
-| `views/` | committed small views: `obtau.sym`, `obtau.va` (the LEF is built: `build/layout/obtau/obtau.lef`) |
+| `views/` | committed small views: `obtau.sym`, `obtau.va`, `obtau.lef` (written by Magic from the layout; `make layout` refreshes it) |
 | `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (the brief, the ledger of known specification failures) |
 | `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward (each input device drawn as the layout's two common-centroid halves, m = 2), `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench; `devices.py` the kit devices, every MOS with the junction areas and perimeters Magic extracts (ad/as/pd/ps, else ngspice gives it no junction capacitance) |
@@ -42,7 +42,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make sim-tt` | calibrates the cells, centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the section outputs), runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
 | `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (two-tone delay-shape test at 27 C, 1.2 V: phi(5 MHz) - 5 phi(1 MHz), blind to a constant delay; `signoff/trim.py`), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
 | `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
-| `make layout` | the whole filter laid out on the back-annotated floorplan: GDS, Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), Netgen LVS read from its log, extraction with coupling capacitance (`obtau.pex.spice`), layout check, LEF, picture; summary in `build/layout/obtau/summary.json` |
+| `make layout` | the whole filter laid out on the back-annotated floorplan and signed off from the GDS file it writes (see *Layout sign-off*): Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), extraction with coupling capacitance (`obtau.pex.spice`), Netgen LVS read from its log, layer census, layout check; LEF (also copied to `views/obtau.lef`), picture; summary in `build/layout/obtau/summary.json` |
 | `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the routing capacitance of the integrating nodes and the section outputs until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
 | `make postlayout` | every bench on the extracted netlist at typical and the CI corners, trimmed by the same production test, held by the check |
 | `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
@@ -78,7 +78,9 @@ tests leave every figure they measured in `build/ci/ledger/<section>.json`, and 
 (`python -m obtau.signoff.ledger`) prints the list: each (condition, row), the measured value, the
 limit in force (the brief's beside it where revised) and the reason; a pair this run did not
 measure is printed as not measured. `.ci/run` ends with the list, whether `make test` passed or
-not, and exits with `make test`'s status.
+not, and exits with `make test`'s status. `OBTAU_LEDGER=<file>` points the tests and the gate at
+another ledger, to plant a fault (e.g. `tests/cases/ledger_extra_row.toml`: `tests/test_typical.py`
+must then fail).
 
 A release is cut from a commit whose `.ci/run` passed, with
 
@@ -87,6 +89,42 @@ A release is cut from a commit whose `.ci/run` passed, with
 which refuses, with one line and a non-zero exit, while the ledger holds any row; also when the last
 test run left no figures in `build/ci/ledger` for a section or measured a failure there (an emptied
 ledger is not a measured one), for a version that is not x.y.z, and for a tag that exists. Push the tag with `git push origin vx.y.z`.
+
+## Layout sign-off
+
+What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
+(`python -m obtau.layout.filter`, `make layout`):
+
+- Magic writes the GDS (and the LEF) in a session that only draws and saves: after `drc check` in
+  the same session Magic left URPM and HVNTM out of `gds write` (issue 12).
+- A second Magic session reads that file back (`gds read`) and extracts it (LVS netlist, netlist
+  with coupling C) and runs `drc(full)`, counted from `drc listall why` (not `drc count`).
+  KLayout runs `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1` on the same file.
+  Netgen compares the file's extraction with the schematic, with pins and properties; its verdict
+  is read from its log (it exits 0 on a mismatch).
+- `gdscheck.py` measures the file with KLayout's database (`gdsmeasure.py`, run by `klayout -b`)
+  and judges it against what the schematic netlist implies. The **layer census** counts each device
+  layer (LVTN, HVNTM, HVI, URPM, NPC, CAPM, poly/diffusion resistor bodies, and the MOS gates
+  inside LVTN, HVI, HVNTM, NSDM, PSDM, nwell) against the count per MOS finger, resistor unit and
+  MIM unit. The **layout check** looks for a closed p-tap guard ring on vss around each
+  transconductor and the bias. It checks that metal5 covers every metal2, metal3, metal4 and capm
+  shape of the delay nodes, that every metal5 piece is on vss, that each input-pair row is
+  D (A B B A)... D with its dummies on vss and common-centroid pairs, and that the MIM unit count
+  of each top-plate net matches the schematic. The extraction guard counts non-zero capacitors
+  only, and the summary gives the total capacitance on each delay node.
+- The summary (`checked_file`: path, size, SHA-256) and the datasheet's layout section name the
+  checked file.
+- Kit resistors: `kit.res` draws an xhigh_po only at a width the kit offers (0.35, 0.69, 1.41,
+  2.85, 5.73 um) with that width's generator, and refuses any other.
+  `tests/test_gds_resistor_widths.py` holds every xhigh_po of the schematic to those widths.
+- Planted faults (`tests/test_layout_filter.py`) are edits of the written GDS with KLayout:
+  URPM or HVNTM deleted (census; URPM also fails LVS), a guard ring cut open, a hole in the shield,
+  the shield's via4 removed, an input-pair dummy removed, and a MIM unit removed. Each must be
+  caught by its own message. `views/obtau.lef` is checked against the regenerated LEF (pins,
+  direction and use, rectangles, size, obstruction layers, exactly). Planted changes to a copy
+  show that the comparison catches them. After a circuit change, `make layout` rewrites the view;
+  commit it.
+- The layout tests fail, never skip, when Magic, Netgen or KLayout is missing.
 
 ## Packages
 
