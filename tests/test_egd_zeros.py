@@ -1,19 +1,13 @@
 """Block 3: even numerator zeros of the lowpass output (issue 15, part 2) and chapter 4's bandpass target."""
 
-from functools import lru_cache
-
 import numpy as np
 import pytest
+from test_egd import solved  # one cache of solutions for both files
 
 from obtau import measure
 from obtau.synthesis import egd, egd_report, zeros
 
 PEAK_TOL_DB = 1e-6  # the criterion's 0 dB bound, read on a grid finer than the solver's
-
-
-@lru_cache(maxsize=None)
-def solved(order, ripple):
-    return egd.synthesize(order, ripple)
 
 
 def meets_criterion(e, num):

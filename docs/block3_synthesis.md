@@ -15,10 +15,17 @@ Lowpass V_N/Vi = 1/D(s) with D(0) = 1; all-pass 2 V_1 - Vi = (-1)^(N+1) D(-s)/D(
 * **Sign in eq. (2.2).** The text prints C dV_2/dt = -Gm V_1 - Gm V_3. With -Gm V_2 at node 1
   that loop is regenerative and D(s) has a right-half-plane root; we take +Gm V_1 (the inductor
   current integrates the voltage across it). Checked: the reading reproduces the report's -16.45 dB
-  (section 2) and its chapter-4 capacitor values (section 3).
+  and its chapter-4 capacitor values (section 2).
 * **All-pass sign.** For even N the ladder ends in a short, so 2 V_1 - Vi is -1 at DC:
   2 V_1 - Vi = -D(-s)/D(s). Delay and magnitude are those of D(-s)/D(s); the sign is a wire
   crossing in the differential circuit.
+* **Which all-pass.** Chapter 2.2 once writes the all-pass as D(s)/D(-s); that has its poles in the
+  right half-plane and a negative delay. Eq. (2.4), D(-s)/D(s), is taken.
+* **DC target.** Chapter 2.3 says the target must be 1 at DC; chapter 2.1 and table 2.1 put 1 - r at
+  DC for even N. The table's initial capacitors give 1 - r at DC for even N, so 2.1 is taken.
+* **Chapter 5's -16.45 dB** is called a group delay in the text; in dB at w_c it can only be the
+  lowpass magnitude, and the ripple it was computed at is not given: the running example's
+  r = 0.05 is taken, and reproduces it (section 2).
 * **Normalisation.** The all-pass delay (twice the lowpass delay, eq. 2.4) peaks at 1 s. Even N:
   1 - r at DC, then 1, 1 - r, ..., ending at 1; odd N: 1 at DC, alternating, ending at 1. The band
   edge w_c is where the all-pass delay last crosses 1 - r (chapter 2.5). Table 2.1's initial
@@ -26,12 +33,12 @@ Lowpass V_N/Vi = 1/D(s) with D(0) = 1; all-pass 2 V_1 - Vi = (-1)^(N+1) D(-s)/D(
   delay is twice the total shunt capacitance (d_1 of D).
 * **Objectives and Jacobian.** The N extrema of the all-pass delay, DC included, located on a
   grid finer than the sharpest pole and refined by Newton's method on d tau/dw (the delay is a
-  sum over the poles of the state matrix); the Jacobian by central differences, dC_k = 1e-5 C_k.
+  sum over the poles of the state matrix); the Jacobian by central differences, dC_k = 1e-05 C_k.
 * **Step control.** C <- C - gamma J^-1 (extrema - target), gamma = 0.5 on the first try, the
   target reached in one jump (chapter 2). When an iterate loses or gains an extremum, makes a
   capacitor non-positive or does not converge in 200 iterations, the solve restarts from the last
-  converged state with gamma and the jump p both halved (chapter 4.4.2), down to gamma = 1/256;
-  then it reports no convergence. Below a residual of 1e-4 s the step is undamped (ours: it ends
+  converged state with gamma and the jump p both halved (chapter 4.4.2), down to gamma = 0.00390625;
+  then it reports no convergence. Below a residual of 0.0001 s the step is undamped (ours: it ends
   in quadratic convergence; the report's fixed gamma would end linearly).
 
 ## 2. The report's printed figures, reproduced
