@@ -55,23 +55,35 @@ def test_band_edge_is_at_f_edge(lad):
     assert tau[1] == pytest.approx((1 - t["ripple"]) * peak, rel=1e-9)
 
 
-def test_node_scaling(lad):
-    """Every integrating node peaks at the input's amplitude from DC to 3 w_c."""
+def _node_peaks(lad):
     f = np.linspace(0.0, ladder.SCALE_SPAN * lad.f_edge, 6001)
-    v = np.abs(response(lad.net, f))[:, : lad.e.order]
-    assert np.allclose(v.max(axis=0), 1.0, atol=1e-3)
+    return np.abs(response(lad.net, f))[:, : lad.e.order].max(axis=0)
+
+
+def test_node_scaling(lad):
+    """Every integrating node peaks at the input's amplitude from DC to 3 w_c; unscaled, they do not,
+    and the outputs are the same either way."""
+    assert np.allclose(_node_peaks(lad), 1.0, atol=1e-3)
+    raw = ladder.build(lad.e, lad.num, lad.f_edge, lad.design, scaled=False)
+    assert not np.allclose(_node_peaks(raw), 1.0, atol=1e-3)
+    f = np.linspace(0.0, lad.f_edge, 101)
+    assert np.allclose(response(raw.net, f)[:, -2:], response(lad.net, f)[:, -2:], rtol=1e-9, atol=1e-12)
 
 
 def test_zeros_come_from_nodes_of_the_last_nodes_parity(lad):
-    """The lowpass summer reads nodes N, N-2, .., N-K; their weights rebuild N(s) exactly."""
+    """The lowpass summer reads nodes N, N-2, .., N-K; their weights rebuild N(s) exactly (and a tap
+    1 % off does not)."""
     taps = sorted(int(g.inp[1:]) for g in lad.net.gms if g.out == ladder.LP and g.inp != ladder.LP)
     n, k = lad.e.order, 2 * (len(lad.num) - 1)
     assert taps == list(range(n - k, n + 1, 2))
     q = egd.node_polynomials(lad.e.caps)
-    rebuilt = np.zeros(n + 1)
-    for j, b in enumerate(lad.beta):
-        qk = q[n - 1 - 2 * j]
-        rebuilt[: len(qk)] += b * qk
-    want = zeros.even_to_ascending(lad.num)
-    assert np.allclose(rebuilt[: len(want)], want, atol=1e-12)
-    assert np.allclose(rebuilt[len(want):], 0.0, atol=1e-12)
+
+    def rebuild(beta):
+        out = np.zeros(n + 1)
+        for j, b in enumerate(beta):
+            out[: len(q[n - 1 - 2 * j])] += b * q[n - 1 - 2 * j]
+        return out
+
+    want = np.pad(zeros.even_to_ascending(lad.num), (0, n + 2 - 2 * len(lad.num)))
+    assert np.allclose(rebuild(lad.beta), want, atol=1e-12)
+    assert not np.allclose(rebuild(lad.beta * np.array([1.0, 1.01, 1.0])), want, atol=1e-6)

@@ -35,17 +35,19 @@ def dense_extrema(d, wc):
     return np.concatenate([[tau[0]], b - (a - c) ** 2 / (8.0 * (a - 2.0 * b + c))])
 
 
-def failures(res, caps=None, ap_gain=2.0):
-    """What is wrong with a solution (empty when it is right).  `caps` replaces the capacitors the
-    state-space model is built from and `ap_gain` the all-pass output's weight on V1 (planted faults)."""
+def failures(res, caps=None, ap_gain=2.0, ss=None, wc=None):
+    """What is wrong with a solution (empty when it is right).  Planted faults: `caps` replaces the
+    capacitors the state-space model is built from, `ss` the model itself, `ap_gain` the all-pass
+    output's weight on V1, `wc` the band edge."""
     caps = res.caps if caps is None else np.asarray(caps)
+    wc = res.wc if wc is None else wc
     bad = []
     ex = dense_extrema(res.D, res.wc)
     if len(ex) != res.order:
         bad.append(f"{len(ex)} extrema")
     elif np.max(np.abs(ex - res.target)) > EXTREMA_TOL:
         bad.append(f"extrema off target by {np.max(np.abs(ex - res.target)):.2e}")
-    ss = egd.state_space(caps)
+    ss = ss or egd.state_space(caps)
     w = np.linspace(0.0, 1.5 * res.wc, 301)
     tau_ss = ss.group_delay(w)
     if not np.allclose(tau_ss, res.delay(w), rtol=1e-9, atol=1e-12):
@@ -58,6 +60,15 @@ def failures(res, caps=None, ap_gain=2.0):
     lp, _ = ss.response(w, ss.c_lp, 0.0)
     if not np.allclose(lp, res.lowpass(w), rtol=1e-9):
         bad.append("the last node is not 1/D(s)")
+    # the band edge: the delay is 1 - r there, above it in the band and below it beyond
+    r = res.ripple
+    if abs(res.delay(np.array([wc]))[0] - (1.0 - r)) > 1e-9:
+        bad.append("the delay at w_c is not 1 - r")
+    band = np.linspace(0.0, wc, 2001)
+    if np.any(res.delay(band) < 1.0 - r - 1e-9) or res.delay(band).max() > 1.0 + 1e-9:
+        bad.append("the delay leaves [1 - r, 1] inside the band")
+    if np.any(res.delay(np.linspace(1.0001 * wc, 4.0 * wc, 500)) >= 1.0 - r):
+        bad.append("the delay comes back to 1 - r beyond w_c")
     return bad
 
 
@@ -69,12 +80,6 @@ def test_solution(order, ripple):
     assert res.D[0] == 1.0 and len(res.D) == order + 1
     assert np.all(res.caps > 0)
     assert failures(res) == []
-    # the band edge: the delay is 1 - r there and below it beyond
-    assert res.delay(np.array([res.wc]))[0] == pytest.approx(1.0 - ripple, abs=1e-9)
-    beyond = np.linspace(1.0001 * res.wc, 4.0 * res.wc, 500)
-    assert np.all(res.delay(beyond) < 1.0 - ripple)
-    band = np.linspace(0.0, res.wc, 2001)
-    assert np.all(res.delay(band) > 1.0 - ripple - 1e-9) and res.delay(band).max() <= 1.0 + 1e-9
 
 
 def test_planted_faults_are_caught():
@@ -86,8 +91,22 @@ def test_planted_faults_are_caught():
     assert any("extrema off target" in b for b in failures(wrong))
     # ... and a state-space model built from other capacitors than D(s)
     assert "state-space delay differs from D(s)" in failures(res, caps=caps)
+    assert "the last node is not 1/D(s)" in failures(res, caps=caps)
     # the all-pass output weighted 2.02 V1 - Vi is not an all-pass
     assert "all-pass magnitude is not 1" in failures(res, ap_gain=2.02)
+    # the ladder with the sign eq. (2.2) prints
+    g = egd.gm_matrix(6)
+    g[1, 0] = -1.0
+    printed = egd.StateSpace(g / res.caps[:, None], egd.state_space(res.caps).B, *_outputs(6))
+    assert "not Hurwitz" in failures(res, ss=printed)
+    # a band edge 1 % off either way
+    assert "the delay at w_c is not 1 - r" in failures(res, wc=1.01 * res.wc)
+    assert "the delay comes back to 1 - r beyond w_c" in failures(res, wc=0.99 * res.wc)
+
+
+def _outputs(n):
+    ss = egd.state_space(np.ones(n))
+    return ss.c_ap, ss.d_ap, ss.c_lp
 
 
 def test_the_printed_sign_of_eq_2_2_is_not_the_ladder():

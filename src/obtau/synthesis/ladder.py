@@ -95,10 +95,12 @@ def node_name(k: int) -> str:
     return f"x{k}"
 
 
-def build(e: Egd, num_even: np.ndarray, f_edge: float, design: LadderDesign = LadderDesign()) -> Ladder:
+def build(e: Egd, num_even: np.ndarray, f_edge: float, design: LadderDesign = LadderDesign(),
+          scaled: bool = True) -> Ladder:
+    """The network; `scaled=False` leaves every node unscaled (alpha = 1)."""
     n = e.order
     omega = 2 * math.pi * f_edge / e.wc
-    alpha = 1.0 / node_peaks(e)
+    alpha = 1.0 / node_peaks(e) if scaled else np.ones(n)
     beta = numerator_taps(e, num_even)
     g, gs = design.g_unit, design.g_sum
     caps = e.caps * g / omega
