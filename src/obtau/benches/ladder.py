@@ -10,7 +10,6 @@ specification/block3.toml.
 
 from __future__ import annotations
 
-import math
 from functools import lru_cache
 
 import numpy as np

@@ -12,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 from numpy.polynomial import polynomial as P
-from scipy.optimize import brentq
 
 from . import egd, ladder, zeros
 from .gmc import IN, Gm, Network, response

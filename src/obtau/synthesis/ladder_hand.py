@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, specification
+from .. import measure
 from ..benches import ladder as bench
 from . import egd, ladder, zeros
 from .gmc import IN, Network, injection_gains, response
