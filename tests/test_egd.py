@@ -171,6 +171,15 @@ def test_cli_json():
     assert d["lowpass_db_at_wc_with_zeros"] > d["lowpass_db_at_wc"]
 
 
+def test_cli_bandpass_target(capsys):
+    """--peak: chapter 4's normalised bandpass-shaped delay (the report's example)."""
+    assert cli.main(["egd", "--order", "6", "--ripple", "0.05", "--peak", "1.25", "--json"]) == 0
+    d = json.loads(capsys.readouterr().out)
+    assert d["peak"] == 1.25 and d["extrema_error"] < EXTREMA_TOL
+    assert np.allclose(d["delay_extrema"][1:], egd.targets(6, 0.05)[1:] + 0.25, atol=EXTREMA_TOL)
+    assert d["wc"] == pytest.approx(solved(6, 0.05).wc, rel=1e-9)
+
+
 @pytest.mark.parametrize("args,words", [
     (["--order", "3", "--ripple", "0.05"], "order 3 out of range"),
     (["--order", "13", "--ripple", "0.05"], "order 13 out of range"),
@@ -181,6 +190,7 @@ def test_cli_json():
     (["--order", "6", "--ripple", "0.05", "--numerator", "3"], "must be even"),
     (["--order", "6", "--ripple", "0.05", "--numerator", "6"], "must be even"),
     (["--order", "six", "--ripple", "0.05"], "not an integer"),
+    (["--order", "6", "--ripple", "0.05", "--peak", "0.9"], "peak 0.9 must be"),
 ])
 def test_cli_bad_input(args, words, capsys):
     with pytest.raises(SystemExit) as e:  # argparse's own errors leave through sys.exit

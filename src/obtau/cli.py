@@ -239,7 +239,10 @@ def cmd_egd(args: argparse.Namespace) -> int:
         egd.check_inputs(args.order, args.ripple)
         if args.numerator is not None and (args.numerator < 0 or args.numerator % 2 or args.numerator > args.order - 2):
             raise egd.EgdError(f"--numerator {args.numerator} must be even and between 0 and N - 2 = {args.order - 2}")
-        res = egd.synthesize(args.order, args.ripple)
+        if args.peak is None:
+            res = egd.synthesize(args.order, args.ripple)
+        else:
+            res = egd.bandpass(args.order, args.ripple, args.peak)
         num = zeros.flatten(res, args.numerator) if args.numerator is not None else None
     except egd.EgdError as exc:
         sys.stderr.write(f"obtau: error: {exc}\n")
@@ -256,6 +259,7 @@ def cmd_egd(args: argparse.Namespace) -> int:
         "hurwitz": res.hurwitz,
         "lowpass_db_at_wc": res.lowpass_db_at_wc(),
         "delay_bandwidth_rad": res.delay_bandwidth_rad,
+        "peak": res.peak,
     }
     if num is not None:
         d["num"] = [float(c) for c in num]
@@ -263,11 +267,15 @@ def cmd_egd(args: argparse.Namespace) -> int:
     if args.json:
         print(json.dumps(d))
         return 0
-    print(f"equiripple group delay: order {res.order}, ripple {res.ripple:g} s (all-pass delay peaks at 1 s)")
+    if res.peak == 1.0:
+        print(f"equiripple group delay: order {res.order}, ripple {res.ripple:g} s (all-pass delay peaks at 1 s)")
+    else:
+        print(f"bandpass-shaped equiripple group delay (chapter 4): order {res.order}, peak {res.peak:g} s, ripple "
+              f"{res.ripple:g} s, cut-off at the lowpass filter's w_c; DC value free ({res.ext.tau[0]:.6g} s)")
     print("caps     " + " ".join(_fmt(c) for c in res.caps) + "   (C1 .. CN from the input node, Gm = 1 S)")
     print("D(s)     " + " ".join(_fmt(c) for c in res.D) + "   (ascending, d0 = 1)")
     print("extrema  " + " ".join(f"{t:.9f}" for t in res.ext.tau) + f"   (largest error {res.extrema_error:.1e} s)")
-    print(f"wc       {res.wc:.6g} rad/s (last crossing of 1 - r); delay-bandwidth {res.delay_bandwidth_rad:.4f} rad")
+    print(f"wc       {res.wc:.6g} rad/s (last crossing of {res.peak:g} - r); delay-bandwidth {res.delay_bandwidth_rad:.4f} rad")
     print(f"hurwitz  {'yes' if res.hurwitz else 'no'}; Newton iterations {res.trace.iterations} in {len(res.trace.tries)} tries")
     print(f"lowpass 1/D at wc: {d['lowpass_db_at_wc']:.3f} dB")
     if num is not None:
@@ -337,6 +345,8 @@ def build_parser() -> argparse.ArgumentParser:
                     help="order K of the even lowpass numerator (0, 2, .., N - 2): zeros that flatten the droop")
     eg.add_argument("--json", action="store_true", help="print one JSON object")
     eg.add_argument("--table", action="store_true", help="the delay-bandwidth table of orders 4..12 at this ripple")
+    eg.add_argument("--peak", type=_number, default=None,
+                    help="chapter 4: a bandpass-shaped delay peaking at PEAK (> 1) with the lowpass filter's w_c")
     eg.set_defaults(func=cmd_egd)
     c = sub.add_parser("check", help="hold every measured figure against the specification", add_help=False)
     c.add_argument("rest", nargs=argparse.REMAINDER)

@@ -343,10 +343,15 @@ class Egd:
     ext: Extrema
     wc: float  # rad/s
     trace: Trace = field(repr=False)
+    peak: float = 1.0  # above 1: chapter 4's bandpass-shaped target, its DC value free
 
     @property
     def target(self) -> np.ndarray:
-        return targets(self.order, self.ripple)
+        t = targets(self.order, self.ripple)
+        if self.peak != 1.0:
+            t = t + (self.peak - 1.0)
+            t[0] = self.ext.tau[0]
+        return t
 
     @property
     def extrema_error(self) -> float:
@@ -448,4 +453,5 @@ def bandpass(order: int, ripple: float, peak: float, step: float = 0.05, gamma0:
         last = caps.copy()
     poles = poles_of(caps)
     ex = extrema(poles)
-    return Egd(order, float(ripple), caps, denominator(caps), poles, ex, band_edge(poles, peak - ripple, ex), trace)
+    return Egd(order, float(ripple), caps, denominator(caps), poles, ex, band_edge(poles, peak - ripple, ex), trace,
+               float(peak))

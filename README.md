@@ -147,6 +147,7 @@ minute); one at a time:
                                                                  # delay_extrema, lowpass_db_at_wc; with
                                                                  # --numerator K also num, lowpass_db_at_wc_with_zeros)
     obtau egd --table --ripple 0.05                              # delay-bandwidth product, orders 4..12 (rad and cycles)
+    obtau egd --order 6 --ripple 0.05 --peak 1.25                # chapter 4's bandpass-shaped target (peak above 1 at the lowpass w_c)
     python -m obtau.synthesis.egd_report --out docs/block3_synthesis.md      # against the report's figures
     python -m obtau.synthesis.ladder_hand --out docs/block3_hand_analysis.md # hand analysis (one ngspice deck)
     python -m obtau.benches.ladder --form short|full             # ideal Gm-C ladder bench (ngspice), exit 1 on disagreement
