@@ -165,7 +165,7 @@ and the parasitics of node 1.
 | supply | V | = 1.2 | = 1.2 | Block 1's brief: the same radio's 1.2 V rail. |
 | active_current | uA | <= 500 | <= 500 | Block 1's brief: the sensor node's current budget for the delay filter. |
 | band_edge | MHz | >= 10 | >= 10 | Block 1's brief: DC to 10 MHz baseband. The ladder is scaled so that w_c, the last crossing of (1 - r) times the peak delay, is at 10 MHz. |
-| delay_ripple | % | <= 3 | <= 3 | Block 3 only; set by the hand analysis (section 1): the ideal equiripple ladder has r = 2 % (chosen there), and 1 point is left for gm/C mismatch, finite gain and parasitics. |
+| delay_ripple | % | <= 3 | <= 3 | Block 3 only; set by the hand analysis (section 1): the ideal equiripple ladder has r = 2 % (chosen there; the lowpass output's delay is half the all-pass one, with the same relative ripple), and 1 percentage point is left for gm/C mismatch, finite gain and parasitics. |
 | flatness | dB | <= 1 | <= 1 | Block 1's brief's magnitude ripple (1 dB over the band), applied to the output the client uses (the lowpass with zeros, hand analysis section 1); the ideal N(s)/D(s) droops 0.68 dB at w_c. |
 | noise | uVrms | <= 250 | <= 390 | Hand analysis sections 4 and 5 (docs/block3_hand_analysis.md): with block 1's transconductor (same pair, CMFB and common-mode feedforward) the six ladder nodes each reach the lowpass output with a gain near 1, and the lowest thermal output noise within the 500 uA current limit is about 356 uVrms at 447 uA (g_unit 75 uS; kT/C floor 184 uVrms). 250 uVrms would need about 2x the capacitance and pair current (about 880 uA). As in block 1 the current is kept and the noise relaxed: 390 uVrms leaves 20 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd 46.0 dB at the estimate, 45.2 dB at the limit. |
 | hd3 | dBc | <= -40 | <= -40 | Block 1's brief. |
