@@ -230,8 +230,8 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
         mine = [e for e in entries if e.section == section]
         figs, when = read_figures(section, folder, since, rows)
         src = f"figures of {when}" if figs is not None else f"not measured in this run: {when}"
-        k = sum(len(e.rows) for e in mine)
-        lines.append(f"-- [[{section}]] {what}: {k} pair{'' if k == 1 else 's'}; {src}")
+        count = sum(len(e.rows) for e in mine)
+        lines.append(f"-- [[{section}]] {what}: {count} pair{'' if count == 1 else 's'}; {src}")
         for e in mine:
             for r in e.rows:
                 f = None if figs is None else figs.get((e.condition, r))
@@ -243,8 +243,8 @@ def report(ledger: Path | None = None, folder: Path | None = None, since: float 
             lines += textwrap.wrap(reason, 100, initial_indent="      reason: ", subsequent_indent="      ")
         if figs is not None:
             listed = {(e.condition, r) for e in mine for r in e.rows}
-            new = sorted(k for k, f in figs.items() if k not in listed and
-                         (f.get("simulation_failed") or not rows[k[1]].passes(f["value"])))
+            new = sorted(pair for pair, f in figs.items() if pair not in listed and
+                         (f.get("simulation_failed") or not rows[pair[1]].passes(f["value"])))
             new_total += len(new)
             for c, r in new:
                 value, _ = _value(figs[(c, r)], rows[r])
