@@ -7,14 +7,19 @@ from dataclasses import replace
 
 import pytest
 
-from obtau.layout import diffpair, flow, klayout_drc, lvs, magic
+from obtau.layout import diffpair, flow, kit, klayout_drc, lvs, magic, rows
 from obtau.layout.cell import CellLayout, Placement, Shape
 from obtau.layout.geometry import Rect
 
-pytestmark = pytest.mark.skipif(
-    not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-    reason="magic, netgen and klayout are needed",
-)
+TOOLS = ("magic", "netgen", "klayout")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    missing = [t for t in TOOLS if not shutil.which(t)]
+    if missing:
+        pytest.fail(f"the layout flow needs {', '.join(missing)} on PATH (Magic, Netgen and KLayout as on "
+                    f"the chip machines); a missing tool is a failure, not a skip", pytrace=False)
 
 P = diffpair.DiffPairParams()
 
@@ -128,13 +133,49 @@ def test_generators_place_every_kit_device(work):
         magic.DeviceParams(magic.Device.NFET_01V8_LVT, 1, 0.15, nf=2),
         magic.DeviceParams(magic.Device.PFET_01V8_LVT, 1, 0.35, nf=2),
         magic.DeviceParams(magic.Device.NFET_03V3_NVT, 1, 0.5),
+        magic.DeviceParams(magic.Device.NFET_01V8, 1, 0.15, nf=2),
+        magic.DeviceParams(magic.Device.PFET_01V8, 1, 0.35, nf=2),
         magic.DeviceParams(magic.Device.CAP_MIM_M3_1, 2, 2),
     ]
     cell = CellLayout("zoo", tuple(Placement(f"X{i}", k, 12 * i, 0) for i, k in enumerate(kinds)))
     _, _, lvs_net, _ = flow.realize(cell, work / "zoo")
     text = lvs_net.read_text()
     for k in kinds:
-        assert k.device.value in text
+        assert f"{k.device.value} " in text, k.device.value  # the exact class (not only a prefix of it)
+
+
+@pytest.mark.parametrize("gap, ok", [(rows.ITEM_GAP, True), (-0.25, False)])
+def test_low_vt_next_to_standard_vt(work, gap, ok):
+    """nfet_01v8_lvt / nfet_01v8 / nfet_01v8_lvt and the same in pMOS (one nwell), cell outlines
+    `gap` apart as the row router places them: at ITEM_GAP neither deck reports an LVTN rule
+    (lvtn.3a/3b); outlines overlapping, Magic does (the check can fail). Taps are not drawn:
+    the latch-up rules are not what this looks at."""
+    models = {"nl": magic.Device.NFET_01V8_LVT, "ns": magic.Device.NFET_01V8,
+              "pl": magic.Device.PFET_01V8_LVT, "ps": magic.Device.PFET_01V8}
+    cells = {k: kit.mos(m.value, 2.0, 0.5) for k, m in models.items()}
+    P = kit.protos(list(cells.values()), work / f"svt_kit_{gap}")
+    placements, shapes = [], []
+    for y, seq in ((0.0, ("nl", "ns", "nl")), (8.0, ("pl", "ps", "pl"))):
+        x = 0.0
+        for k in seq:
+            bb = P[cells[k].key].bbox
+            cx = x - bb.x1
+            placements.append(Placement(f"X{k}{len(placements)}", magic.DeviceParams(
+                models[k], 2.0, 0.5, extra={"topc": 1, "botc": 0}), cx, y))
+            x = cx + bb.x2 + gap
+        if seq[0] == "pl":
+            shapes.append(Shape("nwell", Rect(-1.0, y - 3.0, x + 1.0, y + 3.0)))
+    cell = CellLayout("svt", tuple(placements), tuple(shapes))
+    gds, drc, lvs_net, _ = flow.realize(cell, work / f"svt_{gap}")
+    magic_lvtn = {k: v for k, v in drc.rules.items() if "lvtn" in k.lower()}
+    text = lvs_net.read_text()
+    assert text.count("sky130_fd_pr__nfet_01v8 ") == 1 and text.count("sky130_fd_pr__pfet_01v8 ") == 1
+    if ok:
+        kl = klayout_drc.run(gds, work / f"svt_{gap}" / "kl", "svt")
+        assert not magic_lvtn, magic_lvtn
+        assert not {k: v for k, v in kl.rules.items() if "lvtn" in k.lower()}, kl.rules
+    else:
+        assert any("lvtn.3" in k for k in magic_lvtn), drc.rules
 
 
 def test_parse_drc_counts_boxes_per_rule():
@@ -146,9 +187,31 @@ def test_parse_drc_counts_boxes_per_rule():
 
 
 def test_count_parasitics():
-    net = "X0 a b c d nfet w=1 l=1\nC0 a b 0.5f\nC1 a\n+ 0 1.5f\nR0 a b 10\n"
+    net = "X0 a b c d nfet w=1 l=1\nC0 a b 0.5f\nC1 a\n+ 0 1.5f\nC2 a c 0\nC3 b c 0.0f\nR0 a b 10\n"
     p = magic.count_parasitics(net)
-    assert p.caps == 2 and p.cap_total_f == pytest.approx(2e-15) and p.resistors == 1
+    assert p.caps == 2 and p.zero == 2 and p.cap_total_f == pytest.approx(2e-15) and p.resistors == 1
+    # the guard (caps > 0) fails on an extraction whose capacitors are all zero-valued
+    assert magic.count_parasitics("C0 a b 0\nC1 a 0 0f\n").caps == 0
+
+
+def test_delay_node_totals():
+    from obtau.layout import parasitics
+    net = "C0 xxs1_v1p 0 1f\nC1 xxs1_v1p xxs1_v1n 0.5f\nC2 xxs1_v1n 0 2f\nC3 a b 9f\n"
+    t = parasitics.net_totals(net, ["xxs1_v1p", "xxs1_v1n"])
+    assert t["xxs1_v1p"] == pytest.approx(1.5e-15) and t["xxs1_v1n"] == pytest.approx(2.5e-15)
+    with pytest.raises(ValueError):
+        parasitics.net_totals(net, ["xxs2_v1p"])  # a delay node without capacitance is an error
+
+
+def test_xhigh_po_only_at_kit_widths():
+    """The layout draws an xhigh_po at the schematic's width when the kit offers that width,
+    with that width's generator, and refuses any other width (no nearest generator)."""
+    for w, tag in kit.XHIGH_WIDTHS.items():
+        c = kit.res("sky130_fd_pr__res_xhigh_po", w, 2.0)
+        assert c.generator == f"sky130_fd_pr__res_xhigh_po_{tag}" and dict(c.args)["w"] == w
+    for w in (5.0, 5.002, 0.5, 6.0):
+        with pytest.raises(kit.KitWidthError, match="only at"):
+            kit.res("sky130_fd_pr__res_xhigh_po", w, 2.0)
 
 
 def test_lvs_parse_reads_output_not_exit_code():

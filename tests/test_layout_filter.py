@@ -1,23 +1,36 @@
-"""Whole-filter layout (obtau.layout.filter): sign-off of the generated layout and
-planted faults that CI must catch. The schematic netlist comes from the session's
-typical calibration (conftest `typical_build`), so nothing is skipped on a clean clone.
-One flow run takes ~20 s here (Magic draw+extract+DRC+GDS+LEF ~8 s, KLayout ~8 s,
-Netgen < 1 s)."""
+"""Whole-filter layout (obtau.layout.filter): sign-off of the GDS file as written to disk, and
+planted faults that CI must catch. The schematic netlist comes from the session's typical
+calibration (conftest `typical_build`). The clean run is `make layout`'s entry point itself
+(F.main into a folder of its own); the checks read its summary and the files it wrote.
 
+The GDS faults are edits of the written file (gdscheck.edit, KLayout), never of the generator:
+a missing implant (URPM, HVNTM), an opened guard ring, a hole in the shield over a delay node,
+the shield's via4 taken away, an input-pair dummy taken away, a MIM unit taken away. The
+generator faults (a delay-node short, an opened CMFB net, a MIM spacing cut, a stray shape)
+are drawn and then signed off from their GDS like the clean layout."""
+
+import json
 import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from obtau.layout import filter as F
-from obtau.layout import klayout_drc, magic
+from obtau.layout import gdscheck, lef, lvs, magic
 from obtau.layout.cell import Shape
 from obtau.layout.geometry import Rect
 
-pytestmark = [
-    pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-                       reason="magic, netgen and klayout are needed"),
-]
+TOOLS = ("magic", "netgen", "klayout")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    missing = [t for t in TOOLS if not shutil.which(t)]
+    if missing:
+        pytest.fail(f"the layout sign-off needs {', '.join(missing)} on PATH (Magic, Netgen and KLayout as on "
+                    f"the chip machines); a missing tool is a failure, not a skip", pytrace=False)
 
 
 @pytest.fixture(scope="module")
@@ -38,48 +51,130 @@ def design(work, netlist):
 
 
 @pytest.fixture(scope="module")
-def clean(design, work, netlist):
+def clean(work, netlist):
+    """`make layout` into a folder of its own: (folder, return code, summary)."""
     w = work / "clean"
-    w.mkdir()
-    r = F.realize(design, w)
-    L, removed = F.run_lvs(design, netlist, w)
-    return w, r, L, removed
+    rc = F.main(["--netlist", str(netlist), "--out", str(w)])
+    return w, rc, json.loads((w / "summary.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def measured(clean):
+    """What the GDS check measured on the clean file (gdsmeasure.py's JSON)."""
+    return json.loads((clean[0] / "gdscheck" / "obtau.measure.json").read_text())
+
+
+# ------------------------------------------------------------------ the clean layout, from its file
+
+def test_sign_off_reads_the_written_gds(clean):
+    """Every sign-off step names the written file; the Magic session that extracted and checked it
+    read it from disk and drew nothing."""
+    w, rc, s = clean
+    gds = str((w / "obtau.gds").resolve())
+    assert s["checked_file"]["path"] == gds and s["checked_file"]["bytes"] == (w / "obtau.gds").stat().st_size
+    for k in ("magic_drc", "klayout_drc", "layer_census", "layout_check"):
+        assert s[k]["on"] == gds, k
+    assert s["parasitics"]["extracted_from"] == gds and gds in s["lvs"]["layout"]
+    tcl = (w / "fromgds" / "signoff.tcl").read_text()
+    assert f"gds read {gds}" in tcl and "paint" not in tcl and "getcell" not in tcl
+    assert "drc check" not in (w / "draw" / "layout.tcl").read_text()  # the GDS session runs no DRC
+    assert rc == 0
 
 
 def test_magic_drc_clean(clean):
-    _, r, _, _ = clean
-    assert r["drc"].count == 0, r["drc"].rules
+    s = clean[2]["magic_drc"]
+    assert "drc listall why" in s["how"]
+    assert s["count"] == 0, s["rules"]
 
 
 def test_klayout_drc_clean(clean):
-    w = clean[0]
-    k = klayout_drc.run(w / "obtau.gds", w / "klayout", top="obtau", threads=2)
-    assert k.sections == ["FEOL", "BEOL", "OFFGRID-ANGLES"]
-    assert k.count == 0, k.rules
+    k = clean[2]["klayout_drc"]
+    assert k["sections"] == ["FEOL", "BEOL", "OFFGRID-ANGLES"]
+    assert k["count"] == 0, k["rules"]
 
 
-def test_lvs_matches(clean, design):
-    _, _, L, removed = clean
-    assert L.match and not L.pin_mismatch, L.final
-    assert len(removed) == len(design.plan.dummies)
+def test_lvs_clean_with_pins_and_properties(clean, design):
+    w, _, s = clean
+    L = s["lvs"]
+    assert L["match"] and not L["pin_mismatch"] and not L["property_errors"], L["final"]
+    assert L["clean"] and L["dummies_removed"] == L["dummies_drawn"] == len(design.plan.dummies)
+    log = Path(L["log"]).read_text()
+    assert "Property errors were found." not in log and "Netlists do not match" not in log
+    # the extraction of the file holds every device class the schematic uses, the kit's xhigh_po
+    # width bins and the standard-Vt devices included
+    text = (w / "obtau.lvs.spice").read_text()
+    for model in ("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__pfet_01v8 ", "sky130_fd_pr__nfet_03v3_nvt",
+                  "sky130_fd_pr__res_xhigh_po_5p73", "sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__cap_mim_m3_1"):
+        assert model in text, model
+    assert "res_generic_po" not in text
 
 
-def test_lvs_no_property_errors(clean):
-    L = clean[2]
-    assert not L.property_errors, L.property_details
-    assert "Property errors were found." not in L.log_path.read_text()
+def test_layer_census(clean):
+    c = clean[2]["layer_census"]
+    bad = [r for r in c["rows"] if r["measured"] != r["expected"]]
+    assert c["ok"] and not bad, bad
+    rows = {r["what"].split(" (")[0]: r for r in c["rows"]}
+    for k in ("URPM 79/20 polygons", "HVNTM 125/20 polygons", "LVTN 125/44 polygons", "CAPM 89/44 polygons",
+              "NPC 95/20 polygons", "gates inside PSDM 94/20", "HVI 75/20 polygons"):
+        assert rows[k]["expected"] > 0, k
+
+
+def test_layout_check_on_the_gds(clean, design):
+    c = clean[2]["layout_check"]
+    assert c["ok"], c["problems"]
+    assert c["rings"] == len(design.plan.gm_blocks) + 1
+    assert c["shield"]["layer"] == "metal5" and c["shield"]["pieces"] >= 1 and c["shield"]["via4"] > 0
+    assert set(c["shield"]["nets"]) == {F.net_label(n) for n in design.plan.delay_nets}
+
+
+def test_extraction_counts_non_zero_parasitics(clean, design):
+    w, _, s = clean
+    p = s["parasitics"]
+    text = (w / "obtau.pex.spice").read_text()
+    par = magic.count_parasitics(text)
+    assert p["caps"] == par.caps > 0 and p["cap_total_fF"] > 0
+    assert p["zero_valued_caps"] == par.zero  # counted apart, never as parasitics
+    assert set(p["delay_nodes_fF"]) == {F.net_label(n) for n in design.plan.delay_nets}
+    assert all(v > 10 for v in p["delay_nodes_fF"].values()), p["delay_nodes_fF"]
 
 
 def test_lef_pins_and_size(clean):
-    """The LEF (Magic `lef write`) has exactly the schematic's pins, on metal4, and its
-    SIZE is the layout's bounding box."""
-    from obtau.layout import lef
-    w, r, _, _ = clean
-    pins, size = lef.pins_and_size(w / "obtau.lef")
-    assert sorted(pins) == sorted(F.PORTS)
-    assert all(layers == ["met4"] for layers in lef.read(w / "obtau.lef").pins.values())
-    x1, y1, x2, y2 = r["bbox"]
-    assert size == pytest.approx((x2 - x1, y2 - y1), abs=0.006)
+    """The LEF (Magic `lef write -hide`) has exactly the schematic's pins, on metal4, vdd/vss as
+    power/ground, and its SIZE is the layout's bounding box."""
+    w, _, s = clean
+    lf = lef.read(w / "obtau.lef")
+    assert sorted(lf.pins) == sorted(F.PORTS)
+    assert all(layers == ["met4"] for layers in lf.pins.values())
+    assert lf.pin_info["vdd"]["use"] == "POWER" and lf.pin_info["vss"]["use"] == "GROUND"
+    x1, y1, x2, y2 = s["bbox_um"]
+    assert lf.size == pytest.approx((x2 - x1, y2 - y1), abs=0.006)
+    assert (w / "obtau.lef").stat().st_size < 100_000  # a small view
+
+
+def test_committed_lef_is_the_regenerated_one(clean):
+    """views/obtau.lef (committed; `make layout` refreshes it) against the LEF this run wrote."""
+    diff = lef.compare(lef.view_path(), clean[0] / "obtau.lef")
+    assert not diff, "views/obtau.lef is stale (run `make layout` and commit it): " + "; ".join(diff)
+
+
+def test_lef_comparison_catches_planted_changes(tmp_path):
+    """A copy of the committed LEF with one change each: the comparison reports every one."""
+    text = lef.view_path().read_text()
+    size = next(line for line in text.splitlines() if line.strip().startswith("SIZE"))
+    w = float(size.split()[1])
+    plants = {
+        "SIZE": text.replace(size, size.replace(f"{w:.3f}", f"{w + 0.005:.3f}", 1)),
+        "pin en": text.replace("PIN en\n", "PIN enable\n").replace("END en\n", "END enable\n"),
+        "a pin's layer": text.replace("LAYER met4 ;", "LAYER met3 ;", 1),
+        "pin vdd: use": text.replace("USE POWER", "USE SIGNAL"),
+        "obstruction layers": text.replace("LAYER met5 ;", "LAYER met4 ;"),
+    }
+    for what, planted in plants.items():
+        assert planted != text, what
+        p = tmp_path / "planted.lef"
+        p.write_text(planted)
+        diff = lef.compare(lef.view_path(), p)
+        assert diff, f"planted change of {what} not reported"
 
 
 def test_pex_nodeset_names_labelled_nets(clean):
@@ -90,49 +185,128 @@ def test_pex_nodeset_names_labelled_nets(clean):
         assert re.search(rf"(?<![\w/]){re.escape(node.lower())}(?![\w/])", text), node
 
 
-def test_parasitics_and_pins(clean):
-    w = clean[0]
-    text = (w / "obtau.pex.spice").read_text()
-    assert magic.count_parasitics(text).caps > 0
+def test_pex_pins_in_order(clean):
+    text = (clean[0] / "obtau.pex.spice").read_text()
     head = [ln for ln in text.splitlines() if ln.lower().startswith(".subckt obtau")][0]
     assert head.split()[2:] == F.PORTS
-
-
-def test_layout_check(design):
-    from obtau.layout import check
-    c = check.run(design)
-    assert c.ok, c.problems
-    assert c.shield_info["layer"] == "metal5" and set(c.shield_info["nets"]) == set(design.plan.delay_nets)
-
-
-def test_layout_check_catches_planted_faults(design):
-    """The layout check fails on a design without its shield, and on one whose first
-    transconductor lost a side of its guard ring."""
-    from dataclasses import replace
-    from obtau.layout import check
-    c = check.run(replace(design, removed=("shield",)))
-    assert not c.ok and any("shield misses" in p for p in c.problems), c.problems
-    gm = design.plan.gm_blocks[0]
-    c = check.run(replace(design, removed=(f"ring:{gm}:psubdiff:0",)))
-    assert not c.ok and any(gm in p and "guard ring" in p for p in c.problems), c.problems
 
 
 def test_area_meets_specification(clean):
     """The drawn bounding box (as Magic measures it) against the specification's area row."""
     from obtau import specification
     row = specification.rows()["area"]
-    x1, y1, x2, y2 = clean[1]["bbox"]
-    area = (x2 - x1) * (y2 - y1) / 1e6
+    area = clean[2]["area_mm2"]
     assert area > 0.05  # a whole filter, not an empty cell
     assert row.passes(area), f"area {area:.4f} mm2 against {row.kind} {row.limit}"
 
 
-# ------------------------------------------------------------------ planted faults
+# ------------------------------------------------------------------ faults planted in the written GDS
 
-def _lvs(design, work, netlist, name):
+def _gm_ring(measured, design, k=0):
+    """The measured ring of the k-th transconductor (its pair row on the schematic's input nets)."""
+    e = gdscheck.expected(design.plan)
+    nets = {n for p in e.gm_blocks[k]["pairs"] for n in p}
+    (ring,) = [r for r in measured["rings"] if r["gates"] == e.gm_blocks[k]["gates"]
+               and nets <= {g["gate"] for g in r["pair_row"]}][:1]
+    return e.gm_blocks[k]["name"], ring
+
+
+def _faults(measured, design) -> dict[str, tuple[list[dict], str]]:
+    """Planted GDS edits, each with the text of the problem that must be reported."""
+    e = gdscheck.expected(design.plan)
+    name, ring = _gm_ring(measured, design)
+    x1, y1, x2, y2 = ring["hole_bbox"]
+    ym = (y1 + y2) / 2  # the ring's left side is cut at mid-height
+    dum = ring["pair_row"][0]
+    v2p = next(n for n in e.delay_nets if n.endswith("v2p"))
+    unit = next(c for c in measured["capm"] if c["net"] == v2p)
+    cap = next(d for d in design.plan.devices if d.kind == "cap" and F.net_label(d.nets[0]) == v2p)
+    hw, hl = cap.w / 2 + 0.1, cap.l / 2 + 0.1
+    return {
+        "missing URPM": ([{"op": "delete_layer", "layer": [79, 20]}], "URPM 79/20 polygons"),
+        "missing HVNTM": ([{"op": "delete_layer", "layer": [125, 20]}], "HVNTM 125/20 polygons"),
+        # the left side of the ring's tap diffusion cut over 2 um: the ring is open
+        "open guard ring": ([{"op": "clip", "layers": [[65, 44]], "box": [x1 - 1.0, ym - 1.0, x1, ym + 1.0]}],
+                            f"{name}: no closed guard ring"),
+        # a 3 um hole in the shield over one unit of the v2p array
+        "shield hole": ([{"op": "clip", "layers": [[72, 20]],
+                          "box": [unit["x"] - 1.5, unit["y"] - 1.5, unit["x"] + 1.5, unit["y"] + 1.5]}],
+                        f"shield misses {v2p}"),
+        "shield untied": ([{"op": "delete_layer", "layer": [71, 44]}], "not tied to vss"),
+        # the left dummy's gate poly taken away: no transistor there
+        "dummy removed": ([{"op": "clip", "layers": [[66, 20]],
+                            "box": [dum["x"] - dum["l"] / 2 - 0.05, dum["y"] - dum["w"] / 2 - 0.05,
+                                    dum["x"] + dum["l"] / 2 + 0.05, dum["y"] + dum["w"] / 2 + 0.05]}],
+                          f"{name}: no dummy at the left end"),
+        # one unit of the v2p array taken away: its capm and the via3 on it (capm alone taken away
+        # leaves the via3 joining the top plate's metal4 to the bottom plate: a short, not a count)
+        "MIM unit removed": ([{"op": "clip", "layers": [[89, 44], [70, 44]],
+                               "box": [unit["x"] - hw, unit["y"] - hl, unit["x"] + hw, unit["y"] + hl]}],
+                             f"MIM units on {v2p}: {e.mim_units[v2p] - 1} in the GDS, {e.mim_units[v2p]}"),
+    }
+
+
+@pytest.fixture(scope="module")
+def gds_faults(clean, measured, design, work):
+    """Each fault planted in a copy of the written GDS and checked (census + layout check) from
+    that file; the runs go side by side (independent KLayout processes)."""
+    gds = clean[0] / "obtau.gds"
+    faults = _faults(measured, design)
+    folder = work / "gds_faults"
+    folder.mkdir()
+
+    def one(item):
+        name, (edits, _) = item
+        tag = name.replace(" ", "_")
+        bad = gdscheck.edit(gds, folder / f"{tag}.gds", edits)
+        return name, gdscheck.check_file(bad, design.plan, folder / tag)
+
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        return dict(ex.map(one, faults.items())), faults
+
+
+@pytest.mark.parametrize("fault", ["missing URPM", "missing HVNTM"])
+def test_missing_implant_fails_the_census(gds_faults, fault):
+    res, faults = gds_faults
+    census, _, _ = res[fault]
+    want = faults[fault][1]
+    bad = [r for r in census if not r.ok]
+    assert any(r.what.startswith(want) and r.measured == 0 for r in bad), bad
+
+
+@pytest.mark.parametrize("fault", ["open guard ring", "shield hole", "shield untied", "dummy removed",
+                                   "MIM unit removed"])
+def test_layout_check_catches_gds_fault(gds_faults, fault):
+    res, faults = gds_faults
+    _, check, _ = res[fault]
+    want = faults[fault][1]
+    assert not check.ok and any(want in p for p in check.problems), (want, check.problems)
+
+
+def test_clean_gds_has_none_of_the_fault_messages(clean, measured, design):
+    """The same messages are absent on the clean file (each fault is caught by its own check)."""
+    probs = clean[2]["layout_check"]["problems"]
+    for _, want in _faults(measured, design).values():
+        assert not any(want in p for p in probs)
+
+
+def test_missing_urpm_fails_lvs_of_the_file(gds_faults, work, netlist, design):
+    """The issue's symptom: the file without URPM extracts its xhigh_po units as res_generic_po,
+    and Netgen (read from its output) does not match it to the schematic."""
+    folder = work / "gds_faults" / "missing_URPM_lvs"
+    folder.mkdir()
+    F.signoff_gds(work / "gds_faults" / "missing_URPM.gds", folder, drc=False, pex=False)
+    assert "res_generic_po" in (folder / "obtau.lvs.spice").read_text()
+    L, _ = F.run_lvs(design, netlist, folder)
+    assert not L.match and not L.clean
+
+
+# ------------------------------------------------------------------ faults drawn by the generator
+
+def _lvs(design, work, netlist, name) -> lvs.LvsResult:
     w = work / name
     w.mkdir()
-    F.realize(design, w, drc=False)
+    F.realize(design, w, drc=False, pex=False)
     return F.run_lvs(design, netlist, w)[0]
 
 
@@ -142,45 +316,33 @@ def test_delay_node_short_fails_lvs(design, work, netlist):
     a, b = cols["xxs1/v1p"], cols["xxs1/v1n"]
     y = max(a.y1, b.y1) + 0.5
     bar = Shape("metal4", Rect(min(a.x, b.x), y, max(a.x, b.x), y + 0.4), "fault")
-    from dataclasses import replace
-    bad = replace(design, extra=[bar])
-    assert not _lvs(bad, work, netlist, "short").match
+    assert not _lvs(replace(design, extra=[bar]), work, netlist, "short").match
 
 
 def test_open_cmfb_fails_lvs(design, work, netlist):
     """Open the vcmfb net of one transconductor: drop every stub of it."""
-    from dataclasses import replace
     bad = replace(design, removed=("stub:xxs1/xxa/vcmfb",))
     assert not _lvs(bad, work, netlist, "open").match
 
 
 def test_mim_spacing_cut_fails_drc(design, work):
     """A metal3 piece within 1.34 um of a capm (capm.11) in the first capacitor array."""
-    from dataclasses import replace
     it = next(i for pb in design.chip.blocks for i in pb.items if i.info.get("array"))
     sheet = next(s.rect for s in design.chip.shapes if s.tag == f"capsheet:{it.name}")  # placed
     piece = Shape("metal3", Rect(sheet.x1 - 0.9, sheet.cy, sheet.x1 - 0.5, sheet.cy + 1.0), "fault")
-    bad = replace(design, extra=[piece])
     w = work / "mimcut"
     w.mkdir()
-    r = F.realize(bad, w)
+    r = F.realize(replace(design, extra=[piece]), w, pex=False)
     assert r["drc"].count > 0
-
-
-def test_the_make_layout_entry_point_runs(netlist, tmp_path):
-    """`make layout` runs F.main: the whole flow end to end (DRC decks off here, checked above)."""
-    assert F.main(["--netlist", str(netlist), "--out", str(tmp_path / "main"), "--no-klayout", "--no-lvs"]) == 0
-    assert (tmp_path / "main" / "summary.json").exists()
 
 
 def test_area_fault_fails_specification(design, work):
     """A stray metal1 piece 80 um beyond the right edge: Magic's bounding box grows and the
     area row no longer passes."""
-    from dataclasses import replace
     from obtau import specification
     bb = design.chip.bbox
     piece = Shape("metal1", Rect(bb.x2 + 80.0, bb.y1, bb.x2 + 81.0, bb.y1 + 1.0), "fault")
     w = work / "areafault"
     w.mkdir()
-    x1, y1, x2, y2 = F.realize(replace(design, extra=[piece]), w, drc=False)["bbox"]
+    x1, y1, x2, y2 = F.realize(replace(design, extra=[piece]), w, signoff=False)["bbox"]
     assert not specification.rows()["area"].passes((x2 - x1) * (y2 - y1) / 1e6)

@@ -1,12 +1,17 @@
-"""The whole filter `obtau`: layout from the schematic netlist, sign-off, summary.
+"""The whole filter `obtau`: layout from the schematic netlist, sign-off of the written GDS, summary.
 
     python -m obtau.layout.filter [--netlist PATH] [--out DIR] [--no-klayout] [--no-lvs]
 
 Steps (each timed): kit cell geometry (one Magic run) -> floorplan (row width searched
 over ROW_WIDTHS for the smallest bounding box, blocks split in two stacks of equal
-height) + routing + shield (Python) -> Magic: draw, save, extract (LVS netlist, netlist
-with coupling caps), full DRC, GDS, LEF (lef.py), bounding box -> PNG (KLayout) -> KLayout sky130A_mr.drc (feol, beol, offgrid) -> Netgen LVS against the
-schematic netlist (+ the layout's dummies, see below) -> layout check -> summary.json.
+height) + routing + shield (Python) -> Magic session 1: draw, save, write the GDS and the LEF
+(nothing else: after `drc check` Magic dropped URPM and HVNTM from `gds write`) -> Magic
+session 2 on the GDS file read back from disk: extraction (LVS netlist, netlist with coupling
+caps) and drc(full) -> PNG (KLayout) -> KLayout sky130A_mr.drc (feol, beol, offgrid) on the
+file -> Netgen LVS of the file's extraction against the schematic netlist (+ the layout's
+dummies, see below) -> layer census and layout check of the file (gdscheck.py, KLayout's
+database) -> summary.json, which names the checked file (path, size, SHA-256). Without --out
+(`make layout`) the area goes to the specification check and the LEF to views/obtau.lef.
 
 Resistors with m>1 are drawn as m parallel copies (Netgen's sky130 setup adds the
 widths of parallel resistors, and multiplies the schematic's w by m).
@@ -246,7 +251,8 @@ def lvs_layout_netlist(src: Path, out: Path) -> tuple[Path, list[str]]:
     return out, removed
 
 
-def realize(d: Design, work: Path, name: str = "layout", drc: bool = True) -> dict:
+def realize(d: Design, work: Path, name: str = "layout", drc: bool = True, pex: bool = True,
+            signoff: bool = True) -> dict:
     """Two Magic sessions. The first draws the design, saves it (.mag in work/draw) and writes
     the GDS and the LEF; nothing else happens in it (Magic dropped URPM and HVNTM from a
     `gds write` that followed `drc check`). The second (signoff_gds) reads that GDS file back
@@ -264,11 +270,12 @@ def realize(d: Design, work: Path, name: str = "layout", drc: bool = True) -> di
             raise magic.MagicError(f"Magic did not write {f}; log tail:\n{res.log[-3000:]}")
         shutil.move(draw / f, work / f)
     out["bbox"] = lef.parse_bbox(res.log)
-    out.update(signoff_gds(work / f"{TOP}.gds", work, drc=drc))
+    if signoff:
+        out.update(signoff_gds(work / f"{TOP}.gds", work, drc=drc, pex=pex))
     return out
 
 
-def signoff_gds(gds: Path, work: Path, drc: bool = True) -> dict:
+def signoff_gds(gds: Path, work: Path, drc: bool = True, pex: bool = True) -> dict:
     """A Magic session of its own on the GDS file `gds` as it is on disk: extraction (LVS
     netlist and netlist with coupling C, written to work/) and the full DRC (`drc listall why`)."""
     work = Path(work)
@@ -276,18 +283,20 @@ def signoff_gds(gds: Path, work: Path, drc: bool = True) -> dict:
     if fromgds.exists():
         shutil.rmtree(fromgds)
     t = time.time()
-    res = magic.run(magic.signoff_gds(str(Path(gds).resolve()), TOP, drc=drc), fromgds, name="signoff",
-                    timeout=3600)
+    res = magic.run(magic.signoff_gds(str(Path(gds).resolve()), TOP, drc=drc, pex=pex), fromgds,
+                    name="signoff", timeout=3600)
     out: dict = {"magic_gds_s": round(time.time() - t, 1), "gds": str(Path(gds).resolve()),
                  "signoff_log": res.log}
-    for f in (f"{TOP}.lvs.spice", f"{TOP}.pex.spice"):
+    for f in [f"{TOP}.lvs.spice"] + ([f"{TOP}.pex.spice"] if pex else []):
+        (work / f).unlink(missing_ok=True)
         if not (fromgds / f).exists():
             raise magic.MagicError(f"Magic did not extract {f} from {gds}; log tail:\n{res.log[-3000:]}")
         shutil.move(fromgds / f, work / f)
-    # the simulation copy names the xhigh_po by the class the schematic uses, so that both
-    # netlists take the same (continuous, corner-composed) resistor model
-    pex = work / f"{TOP}.pex.spice"
-    pex.write_text(xhigh_by_width(pex.read_text()))
+    if pex:
+        # the simulation copy names the xhigh_po by the class the schematic uses, so that both
+        # netlists take the same (continuous, corner-composed) resistor model
+        p = work / f"{TOP}.pex.spice"
+        p.write_text(xhigh_by_width(p.read_text()))
     if drc:
         out["drc"] = magic.parse_drc(res.log)
     return out

@@ -266,14 +266,18 @@ def layout_check(m: dict, e: Expect) -> CheckResult:
             P.append(f"guard ring around {r['hole_bbox']} on net {r['net'] or '(unnamed)'}, not {GROUND}")
     free = list(rings)
     for b in e.gm_blocks:
+        # the ring of a transconductor: its lowest row holds the gates of the schematic's input pairs
         nets = {n for p in b["pairs"] for n in p}
-        cand = [r for r in free if r["gates"] == b["gates"] and
-                nets <= {g["gate"] for g in r["pair_row"]}]
+        cand = [r for r in free if nets <= {g["gate"] for g in r["pair_row"]}]
         if not cand:
-            P.append(f"{b['name']}: no closed guard ring around its {b['gates']} gates (inputs {sorted(nets)})")
+            P.append(f"{b['name']}: no closed guard ring around its input pairs {sorted(nets)} "
+                     f"({b['gates']} gates)")
             continue
-        best = min(cand, key=lambda r: len(_pair_row(r, b)))
+        best = min(cand, key=lambda r: (abs(r["gates"] - b["gates"]), len(_pair_row(r, b))))
         free.remove(best)
+        if best["gates"] != b["gates"]:
+            P.append(f"{b['name']}: {best['gates']} gates inside its guard ring, {b['gates']} in the schematic "
+                     f"(with the 2 dummies)")
         P.extend(_pair_row(best, b))
     if not any(r["gates"] == e.bias_gates for r in free):
         P.append(f"bias: no closed guard ring around its {e.bias_gates} gates")

@@ -152,7 +152,7 @@ def measure(cfg):
             for b in sorted(rows[y0], key=lambda b: b.left):
                 c = b.center()
                 d = int(0.06 / ly.dbu)
-                pair.append({"x": _um(ly, c.x), "w": _um(ly, b.height()), "l": _um(ly, b.width()),
+                pair.append({"x": _um(ly, c.x), "y": _um(ly, c.y), "w": _um(ly, b.height()), "l": _um(ly, b.width()),
                              "gate": net_at("poly_c", c),
                              "left": net_at("sd", db.Point(b.left - d, c.y)),
                              "right": net_at("sd", db.Point(b.right + d, c.y))})

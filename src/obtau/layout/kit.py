@@ -56,6 +56,19 @@ def xhigh_generator(w: float) -> str:
                         f"resistor at one of these widths")
 
 
+def off_kit_widths(devices) -> list[str]:
+    """The xhigh_po instances of a parsed netlist (netparse.Device list) at a width the kit does
+    not offer, as `path/name w=...`."""
+    out = []
+    for d in devices:
+        if d.model == "sky130_fd_pr__res_xhigh_po":
+            try:
+                xhigh_generator(d.w)
+            except KitWidthError:
+                out.append(f"{'/'.join(d.path + (d.name,))} w={d.w:g}")
+    return out
+
+
 def res(model: str, w: float, l: float) -> KitCell:
     if model == "sky130_fd_pr__res_xhigh_po":
         # one generator per kit width; it draws at its own width (the schematic's w, exactly)

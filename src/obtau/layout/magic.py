@@ -111,12 +111,14 @@ def read_gds(path: str, top: str) -> str:
     return script("drc off", f"gds read {path}", f"load {top}", "select top cell")
 
 
-def signoff_gds(gds: str, top: str, drc: bool = True) -> str:
+def signoff_gds(gds: str, top: str, drc: bool = True, pex: bool = True) -> str:
     """Tcl for a session that starts from the GDS file on disk (nothing drawn in it): read it,
     extract the LVS netlist and the netlist with parasitic C (<top>.lvs.spice, <top>.pex.spice),
     then the full DRC (extraction first: after `drc check` an extraction in the same session
     lost the nfet_03v3_nvt device, Magic 8.3.629)."""
-    parts = [read_gds(gds, top), extract_lvs(top), extract_pex(top)]
+    parts = [read_gds(gds, top), extract_lvs(top)]
+    if pex:  # with coupling C: ~30 s on the whole filter read from GDS (the LVS extraction ~1 s)
+        parts.append(extract_pex(top))
     if drc:
         parts.append(drc_full(top))
     return script(*parts)

@@ -221,35 +221,61 @@ def _layout_section(build: Path, img_dir: Path) -> list[str]:
     summ = _load(build / "layout" / "obtau" / "summary.json")
     if not summ:
         return ["## Layout", "", "Not built when this was generated (`make layout`).", ""]
-    L = ["## Layout", "", "Sign-off of the drawn top cell (`make layout`, build/layout/obtau/summary.json).", "",
-         "| item | result |", "|---|---|"]
+    f = summ.get("checked_file")
+    if f:
+        name = Path(f["path"]).name
+        try:
+            name = str(Path(f["path"]).relative_to(build.parent))
+        except ValueError:
+            pass
+        what = (f"Sign-off of the delivered file `{name}` ({f['bytes']} bytes, SHA-256 `{f['sha256'][:16]}...`), "
+                "written by Magic in a session of its own and read back from disk by every check below "
+                "(`make layout`, build/layout/obtau/summary.json).")
+    else:
+        what = "Sign-off of the drawn top cell (`make layout`, build/layout/obtau/summary.json); the file checked is not recorded."
+    L = ["## Layout", "", what, "", "| item | result |", "|---|---|"]
     bb = summ.get("bbox_um")
     L.append(f"| area | {summ['area_mm2']:.4g} mm2"
              + (f" ({bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um)" if bb else "") + " |")
     if "floorplan" in summ:
         L.append(f"| floorplan | row width {summ['floorplan']['row_w']:g} um, two stacks and a metal4 spine |")
-    L.append(f"| Magic drc(full) | {summ['magic_drc']['count']} errors |")
+    L.append(f"| Magic drc(full) on the GDS | {summ['magic_drc']['count']} errors |")
     if "klayout_drc" in summ:
         k = summ["klayout_drc"]
-        L.append(f"| KLayout sky130A_mr.drc ({', '.join(k['sections'])}) | {k['count']} errors |")
+        L.append(f"| KLayout sky130A_mr.drc ({', '.join(k['sections'])}) on the GDS | {k['count']} errors |")
     if "lvs" in summ:
         v = summ["lvs"]
-        L.append(f"| Netgen LVS | {'clean' if v['clean'] else 'NOT clean'}: {v['final'].strip()}; "
-                 f"property errors: {'none' if not v['property_errors'] else v['property_errors']}; "
+        L.append(f"| Netgen LVS (pins and properties) of the GDS's extraction | {'clean' if v['clean'] else 'NOT clean'}: "
+                 f"{v['final'].strip()}; property errors: {'none' if not v['property_errors'] else v['property_errors']}; "
                  f"dummies {v['dummies_removed']} of {v['dummies_drawn']} |")
     if "parasitics" in summ:
-        L.append(f"| extraction | {summ['parasitics']['caps']} capacitors, {summ['parasitics']['cap_total_fF']:.0f} fF "
-                 "(coupling included; no resistance) |")
+        p = summ["parasitics"]
+        L.append(f"| extraction of the GDS | {p['caps']} non-zero capacitors, {p['cap_total_fF']:.0f} fF "
+                 "(coupling included; no resistance)"
+                 + (f"; {p['zero_valued_caps']} zero-valued not counted" if "zero_valued_caps" in p else "") + " |")
+        if p.get("delay_nodes_fF"):
+            L.append("| total capacitance on the delay nodes | "
+                     + ", ".join(f"{n} {c:.0f} fF" for n, c in p["delay_nodes_fF"].items()) + " |")
+    if "layer_census" in summ:
+        c = summ["layer_census"]
+        short = {r["what"].split(" (")[0]: r for r in c["rows"]}
+        keys = ["URPM 79/20 polygons", "HVNTM 125/20 polygons", "LVTN 125/44 polygons", "NPC 95/20 polygons",
+                "CAPM 89/44 polygons", "MOS gates"]
+        L.append(f"| layer census of the GDS | {'ok' if c['ok'] else 'FAILED'}: "
+                 + ", ".join(f"{k.replace(' polygons', '')} {short[k]['measured']}/{short[k]['expected']}"
+                             for k in keys if k in short) + " (measured/implied by the devices) |")
     if "layout_check" in summ:
         c = summ["layout_check"]
-        L.append(f"| layout check (guard rings, centroid, dummies, shield) | {'ok' if c['ok'] else c['problems']} |")
+        L.append("| layout check of the GDS (guard rings, shield coverage and ties, input-pair dummies and "
+                 f"centroids, MIM units per net) | {'ok' if c['ok'] else c['problems']} |")
+    L.append("| abstract | views/obtau.lef (Magic `lef write -hide`, committed; `make layout` refreshes it) |")
     png = build / "layout" / "obtau" / "obtau.png"
     if png.exists():
         import shutil
 
         img_dir.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(png, img_dir / "layout.png")
-        L += ["", "![layout](datasheet/layout.png)", "", "*The layout (generated).*"]
+        L += ["", "![layout](datasheet/layout.png)", "", "*The layout (generated, from the GDS file).*"]
     return L + [""]
 
 
