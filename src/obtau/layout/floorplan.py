@@ -8,8 +8,8 @@ bottom to top (one column; the spine of metal4 columns is at the right):
 
 Inside a transconductor block:
     row 0   the input pairs, common centroid with end dummies:
-            D  A0 B0 B0 A0  A1 B1 B1 A1 ...  D   (every input device is m = 2
-            parallel halves in the schematic; each half is one unit here)
+            D  A0 B0 B0 A0  A1 B1 B1 A1 ...  D   (every input device is m = 2 n
+            parallel halves in the schematic, n units of two; one A B B A group per unit)
     rows    other nMOS (and the 3.3 V nvt devices at the row end), a substrate tap first
     rows    pMOS, an n-tap first, one nwell per row; the CMFB capacitor pair at the end
 
@@ -57,9 +57,9 @@ class Plan:
 
 def _mos_cells(d: netparse.Device, halves: bool = False) -> list[tuple[kit.KitCell, float]]:
     """(cell, w) per finger instance for one schematic device (m copies x fingers)."""
-    if halves:  # an input device: its m = 2 halves are the common-centroid units
-        if d.m != 2:
-            raise ValueError(f"{d.local}: an input device is drawn as m = 2 halves, got m = {d.m}")
+    if halves:  # an input device: its m = 2 n halves, n units of two, are the common-centroid units
+        if d.m < 2 or d.m % 2:
+            raise ValueError(f"{d.local}: an input device is drawn as units of two halves (m even), got m = {d.m}")
         k = 1
     else:
         k = math.ceil(d.w / FINGER_W) if d.w > SPLIT_W else 1
@@ -182,7 +182,11 @@ def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], pl
     pair_row.append(rows.mos_item(f"{name}_dumL", P[dcell.key], "nmos", GND, GND, GND, {"dummy": True}))
     for k in sorted(pairs):
         a, b = pairs[k]["a"], pairs[k]["b"]
-        seq = [("A", a, 0), ("B", b, 0), ("B", b, 1), ("A", a, 1)]
+        if a.m != b.m:
+            raise ValueError(f"{a.local}/{b.local}: the two sides of a pair have {a.m} and {b.m} halves")
+        # one A B B A group per unit of the pair (cells.gmcell.units)
+        seq = [x for u in range(a.m // 2) for x in (("A", a, 2 * u), ("B", b, 2 * u), ("B", b, 2 * u + 1),
+                                                     ("A", a, 2 * u + 1))]
         for role, d, h in seq:
             c = kit.mos(d.model, d.w, d.l)
             dn, g, s, _ = d.nets

@@ -135,12 +135,16 @@ def expected(plan: floorplan.Plan) -> Expect:
         (devs,) = [v for k, v in by_path.items()
                    if len(k) == 2 and f"{k[0].lstrip('x')}_{k[1].lstrip('x')}" == name]
         pairs: dict[int, dict[str, str]] = {}
+        n_units: dict[int, int] = {}
         for d in devs:
             if floorplan.is_input(d):
                 pairs.setdefault(int(d.local[3:-1]), {})[d.local[-1]] = label(d.nets[1])
+                n_units[int(d.local[3:-1])] = d.m // 2
         gates = sum(_units(d) for d in devs if d.kind in netparse.MOS_KINDS.values()) + 2
+        # one entry per unit of a pair: each unit is its own A B B A group in the row
         e.gm_blocks.append({"name": name, "gates": gates,
-                            "pairs": [(pairs[k]["a"], pairs[k]["b"]) for k in sorted(pairs)]})
+                            "pairs": [(pairs[k]["a"], pairs[k]["b"]) for k in sorted(pairs)
+                                      for _ in range(n_units[k])]})
     e.bias_gates = e.mos - sum(b["gates"] for b in e.gm_blocks)
     e.delay_nets = [label(n) for n in plan.delay_nets]
     caps = [d for d in plan.devices if d.kind == "cap" and label(d.nets[0]) in e.delay_nets]
