@@ -253,7 +253,7 @@ def gds_faults(clean, measured, design, work):
     gds = clean[0] / "obtau.gds"
     faults = _faults(measured, design)
     folder = work / "gds_faults"
-    folder.mkdir()
+    folder.mkdir(exist_ok=True)
 
     def one(item):
         name, (edits, _) = item
@@ -299,6 +299,17 @@ def test_missing_urpm_fails_lvs_of_the_file(gds_faults, work, netlist, design):
     assert "res_generic_po" in (folder / "obtau.lvs.spice").read_text()
     L, _ = F.run_lvs(design, netlist, folder)
     assert not L.match and not L.clean
+
+
+def test_magic_drc_reads_the_file(clean, work):
+    """Two metal1 pieces 0.1 um apart added to the written GDS beyond the cell's right edge: the
+    Magic session on that file reports met1.2 (the sign-off's DRC is the file's)."""
+    x2 = clean[2]["bbox_um"][2]
+    bad = gdscheck.edit(clean[0] / "obtau.gds", work / "gds_faults" / "met1_space.gds",
+                        [{"op": "add", "layer": [68, 20], "box": [x2 + 4.0, 1.0, x2 + 4.5, 1.5]},
+                         {"op": "add", "layer": [68, 20], "box": [x2 + 4.6, 1.0, x2 + 5.1, 1.5]}])
+    r = F.signoff_gds(bad, work / "gds_faults" / "met1_space", drc=True, pex=False)
+    assert r["drc"].count > 0 and any("met1.2" in k for k in r["drc"].rules), r["drc"].rules
 
 
 # ------------------------------------------------------------------ faults drawn by the generator
