@@ -27,7 +27,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import floorplan, netparse
-from .kit import XHIGH_WIDTHS  # noqa: F401 (the widths the census' xhigh_po units are drawn at)
 
 SCRIPT = Path(__file__).with_name("gdsmeasure.py")
 GROUND = "vss"
