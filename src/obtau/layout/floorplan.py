@@ -204,7 +204,7 @@ def gm_block(name: str, devs: list[netparse.Device], P: dict[str, kit.Proto], pl
         extra.append(mim.pair_item(f"{name}_cc", P[cell.key], ccp.nets[0], ccp.nets[1], ccn.nets[1]))
     all_rows = _rows_with_taps(name, [pair_row] + [[it] for it in n_items + nvt_items + p_items + extra],
                                plan.row_w)
-    return Block(name, all_rows, ring=True)
+    return Block(name, all_rows, ring=True, pair_strip=True)
 
 
 def bias_block(devs: list[netparse.Device], P: dict[str, kit.Proto], plan: Plan) -> Block:

@@ -147,10 +147,11 @@ def expected(plan: floorplan.Plan) -> Expect:
     e.bias_gates = e.mos - sum(b["gates"] for b in e.gm_blocks)
     e.delay_nets = [label(n) for n in plan.delay_nets]
     caps = [d for d in plan.devices if d.kind == "cap" and label(d.nets[0]) in e.delay_nets]
-    tops = {d.local: label(d.nets[0]) for d in caps}
+    tops = {(d.path, d.local): label(d.nets[0]) for d in caps}
     for d in caps:
-        if d.local.endswith("p") and d.local[:-1] + "n" in tops:
-            e.delay_pairs.append((tops[d.local], tops[d.local[:-1] + "n"]))
+        other = (d.path, d.local[:-1] + "n")
+        if d.local.endswith("p") and other in tops:
+            e.delay_pairs.append((tops[(d.path, d.local)], tops[other]))
     return e
 
 

@@ -7,9 +7,11 @@ metal4 top plate, and a via3/metal4 strip on the bottom plate at the unit's righ
     * C columns x R rows of units at the tightest pitch (capm 0.9 um apart in y; in x
       the unit's own bottom-contact strip sets the pitch), on one metal3 sheet (the
       bottom net) with one via2 exit;
-    * interior columns interleaved p n n p p n n p ... (common centroid along x), one
-      dummy column at each end (no dummy ring); slots beyond the unit count are dummies
-      (p columns fill top-down, n bottom-up); dummies short their top plate to the
+    * interior columns interleaved p n n p p n n p ..., one dummy column at each end (no
+      dummy ring); slots beyond the unit count are dummies, taken from the columns that keep
+      each net's unit-weighted centre at the array's centre, and single p/n units are swapped
+      between columns until both centres are as near it as they get (a column then holds p
+      units at the top and n units at the bottom); dummies short their top plate to the
       unit's bottom strip;
     * the top plates of a column are joined by a metal4 bar; p columns run up to a
       metal4 strap above the array, n columns down to one below (no crossing);
@@ -72,6 +74,43 @@ def choose_grid(count: int, px: float = 12.9, py: float = 11.9, max_width: float
     return best[1], best[2]
 
 
+def _balance(cnt: dict[str, dict[int, int]], count: int, xc: float) -> None:
+    """Swap single p and n units between columns (a p unit of column a for an n unit of column b:
+    both columns keep their number of units) while that brings the unit-weighted centres of both
+    nets nearer the array's centre xc (column units). With an odd number of column pairs the
+    pattern alone cannot centre them (3 p and 3 n columns of 6 never share a centre)."""
+    def cost() -> float:
+        return sum(abs(sum(c * k for c, k in cnt[w].items()) / count - xc) for w in "pn")
+
+    for _ in range(4 * count):
+        now = cost()
+        best = None
+        for a in cnt["p"]:
+            if not cnt["p"][a]:
+                continue
+            for b in cnt["n"]:
+                if a == b or not cnt["n"][b]:
+                    continue
+                for w, k in (("p", a), ("n", b)):
+                    cnt[w][k] -= 1
+                cnt["p"][b] += 1
+                cnt["n"][a] += 1
+                c = cost()
+                cnt["p"][b] -= 1
+                cnt["n"][a] -= 1
+                for w, k in (("p", a), ("n", b)):
+                    cnt[w][k] += 1
+                if c < now - 1e-9 and (best is None or c < best[0] - 1e-9):
+                    best = (c, a, b)
+        if best is None:
+            return
+        _, a, b = best
+        cnt["p"][a] -= 1
+        cnt["n"][b] -= 1
+        cnt["p"][b] += 1
+        cnt["n"][a] += 1
+
+
 def array_item(name: str, proto: Proto, p: str, n: str, count: int, bottom: str,
                max_width: float = 200.0) -> Item:
     """Matched pair of capacitors: a grid of units on one metal3 sheet (the bottom net),
@@ -85,21 +124,36 @@ def array_item(name: str, proto: Proto, p: str, n: str, count: int, bottom: str,
     px = u.m3.width
     py = snap(max(u.capm.height + CAPM_GAP, 2 * u.m4_half + 0.3))
     pattern = column_pattern(c_int)
+    # units per interior column: full columns, then the slots beyond the count taken off one at a
+    # time from the column that leaves the net's unit-weighted centre nearest the array's centre
+    # (common centroid of the units, not only of the columns)
+    per = {cc: rows for cc in range(1, cols - 1)}
+    xc = (cols - 1) / 2
+    for w in "pn":
+        mine = [cc for cc in per if pattern[cc - 1] == w]
+        for _ in range(rows * len(mine) - count):
+            def centre_after(cc: int) -> float:
+                n_ = sum(per[k] for k in mine) - 1
+                return (sum(k * per[k] for k in mine) - cc) / n_
+            cc = min((k for k in mine if per[k] > 0), key=lambda k: (abs(centre_after(k) - xc), -per[k], k))
+            per[cc] -= 1
+    cnt = {w: {cc: (per[cc] if pattern[cc - 1] == w else 0) for cc in per} for w in "pn"}
+    _balance(cnt, count, xc)
     slot: dict[tuple[int, int], str | None] = {}
     used = {"p": 0, "n": 0}
     for cc in range(cols):
-        which = pattern[cc - 1] if 0 < cc < cols - 1 else None
-        # p columns fill top-down (their bar runs up), n columns bottom-up: a bar never
-        # crosses a dummy slot of its own column
-        for rr in (range(rows - 1, -1, -1) if which == "p" else range(rows)):
-            if which is None:
-                slot[(cc, rr)] = None
-                continue
-            if used[which] < count:
+        # p units at the top of a column (their bar runs up), n units at the bottom (bar down),
+        # dummies between: a bar never crosses a dummy slot or a unit of the other net
+        for rr in range(rows):
+            which = None
+            if 0 < cc < cols - 1:
+                if rr >= rows - cnt["p"][cc]:
+                    which = "p"
+                elif rr < cnt["n"][cc]:
+                    which = "n"
+            slot[(cc, rr)] = which
+            if which:
                 used[which] += 1
-                slot[(cc, rr)] = which
-            else:
-                slot[(cc, rr)] = None
     assert used["p"] == count and used["n"] == count, (used, count)
     net = {"p": p, "n": n}
     insts, shapes = [], []

@@ -173,6 +173,14 @@ class Block:
     ring: bool = True
     ring_width: float = 0.6
     ring_gap: float = 1.0
+    # a p-tap strip under row 0 (the input-pair row, which has no tap items between its units),
+    # from the ring's left side to the row's last dummy, tied to the ring by its locali: every
+    # unit the same distance from a tap (latch-up LU.2 at any row length, and symmetric)
+    pair_strip: bool = False
+
+
+STRIP_W = 0.6  # psubdiff height of the pair-row strip
+STRIP_GAP = 0.35  # from the row's lower edge down to the strip
 
 
 @dataclass
@@ -388,6 +396,8 @@ def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None
             wr = Rect(min(r.x1 for r in wells), min(r.y1 for r in wells),
                       max(r.x2 for r in wells), max(r.y2 for r in wells))
             shapes.append(Shape("nwell", wr, f"nwell:{block.name}:{i}:{k}"))
+        if i == 0 and block.pair_strip and block.ring:
+            shapes += _pair_strip(block, prow, x0, y)
         placed_rows.append(prow)
         items += prow
         # down stubs of this row go to the channel below (already placed)
@@ -413,6 +423,22 @@ def place_block(block: Block, x0: float, y0: float, global_nets: set[str] | None
             for k, r in enumerate(mid_r.grown(width / 2).frame(width)):
                 pb.shapes.append(Shape(layer, r, f"ring:{block.name}:{layer}:{k}"))
     return pb
+
+
+def _pair_strip(block: Block, row: list[Item], x0: float, y_row: float) -> list[Shape]:
+    """The p-tap strip under the input-pair row (see Block.pair_strip): psubdiff with contacts
+    and locali, its diffusion 0.4 um clear of the ring's, its locali run into the ring's."""
+    ends = [it for it in row if it.info.get("dummy")]
+    if len(ends) != 2:
+        raise RouteError(f"{block.name}: row 0 is not an input-pair row (no two end dummies)")
+    x_ring = x0 - block.ring_gap - block.ring_width / 2  # the ring's centre line (left side)
+    x1, x2 = x0 - block.ring_gap + 0.4, ends[1].bbox.x2
+    y2 = y_row - STRIP_GAP
+    yc = y2 - STRIP_W / 2
+    tag = f"strip:{block.name}"
+    return [Shape("psubdiff", Rect(x1, y2 - STRIP_W, x2, y2), tag),
+            Shape("psubdiffcont", Rect(x1 + 0.2, yc - 0.085, x2 - 0.2, yc + 0.085), tag),
+            Shape("locali", Rect(x_ring, yc - 0.165, x2 - 0.1, yc + 0.165), tag)]
 
 
 def _inner_columns(xrows: list[list[Item]], nets: list[str]) -> dict[str, float]:
