@@ -24,7 +24,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `src/obtau/benches/` | ngspice control-script templates (`templates/`, one per bench, short and full form), the runner, the ideal behavioural bench |
 | `src/obtau/signoff/` | `corners.py` composed kit corners and the CI subset; `trim.py` the production trim test; `run.py` every bench over the corner matrix and the Monte Carlo; `check.py` every measured figure against the specification, brief's limit beside the limit in force |
 | `src/obtau/measure.py` | group delay from the phase derivative, least-squares linearity, ripple: shared by every bench |
-| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it), `mim.py` unit-capacitor arrays with dummies (interleaved p/n), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (GDS written, then both DRC decks, extraction, LVS, layer census and layout check on that file; LEF, picture), `gdsmeasure.py`/`gdscheck.py` the GDS file measured with KLayout's database and judged against the schematic, `parasitics.py` the back-annotation of the integrating nodes and the section outputs |
+| `src/obtau/layout/` | layout by Magic Tcl written from Python: `netparse.py` reads the block's netlist, `kit.py` places the kit's single-device generators, `rows.py` rows and the correct-by-construction channel router (metal3 tracks in the channels; metal4 columns in the spine, one central column for a net reached from both stacks, and a column inside the block for a net local to it; a p-tap strip under each input-pair row), `mim.py` unit-capacitor arrays with dummies (interleaved p/n columns, centred by unit), `shield.py` the grounded met5 shield over the delay nodes, `floorplan.py`, `filter.py` the whole flow (GDS written, then both DRC decks, extraction, LVS, layer census and layout check on that file; LEF, picture), `gdsmeasure.py`/`gdscheck.py` the GDS file measured with KLayout's database and judged against the schematic, `parasitics.py` the back-annotation of the integrating nodes and the section outputs |
 | `src/obtau/views/` | `symbol.py` xschem symbol, `verilog_a.py` the Verilog-A model (fit, OpenVAF, bench beside the netlist), `datasheet.py` the datasheet from the measured results |
 | `views/` | committed small views: `obtau.sym`, `obtau.va`, `obtau.lef` (written by Magic from the layout; `make layout` refreshes it) |
 | `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
