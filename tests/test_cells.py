@@ -99,9 +99,47 @@ def test_missing_junctions_are_caught(netlist):
     assert len(junction_errors(bad)) == 1
 
 
-def test_input_devices_are_the_layouts_halves(netlist):
-    """Each input device of a transconductor is m = 2 equal halves (the common-centroid units
-    the layout draws), so pre-layout simulation sees the devices the layout has."""
+def unit_errors(text: str, tol: float = 0.06) -> list[str]:
+    """Input pairs that are not drawn as units: every input device (xmin<k>a/b) is m = 2 n halves, and
+    within one transconductor every input half has one width (the gq compensation keeps it within
+    `tol`), so that the Gm ratios inside a cell are device ratios at every corner."""
+    bad = []
+    for cell, body in re.findall(r"^\.SUBCKT (GmCell\S*)\n(.*?)^\.ENDS", text, flags=re.M | re.S):
+        halves = [(n, p) for n, m, p in instances(body) if re.fullmatch(r"xmin\d+[ab]", n)]
+        for n, p in halves:
+            if int(p["m"]) < 2 or int(p["m"]) % 2:
+                bad.append(f"{cell} {n}: m = {p['m']}, not units of two halves")
+        ws = [float(p["w"]) for _, p in halves]
+        if ws and max(ws) > (1 + tol) * min(ws):
+            bad.append(f"{cell}: input halves from {min(ws):g} to {max(ws):g} um wide, not one unit device")
+    return bad
+
+
+def test_input_devices_are_units_of_the_layouts_halves(netlist):
+    """Each input device of a transconductor is m = 2 n halves (n units, the common-centroid groups the
+    layout draws), and every input half of a cell is one device width."""
     pairs = [(n, p) for n, m, p in instances(netlist) if re.fullmatch(r"xmin\d+[ab]", n)]
     assert len(pairs) >= 12
-    assert all(p["m"] == "2" for _, p in pairs), pairs
+    assert unit_errors(netlist) == []
+    assert any(int(p["m"]) > 2 for _, p in pairs)  # the two-unit pairs (gi, g12) are two units
+
+
+def test_a_pair_drawn_at_its_own_width_is_caught(netlist):
+    """The milestone-3 drawing (gq's halves half as wide as gi's) is what the unit check refuses."""
+    cell = re.search(r"^\.SUBCKT (GmCell\S*)\n(?:(?!\.ENDS).*\n)*?xmin1a\n", netlist, flags=re.M).group(1)
+    start = netlist.index(f".SUBCKT {cell}\n")
+    end = netlist.index(".ENDS", start)
+    body = re.sub(r"(\nxmin1[ab]\n(?:\+ .*\n){2}\+ w=')([0-9.]+)", lambda m: m.group(1) + f"{float(m.group(2)) / 2:g}",
+                  netlist[start:end])
+    assert unit_errors(netlist[:start] + body + netlist[end:])
+
+
+def test_simulation_netlist_draws_every_copy(netlist):
+    """The benches' netlist writes each multiplied kit device as its drawn copies (one mismatch draw each)."""
+    from obtau.cells import devices
+
+    drawn = devices.as_drawn(netlist)
+    kit = [p for _, m, p in instances(netlist) if m.startswith("sky130_fd_pr__")]
+    copies = [p for _, m, p in instances(drawn) if m.startswith("sky130_fd_pr__")]
+    assert len(copies) == sum(int(p.get("m", 1)) for p in kit) > len(kit)
+    assert all(p.get("m", "1") == "1" for p in copies)

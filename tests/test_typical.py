@@ -67,13 +67,12 @@ def _subckt_of(text: str, parent: str, inst: str) -> str:
 
 
 def _scale_width(text: str, subckt: str, inst: str, factor: float) -> str:
+    """Every drawn copy of `inst` (inst, or inst_u<k> in the simulation netlist) scaled in width."""
     start = text.index(f".SUBCKT {subckt}\n")
     end = text.index(".ENDS", start)
-    body = text[start:end]
-    i = body.index(f"\n{inst}\n")
-    j = body.index("w='", i) + 3
-    k = body.index("'", j)
-    body = body[:j] + f"{float(body[j:k]) * factor:g}" + body[k:]
+    body, n = re.subn(rf"(\n{inst}(?:_u\d+)?\n(?:\+ .*\n){{2}}\+ w=')([0-9.eE+-]+)",
+                      lambda m: m.group(1) + f"{float(m.group(2)) * factor:g}", text[start:end])
+    assert n > 0, f"{inst} not in {subckt}"
     return text[:start] + body + text[end:]
 
 
@@ -132,8 +131,8 @@ def test_planted_open_cmfb_net_is_caught(typical, tmp_path):
     end = text.index(".ENDS", start)
     body = text[start:end]
     # the steered loads are the pfets whose gate is vcmfb and drain an output: cut their gate net
-    body2 = re.sub(r"(\nxmlp\n\+ outp )vcmfb", r"\1vcmfb_open", body)
-    body2 = re.sub(r"(\nxmln\n\+ outn )vcmfb", r"\1vcmfb_open", body2)
+    body2 = re.sub(r"(\nxmlp(?:_u\d+)?\n\+ outp )vcmfb", r"\1vcmfb_open", body)
+    body2 = re.sub(r"(\nxmln(?:_u\d+)?\n\+ outn )vcmfb", r"\1vcmfb_open", body2)
     assert body2 != body
     # the AC shape alone may survive it (the delay swing is a one-sided row); the operating point does not
     bad = _ac_check(tmp_path, text[:start] + body2 + text[end:]) + _suite_check(tmp_path)

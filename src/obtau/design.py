@@ -36,6 +36,10 @@ class FilterDesign:
     damping: str = "pair"  # gq and gL: "pair", "resistor" (differential composite resistors) or "q" (gq only)
     cmff: str = "g12"  # pairs with a common-mode feedforward: "g12", "internal" or "all" (cells.biquad.cells)
     cell_extra: dict = field(default_factory=dict)  # further GmCellParams of a candidate
+    # every input pair of cells A and B drawn as identical units of g_unit, of cell C as units of g_sum
+    # (hand analysis section 15: pairs of different widths fall into different model bins and their Gm
+    # ratio, which sets each section's bandpass gain, moved by -4 % to +8 % over the corners)
+    unit_pairs: bool = True
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
@@ -67,6 +71,22 @@ class FilterDesign:
 # The candidate schemes measured on the stress set (specification [stress]); "today" is the design.
 CANDIDATES = {
     "today": FilterDesign(),
+    # today's cell with the g12 pair's common-mode feedforward replica at half its pair's size (its mirror
+    # gives the outputs twice the replica's current): half the feedforward's current
+    "lean": FilterDesign(cell_extra={"cmff_scale": 0.5}),
+    # lean with a feedforward on every pair fed by an internal node (cell A's gq and g12, B's g21, C's gy): the
+    # common-mode current at twice the tone that the V1 pairs draw is supplied there, not left to the CMFB
+    # (it modulates every V1-driven pair's Gm: third harmonic)
+    "ffint": FilterDesign(cmff="internal", cell_extra={"cmff_scale": 0.5}),
+    # the milestone-3 cell: every pair one device of two halves, its width scaled with its Gm
+    "m3": FilterDesign(unit_pairs=False),
+    # today's cell with the input devices at twice the length and width and the common mode lowered to the
+    # same device current (the longer device's threshold is lower): four times the gate area (Pelgrom: half
+    # the threshold mismatch)
+    "big": FilterDesign(l_pair=1.0, w_pair=4.0, vcm=0.685),
+    # L = 1 um input devices at twice big's W/L and a lower common mode: less overdrive, so less current for
+    # the same Gm and more headroom for the PMOS loads
+    "wide": FilterDesign(l_pair=1.0, w_pair=8.0, vcm=0.65),
     # today's degenerated pair (its degeneration gate at the enable level) on the replica Gm-setting loop
     "gmloop": FilterDesign(bias="gmloop", deg_scale=1.0, gm_r=2.67, cell_extra={"cmff_scale": 0.5, "j_ff": 0.6e-6, "l_ff": 2.0}),
     # a moderate-inversion L = 1 um pair without degeneration on the Gm loop, gq a damping resistor
@@ -84,9 +104,17 @@ def current() -> FilterDesign:
 
 
 def candidate(name: str) -> FilterDesign:
-    if name not in CANDIDATES:
-        raise KeyError(f"no candidate {name!r}; there are {', '.join(CANDIDATES)}")
-    return CANDIDATES[name]
+    """A candidate by name; `name@k` scales its unit and summer transconductance (and so its integrating
+    capacitance and pair current) by k, `name@k,s` the unit by k and the summer by s (the noise-current
+    Pareto of hand analysis section 15)."""
+    base, _, scale = name.partition("@")
+    if base not in CANDIDATES:
+        raise KeyError(f"no candidate {base!r}; there are {', '.join(CANDIDATES)}")
+    d = CANDIDATES[base]
+    if scale:
+        k, _, s = scale.partition(",")
+        d = replace(d, g_unit=d.g_unit * float(k), g_sum=d.g_sum * float(s or k))
+    return d
 
 
 @lru_cache(maxsize=None)

@@ -40,6 +40,7 @@ import hdl21 as h
 
 from .devices import RND, RXHIGH, ResParams, nlvt, nnat, nsvt, plvt, psvt
 from .gmcell import w_deg_drawn
+from .resistor import XHIGH_WIDTHS
 
 
 @h.paramclass
@@ -100,8 +101,10 @@ def _resistor(m: h.Module, p: BiasParams, top: h.Signal, bottom: h.Signal, tag: 
         mid = m.add(h.Signal(name=f"rtm{i}{tag}"))
         nxt = m.add(h.Signal(name=f"rt{i + 1}{tag}")) if i < p.trim_bits - 1 else bottom
         k = p.trim_step * 2**i
-        # the same xhigh_po and n-diffusion split, at widths that keep each segment a few squares
-        m.add(RXHIGH(ResParams(w=round(p.rx_w * 7.25, 3), l=round(p.rx_l * 7.25 * k, 3), m=mult))(
+        # the same xhigh_po and n-diffusion split; the segment's xhigh_po at the kit's widest width
+        # (5.73 um, as many squares as the base's), so that each segment stays a few squares long
+        wide = XHIGH_WIDTHS[-1]
+        m.add(RXHIGH(ResParams(w=wide, l=round(p.rx_l * wide / p.rx_w * k, 3), m=mult))(
             r0=node, r1=mid, sub=m.vss), name=f"rxt{i}{tag}")
         m.add(RND(ResParams(w=p.rn_w, l=round(p.rn_l * k, 3), m=mult))(t1=mid, t2=nxt, b=m.vss), name=f"rnt{i}{tag}")
         m.add(nlvt(20.0, 0.15, m=mult)(d=node, g=m.get(f"trim{i}"), s=nxt, b=m.vss), name=f"mtrim{i}{tag}")

@@ -41,6 +41,8 @@ class SectionParams:
                       "gq a resistor, gL a pair (whose nonlinearity matches the summer's gx and gy)",
                       default="pair")
     cmff = h.Param(dtype=str, desc="which pairs get a common-mode feedforward (biquad.cells)", default="g12")
+    g_unit = h.Param(dtype=float, desc="S, the unit pair of cells A and B (gmcell g_unit; 0: unquantized)", default=0.0)
+    g_sum = h.Param(dtype=float, desc="S, the unit pair of the summer, cell C (0: unquantized)", default=0.0)
 
 
 def mim(c: float, c_unit_max: float):
@@ -62,6 +64,7 @@ class CellRole:
     sink: str | float = 0.0  # a fixed sink share (or the SectionParams field holding it)
     static: float | None = None  # static load share (None: the cell's default)
     damp: str | None = None  # the Gm name realised as a damping resistor across the output
+    unit: str = "g_unit"  # the SectionParams field holding its unit pair's Gm
 
 
 def cells(damping: str, cmff: str = "g12") -> tuple[CellRole, ...]:
@@ -81,14 +84,24 @@ def cells(damping: str, cmff: str = "g12") -> tuple[CellRole, ...]:
             return tuple(k for k, (_, node, _) in enumerate(pairs) if node in ("v1", "v2"))
         return tuple(k for k, (n, _, _) in enumerate(pairs) if n == "g12")
 
-    def role(name, out, pairs, damp, b_cell=False):
+    def role(name, out, pairs, damp, b_cell=False, unit="g_unit"):
         full = len(ff(pairs)) == len(pairs)
         sink = "b_sink" if (b_cell or full) else 0.0
-        return CellRole(name, out, tuple(pairs), ff(pairs), sink, 0.0 if (b_cell or full) else None, damp)
+        return CellRole(name, out, tuple(pairs), ff(pairs), sink, 0.0 if (b_cell or full) else None, damp, unit)
 
     return (role("A", "v1", a, "gq" if q_res else None),
             role("B", "v2", b, None, b_cell=True),
-            role("C", "vo", c, "gl" if l_res else None))
+            role("C", "vo", c, "gl" if l_res else None, unit="g_sum"))
+
+
+def cell_params(p: SectionParams, role: CellRole) -> GmCellParams:
+    """The transconductor of one role in section p: its pairs' Gm, feedforward, sink, damping and unit."""
+    gms = tuple(getattr(p, n) for n, _, _ in role.pairs)
+    extra = {} if role.static is None else {"static_share": role.static}
+    sink = getattr(p, role.sink) if isinstance(role.sink, str) else role.sink
+    damp = getattr(p, role.damp) if role.damp else 0.0
+    return dataclasses.replace(p.cell, gms=gms, cmff=role.cmff, sink_share=sink, g_damp=damp,
+                               g_unit=getattr(p, role.unit), **extra)
 
 
 @h.generator
@@ -100,11 +113,7 @@ def Section(p: SectionParams) -> h.Module:
     common = dict(vdd=m.vdd, vss=m.vss, en=m.en, vbn=m.vbn, vbp=m.vbp, vbs=m.vbs, vcas=m.vcas, vcm=m.vcm, vdeg=m.vdeg)
     nodes = {"in": (m.inp, m.inn), "v1": (v1p, v1n), "v2": (v2p, v2n), "vo": (m.outp, m.outn)}
     for role in cells(p.damping, p.cmff):
-        gms = tuple(getattr(p, n) for n, _, _ in role.pairs)
-        extra = {} if role.static is None else {"static_share": role.static}
-        sink = getattr(p, role.sink) if isinstance(role.sink, str) else role.sink
-        damp = getattr(p, role.damp) if role.damp else 0.0
-        cell = GmCell(dataclasses.replace(p.cell, gms=gms, cmff=role.cmff, sink_share=sink, g_damp=damp, **extra))
+        cell = GmCell(cell_params(p, role))
         conns = {}
         for k, (_, node, sign) in enumerate(role.pairs):
             pos, neg = nodes[node] if sign > 0 else nodes[node][::-1]  # a sign is a crossing of the pair

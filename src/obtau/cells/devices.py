@@ -103,3 +103,20 @@ def with_junctions(spice: str) -> str:
         j = junctions(float(m.group(2)), int(m.group(3)))
         return m.group(1) + " " + " ".join(f"{k}={v:.6g}" for k, v in j.items()) + " "
     return _MOS_PARAMS.sub(add, spice)
+
+
+_KIT_CALL = re.compile(r"^(x\S+)\n((?:\+ .*\n)*?)(\+ sky130_fd_pr__\S+\n)(\+ .*?)m='(\d+)'(.*\n)", re.M)
+
+
+def as_drawn(spice: str) -> str:
+    """The netlist with every kit device of m > 1 written as m instances of m = 1, as the layout draws
+    them.  The kit draws one mismatch sample per instance, scaled by one copy's area: a device written
+    m = 4 would get one unit's mismatch for all four, where the four drawn copies average.  Electrically
+    the same circuit (parallel copies); the simulation netlist of the benches uses this form."""
+    def expand(mm: re.Match) -> str:
+        name, nets, model, params, n, rest = mm.groups()
+        n = int(n)
+        if n == 1:
+            return mm.group(0)
+        return "".join(f"{name}_u{i}\n{nets}{model}{params}m='1'{rest}" for i in range(n))
+    return _KIT_CALL.sub(expand, spice)

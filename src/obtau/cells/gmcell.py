@@ -86,6 +86,10 @@ class GmCellParams:
     r_ref = h.Param(dtype=float, desc="ohm, the reference composite (rx_l, rn_l) at typical", default=19.49e3)
     rx_l = h.Param(dtype=float, desc="um, xhigh_po length of the reference composite (0.69 um wide)", default=2.5)
     rn_l = h.Param(dtype=float, desc="um, n-diffusion length of the reference composite (0.5 um wide)", default=50.0)
+    g_unit = h.Param(dtype=float, desc="S, Gm of one unit pair: each input pair is drawn as round(Gm / g_unit) "
+                     "identical units (two halves each, one degeneration device each), so that pairs whose Gm "
+                     "ratio sets a section's Q are the same device at every corner (0: one unit, width scaled "
+                     "with Gm)", default=0.0)
 
 
 def side_current(p: GmCellParams) -> float:
@@ -114,6 +118,11 @@ def _pmirror(p: GmCellParams, current: float):
     return plvt(round(max(w / nf, 0.42), 2), p.l_ff, m=nf)
 
 
+def units(p: GmCellParams, g: float) -> int:
+    """Units an input pair of Gm g is drawn as (cells.gmcell.GmCellParams.g_unit)."""
+    return max(1, round(g / p.g_unit)) if p.g_unit > 0 else 1
+
+
 def pair_half(w: float) -> float:
     """Width of one half of an input device of total width w, on the 5 nm grid."""
     return round(round(w / 2 / 0.005) * 0.005, 3)
@@ -129,19 +138,20 @@ def GmCell(p: GmCellParams) -> h.Module:
         r = g / p.gm_ref
         inp, inn = m.add(h.Inout(name=f"in{k}p")), m.add(h.Inout(name=f"in{k}n")) 
         # in{k}p pulls current from outn's side: outp rises (positive Gm)
-        # each input device as the layout draws it: two parallel halves (common centroid A B B A)
-        half = pair_half(p.w_pair * r)
+        # each input device as the layout draws it: n units of two parallel halves (common centroid
+        # A B B A per unit); the units of every pair of a cell are one device (see g_unit)
+        n = units(p, g)
+        half = pair_half(p.w_pair * r / n)
         if p.deg_scale > 0:
             sa, sb = m.add(h.Signal(name=f"s{k}a")), m.add(h.Signal(name=f"s{k}b"))
-            m.add(nlvt(half, p.l_pair, m=2)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
-            m.add(nlvt(half, p.l_pair, m=2)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
-            m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sa, g=m.vdeg, s=m.vss, b=m.vss),
-                  name=f"mdeg{k}a")
-            m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=sb, g=m.vdeg, s=m.vss, b=m.vss),
-                  name=f"mdeg{k}b")
+            m.add(nlvt(half, p.l_pair, m=2 * n)(d=cn, g=inp, s=sa, b=m.vss), name=f"min{k}a")
+            m.add(nlvt(half, p.l_pair, m=2 * n)(d=cp, g=inn, s=sb, b=m.vss), name=f"min{k}b")
+            w_d = w_deg_drawn(p.w_deg, p.deg_scale, r / n)
+            m.add(nlvt(w_d, p.l_deg, m=n)(d=sa, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}a")
+            m.add(nlvt(w_d, p.l_deg, m=n)(d=sb, g=m.vdeg, s=m.vss, b=m.vss), name=f"mdeg{k}b")
         else:  # no degeneration: the cascode (vcas at ground) is the branch's off switch
-            m.add(nlvt(half, p.l_pair, m=2)(d=cn, g=inp, s=m.vss, b=m.vss), name=f"min{k}a")
-            m.add(nlvt(half, p.l_pair, m=2)(d=cp, g=inn, s=m.vss, b=m.vss), name=f"min{k}b")
+            m.add(nlvt(half, p.l_pair, m=2 * n)(d=cn, g=inp, s=m.vss, b=m.vss), name=f"min{k}a")
+            m.add(nlvt(half, p.l_pair, m=2 * n)(d=cp, g=inn, s=m.vss, b=m.vss), name=f"min{k}b")
     i_side = side_current(p)
     w_cas = round(i_side / p.j_cas, 2)
     m.add(nlvt(w_cas, 0.5)(d=m.outp, g=m.vcas, s=cp, b=m.vss), name="mcasp")

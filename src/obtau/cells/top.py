@@ -8,7 +8,7 @@ from ..design import FilterDesign, current, sections
 from . import devices
 from .bias import Bias, BiasParams
 from .loopbias import LoopBias, LoopBiasParams
-from .biquad import Section, SectionParams, cells
+from .biquad import Section, SectionParams, cell_params, cells
 from .gmcell import GmCellParams
 
 TOP = "obtau"
@@ -100,7 +100,8 @@ def section_params(d: FilterDesign, tp: TopParams, cell: GmCellParams, cal: list
         r1, r2, _ = tp.c_route[k] if k < len(tp.c_route) else (0.0, 0.0, 0.0)
         out.append(SectionParams(**g, c1=tp.c_scale * t["c1"] - c.get("c_par1", tp.c_par) - r1,
                                  c2=tp.c_scale * t["c2"] - c.get("c_par2", tp.c_par) - r2,
-                                 cell=cell, b_sink=d.b_sink, damping=d.damping, cmff=d.cmff))
+                                 cell=cell, b_sink=d.b_sink, damping=d.damping, cmff=d.cmff,
+                                 **({"g_unit": d.g_unit, "g_sum": d.g_sum} if d.unit_pairs else {})))
     return out
 
 
@@ -122,13 +123,7 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
         for k, sp in enumerate(sps):
             lv = cm[k] if cm else {}
             for role in roles:
-                gms = tuple(getattr(sp, n) for n, _, _ in role.pairs)
-                extra = {} if role.static is None else {"static_share": role.static}
-                sink = getattr(sp, role.sink) if isinstance(role.sink, str) else role.sink
-                damp = getattr(sp, role.damp) if role.damp else 0.0
-                jobs.append((k, role, dataclasses.replace(cell, gms=gms, cmff=role.cmff, sink_share=sink,
-                                                          g_damp=damp, **extra),
-                             tuple(lv.get(node, 0.0) for _, node, _ in role.pairs)))
+                jobs.append((k, role, cell_params(sp, role), tuple(lv.get(node, 0.0) for _, node, _ in role.pairs)))
         progress(f"  calibration pass {it + 1}/{iterations}: {len(jobs)} cells")
         runs = [prepare(j[2], bias, folder / f"it{it}_s{j[0] + 1}{j[1].name}", cm=j[3]) for j in jobs]
         ngspice.run_many([r for r, _ in runs], progress=progress)
@@ -221,7 +216,8 @@ def bias_generator(p: BiasParams | LoopBiasParams):
 def netlist(path, d: FilterDesign | None = None, tp: TopParams = TopParams(), pair: dict | None = None,
             cal: list[dict] | None = None) -> None:
     """Write the block's netlist to `path` (what the layout is drawn from and LVS compares) and,
-    beside it as <stem>_est.spice, the pre-layout simulation netlist: the same with the
+    beside it as <stem>_est.spice, the pre-layout simulation netlist: the same, every multiplied kit
+    device written as its drawn copies (devices.as_drawn: one mismatch draw per copy), with the
     back-annotated routing capacitance (tp.c_route) as ideal capacitors on the integrating nodes
     (a bench-side estimate of the layout; never part of the block)."""
     d = d or current()
@@ -231,7 +227,7 @@ def netlist(path, d: FilterDesign | None = None, tp: TopParams = TopParams(), pa
     h.netlist(build(d, tp, pair, cal), buf, fmt="spice")
     text = devices.with_junctions(buf.getvalue())
     path.write_text(text)
-    path.with_name(path.stem + "_est.spice").write_text(with_estimates(text, tp.c_route))
+    path.with_name(path.stem + "_est.spice").write_text(with_estimates(devices.as_drawn(text), tp.c_route))
 
 
 def with_estimates(text: str, c_route: tuple) -> str:
