@@ -75,8 +75,11 @@ def test_sign_off_reads_the_written_gds(clean):
     for k in ("magic_drc", "klayout_drc", "layer_census", "layout_check"):
         assert s[k]["on"] == gds, k
     assert s["parasitics"]["extracted_from"] == gds and gds in s["lvs"]["layout"]
-    tcl = (w / "fromgds" / "signoff.tcl").read_text()
-    assert f"gds read {gds}" in tcl and "paint" not in tcl and "getcell" not in tcl
+    for session in ("fromgds/signoff.tcl", "fromgds_drc/drc.tcl"):  # extraction; drc(full)
+        tcl = (w / session).read_text()
+        assert f"gds read {gds}" in tcl and "paint" not in tcl and "getcell" not in tcl, session
+    assert "drc check" in (w / "fromgds_drc" / "drc.tcl").read_text()
+    assert s["checked_file"]["unchanged_by_the_checks"]
     assert "drc check" not in (w / "draw" / "layout.tcl").read_text()  # the GDS session runs no DRC
     assert rc == 0
 
@@ -247,9 +250,11 @@ def _faults(measured, design) -> dict[str, tuple[list[dict], str]]:
 
 
 @pytest.fixture(scope="module")
-def gds_faults(clean, measured, design, work):
+def gds_faults(clean, measured, design, work, netlist):
     """Each fault planted in a copy of the written GDS and checked (census + layout check) from
-    that file; the runs go side by side (independent KLayout processes)."""
+    that file; the missing-URPM file also through Magic's extraction and Netgen, and a metal1
+    spacing fault added to the file through Magic's DRC. The runs go side by side (independent
+    KLayout, Magic and Netgen processes)."""
     gds = clean[0] / "obtau.gds"
     faults = _faults(measured, design)
     folder = work / "gds_faults"
@@ -259,16 +264,29 @@ def gds_faults(clean, measured, design, work):
         name, (edits, _) = item
         tag = name.replace(" ", "_")
         bad = gdscheck.edit(gds, folder / f"{tag}.gds", edits)
-        return name, gdscheck.check_file(bad, design.plan, folder / tag)
+        res = {"check": gdscheck.check_file(bad, design.plan, folder / tag)}
+        if name == "missing URPM":  # the issue's symptom: LVS of that file
+            F.signoff_gds(bad, folder / f"{tag}_lvs", drc=False, pex=False)
+            res["lvs_netlist"] = (folder / f"{tag}_lvs" / "obtau.lvs.spice").read_text()
+            res["lvs"] = F.run_lvs(design, netlist, folder / f"{tag}_lvs")[0]
+        return name, res
 
+    def met1_space(_):
+        x2 = clean[2]["bbox_um"][2]
+        bad = gdscheck.edit(gds, folder / "met1_space.gds",
+                            [{"op": "add", "layer": [68, 20], "box": [x2 + 4.0, 1.0, x2 + 4.5, 1.5]},
+                             {"op": "add", "layer": [68, 20], "box": [x2 + 4.6, 1.0, x2 + 5.1, 1.5]}])
+        return "met1 space", {"signoff": F.signoff_gds(bad, folder / "met1_space", drc=True, pex=False)}
+
+    jobs = [(one, item) for item in faults.items()] + [(met1_space, None)]
     with ThreadPoolExecutor(max_workers=4) as ex:
-        return dict(ex.map(one, faults.items())), faults
+        return dict(ex.map(lambda j: j[0](j[1]), jobs)), faults
 
 
 @pytest.mark.parametrize("fault", ["missing URPM", "missing HVNTM"])
 def test_missing_implant_fails_the_census(gds_faults, fault):
     res, faults = gds_faults
-    census, _, _ = res[fault]
+    census, _, _ = res[fault]["check"]
     want = faults[fault][1]
     bad = [r for r in census if not r.ok]
     assert any(r.what.startswith(want) and r.measured == 0 for r in bad), bad
@@ -278,7 +296,7 @@ def test_missing_implant_fails_the_census(gds_faults, fault):
                                    "MIM unit removed"])
 def test_layout_check_catches_gds_fault(gds_faults, fault):
     res, faults = gds_faults
-    _, check, _ = res[fault]
+    _, check, _ = res[fault]["check"]
     want = faults[fault][1]
     assert not check.ok and any(want in p for p in check.problems), (want, check.problems)
 
@@ -290,26 +308,19 @@ def test_clean_gds_has_none_of_the_fault_messages(clean, measured, design):
         assert not any(want in p for p in probs)
 
 
-def test_missing_urpm_fails_lvs_of_the_file(gds_faults, work, netlist, design):
+def test_missing_urpm_fails_lvs_of_the_file(gds_faults):
     """The issue's symptom: the file without URPM extracts its xhigh_po units as res_generic_po,
     and Netgen (read from its output) does not match it to the schematic."""
-    folder = work / "gds_faults" / "missing_URPM_lvs"
-    folder.mkdir()
-    F.signoff_gds(work / "gds_faults" / "missing_URPM.gds", folder, drc=False, pex=False)
-    assert "res_generic_po" in (folder / "obtau.lvs.spice").read_text()
-    L, _ = F.run_lvs(design, netlist, folder)
-    assert not L.match and not L.clean
+    r = gds_faults[0]["missing URPM"]
+    assert "res_generic_po" in r["lvs_netlist"]
+    assert not r["lvs"].match and not r["lvs"].clean
 
 
-def test_magic_drc_reads_the_file(clean, work):
+def test_magic_drc_reads_the_file(gds_faults):
     """Two metal1 pieces 0.1 um apart added to the written GDS beyond the cell's right edge: the
     Magic session on that file reports met1.2 (the sign-off's DRC is the file's)."""
-    x2 = clean[2]["bbox_um"][2]
-    bad = gdscheck.edit(clean[0] / "obtau.gds", work / "gds_faults" / "met1_space.gds",
-                        [{"op": "add", "layer": [68, 20], "box": [x2 + 4.0, 1.0, x2 + 4.5, 1.5]},
-                         {"op": "add", "layer": [68, 20], "box": [x2 + 4.6, 1.0, x2 + 5.1, 1.5]}])
-    r = F.signoff_gds(bad, work / "gds_faults" / "met1_space", drc=True, pex=False)
-    assert r["drc"].count > 0 and any("met1.2" in k for k in r["drc"].rules), r["drc"].rules
+    drc = gds_faults[0]["met1 space"]["signoff"]["drc"]
+    assert drc.count > 0 and any("met1.2" in k for k in drc.rules), drc.rules
 
 
 # ------------------------------------------------------------------ faults drawn by the generator

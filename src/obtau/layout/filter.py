@@ -276,17 +276,25 @@ def realize(d: Design, work: Path, name: str = "layout", drc: bool = True, pex: 
 
 
 def signoff_gds(gds: Path, work: Path, drc: bool = True, pex: bool = True) -> dict:
-    """A Magic session of its own on the GDS file `gds` as it is on disk: extraction (LVS
-    netlist and netlist with coupling C, written to work/) and the full DRC (`drc listall why`)."""
+    """Magic on the GDS file `gds` as it is on disk, in sessions of their own: extraction (LVS
+    netlist and netlist with coupling C, written to work/) and, side by side with it, the full
+    DRC (`drc listall why`). Each session reads the file and draws nothing."""
+    from concurrent.futures import ThreadPoolExecutor
+
     work = Path(work)
-    fromgds = work / "fromgds"
-    if fromgds.exists():
-        shutil.rmtree(fromgds)
+    src = str(Path(gds).resolve())
+    fromgds, drcdir = work / "fromgds", work / "fromgds_drc"
+    for f in (fromgds, drcdir):
+        if f.exists():
+            shutil.rmtree(f)
     t = time.time()
-    res = magic.run(magic.signoff_gds(str(Path(gds).resolve()), TOP, drc=drc, pex=pex), fromgds,
-                    name="signoff", timeout=3600)
-    out: dict = {"magic_gds_s": round(time.time() - t, 1), "gds": str(Path(gds).resolve()),
-                 "signoff_log": res.log}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_ext = ex.submit(magic.run, magic.signoff_gds(src, TOP, drc=False, pex=pex), fromgds, "signoff", 3600)
+        f_drc = ex.submit(magic.run, magic.script(magic.read_gds(src, TOP), magic.drc_full(TOP)), drcdir,
+                          "drc", 3600) if drc else None
+        res = f_ext.result()
+        res_drc = f_drc.result() if f_drc else None
+    out: dict = {"magic_gds_s": round(time.time() - t, 1), "gds": src, "signoff_log": res.log}
     for f in [f"{TOP}.lvs.spice"] + ([f"{TOP}.pex.spice"] if pex else []):
         (work / f).unlink(missing_ok=True)
         if not (fromgds / f).exists():
@@ -297,8 +305,8 @@ def signoff_gds(gds: Path, work: Path, drc: bool = True, pex: bool = True) -> di
         # netlists take the same (continuous, corner-composed) resistor model
         p = work / f"{TOP}.pex.spice"
         p.write_text(xhigh_by_width(p.read_text()))
-    if drc:
-        out["drc"] = magic.parse_drc(res.log)
+    if res_drc is not None:
+        out["drc"] = magic.parse_drc(res_drc.log)
     return out
 
 
@@ -328,11 +336,38 @@ def main(argv: list[str] | None = None) -> int:
     t = time.time()
     d = design_pinned(netlist, work) if not a.free_floorplan else design(netlist, work)
     times["plan_s"] = round(time.time() - t, 1)
-    r = realize(d, work)
+    r = realize(d, work, signoff=False)
     times["magic_draw_gds_lef_s"] = r["magic_draw_s"]
-    times["magic_from_gds_extract_drc_s"] = r["magic_gds_s"]
     gds = work / f"{TOP}.gds"
     checked = checked_file(gds)
+    # the checks of the file are independent of each other: Magic (extraction, drc(full)), KLayout's
+    # deck, the GDS census and layout check, and the picture run side by side
+    from concurrent.futures import ThreadPoolExecutor
+
+    def timed(key: str, fn):
+        t0 = time.time()
+        try:
+            return fn()
+        finally:
+            times[key] = round(time.time() - t0, 1)
+
+    def picture() -> str:
+        try:
+            return str(lef.picture(gds, work / f"{TOP}.png"))
+        except (RuntimeError, OSError, subprocess.SubprocessError) as e:
+            return f"failed: {e}"
+
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        f_magic = ex.submit(timed, "magic_from_gds_extract_drc_s", lambda: signoff_gds(gds, work))
+        f_kl = None if a.no_klayout else ex.submit(
+            timed, "klayout_s", lambda: klayout_drc.run(gds, work / "klayout", top=TOP, threads=2, timeout=3600))
+        f_chk = ex.submit(timed, "gds_check_s", lambda: gdscheck.check_file(gds, d.plan, work / "gdscheck"))
+        f_png = ex.submit(timed, "picture_s", picture)
+        r.update(f_magic.result())
+        k = f_kl.result() if f_kl else None
+        cen, c, _m = f_chk.result()
+        png = f_png.result()
+    checked["unchanged_by_the_checks"] = checked_file(gds)["sha256"] == checked["sha256"]
     summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(gds), "checked_file": checked,
                      "floorplan": {"row_w": d.row_w, "sides": list(d.sides)}}
     summary["magic_drc"] = {"count": r["drc"].count, "rules": r["drc"].rules, "on": checked["path"],
@@ -351,12 +386,7 @@ def main(argv: list[str] | None = None) -> int:
                       "obstruction_layers": lf.obstruction_layers}
     if a.out is None:  # the block's own layout: refresh the committed view (views/obtau.lef)
         summary["lef"]["view"] = str(lef.commit_view(work / f"{TOP}.lef"))
-    t = time.time()
-    try:
-        summary["png"] = str(lef.picture(gds, work / f"{TOP}.png"))
-    except (RuntimeError, OSError, subprocess.SubprocessError) as e:
-        summary["png"] = f"failed: {e}"
-    times["picture_s"] = round(time.time() - t, 1)
+    summary["png"] = png
     pex_text = (work / f"{TOP}.pex.spice").read_text()
     par = magic.count_parasitics(pex_text)
     delay = parasitics.net_totals(pex_text, [net_label(n) for n in d.plan.delay_nets])
@@ -364,10 +394,7 @@ def main(argv: list[str] | None = None) -> int:
                              "delay_nodes_fF": {n: round(c * 1e15, 2) for n, c in delay.items()},
                              "extracted_from": checked["path"]}
     summary["pex_netlist"] = str(work / f"{TOP}.pex.spice")
-    if not a.no_klayout:
-        t = time.time()
-        k = klayout_drc.run(gds, work / "klayout", top=TOP, threads=2, timeout=3600)
-        times["klayout_s"] = round(time.time() - t, 1)
+    if k is not None:
         summary["klayout_drc"] = {"count": k.count, "rules": k.rules, "sections": k.sections, "on": checked["path"]}
     if not a.no_lvs:
         t = time.time()
@@ -379,9 +406,6 @@ def main(argv: list[str] | None = None) -> int:
                           "final": L.final, "log": str(L.log_path),
                           "dummies_removed": len(removed), "dummies_drawn": len(d.plan.dummies),
                           "layout": f"extracted by Magic from {checked['path']}"}
-    t = time.time()
-    cen, c, _m = gdscheck.check_file(gds, d.plan, work / "gdscheck")
-    times["gds_check_s"] = round(time.time() - t, 1)
     census_ok = all(row.ok for row in cen)
     summary["layer_census"] = {"ok": census_ok, "on": checked["path"],
                                "rows": [{"what": row.what, "measured": row.measured, "expected": row.expected}
@@ -403,7 +427,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"check        ok={c.ok} {c.problems or ''}")
     print(f"times        {times}")
     print(f"summary      {work / 'summary.json'}")
-    ok = (summary["magic_drc"]["count"] == 0 and summary.get("klayout_drc", {"count": 0})["count"] == 0
+    ok = (checked["unchanged_by_the_checks"] and summary["magic_drc"]["count"] == 0
+          and summary.get("klayout_drc", {"count": 0})["count"] == 0
           and summary.get("lvs", {"clean": True})["clean"] and c.ok and census_ok and par.caps > 0)
     return 0 if ok else 1
 
