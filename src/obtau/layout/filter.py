@@ -50,13 +50,13 @@ RIGHT = ["s2_a", "s2_b", "s2_c", "s2_caps"]
 
 
 def default_netlist() -> Path:
-    from ..specification import REPO
-    return REPO / "build" / "sim" / "tt" / "obtau.spice"
+    from ..benches import ngspice  # the build folder ($OBTAU_BUILD, default build/)
+    return ngspice.BUILD / "sim" / "tt" / "obtau.spice"
 
 
 def default_out() -> Path:
-    from ..specification import REPO
-    return REPO / "build" / "layout" / TOP
+    from ..benches import ngspice
+    return ngspice.BUILD / "layout" / TOP
 
 
 @dataclass
