@@ -323,6 +323,28 @@ def test_magic_drc_reads_the_file(gds_faults):
     assert drc.count > 0 and any("met1.2" in k for k in drc.rules), drc.rules
 
 
+def test_centroid_checks_catch_planted_offsets(measured, design):
+    """The two centroid checks beyond the issue's list, shown failing on the clean file's
+    measurements with one offset planted each: an A unit of the first pair moved 0.2 um; every
+    unit of one v2p array moved 10 um."""
+    import copy
+    e = gdscheck.expected(design.plan)
+    assert gdscheck.layout_check(measured, e).ok
+    name, ring = _gm_ring(measured, design)
+    m = copy.deepcopy(measured)
+    i = measured["rings"].index(ring)
+    m["rings"][i]["pair_row"][1]["x"] += 0.2
+    probs = gdscheck.layout_check(m, e).problems
+    assert any(f"{name}: pair" in p and "not common centroid" in p for p in probs), probs
+    p_net, n_net = e.delay_pairs[0]
+    m = copy.deepcopy(measured)
+    for c in m["capm"]:
+        if c["net"] == p_net:
+            c["x"] += 10.0
+    probs = gdscheck.layout_check(m, e).problems
+    assert any(f"MIM arrays {p_net}/{n_net}: centres" in p for p in probs), probs
+
+
 # ------------------------------------------------------------------ faults drawn by the generator
 
 def _lvs(design, work, netlist, name) -> lvs.LvsResult:
