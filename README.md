@@ -97,9 +97,10 @@ What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
 
 - Magic writes the GDS (and the LEF) in a session that only draws and saves: after `drc check` in
   the same session Magic left URPM and HVNTM out of `gds write` (issue 12).
-- A second Magic session reads that file back (`gds read`) and extracts it (LVS netlist, netlist
-  with coupling C) and runs `drc(full)`, counted from `drc listall why` (not `drc count`).
-  KLayout runs `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1` on the same file.
+- Two more Magic sessions read that file back (`gds read`): one extracts it (LVS netlist, netlist
+  with coupling C), the other runs `drc(full)`, counted from `drc listall why` (not `drc count`).
+  KLayout runs `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1` on the same file; these
+  checks run side by side, and the file's SHA-256 is compared before and after them.
   Netgen compares the file's extraction with the schematic, with pins and properties; its verdict
   is read from its log (it exits 0 on a mismatch).
 - `gdscheck.py` measures the file with KLayout's database (`gdsmeasure.py`, run by `klayout -b`)
