@@ -134,6 +134,8 @@ def cmd_signoff(args: argparse.Namespace) -> int:
         cs, n, tag = corners.ci_corners(), args.runs or corners.ci_runs(), "ci"
     elif args.stress:
         cs, n, tag = corners.stress_corners(), args.runs or corners.stress_runs(), "stress"
+    if args.corner:  # named conditions only (a study: e.g. the noise-current Pareto of hand analysis section 15)
+        cs, tag = [corners.parse(c) for c in args.corner], "study"
     res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag)
     for part, r in res.items():
         print(f"\n{part}:")
@@ -324,6 +326,8 @@ def build_parser() -> argparse.ArgumentParser:
     so.add_argument("--runs", type=_integer, default=0, help="Monte Carlo seeds (default: the specification's)")
     so.add_argument("--ci", action="store_true", help="the CI subset: the specification's CI corners and seeds")
     so.add_argument("--stress", action="store_true", help="the candidate-selection stress set (specification [stress])")
+    so.add_argument("--corner", action="append", default=[], help="a condition fet/res/cap/<vdd>V/<temp>C (repeatable; "
+                    "with --part matrix: only these)")
     so.set_defaults(func=cmd_signoff)
     ba = sub.add_parser("backannotate", help="routing capacitance of the integrating nodes from the layout, "
                         "iterated to a fixed point (writes src/obtau/cells/route_caps.toml)")

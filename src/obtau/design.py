@@ -40,6 +40,8 @@ class FilterDesign:
     # (hand analysis section 15: pairs of different widths fall into different model bins and their Gm
     # ratio, which sets each section's bandpass gain, moved by -4 % to +8 % over the corners)
     unit_pairs: bool = True
+    rep_bp: float = 2.0  # the static-load bias's replica current / i_ref (cells.bias: it sets the cold enable time)
+    unit_replicas: bool = False  # the bias's replicas built of copies of the cells' unit half-device
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
     gamma: float = 0.8  # channel thermal-noise factor
@@ -78,6 +80,15 @@ CANDIDATES = {
     # common-mode current at twice the tone that the V1 pairs draw is supplied there, not left to the CMFB
     # (it modulates every V1-driven pair's Gm: third harmonic)
     "ffint": FilterDesign(cmff="internal", cell_extra={"cmff_scale": 0.5}),
+    # lean at a lower common mode: less overdrive on the input pairs (less current for the same Gm) and
+    # 50 mV more headroom for the PMOS loads at 1.14 V and 85 C, where their output conductance tripled
+    "lowcm": FilterDesign(vcm=0.67, cell_extra={"cmff_scale": 0.5}),
+    # lean with the static loads' bias driven by three times the replica current (+20 uA): their gates
+    # (about 40 pF) slew three times faster at enable
+    "lean2": FilterDesign(rep_bp=6.0, cell_extra={"cmff_scale": 0.5}),
+    # lean2 with the bias's replicas (the common mode and the static loads' bias) built of copies of the
+    # cells' unit half-device, so that they track the cells over the corners as the pairs track each other
+    "lean3": FilterDesign(rep_bp=6.0, unit_replicas=True, cell_extra={"cmff_scale": 0.5}),
     # the milestone-3 cell: every pair one device of two halves, its width scaled with its Gm
     "m3": FilterDesign(unit_pairs=False),
     # today's cell with the input devices at twice the length and width and the common mode lowered to the

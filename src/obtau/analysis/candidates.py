@@ -20,18 +20,18 @@ from ..signoff.run import ROWS
 RECORD = specification.REPO / "docs" / "candidates.json"
 
 
-def collect(builds: dict[str, Path], path: Path = RECORD) -> dict:
+def collect(builds: dict[str, Path], path: Path = RECORD, parts: tuple[str, ...] = ("matrix", "mc")) -> dict:
     """{candidate: {"matrix": [...], "mc": [...]}} from each build's stress run, merged into `path`."""
     data = json.loads(path.read_text()) if path.exists() else {}
     for name, build in builds.items():
         entry = {}
-        for part in ("matrix", "mc"):
+        for part in parts:
             f = Path(build) / "stress" / f"{part}.json"
             if not f.exists():
                 raise FileNotFoundError(f"{f}: run `obtau signoff --stress` for {name} first")
             keep = ("key", "code") + tuple(k for _, k in ROWS)
             entry[part] = [{k: r.get(k) for k in keep} for r in json.loads(f.read_text())]
-        data[name] = entry
+        data[name] = {**data.get(name, {}), **entry}
     path.write_text(json.dumps(data, indent=1) + "\n")
     return data
 
@@ -44,7 +44,7 @@ def failures(entry: dict) -> dict[str, int]:
     """Per row: the stress conditions (matrix and draws) at which it fails; a missing figure fails."""
     rows = specification.rows()
     out = {row: 0 for row, _ in ROWS}
-    for r in entry["matrix"] + entry["mc"]:
+    for r in entry.get("matrix", []) + entry.get("mc", []):
         for row, k in ROWS:
             v = r.get(k)
             if v is None or not rows[row].passes(v):
@@ -69,19 +69,173 @@ def typical(entry: dict) -> dict:
     return next(r for r in entry["matrix"] if r["key"].startswith("tt/nom/nom/1.2V/27C"))
 
 
+def cell_a(build: Path, conditions: list[str], section: int = 1) -> list[dict]:
+    """Cell A of `section` as the typical calibration drew it (build/sim/tt/cal2), characterised at each
+    condition (fet/res/cap/<vdd>V/<temp>C): its pairs' Gm, its output conductance and the bandpass gain
+    gi / (2 (gq + g_out)) that sets the section's flatness (1 at typical by design)."""
+    import re
+    import shutil
+
+    from ..benches import ngspice
+    from ..cells.calibrate import read
+    from ..signoff import corners
+
+    src = Path(build) / "sim" / "tt" / "cal2" / f"it0_s{section}A"
+    deck = (src / "deck.spice").read_text()
+    out = []
+    for name in conditions:
+        c = corners.parse(name)
+        folder = Path(build) / "study" / "cell_a" / c.tag
+        folder.mkdir(parents=True, exist_ok=True)
+        text = re.sub(r"^\.lib .*$", f".include {corners.library(c)}", deck, flags=re.M)
+        text = re.sub(r"^(vdd vdd 0|ven en 0) .*$", lambda m: f"{m.group(1)} {c.vdd:g}", text, flags=re.M)
+        text = re.sub(r"^\.temp .*$", f".temp {c.temp:g}", text, flags=re.M)
+        text = text.replace(".include cell.spice", f".include {src / 'cell.spice'}")
+        ngspice.run(ngspice.Run(f"cell A {name}", folder, text))
+        r = read(folder, 3)
+        gi, gq, g12 = r["gm"]
+        out.append({"condition": name, "gi": gi, "gq": gq, "g12": g12, "g_out": r["g_out"],
+                    "gi_over_gq": gi / gq, "bandpass_gain": gi / (2 * (gq + r["g_out"]))})
+    return out
+
+
+
+
+NODES = {"v1 (s1)": "xxs1.v1", "v2 (s1)": "xxs1.v2", "out (s1)": "o1", "v1 (s2)": "xxs2.v1", "v2 (s2)": "xxs2.v2",
+         "out": ""}
+
+
+def hd3_nodes(build: Path, condition: str) -> list[dict]:
+    """Where the third harmonic is made: the HD3 bench of the stress run at `condition` re-run with every
+    section node saved; per node the differential fundamental, HD3 and the common mode at twice the tone."""
+    import re
+
+    import numpy as np
+
+    from ..benches import ngspice, suite
+    from ..signoff import corners
+    from .. import specification as sp
+
+    c = corners.parse(condition)
+    src = Path(build) / "stress" / "trim" / c.tag / "hd3"
+    folder = Path(build) / "study" / "hd3" / c.tag
+    pins = {k: (f"xdut.{v}p", f"xdut.{v}n") if v else ("outp", "outn") for k, v in NODES.items()}
+    lets = "".join(f"let d{i} = v({a}) - v({b})\nlet c{i} = (v({a}) + v({b})) / 2\n" for i, (a, b) in enumerate(pins.values()))
+    deck = re.sub(r"let vout.*?wrdata tran\.dat vout vin\n",
+                  lets + "wrdata tran.dat " + " ".join(f"d{i} c{i}" for i in range(len(pins))) + "\n",
+                  (src / "deck.spice").read_text(), flags=re.S)
+    ngspice.run(ngspice.Run(f"hd3 nodes {condition}", folder, deck))
+    d = ngspice.read_table(folder / "tran.dat")
+    f = sp.load()["signal"]["hd3_tone_hz"]
+    t = d[:, 0]
+    n_per = round((t[-1] - suite.HD3_SETTLE) * f)
+    sel = t >= t[-1] - n_per / f - 1e-15
+    npts = int(round(n_per / f / (t[1] - t[0])))
+    out = []
+    for i, name in enumerate(pins):
+        x, cm = d[sel, 1 + 2 * i][:npts], d[sel, 2 + 2 * i][:npts]
+        sx, sc = np.abs(np.fft.rfft(x - x.mean())), np.abs(np.fft.rfft(cm - cm.mean()))
+        out.append({"node": name, "fund_mv": float(sx[n_per] * 2 / npts * 1e3),
+                    "hd3_dbc": float(20 * np.log10(sx[3 * n_per] / sx[n_per])),
+                    "cm_2f_mv": float(sc[2 * n_per] * 2 / npts * 1e3)})
+    return out
+
+
+def pareto_point(build: Path) -> dict:
+    """One point of the noise-current Pareto: a candidate built at a transconductance scale (name@k), its
+    typical figures (build/results) and the named conditions of `obtau signoff --corner` (build/study)."""
+    typ = {f["row"]: f["value"] for f in json.loads((Path(build) / "results" / "ac_tt_schematic.json").read_text())["figures"]}
+    out = {"typical": {"active_current": typ["active_current"], "noise": typ["noise"], "hd3": typ["hd3"]}}
+    study = Path(build) / "study" / "matrix.json"
+    if study.exists():
+        out["corners"] = {r["key"]: {k: r.get(k) for k in ("active_current", "noise", "hd3", "ripple_db")}
+                          for r in json.loads(study.read_text())}
+    return out
+
+
+def record(name: str, key: str, value, path: Path = RECORD) -> None:
+    """Keep a study's result in the record under name/key."""
+    data = load(path)
+    data.setdefault(name, {})[key] = value
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
 def main(argv: list[str]) -> int:
-    builds = {}
+    builds, parts = {}, ("matrix", "mc")
+    if argv[:1] in (["--matrix"], ["--mc"]):  # one part only (e.g. the draws re-run on another netlist form)
+        parts, argv = (argv[0][2:],), argv[1:]
     for a in argv:
         name, _, build = a.partition("=")
         if not build:
             sys.stderr.write(f"candidates: expected NAME=BUILD, got {a!r}\n")
             return 2
         builds[name] = Path(build)
-    data = collect(builds)
+    data = collect(builds, parts=parts)
     print(f"wrote {RECORD}: " + ", ".join(f"{n} ({sum(failures(e).values())} failing condition-rows)"
-                                         for n, e in data.items()))
+                                         for n, e in data.items() if "matrix" in e and "mc" in e))
     return 0
 
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
+
+
+# ---------------------------------------------------------------- hand analysis section 15
+
+LABELS = {
+    "m3": "milestone-3 cell: each pair one device of two halves, width scaled with its Gm; constant-gm bias",
+    "gmloop": "the same degenerated pair on a replica Gm-setting loop that sets the common mode (cells/gmloop.py)",
+    "mi": "L = 1 um undegenerated pairs in moderate inversion on the Gm loop, gq a damping resistor",
+    "units": "m3's cell with every pair of cells A and B built from one unit device (cell C from its own)",
+    "lean": "units with the g12 feedforward replica at half its pair (its mirror doubles)",
+    "lean2": "lean with the static-load bias replica at three times the current (enable slew)",
+}
+
+
+def _fmt(v, nd=3) -> str:
+    return "-" if v is None else f"{v:.{nd}g}"
+
+
+def section(data: dict | None = None) -> list[str]:
+    """Hand analysis section 15 from the record (docs/candidates.json)."""
+    from .. import specification as sp
+
+    data = load() if data is None else data
+    rows = sp.rows()
+    stress = sp.load()["stress"]
+    L = ["## 15. Transconductor, bias and common mode: the decision by measurement", "",
+         f"Each candidate ran the stress set of the specification ([stress]: typical, {len(stress['corners'])} conditions"
+         f" - the worst of the milestone-3 sign-off per row and both slow-PMOS corners at 1.14 V / -40 C - and "
+         f"{stress['mc_runs']} Monte Carlo seeds), every bench in short form, trimmed by the production test "
+         "(`obtau signoff --stress`, one build per candidate, OBTAU_CANDIDATE=<name>; `python -m "
+         "obtau.analysis.candidates` keeps the figures in docs/candidates.json, which this table reads).", ""]
+    names = [n for n in LABELS if n in data and "matrix" in data[n]]
+    L += _tbl_rows(["candidate", "what"], [[n, LABELS[n]] for n in names])
+    L += ["", "Failing stress conditions per row (of the typical part, the corners and the seeds; a failed "
+          "simulation counts as failing), and the typical part's current, noise and HD3:", ""]
+    head = ["candidate"] + [r for r, _ in ROWS] + ["I typ (uA)", "noise typ", "HD3 typ", "draws on"]
+    body = []
+    for n in names:
+        f, t = failures(data[n]), typical(data[n])
+        body.append([n] + [str(f[r]) for r, _ in ROWS] + [_fmt(t.get("active_current"), 4), _fmt(t.get("noise")),
+                                                          _fmt(t.get("hd3")), data[n].get("mc_netlist", "-")])
+    L += _tbl_rows(head, body)
+    cells = [n for n in data if "cell_a" in data[n]]
+    if cells:
+        conds = [r["condition"] for r in data[cells[0]]["cell_a"]]
+        L += ["", "Why units: section 1's cell A as calibrated at typical, characterised at each condition "
+              "(`candidates.cell_a`). Its bandpass gain gi / (2 (gq + g_out)) is the section's flatness (1 = flat; "
+              "the magnitude at resonance is |1 - 2 k|). Drawn with each pair's own width, gi and gq fall in "
+              "different model bins and their ratio moves with the corner; drawn from one unit device it holds, "
+              "and only the output conductance g_out moves it:", ""]
+        hd = ["condition"] + [f"{n}: gi/gq, g_out (uS), k" for n in cells]
+        body = []
+        for i, c in enumerate(conds):
+            body.append([c] + [f"{data[n]['cell_a'][i]['gi_over_gq']:.3f}, {data[n]['cell_a'][i]['g_out'] * 1e6:.2f}, "
+                               f"{data[n]['cell_a'][i]['bandpass_gain']:.3f}" for n in cells])
+        L += _tbl_rows(hd, body)
+    return L
+
+
+def _tbl_rows(head: list[str], rows_: list[list[str]]) -> list[str]:
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + ["| " + " | ".join(r) + " |" for r in rows_]

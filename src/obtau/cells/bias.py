@@ -60,6 +60,11 @@ class BiasParams:
     l_pmir = h.Param(dtype=float, desc="um, pfet mirror length", default=2.0)
     # replica of the cells' reference pair, scaled to the replica current
     rep_ratio = h.Param(dtype=float, desc="replica current / i_ref", default=2.0)
+    w_unit_half = h.Param(dtype=float, desc="um, the cells' unit input half-device (0: replicas scaled in width): "
+                          "the replicas are built of copies of it, so that they track the cells' units over the "
+                          "corners (a device of another width falls into another model bin)", default=0.0)
+    rep_bp = h.Param(dtype=float, desc="the vbp replica's current / i_ref: it alone charges every static load's "
+                     "gate at enable (tens of pF), so it sets the enable time at the cold corners", default=2.0)
     w_pair = h.Param(dtype=float, desc="um, cells' reference input width", default=2.0)
     l_pair = h.Param(dtype=float, desc="um", default=0.5)
     w_deg = h.Param(dtype=float, desc="um, cells' reference degeneration width", default=4.0)
@@ -145,14 +150,25 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(nsvt(0.5, 0.35)(d=su, g=enb, s=vss, b=vss), name="msuoff")
     m.add(nlvt(0.5, 0.5)(d=vpg, g=su, s=vss, b=vss), name="msu")
     # replica stacks: vcm (gate tied to the cascode drain) and vbp (into the static-load diode)
-    r = p.rep_ratio * p.i_ref / p.i_pair_ref  # replica size in reference pair devices
-    for tag, top in (("cm", m.vcm), ("bp", m.vbp)):
+    ratios = {}
+    for tag, top, ratio in (("cm", m.vcm, p.rep_ratio), ("bp", m.vbp, p.rep_bp)):
         rd, rs = m.add(h.Signal(name=f"r{tag}d")), m.add(h.Signal(name=f"r{tag}s"))
-        m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=rd, g=m.vcm, s=rs, b=vss), name=f"mrep{tag}")
-        m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=rs, g=m.vdeg, s=vss, b=vss), name=f"mdeg{tag}")
+        if p.w_unit_half > 0:  # 2 n copies of the cells' unit half, one degeneration per two (as in a unit)
+            u = p.w_unit_half / p.w_pair  # one half in reference pair devices
+            n = max(1, round(ratio * p.i_ref / p.i_pair_ref / (2 * u)))
+            r = 2 * n * u
+            m.add(nlvt(p.w_unit_half, p.l_pair, m=2 * n)(d=rd, g=m.vcm, s=rs, b=vss), name=f"mrep{tag}")
+            m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, 2 * u), p.l_deg, m=n)(d=rs, g=m.vdeg, s=vss, b=vss),
+                  name=f"mdeg{tag}")
+            ratios[tag] = r * p.i_pair_ref / p.i_ref  # the mirror feeds the copies their cells' density
+        else:
+            r = ratio * p.i_ref / p.i_pair_ref  # replica size in reference pair devices
+            m.add(nlvt(round(p.w_pair * r, 3), p.l_pair)(d=rd, g=m.vcm, s=rs, b=vss), name=f"mrep{tag}")
+            m.add(nlvt(w_deg_drawn(p.w_deg, p.deg_scale, r), p.l_deg)(d=rs, g=m.vdeg, s=vss, b=vss), name=f"mdeg{tag}")
+            ratios[tag] = ratio
         m.add(nlvt(round(p.w_pair * r * 1.5, 3), 0.5)(d=top, g=m.vcas, s=rd, b=vss), name=f"mcas{tag}")
-    m.add(_mirror(p, p.rep_ratio)(d=m.vcm, g=vpg, s=vdd, b=vdd), name="mpcm")
-    m.add(plvt(round(p.rep_ratio * p.i_ref / p.j_load, 2), p.l_load)(d=m.vbp, g=m.vbp, s=vdd, b=vdd), name="mpbp")
+    m.add(_mirror(p, ratios["cm"])(d=m.vcm, g=vpg, s=vdd, b=vdd), name="mpcm")
+    m.add(plvt(round(ratios["bp"] * p.i_ref / p.j_load, 2), p.l_load)(d=m.vbp, g=m.vbp, s=vdd, b=vdd), name="mpbp")
     m.add(plvt(1.0, 0.35)(d=m.vbp, g=en, s=vdd, b=vdd), name="mpbpoff")
     # cascode gate: two stacked nfet diodes fed by i_ref
     vc1 = m.add(h.Signal(name="vc1"))

@@ -9,7 +9,7 @@ from . import devices
 from .bias import Bias, BiasParams
 from .loopbias import LoopBias, LoopBiasParams
 from .biquad import Section, SectionParams, cell_params, cells
-from .gmcell import GmCellParams
+from .gmcell import GmCellParams, pair_half
 
 TOP = "obtau"
 TRIM_BITS = 4
@@ -194,10 +194,12 @@ def build(d: FilterDesign | None = None, tp: TopParams = TopParams(), pair: dict
 def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams | LoopBiasParams]:
     cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
                         w_deg=d.w_deg, l_deg=d.l_deg, deg_scale=d.deg_scale, l_load=d.l_load, **d.cell_extra)
-    return cell, bias_params(d, pair["i_dev"])
+    # the bias's replicas from the cells' unit half-device (cells A and B: g_unit per unit pair)
+    w_half = pair_half(d.w_pair * d.g_unit / cell.gm_ref) if d.unit_pairs and d.unit_replicas else 0.0
+    return cell, bias_params(d, pair["i_dev"], w_half)
 
 
-def bias_params(d: FilterDesign, i_unit: float) -> BiasParams | LoopBiasParams:
+def bias_params(d: FilterDesign, i_unit: float, w_unit_half: float = 0.0) -> BiasParams | LoopBiasParams:
     """The bias for the design's unit pair carrying i_unit (A) at typical: the constant-gm core with the
     degeneration loop (d.bias == "constgm") or the replica Gm-setting loop ("gmloop")."""
     j_load = GmCellParams(gms=(), gm_ref=1.0, i_ref=1.0).j_load
@@ -206,7 +208,8 @@ def bias_params(d: FilterDesign, i_unit: float) -> BiasParams | LoopBiasParams:
                               w_deg=d.w_deg * d.deg_scale, l_deg=d.l_deg, i_pair_ref=i_unit, gm_r=d.gm_r,
                               l_load=d.l_load, j_load=j_load)
     return BiasParams(trim_bits=TRIM_BITS, trim_mid=TRIM_MID, w_pair=d.w_pair, l_pair=d.l_pair, w_deg=d.w_deg,
-                      l_deg=d.l_deg, i_pair_ref=i_unit, deg_scale=d.deg_scale, l_load=d.l_load, j_load=j_load)
+                      l_deg=d.l_deg, i_pair_ref=i_unit, deg_scale=d.deg_scale, l_load=d.l_load, j_load=j_load,
+                      rep_bp=d.rep_bp, w_unit_half=w_unit_half)
 
 
 def bias_generator(p: BiasParams | LoopBiasParams):
@@ -216,10 +219,11 @@ def bias_generator(p: BiasParams | LoopBiasParams):
 def netlist(path, d: FilterDesign | None = None, tp: TopParams = TopParams(), pair: dict | None = None,
             cal: list[dict] | None = None) -> None:
     """Write the block's netlist to `path` (what the layout is drawn from and LVS compares) and,
-    beside it as <stem>_est.spice, the pre-layout simulation netlist: the same, every multiplied kit
-    device written as its drawn copies (devices.as_drawn: one mismatch draw per copy), with the
+    beside it as <stem>_est.spice, the pre-layout simulation netlist: the same with the
     back-annotated routing capacitance (tp.c_route) as ideal capacitors on the integrating nodes
-    (a bench-side estimate of the layout; never part of the block)."""
+    (a bench-side estimate of the layout; never part of the block), and as <stem>_mc.spice the
+    same again with every multiplied kit device written as its drawn copies (devices.as_drawn: one
+    mismatch draw per copy), on which the Monte Carlo draws run."""
     d = d or current()
     import io
 
@@ -227,7 +231,8 @@ def netlist(path, d: FilterDesign | None = None, tp: TopParams = TopParams(), pa
     h.netlist(build(d, tp, pair, cal), buf, fmt="spice")
     text = devices.with_junctions(buf.getvalue())
     path.write_text(text)
-    path.with_name(path.stem + "_est.spice").write_text(with_estimates(devices.as_drawn(text), tp.c_route))
+    path.with_name(path.stem + "_est.spice").write_text(with_estimates(text, tp.c_route))
+    path.with_name(path.stem + "_mc.spice").write_text(with_estimates(devices.as_drawn(text), tp.c_route))
 
 
 def with_estimates(text: str, c_route: tuple) -> str:

@@ -44,8 +44,10 @@ class Point:
                                options=self.options, trim=self.code)
 
 
-def netlist() -> Path:
-    src = ngspice.BUILD / "sim" / "tt" / "obtau_est.spice"
+def netlist(mismatch: bool = False) -> Path:
+    """The calibrated schematic's simulation netlist; `mismatch`: its as-drawn form, every multiplied kit
+    device written as its copies (one mismatch draw each; slower, so only the draws run on it)."""
+    src = ngspice.BUILD / "sim" / "tt" / ("obtau_mc.spice" if mismatch else "obtau_est.spice")
     if not src.exists():
         raise ngspice.SimError("no calibrated netlist: run `obtau sim` (make sim-tt) first")
     return src.resolve()
@@ -196,9 +198,10 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
         n = mc_runs if mc_runs is not None else spec["montecarlo"]["runs"]
         seeds = [spec["montecarlo"]["seed0"] + k for k in range(n)]
         progress(f"[{tag}] production trim of {n} Monte Carlo draws")
-        codes = trim.choose([], progress=progress, seeds=seeds, src=src, nodeset=nodeset)
+        src_mc = src or netlist(mismatch=True)
+        codes = trim.choose([], progress=progress, seeds=seeds, src=src_mc, nodeset=nodeset)
         progress(f"[{tag}] Monte Carlo: {n} fixed seeds, every bench, trimmed; AC untrimmed beside it")
-        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src, nodeset)
+        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src_mc, nodeset)
         out["mc"], out["mc_untrimmed"] = res[:n], res[n:]
     for part, res in out.items():
         (folder / f"{part}.json").write_text(json.dumps(_summary(res), indent=1))
