@@ -40,7 +40,8 @@ class FilterDesign:
     # (hand analysis section 15: pairs of different widths fall into different model bins and their Gm
     # ratio, which sets each section's bandpass gain, moved by -4 % to +8 % over the corners)
     unit_pairs: bool = True
-    rep_bp: float = 2.0  # the static-load bias's replica current / i_ref (cells.bias: it sets the cold enable time)
+    rep_bp: float = 6.0  # the static-load bias's replica current / i_ref (cells.bias: it sets the cold enable time)
+    cmff_scale: float = 0.5  # the g12 feedforward replica / its pair (its mirror gives each output the pair's CM current)
     unit_replicas: bool = False  # the bias's replicas built of copies of the cells' unit half-device
     gm_id_load: float = 6.6  # 1/V, PMOS loads: as low as the headroom at vdd_min allows (hand analysis sec. 4)
     l_load: float = 8.0  # um, PMOS load length: output resistance (gain stops growing beyond, sec. 4)
@@ -70,39 +71,43 @@ class FilterDesign:
         return (self.gamma + n) / (1 + n) + self.gamma * self.gm_id_load / (2.0 * gm_per_itot)
 
 
-# The candidate schemes measured on the stress set (specification [stress]); "today" is the design.
+# The candidate schemes measured on the stress set (specification [stress], hand analysis section 15);
+# "today" is the design the flow builds.
 CANDIDATES = {
     "today": FilterDesign(),
-    # today's cell with the g12 pair's common-mode feedforward replica at half its pair's size (its mirror
-    # gives the outputs twice the replica's current): half the feedforward's current
-    "lean": FilterDesign(cell_extra={"cmff_scale": 0.5}),
+    # the milestone-3 cell: every pair one device of two halves, its width scaled with its Gm
+    "m3": FilterDesign(unit_pairs=False, rep_bp=2.0, cmff_scale=1.0),
+    # m3's cell with every input pair of cells A and B drawn as units of g_unit (cell C of g_sum)
+    "units": FilterDesign(rep_bp=2.0, cmff_scale=1.0),
+    # units with the g12 pair's common-mode feedforward replica at half its pair's size (its mirror gives the
+    # outputs twice the replica's current): half the feedforward's current
+    "lean": FilterDesign(rep_bp=2.0),
+    # lean with the static loads' bias driven by three times the replica current (+20 uA): their gates
+    # (about 40 pF) slew three times faster at enable.  This is today's design.
+    "lean2": FilterDesign(),
+    # lean2 with the bias's replicas (the common mode and the static loads' bias) built of copies of the
+    # cells' unit half-device, so that they track the cells over the corners as the pairs track each other
+    "lean3": FilterDesign(unit_replicas=True),
     # lean with a feedforward on every pair fed by an internal node (cell A's gq and g12, B's g21, C's gy): the
     # common-mode current at twice the tone that the V1 pairs draw is supplied there, not left to the CMFB
     # (it modulates every V1-driven pair's Gm: third harmonic)
-    "ffint": FilterDesign(cmff="internal", cell_extra={"cmff_scale": 0.5}),
+    "ffint": FilterDesign(cmff="internal", rep_bp=2.0),
     # lean at a lower common mode: less overdrive on the input pairs (less current for the same Gm) and
     # 50 mV more headroom for the PMOS loads at 1.14 V and 85 C, where their output conductance tripled
-    "lowcm": FilterDesign(vcm=0.67, cell_extra={"cmff_scale": 0.5}),
-    # lean with the static loads' bias driven by three times the replica current (+20 uA): their gates
-    # (about 40 pF) slew three times faster at enable
-    "lean2": FilterDesign(rep_bp=6.0, cell_extra={"cmff_scale": 0.5}),
-    # lean2 with the bias's replicas (the common mode and the static loads' bias) built of copies of the
-    # cells' unit half-device, so that they track the cells over the corners as the pairs track each other
-    "lean3": FilterDesign(rep_bp=6.0, unit_replicas=True, cell_extra={"cmff_scale": 0.5}),
-    # the milestone-3 cell: every pair one device of two halves, its width scaled with its Gm
-    "m3": FilterDesign(unit_pairs=False),
-    # today's cell with the input devices at twice the length and width and the common mode lowered to the
-    # same device current (the longer device's threshold is lower): four times the gate area (Pelgrom: half
-    # the threshold mismatch)
-    "big": FilterDesign(l_pair=1.0, w_pair=4.0, vcm=0.685),
+    "lowcm": FilterDesign(vcm=0.67, rep_bp=2.0),
+    # units with the input devices at twice the length and width and the common mode lowered to the same
+    # device current (the longer device's threshold is lower): four times the gate area (Pelgrom: half the
+    # threshold mismatch)
+    "big": FilterDesign(l_pair=1.0, w_pair=4.0, vcm=0.685, rep_bp=2.0, cmff_scale=1.0),
     # L = 1 um input devices at twice big's W/L and a lower common mode: less overdrive, so less current for
     # the same Gm and more headroom for the PMOS loads
-    "wide": FilterDesign(l_pair=1.0, w_pair=8.0, vcm=0.65),
-    # today's degenerated pair (its degeneration gate at the enable level) on the replica Gm-setting loop
-    "gmloop": FilterDesign(bias="gmloop", deg_scale=1.0, gm_r=2.67, cell_extra={"cmff_scale": 0.5, "j_ff": 0.6e-6, "l_ff": 2.0}),
+    "wide": FilterDesign(l_pair=1.0, w_pair=8.0, vcm=0.65, rep_bp=2.0, cmff_scale=1.0),
+    # m3's degenerated pair (its degeneration gate at the enable level) on the replica Gm-setting loop
+    "gmloop": FilterDesign(bias="gmloop", deg_scale=1.0, gm_r=2.67, unit_pairs=False,
+                           cell_extra={"j_ff": 0.6e-6, "l_ff": 2.0}),
     # a moderate-inversion L = 1 um pair without degeneration on the Gm loop, gq a damping resistor
     "mi": FilterDesign(bias="gmloop", l_pair=1.0, w_pair=1.45, deg_scale=0.0, gm_r=1.31, vcm=0.67, damping="q",
-                       cell_extra={"cmff_scale": 0.5, "j_ff": 0.6e-6, "l_ff": 2.0}),
+                       unit_pairs=False, cell_extra={"j_ff": 0.6e-6, "l_ff": 2.0}),
 }
 
 

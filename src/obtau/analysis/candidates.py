@@ -141,6 +141,44 @@ def hd3_nodes(build: Path, condition: str) -> list[dict]:
     return out
 
 
+def noise_breakdown(build: Path) -> dict[str, float]:
+    """Share of the typical part's output noise power by transconductor role and source: the typical noise
+    bench re-run with ngspice's per-device summary; keys like "A input pairs, thermal"."""
+    import re
+
+    from ..benches import ngspice
+
+    src = Path(build) / "sim" / "tt" / "noise"
+    deck = (src / "deck.spice").read_text().replace(".include ../", f".include {src.parent}/")
+    deck = re.sub(r"(noise v\(outp,outn\) vinp dec \S+ \S+ \S+)", r"\1 1", deck)
+    deck = re.sub(r"setplot noise2.*?echo done", "setplot noise2\nprint all > contrib.txt\necho done", deck, flags=re.S)
+    folder = Path(build) / "study" / "noise"
+    ngspice.run(ngspice.Run("noise breakdown", folder, deck))
+    role = {"xxa": "A", "xxb": "B", "xxc": "C", "xxbias": "bias"}
+    total, parts = None, {}
+    for line in (folder / "contrib.txt").read_text().splitlines():
+        m = re.match(r"\s*onoise_total(\S*)\s*=\s*([-+0-9.eE]+)", line)
+        if not m:
+            continue
+        name, v = m.group(1).lstrip("_."), float(m.group(2))
+        if not name:
+            total = v
+            continue
+        last = name.split(".")[-1]
+        if last not in ("id", "1overf") and not last.endswith("_thermal"):
+            continue  # device totals and the minor generators (gate, body, series resistances)
+        segs = name.split(".")
+        cell = next((role[x] for x in segs if x in role), "other")
+        dev = next((x for x in segs[1:] if x.startswith("x") and x not in ("xdut",) and x not in role
+                    and not x.startswith("xxs")), "")
+        kind = ("input pairs" if re.fullmatch(r"xmin\d+[ab](_u\d+)?", dev) else
+                "loads and mirrors" if dev.startswith(("xml", "xmff")) else "resistors" if last.endswith("_thermal")
+                else "other devices")
+        key = f"{cell} {kind}, {'flicker' if last == '1overf' else 'thermal'}"
+        parts[key] = parts.get(key, 0.0) + v * v
+    return {"total_uvrms": total * 1e6, **{k: p / total**2 for k, p in sorted(parts.items(), key=lambda x: -x[1])}}
+
+
 def pareto_point(build: Path) -> dict:
     """One point of the noise-current Pareto: a candidate built at a transconductance scale (name@k), its
     typical figures (build/results) and the named conditions of `obtau signoff --corner` (build/study)."""
@@ -182,6 +220,8 @@ if __name__ == "__main__":
 
 # ---------------------------------------------------------------- hand analysis section 15
 
+CHOSEN = "lean2"  # the scheme the flow builds (design.FilterDesign's defaults are its values)
+
 LABELS = {
     "m3": "milestone-3 cell: each pair one device of two halves, width scaled with its Gm; constant-gm bias",
     "gmloop": "the same degenerated pair on a replica Gm-setting loop that sets the common mode (cells/gmloop.py)",
@@ -221,6 +261,7 @@ def section(data: dict | None = None) -> list[str]:
                                                           _fmt(t.get("hd3")), data[n].get("mc_netlist", "-")])
     L += _tbl_rows(head, body)
     cells = [n for n in data if "cell_a" in data[n]]
+    chosen = CHOSEN if CHOSEN in names else None
     if cells:
         conds = [r["condition"] for r in data[cells[0]]["cell_a"]]
         L += ["", "Why units: section 1's cell A as calibrated at typical, characterised at each condition "
@@ -234,7 +275,91 @@ def section(data: dict | None = None) -> list[str]:
             body.append([c] + [f"{data[n]['cell_a'][i]['gi_over_gq']:.3f}, {data[n]['cell_a'][i]['g_out'] * 1e6:.2f}, "
                                f"{data[n]['cell_a'][i]['bandpass_gain']:.3f}" for n in cells])
         L += _tbl_rows(hd, body)
+    if chosen:
+        L += decision(data, chosen)
     return L
+
+
+def decision(data: dict, chosen: str) -> list[str]:
+    """The choice, its reasons and what the chosen cell still fails, from the record."""
+    from .. import specification as sp
+
+    rows = sp.rows()
+    e = data[chosen]
+    fails = failures(e)
+    w_m, w_d = worst(e, "matrix"), worst(e, "mc") if e.get("mc") else {}
+    m3 = failures(data["m3"]) if "m3" in data else None
+    L = ["", f"Chosen: **{chosen}** ({LABELS.get(chosen, '')}); it is the design the flow builds (design.FilterDesign).", "",
+         "Reasons, from the tables above:", "",
+         "- The replica Gm-setting loops (gmloop, mi) hold the delay swing over the corners (no swing failure) but set "
+         "every pair's overdrive through the common mode: at the cold corners it fell and HD3 with it (gmloop "
+         f"{_fmt(worst(data['gmloop'])['hd3'])} dBc, mi {_fmt(worst(data['mi'])['hd3'])} dBc worst), and the "
+         "undegenerated moderate-inversion pairs of mi failed ripple at every corner and enable at most." if
+         "gmloop" in data and "mi" in data else "",
+         "- Building every pair from one unit device removed the corner dependence of the bandpass gain (cell A "
+         "table above), which was the ripple and band-edge failure of the milestone-3 cell: ripple and band edge "
+         f"now fail at {fails['ripple']} and {fails['band_edge']} stress conditions" +
+         (f" against {m3['ripple']} and {m3['band_edge']}." if m3 else "."),
+         "- Half the g12 feedforward replica (its mirror doubled) gives back its current; the static loads' "
+         "bias replica at three times the current brings the enable time under the limit at the cold corners "
+         "(the loads' gates, tens of pF, slewed from the single replica's current).", "",
+         f"What {chosen} still fails on the stress set, worst figure over the corners (and over the draws), and the "
+         "measured cause:", ""]
+    body = []
+    why = {
+        "noise": _noise_cause(e.get("noise_breakdown", {})),
+        "hd3": "overdrive: a constant-gm bias sets Vov ~ 1/mobility, low at the cold corners, where the bandpass "
+               "nodes' HD3 reaches -29 to -23 dBc (candidates.hd3_nodes)",
+        "active_current": "the same overdrive at the hot, slow corners (I ~ Gm Vov ~ Gm^2 / mobility), raised "
+                          "further by the trim for high MIM",
+        "ripple": "cell A's output conductance at 85 C and 1.14 V (the PMOS loads near their saturation "
+                  "voltage): its bandpass gain falls to about 0.9 (cell A table)",
+        "band_edge": "as ripple",
+        "linearity": "mismatch of the unit pairs' Gm (Monte Carlo; the unit halves are 0.5 um x 0.5 um)",
+        "delay_swing": "-", "psrr": "mismatch", "enable_time": "-", "off_current": "-",
+    }
+    for row, _ in ROWS:
+        if fails[row]:
+            r = rows[row]
+            body.append([row, str(fails[row]), _fmt(w_m[row]), _fmt(w_d.get(row)), f"{r.kind} {r.limit:g} {r.unit}",
+                         why[row]])
+    L += _tbl_rows(["row", "failing", "worst corner", "worst draw", "limit", "cause"], body)
+    par = e.get("pareto", {})
+    if par:
+        t = typical(e)
+        L += ["", "Noise against current (the Pareto the issue asks for, measured): the same cell with every "
+              "transconductance and capacitor scaled by k (candidate name@k), at typical and at the two "
+              "noisiest stress corners:", ""]
+        hd = ["k", "typical uA", "typical uVrms"]
+        pts = [("1", {"typical": {"active_current": t["active_current"], "noise": t["noise"]},
+                      "corners": {r["key"]: r for r in e["matrix"]}})] + sorted(par.items())
+        cs = sorted(next(iter(par.values())).get("corners", {}))
+        hd += [f"{c} uA / uVrms" for c in cs]
+        body = []
+        for k, pt in pts:
+            body.append([k, _fmt(pt["typical"]["active_current"], 4), _fmt(pt["typical"]["noise"])] +
+                        [f"{_fmt(pt['corners'][c]['active_current'], 4)} / {_fmt(pt['corners'][c]['noise'])}" for c in cs])
+        L += _tbl_rows(hd, body)
+        lim = rows["noise"].limit
+        L += ["", f"Noise power falls only as 1/k while the current rises as k: at k = 1.3 the typical part is still "
+              f"above {lim:g} uVrms and draws more than {rows['active_current'].limit:g} uA, and the hot corners are "
+              "about 20 % noisier again (kT and the cells' excess). The brief's noise at every corner would need about "
+              "(worst corner noise / limit)^2 times the capacitance and pair current: this cell cannot meet the noise "
+              "row within the current row. Unit devices smaller than k = 1 are below the kit's minimum width."]
+    return L
+
+
+def _noise_cause(b: dict) -> str:
+    """The typical noise power by source, from candidates.noise_breakdown."""
+    if not b:
+        return "the cells' white floor; see the Pareto below"
+
+    def share(pred) -> float:
+        return 100 * sum(v for k, v in b.items() if k != "total_uvrms" and pred(k))
+    return (f"at typical: input pairs {share(lambda k: 'input pairs, thermal' in k):.0f} % of the power (thermal), "
+            f"loads and mirrors {share(lambda k: 'loads' in k and 'thermal' in k):.0f} %, flicker "
+            f"{share(lambda k: 'flicker' in k):.0f} %, the rest {share(lambda k: 'other' in k or 'resistors' in k):.0f} %; "
+            f"the summers (cells C) {share(lambda k: k.startswith('C ')):.0f} %; see the Pareto below")
 
 
 def _tbl_rows(head: list[str], rows_: list[list[str]]) -> list[str]:

@@ -655,5 +655,8 @@ def render(d: FilterDesign = FilterDesign()) -> str:
         f"{ideal['linearity_pct']:.2f} of {lin_row.limit:g} %; it keeps the brief's figure because sections 5 and 11 show it",
         "reachable with the trim and the gain requirements.",
     ]
+    from .candidates import section
+
+    L += [""] + section()
     L.append("")
     return "\n".join(L)

@@ -193,7 +193,8 @@ def build(d: FilterDesign | None = None, tp: TopParams = TopParams(), pair: dict
 
 def parts(d: FilterDesign, tp: TopParams, pair: dict) -> tuple[GmCellParams, BiasParams | LoopBiasParams]:
     cell = GmCellParams(gms=(), gm_ref=pair["gm"] * tp.gm_cal, i_ref=pair["i_dev"], w_pair=d.w_pair, l_pair=d.l_pair,
-                        w_deg=d.w_deg, l_deg=d.l_deg, deg_scale=d.deg_scale, l_load=d.l_load, **d.cell_extra)
+                        w_deg=d.w_deg, l_deg=d.l_deg, deg_scale=d.deg_scale, l_load=d.l_load,
+                        **{"cmff_scale": d.cmff_scale, **d.cell_extra})
     # the bias's replicas from the cells' unit half-device (cells A and B: g_unit per unit pair)
     w_half = pair_half(d.w_pair * d.g_unit / cell.gm_ref) if d.unit_pairs and d.unit_replicas else 0.0
     return cell, bias_params(d, pair["i_dev"], w_half)
