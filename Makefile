@@ -9,7 +9,7 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim sim-tt corners mc signoff signoff-ci layout backannotate postlayout views datasheet check report test clean
+.PHONY: all venv synth hand ideal sim sim-tt centre corners mc signoff signoff-ci layout backannotate postlayout views datasheet check report test clean
 
 # The main job: synthesis, hand analysis, the transistor-level filter at typical, the sign-off
 # (every bench over the corner matrix and the Monte Carlo), the datasheet and the check's table.
@@ -64,6 +64,11 @@ signoff-ci: sim-tt
 # Layout of the whole filter (Magic Tcl from Python), both DRC decks, LVS, extraction, layout check
 layout: sim-tt
 	$(PY) -m obtau.layout.filter
+
+# Design step (not part of make): centre the time scale on the mid trim code and write the committed
+# c_scale and golden phase (src/obtau/cells/centring.toml); make sim-tt holds the typical part against it
+centre: venv
+	$(OBTAU) centre
 
 # Design step (not part of make): re-measure the integrating nodes' routing capacitance on the layout
 # and iterate it to a fixed point (src/obtau/cells/route_caps.toml, committed)

@@ -8,6 +8,7 @@ the printed list (python -m obtau.signoff.ledger).
 """
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -152,3 +153,39 @@ def test_golden_phase_is_the_ideal_plus_the_output_poles_delay(typical):
     extra = (g["ideal_phase_rad"] - g["phase_rad"]) / (2 * math.pi * g["f_hz"])
     assert 1e-9 < extra < 10e-9, f"golden phase lags the ideal by {extra * 1e9:.2f} ns"
     assert 0.9 < g["c_scale"] < 1.1
+
+
+def _shape_error(netlist: Path, folder: Path) -> float:
+    from obtau.cells import top
+    from obtau.signoff import trim
+
+    f, h = trim.probe(netlist, folder, nodeset=top.nodeset())
+    return trim.shape(f, h) / trim.shape_target() - 1
+
+
+def test_the_committed_centring_is_reproduced(typical, tmp_path):
+    """The time scale is a design step's value (src/obtau/cells/centring.toml), not re-derived here: the
+    typical part at the committed C scale must still give the committed shape reading."""
+    from obtau.benches import ac
+
+    cen = ac.committed_centring()
+    assert cen is not None, "no committed centring: run `make centre`"
+    err = _shape_error(typical["build"] / "sim" / "tt" / "obtau_est.spice", tmp_path / "ok")
+    assert abs(err - cen["shape_error"]) <= ac.CENTRE_CHECK
+
+
+def test_a_changed_time_scale_fails_the_centring(typical, tmp_path):
+    """Planted: every integrating capacitor 5 % larger (what a changed cell does to the time scale); the
+    committed centring no longer holds."""
+    from obtau.benches import ac
+
+    text = (typical["build"] / "sim" / "tt" / "obtau_est.spice").read_text()
+    # the MIM units of c1p/c1n/c2p/c2n: side x side, so each side by sqrt(1.05)
+    bad, n = re.subn(r"(\nxc[12][pn]\n(?:\+ .*\n){2}\+ w=')([0-9.]+)(' l=')([0-9.]+)",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * 1.05 ** 0.5:.4f}{m.group(3)}"
+                               f"{float(m.group(4)) * 1.05 ** 0.5:.4f}", text)
+    assert n == 8
+    path = tmp_path / "obtau_est.spice"
+    path.write_text(bad)
+    err = _shape_error(path, tmp_path / "bad")
+    assert abs(err - ac.committed_centring()["shape_error"]) > ac.CENTRE_CHECK

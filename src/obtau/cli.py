@@ -125,6 +125,15 @@ def cmd_sim(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_centre(args: argparse.Namespace) -> int:
+    from .benches import ac
+
+    print("time-scale centring (design step): calibrate, centre on the mid trim code, write the committed values")
+    ac.run_typical("short", recentre=True)
+    print(f"wrote {ac.CENTRING} (commit it)")
+    return 0
+
+
 def cmd_signoff(args: argparse.Namespace) -> int:
     from .signoff import corners, run
 
@@ -156,7 +165,7 @@ def cmd_backannotate(args: argparse.Namespace) -> int:
     prev = top.route_caps()
     for it in range(1, args.iterations + 1):
         print(f"back-annotation {it}/{args.iterations}: calibrate and netlist (routing C {_caps_ff(prev)} fF), lay out, extract")
-        ac.run_typical("short", progress=lambda s: None)
+        ac.run_typical("short", progress=lambda s: None, recentre=True)
         lf.main(["--no-klayout", "--no-lvs"] + (["--free-floorplan"] if it == 1 and args.free else []))
         caps = parasitics.read(pex)
         plan = json.loads((pex.parent / "summary.json").read_text())["floorplan"]
@@ -320,6 +329,8 @@ def build_parser() -> argparse.ArgumentParser:
     sm = sub.add_parser("sim", help="transistor-level AC bench at typical (milestone 2, in progress)")
     sm.add_argument("--form", choices=("short", "full"), default="short")
     sm.set_defaults(func=cmd_sim)
+    ce = sub.add_parser("centre", help="design step: centre the time scale and write src/obtau/cells/centring.toml")
+    ce.set_defaults(func=cmd_centre)
     so = sub.add_parser("signoff", help="every bench over the corner matrix and the fixed-seed Monte Carlo")
     so.add_argument("--part", choices=("all", "matrix", "mc"), default="all")
     so.add_argument("--form", choices=("short", "full"), default="full")

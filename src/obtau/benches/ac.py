@@ -49,6 +49,30 @@ def figures(folder: Path) -> dict:
 
 CENTRE_TOL = 0.004  # relative error of the shape reading (about 0.2 % in time scale: a tenth of a trim step)
 CENTRE_PASSES = 4
+# the committed centring must still hold: a shape reading further off than this at the committed C scale
+# (about 1 % in time scale, a quarter of a trim step) means the cells changed since `make centre`
+CENTRE_CHECK = 0.02
+CENTRING = Path(__file__).resolve().parents[1] / "cells" / "centring.toml"
+
+
+def committed_centring(path: Path = CENTRING) -> dict | None:
+    """The design step's centring (c_scale, the golden phase and the shape reading it was taken at), or None."""
+    import tomllib
+
+    return tomllib.loads(path.read_text())["centring"] if path.exists() else None
+
+
+def write_centring(c_scale: float, phase_rad: float, shape_err: float, path: Path = CENTRING) -> Path:
+    from ..signoff import trim
+
+    path.write_text("\n".join([
+        "# Time-scale centring, a design step (`make centre`, benches.ac.centre): the synthesized integrating",
+        "# capacitance is scaled by c_scale so that the typical part meets the production test's shape reading",
+        "# at the mid trim code; its one-tone phase there is the production test's golden phase.  Committed:",
+        "# `make sim-tt` and CI use these values and fail when the typical part no longer reproduces them.",
+        "", "[centring]", f"c_scale = {c_scale:.6f}", f"golden_phase_rad = {phase_rad:.6f}", f"f_hz = {trim.F_TEST:g}",
+        f"shape_error = {shape_err:.5f}", ""]))
+    return path
 
 
 def centre(d, tp, pr, cal, folder: Path, progress=print):
@@ -59,7 +83,8 @@ def centre(d, tp, pr, cal, folder: Path, progress=print):
     shape away from the synthesized one at the mid code.  The synthesized integrating capacitance
     is scaled (secant on the two-tone shape reading, signoff.trim.shape, which ignores a constant
     delay) until the typical part has the synthesized shape at the mid code.  Its one-tone phase
-    there becomes the production test's golden phase.  Writes the block's netlists."""
+    there becomes the production test's golden phase.  Writes the block's netlists and the committed
+    centring (cells/centring.toml)."""
     import dataclasses
 
     from ..cells import top
@@ -77,6 +102,7 @@ def centre(d, tp, pr, cal, folder: Path, progress=print):
         progress(f"  time-scale centring {k + 1}/{CENTRE_PASSES}: C scale {scale:.4f}, shape reading {100 * err:+.2f} %")
         if abs(err) < CENTRE_TOL:
             trim.write_golden(trim.phase(f, h), scale)
+            write_centring(scale, trim.phase(f, h), err)
             return tp
         pts.append((scale, got))
         if len(pts) == 1:
@@ -88,9 +114,33 @@ def centre(d, tp, pr, cal, folder: Path, progress=print):
                            f"{tp.c_scale:.4f}")
 
 
-def run_typical(form: str = "short", progress=print) -> dict:
+def check_centring(d, tp, pr, cal, folder: Path, cen: dict, progress=print):
+    """Netlist the top at the committed C scale and hold the typical part's shape reading against the
+    committed one; the golden phase is the committed value.  Returns the TopParams."""
+    import dataclasses
+
+    from ..cells import top
+    from ..signoff import trim
+
+    tp = dataclasses.replace(tp, c_scale=cen["c_scale"])
+    top.netlist(folder / "obtau.spice", d, tp, pr, cal)
+    f, h = trim.probe(folder / SIM_NETLIST, folder / "centre", nodeset=top.nodeset(d))
+    err = trim.shape(f, h) / trim.shape_target() - 1
+    progress(f"  committed centring: C scale {cen['c_scale']:.4f}, shape reading {100 * err:+.2f} % "
+             f"(committed {100 * cen['shape_error']:+.2f} %)")
+    if abs(err - cen["shape_error"]) > CENTRE_CHECK:
+        raise ngspice.SimError(f"the typical part's delay shape is {100 * err:+.2f} % off the synthesized one at the "
+                               f"committed C scale {cen['c_scale']:.4f} (src/obtau/cells/centring.toml); the cells "
+                               "changed since it was decided: run `make centre` (a design step) and commit it")
+    trim.write_golden(cen["golden_phase_rad"], cen["c_scale"])
+    return tp
+
+
+def run_typical(form: str = "short", progress=print, recentre: bool = False) -> dict:
     """Calibrate the cells, netlist the top and run the AC bench at the typical condition.
 
+    The time scale is the committed centring (cells/centring.toml), held against the typical part;
+    `recentre` (the design step, `obtau centre`, and the back-annotation) decides it anew and writes it.
     The corner matrix and the Monte Carlo run on the netlist this writes (obtau.signoff.run)."""
     from ..analysis.hand import pair
     from ..cells import top
@@ -112,7 +162,8 @@ def run_typical(form: str = "short", progress=print) -> dict:
         cm = top.node_levels(folder, d, lib, c["vdd_nom"], c["temp_nom"], progress=progress)
         cal = top.calibrate(d, tp, cell, bias, folder / f"cal{rnd + 1}", iterations=1, progress=progress, cm=cm,
                             start=cal)
-    tp = centre(d, tp, pr, cal, folder, progress)
+    cen = None if recentre else committed_centring()
+    tp = check_centring(d, tp, pr, cal, folder, cen, progress) if cen else centre(d, tp, pr, cal, folder, progress)
     dk = deck(form, SIM_NETLIST, top.TOP, lib, c["vdd_nom"], c["temp_nom"],
               nodeset=top.nodeset(d))
     ngspice.run(ngspice.Run("ac/tt", folder, dk))

@@ -29,7 +29,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `views/` | committed small views: `obtau.sym`, `obtau.va`, `obtau.lef` (written by Magic from the layout; `make layout` refreshes it) |
 | `docs/` | `synthesis_report.md`, `hand_analysis.md`, `datasheet.md` with its plots (all generated; do not edit) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself (the brief, the ledger of known specification failures) |
-| `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward (each input device drawn as the layout's two common-centroid halves, m = 2), `bias.py` constant-gm core, replica and enable, `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench; `devices.py` the kit devices, every MOS with the junction areas and perimeters Magic extracts (ad/as/pd/ps, else ngspice gives it no junction capacitance) |
+| `src/obtau/cells/` | transistor level: `gmcell.py` the pseudo-differential transconductor with CMFB and CM feedforward (each input pair drawn as n identical units of two common-centroid halves, m = 2 n: the Gm ratios that set a section's flatness are device counts), `bias.py` constant-gm core, replicas and enable, `gmloop.py`/`loopbias.py` the replica Gm-setting loop (a measured candidate, not the design), `biquad.py` one all-pass section, `top.py` the filter and the cell calibration loop, `calibrate.py` the cell characterisation bench; `devices.py` the kit devices, every MOS with the junction areas and perimeters Magic extracts (ad/as/pd/ps, else ngspice gives it no junction capacitance) |
 
 
 ## Make targets
@@ -39,10 +39,11 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make synth` | `build/synth.json`, `docs/synthesis_report.md` |
 | `make hand` | `docs/hand_analysis.md` (runs small ngspice device decks) |
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
-| `make sim-tt` | calibrates the cells, centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the section outputs), runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
+| `make sim-tt` | calibrates the cells, netlists the top at the committed time scale (`src/obtau/cells/centring.toml`, held: the typical part must still meet the production test's reading at code 8 there), runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
 | `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (two-tone delay-shape test at 27 C, 1.2 V: phi(5 MHz) - 5 phi(1 MHz), blind to a constant delay; `signoff/trim.py`), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
 | `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
 | `make layout` | the whole filter laid out on the back-annotated floorplan and signed off from the GDS file it writes (see *Layout sign-off*): Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), extraction with coupling capacitance (`obtau.pex.spice`), Netgen LVS read from its log, layer census, layout check; LEF (also copied to `views/obtau.lef`), picture; summary in `build/layout/obtau/summary.json` |
+| `make centre` | design step, not part of `make`: centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the section outputs) and writes `src/obtau/cells/centring.toml` (committed: C scale and the production test's golden phase) |
 | `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the routing capacitance of the integrating nodes and the section outputs until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
 | `make postlayout` | every bench on the extracted netlist at typical and the CI corners, trimmed by the same production test, held by the check |
 | `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
@@ -53,7 +54,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
 `obtau ideal [--form short|full]`, `obtau sim [--form short|full]`,
-`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci]`, `obtau backannotate`,
+`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci | --stress | --corner C ...]`, `obtau centre`, `obtau backannotate`,
 `obtau postlayout`, `obtau views`, `obtau datasheet`, `python -m obtau.layout.filter`,
 `obtau check [--require-all] [--json F]`.
 
@@ -67,6 +68,17 @@ gm device, opened CMFB net; layout: delay-node short, opened CMFB, MIM spacing; 
 symbol missing a pin). Where the block does not meet its specification yet, the failing (condition, row) pairs are
 listed in `tests/cases/known_failures.toml` (schematic at typical, schematic over the CI subset, post-layout) with the
 reason; the test asserts the measured failures are exactly those, so a new failure, or a row that starts to pass, turns CI red.
+
+## The transconductor decision (issue 11)
+
+Hand analysis section 15 holds the measured comparison of the candidate schemes on the specification's
+stress set and the choice. Each candidate is a named `FilterDesign` in `src/obtau/design.py`
+(`today` is the design; `OBTAU_CANDIDATE=<name>` builds another, `<name>@k` scales its transconductance and
+capacitance by k); each ran `OBTAU_CANDIDATE=<name> OBTAU_BUILD=<folder> obtau sim && obtau signoff --stress`,
+and `python -m obtau.analysis.candidates <name>=<folder>/build ...` keeps the figures in
+`docs/candidates.json`, which the hand analysis reads. The Monte Carlo draws run on `obtau_mc.spice`, the
+simulation netlist with every multiplied kit device written as its drawn copies (one mismatch draw per
+copy, as the layout has them); the corners run on `obtau_est.spice` (the same circuit, m lumped, 1.7x faster).
 
 ## Figures not met and releases
 
