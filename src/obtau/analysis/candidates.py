@@ -229,6 +229,11 @@ LABELS = {
     "units": "m3's cell with every pair of cells A and B built from one unit device (cell C from its own)",
     "lean": "units with the g12 feedforward replica at half its pair (its mirror doubles)",
     "lean2": "lean with the static-load bias replica at three times the current (enable slew)",
+    "lean3": "lean2 with the bias's replicas built of copies of the unit half-device (corners only)",
+    "big": "units with L = 1 um input devices, four times the gate area (Pelgrom), common mode 0.685 V",
+    "wide": "L = 1 um input devices at twice big's W/L, common mode 0.65 V",
+    "lowcm": "lean at a 0.67 V common mode (less overdrive)",
+    "ffint": "lean with a common-mode feedforward on every internally driven pair",
 }
 
 
@@ -260,6 +265,13 @@ def section(data: dict | None = None) -> list[str]:
         body.append([n] + [str(f[r]) for r, _ in ROWS] + [_fmt(t.get("active_current"), 4), _fmt(t.get("noise")),
                                                           _fmt(t.get("hd3")), data[n].get("mc_netlist", "-")])
     L += _tbl_rows(head, body)
+    only = [n for n in LABELS if n in data and "typical_only" in data[n]]
+    if only:
+        L += ["", "Candidates stopped at typical (the typical part already fails a row, or gives nothing the others do "
+              "not); their typical figures:", ""]
+        L += _tbl_rows(["candidate", "what", "I (uA)", "noise (uVrms)", "HD3 (dBc)", "ripple (dB)", "enable (us)"],
+                       [[n, LABELS[n]] + [_fmt(data[n]["typical_only"].get(k), 4) for k in
+                                          ("active_current", "noise", "hd3", "ripple", "enable_time")] for n in only])
     cells = [n for n in data if "cell_a" in data[n]]
     chosen = CHOSEN if CHOSEN in names else None
     if cells:

@@ -274,6 +274,23 @@ Leakage at Vgs = 0 per um of width, ff, 85 C, |Vds| = 1.26 V (ngspice):
 About 265 um of switch width gives 8.7 nA off current (limit
 100 nA). The PMOS LVT devices leak far more, which is why no off path may rely on them.
 
+The enable and trim inverters and the start-up's enable device are static CMOS whose one off device
+carries the whole leakage of the gate. Drawn in lvt (nfet L = 0.15, pfet L = 0.35 um) they gave
+309 nA of off current at fs/nom/low/1.26 V/85 C (milestone-3 sign-off): a fast-PMOS corner, which the
+ff table above does not show. They are therefore standard-Vt nfet_01v8 and pfet_01v8 (L = 0.35 um),
+two kit devices outside the four named ones; this is their reason. Per um, Vgs = 0, |Vds| = 1.26 V, 85 C:
+
+| device | L (um) | corner | A/um |
+|---|---|---|---|
+| nfet_01v8_lvt | 0.15 | ff | 9.62e-10 |
+| nfet_01v8 | 0.35 | ff | 4.81e-12 |
+| pfet_01v8_lvt | 0.35 | ff | 1.38e-07 |
+| pfet_01v8 | 0.35 | ff | 1.39e-13 |
+| nfet_01v8_lvt | 0.15 | fs | 3.85e-11 |
+| nfet_01v8 | 0.35 | fs | 1.68e-12 |
+| pfet_01v8_lvt | 0.35 | fs | 3.04e-07 |
+| pfet_01v8 | 0.35 | fs | 1.53e-13 |
+
 Enable: bias core start-up and the bias lines charging (2 pF through 0.7 V at 10 uA) 140 ns;
 CMFB settling 40 ns; the filter's slowest pole has tau = 33.1 ns, so a disturbance
 decays to 2 % in 129 ns. Total about 309 ns against 2 us.
@@ -319,12 +336,6 @@ The design holds the swing with two measures:
    apply a tone and pick the code whose output phase at 5 MHz is closest to the synthesized phase; the
    residual is half a step, 1.9 %. Cost: 4 digital pins, a few um2 of switches, no current,
    and no effect on enable time (static code). Figures are reported trimmed and untrimmed.
-   Milestone 3 addendum (no limit changes): the test now reads two tones, phi(5 MHz) - 5 phi(1 MHz).
-   The one-tone phase also counted the near-constant delay of the section outputs' poles gL/Co
-   (about 3 to 5 ns with the layout's routing), read it as a slow filter and chose a faster code:
-   post-layout code 10, 535 uA, swing 88.6 %. The two-tone reading is blind to any phase linear in
-   frequency and follows the time scale about as its square. The design's integrating capacitance is
-   scaled (benches/ac.py, `centre`) so that the typical part meets the test at the mid code.
 
 Supply: constant-gm is first-order supply independent; +-5 % VDD moves gm by about 1 % through output
 conductance.
@@ -372,3 +383,78 @@ Margins by this analysis: noise 309 of 340 uVrms, current 456 of
 9 nA, area 0.070 mm2. The tightest is linearity, where the ideal H already uses
 6.04 of 8 %; it keeps the brief's figure because sections 5 and 11 show it
 reachable with the trim and the gain requirements.
+
+## 15. Transconductor, bias and common mode: the decision by measurement
+
+Each candidate ran the stress set of the specification ([stress]: typical, 8 conditions - the worst of the milestone-3 sign-off per row and both slow-PMOS corners at 1.14 V / -40 C - and 8 Monte Carlo seeds), every bench in short form, trimmed by the production test (`obtau signoff --stress`, one build per candidate, OBTAU_CANDIDATE=<name>; `python -m obtau.analysis.candidates` keeps the figures in docs/candidates.json, which this table reads).
+
+| candidate | what |
+|---|---|
+| m3 | milestone-3 cell: each pair one device of two halves, width scaled with its Gm; constant-gm bias |
+| gmloop | the same degenerated pair on a replica Gm-setting loop that sets the common mode (cells/gmloop.py) |
+| mi | L = 1 um undegenerated pairs in moderate inversion on the Gm loop, gq a damping resistor |
+| units | m3's cell with every pair of cells A and B built from one unit device (cell C from its own) |
+| lean | units with the g12 feedforward replica at half its pair (its mirror doubles) |
+| lean2 | lean with the static-load bias replica at three times the current (enable slew) |
+| lean3 | lean2 with the bias's replicas built of copies of the unit half-device (corners only) |
+
+Failing stress conditions per row (of the typical part, the corners and the seeds; a failed simulation counts as failing), and the typical part's current, noise and HD3:
+
+| candidate | delay_swing | linearity | ripple | band_edge | active_current | off_current | noise | psrr | hd3 | enable_time | I typ (uA) | noise typ | HD3 typ | draws on |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| m3 | 1 | 7 | 12 | 12 | 4 | 0 | 14 | 0 | 10 | 1 | 472 | 387 | -43.5 | lumped: a device of m copies takes one mismatch draw |
+| gmloop | 0 | 6 | 10 | 9 | 2 | 1 | 12 | 2 | 11 | 0 | 418.9 | 382 | -42 | lumped: a device of m copies takes one mismatch draw |
+| mi | 0 | 9 | 16 | 16 | 0 | 0 | 12 | 0 | 13 | 9 | 324.6 | 374 | -43 | lumped: a device of m copies takes one mismatch draw |
+| units | 0 | 6 | 2 | 2 | 5 | 0 | 14 | 0 | 7 | 1 | 483.5 | 387 | -48.5 | as drawn: one mismatch draw per copy |
+| lean | 0 | 5 | 7 | 7 | 3 | 0 | 14 | 0 | 8 | 2 | 447.3 | 389 | -47.5 | lumped: a device of m copies takes one mismatch draw |
+| lean2 | 0 | 7 | 4 | 4 | 5 | 0 | 14 | 0 | 8 | 0 | 467.5 | 389 | -47.7 | as drawn: one mismatch draw per copy |
+| lean3 | 0 | 2 | 2 | 2 | 3 | 0 | 7 | 0 | 5 | 0 | 447.7 | 390 | -46.2 | not run (stopped after the corners: HD3 worse than lean2 at the cold corners) |
+
+Candidates stopped at typical (the typical part already fails a row, or gives nothing the others do not); their typical figures:
+
+| candidate | what | I (uA) | noise (uVrms) | HD3 (dBc) | ripple (dB) | enable (us) |
+|---|---|---|---|---|---|---|
+| big | units with L = 1 um input devices, four times the gate area (Pelgrom), common mode 0.685 V | 461 | 381.3 | -38.45 | 0.2618 | 1.5 |
+| wide | L = 1 um input devices at twice big's W/L, common mode 0.65 V | 424.8 | 372.6 | -31.09 | 0.2584 | 1.438 |
+| lowcm | lean at a 0.67 V common mode (less overdrive) | 347.2 | 375.3 | -33.25 | 0.2468 | 1.438 |
+| ffint | lean with a common-mode feedforward on every internally driven pair | 502.1 | 387.7 | -45.94 | 0.6024 | 1.875 |
+
+Why units: section 1's cell A as calibrated at typical, characterised at each condition (`candidates.cell_a`). Its bandpass gain gi / (2 (gq + g_out)) is the section's flatness (1 = flat; the magnitude at resonance is |1 - 2 k|). Drawn with each pair's own width, gi and gq fall in different model bins and their ratio moves with the corner; drawn from one unit device it holds, and only the output conductance g_out moves it:
+
+| condition | m3: gi/gq, g_out (uS), k | units: gi/gq, g_out (uS), k |
+|---|---|---|
+| tt/nom/nom/1.2V/27C | 2.071, 2.49, 0.996 | 2.093, 3.09, 0.997 |
+| ff/nom/low/1.26V/-40C | 1.922, 1.45, 0.941 | 2.087, 2.04, 1.013 |
+| ss/nom/nom/1.14V/-40C | 2.134, 2.26, 1.028 | 2.105, 2.53, 1.010 |
+| sf/nom/nom/1.14V/-40C | 1.916, 1.88, 0.930 | 2.088, 2.76, 1.000 |
+| fs/nom/low/1.26V/85C | 2.137, 2.68, 1.020 | 2.097, 2.80, 0.997 |
+| ss/nom/high/1.26V/85C | 2.232, 3.67, 1.049 | 2.103, 3.56, 0.989 |
+| ss/nom/high/1.14V/85C | 2.226, 8.66, 0.960 | 2.103, 8.55, 0.907 |
+
+Chosen: **lean2** (lean with the static-load bias replica at three times the current (enable slew)); it is the design the flow builds (design.FilterDesign).
+
+Reasons, from the tables above:
+
+- The replica Gm-setting loops (gmloop, mi) hold the delay swing over the corners (no swing failure) but set every pair's overdrive through the common mode: at the cold corners it fell and HD3 with it (gmloop -25.3 dBc, mi -4.82 dBc worst), and the undegenerated moderate-inversion pairs of mi failed ripple at every corner and enable at most.
+- Building every pair from one unit device removed the corner dependence of the bandpass gain (cell A table above), which was the ripple and band-edge failure of the milestone-3 cell: ripple and band edge now fail at 4 and 4 stress conditions against 12 and 12.
+- Half the g12 feedforward replica (its mirror doubled) gives back its current; the static loads' bias replica at three times the current brings the enable time under the limit at the cold corners (the loads' gates, tens of pF, slewed from the single replica's current).
+
+What lean2 still fails on the stress set, worst figure over the corners (and over the draws), and the measured cause:
+
+| row | failing | worst corner | worst draw | limit | cause |
+|---|---|---|---|---|---|
+| linearity | 7 | 8.27 | 17.2 | max 8 % | mismatch of the unit pairs' Gm (Monte Carlo; the unit halves are 0.5 um x 0.5 um) |
+| ripple | 4 | 10.5 | 1.05 | max 1 dB | cell A's output conductance at 85 C and 1.14 V (the PMOS loads near their saturation voltage): its bandpass gain falls to about 0.9 (cell A table) |
+| band_edge | 4 | 0.812 | 6.71 | min 10 MHz | as ripple |
+| active_current | 5 | 808 | 524 | max 500 uA | the same overdrive at the hot, slow corners (I ~ Gm Vov ~ Gm^2 / mobility), raised further by the trim for high MIM |
+| noise | 14 | 467 | 423 | max 340 uVrms | at typical: input pairs 50 % of the power (thermal), loads and mirrors 28 %, flicker 11 %, the rest 11 %; the summers (cells C) 41 %; see the Pareto below |
+| hd3 | 8 | -33.6 | -34.6 | max -40 dBc | overdrive: a constant-gm bias sets Vov ~ 1/mobility, low at the cold corners, where the bandpass nodes' HD3 reaches -29 to -23 dBc (candidates.hd3_nodes) |
+
+Noise against current (the Pareto the issue asks for, measured): the same cell with every transconductance and capacitor scaled by k (candidate name@k), at typical and at the two noisiest stress corners:
+
+| k | typical uA | typical uVrms | fs/nom/low/1.26V/85C uA / uVrms | ss/low/low/1.26V/85C uA / uVrms |
+|---|---|---|---|---|
+| 1 | 467.5 | 389 | 400.3 / 467 | 534.8 / 462 |
+| 1.3 | 570.1 | 347 | 470.5 / 420 | 607.3 / 415 |
+
+Noise power falls only as 1/k while the current rises as k: at k = 1.3 the typical part is still above 340 uVrms and draws more than 500 uA, and the hot corners are about 20 % noisier again (kT and the cells' excess). The brief's noise at every corner would need about (worst corner noise / limit)^2 times the capacitance and pair current: this cell cannot meet the noise row within the current row. Unit devices smaller than k = 1 are below the kit's minimum width.
