@@ -116,18 +116,15 @@ def _resistor(m: h.Module, p: BiasParams, top: h.Signal, bottom: h.Signal, tag: 
         node = nxt
 
 
-def _mirror(p: BiasParams, ratio: float):
+def _mirror(p, ratio: float):
     """pfet_01v8_lvt mirror branch carrying ratio x i_ref (gate vpg)."""
     return plvt(round(p.w_pmir * ratio, 3), p.l_pmir)
 
 
-@h.generator
-def Bias(p: BiasParams) -> h.Module:
-    m = h.Module()
-    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg"):
-        m.add(h.Inout(name=name))
-    for i in range(p.trim_bits):
-        m.add(h.Inout(name=f"trim{i}"))
+def enable_and_core(m: h.Module, p, resistor) -> tuple[h.Signal, h.Signal]:
+    """The enable inverter (enb), the constant-gm core with its off switches and its start-up, added to m
+    (pins vdd, vss, en); `resistor(top, bottom)` draws the core's resistor.  p: a bias parameter class with
+    the core's fields (w1, l1, k, w_pmir, l_pmir).  Returns (enb, vpg: the pfet mirror gate carrying i_ref)."""
     vdd, vss, en = m.vdd, m.vss, m.en
     enb = m.add(h.Signal(name="enb"))
     m.add(psvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
@@ -138,7 +135,7 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(_mirror(p, 1.0)(d=vn1, g=vpg, s=vdd, b=vdd), name="mp2")
     m.add(nlvt(p.w1, p.l1)(d=vn1, g=vn1, s=sw1, b=vss), name="mn1")
     m.add(nlvt(p.w1, p.l1, m=p.k)(d=vpg, g=vn1, s=s2, b=vss), name="mn2")
-    _resistor(m, p, s2, sw2, "", 1)
+    resistor(s2, sw2)
     m.add(nlvt(4.0, 0.15)(d=sw1, g=en, s=vss, b=vss), name="msw1")
     m.add(nlvt(4.0, 0.15)(d=sw2, g=en, s=vss, b=vss), name="msw2")
     m.add(plvt(1.0, 0.35)(d=vpg, g=en, s=vdd, b=vdd), name="mpoff")
@@ -149,6 +146,18 @@ def Bias(p: BiasParams) -> h.Module:
     m.add(nlvt(1.0, 0.5)(d=su, g=vn1, s=vss, b=vss), name="msun")
     m.add(nsvt(0.5, 0.35)(d=su, g=enb, s=vss, b=vss), name="msuoff")
     m.add(nlvt(0.5, 0.5)(d=vpg, g=su, s=vss, b=vss), name="msu")
+    return enb, vpg
+
+
+@h.generator
+def Bias(p: BiasParams) -> h.Module:
+    m = h.Module()
+    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg"):
+        m.add(h.Inout(name=name))
+    for i in range(p.trim_bits):
+        m.add(h.Inout(name=f"trim{i}"))
+    vdd, vss, en = m.vdd, m.vss, m.en
+    enb, vpg = enable_and_core(m, p, lambda top, bottom: _resistor(m, p, top, bottom, "", 1))
     # replica stacks: vcm (gate tied to the cascode drain) and vbp (into the static-load diode)
     ratios = {}
     for tag, top, ratio in (("cm", m.vcm, p.rep_ratio), ("bp", m.vbp, p.rep_bp)):

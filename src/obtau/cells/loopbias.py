@@ -23,6 +23,7 @@ import hdl21 as h
 
 from .devices import RXHIGH, ResParams, nlvt, nnat, nsvt, plvt, psvt
 from .gmloop import GmLoop, GmLoopParams
+from .bias import _mirror, enable_and_core
 from .resistor import composite
 
 
@@ -64,11 +65,6 @@ class LoopBiasParams:
                    "from the fields above by loop_params)", default=GmLoopParams(w_unit=1.0, l_pair=1.0))
 
 
-def _mirror(p: LoopBiasParams, ratio: float):
-    """pfet_01v8_lvt mirror branch carrying ratio x i_ref (gate vpg)."""
-    return plvt(round(p.w_pmir * ratio, 3), p.l_pmir)
-
-
 def loop_params(p: LoopBiasParams) -> GmLoopParams:
     """The loop, with its replica copied from the cells' unit pair and its DAC sized for gm_r."""
     import dataclasses
@@ -92,29 +88,10 @@ def LoopBias(p: LoopBiasParams) -> h.Module:
     for i in range(p.trim_bits):
         m.add(h.Inout(name=f"trim{i}"))
     vdd, vss, en = m.vdd, m.vss, m.en
-    enb = m.add(h.Signal(name="enb"))
-    m.add(psvt(1.0, 0.35)(d=enb, g=en, s=vdd, b=vdd), name="minvp")
-    m.add(nsvt(0.5, 0.35)(d=enb, g=en, s=vss, b=vss), name="minvn")
+    enb, vpg = enable_and_core(m, p, lambda top, bottom: composite(m, top, bottom, "", p.rx_w, p.rx_l, p.rn_w, p.rn_l))
     # vdeg: the enable level, buffered, for every source switch (and degeneration) gate
     m.add(psvt(2.0, 0.35)(d=m.vdeg, g=enb, s=vdd, b=vdd), name="mdegp")
     m.add(nsvt(1.0, 0.35)(d=m.vdeg, g=enb, s=vss, b=vss), name="mdegn")
-    # constant-gm core: mp1 (diode) over mn2 + R, mp2 over mn1 (diode)
-    vpg, vn1, s2, sw1, sw2 = (m.add(h.Signal(name=n)) for n in ("vpg", "vn1", "s2", "sw1", "sw2"))
-    m.add(_mirror(p, 1.0)(d=vpg, g=vpg, s=vdd, b=vdd), name="mp1")
-    m.add(_mirror(p, 1.0)(d=vn1, g=vpg, s=vdd, b=vdd), name="mp2")
-    m.add(nlvt(p.w1, p.l1)(d=vn1, g=vn1, s=sw1, b=vss), name="mn1")
-    m.add(nlvt(p.w1, p.l1, m=p.k)(d=vpg, g=vn1, s=s2, b=vss), name="mn2")
-    composite(m, s2, sw2, "", p.rx_w, p.rx_l, p.rn_w, p.rn_l)
-    m.add(nlvt(4.0, 0.15)(d=sw1, g=en, s=vss, b=vss), name="msw1")
-    m.add(nlvt(4.0, 0.15)(d=sw2, g=en, s=vss, b=vss), name="msw2")
-    m.add(plvt(1.0, 0.35)(d=vpg, g=en, s=vdd, b=vdd), name="mpoff")
-    # start-up: su high while vn1 is low and en is high
-    su, sup = m.add(h.Signal(name="su")), m.add(h.Signal(name="sup"))
-    m.add(psvt(0.42, 0.35)(d=sup, g=enb, s=vdd, b=vdd), name="msuen")
-    m.add(plvt(0.42, 8.0)(d=su, g=vss, s=sup, b=vdd), name="msuw")
-    m.add(nlvt(1.0, 0.5)(d=su, g=vn1, s=vss, b=vss), name="msun")
-    m.add(nsvt(0.5, 0.35)(d=su, g=enb, s=vss, b=vss), name="msuoff")
-    m.add(nlvt(0.5, 0.5)(d=vpg, g=su, s=vss, b=vss), name="msu")
     # the Gm-setting loop: vcm; its trim DAC switches on for a high trim bit
     trimb = {}
     for i in range(p.trim_bits):
