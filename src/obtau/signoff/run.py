@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import specification
-from ..benches import ac, ngspice, suite
+from ..benches import ac, chirp, ngspice, suite
 from .corners import Corner, library
 
 # the specification rows each bench measures, and the figure key that holds them
@@ -36,7 +36,7 @@ class Point:
     key: str  # the condition without its trim: the corner name, or "mc seed N"
     folder: Path
     options: str = ""
-    benches: str = "all"  # "all" or "ac"
+    benches: str = "all"  # "all", "ac" or "chirp" (the chirp bench alone)
     runs: dict = field(default_factory=dict)
 
     def cond(self) -> suite.Condition:
@@ -59,8 +59,12 @@ def prepare(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[
 
     c, dut, ns = p.cond(), str(src), top.nodeset() if nodeset is None else nodeset
     p.folder.mkdir(parents=True, exist_ok=True)
-    p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
-                                                               options=p.options, nodeset=ns, trim=p.code))
+    if p.benches != "chirp":
+        p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
+                                                                   options=p.options, nodeset=ns, trim=p.code))
+    if p.benches in ("all", "chirp"):
+        # the chirp bench (benches/chirp.py): reported beside the specification's figures, not judged
+        p.runs["chirp"] = chirp.run(p.folder, c, dut, top.TOP, ns, form)
     if p.benches == "all":
         p.runs["on"] = suite.supply(p.folder, c, dut, top.TOP, ns, True)
         p.runs["off"] = suite.supply(p.folder, c, dut, top.TOP, ns, False)
@@ -81,6 +85,13 @@ def _read(p: Point) -> dict:
         except (ngspice.SimError, OSError, ValueError, IndexError):
             out[key] = None
 
+    if "chirp" in p.runs:
+        try:
+            out.update(chirp.result(p.runs["chirp"]))
+        except (ngspice.SimError, OSError, ValueError, IndexError):
+            out.update({k: None for k in chirp.KEYS})
+    if p.benches == "chirp":
+        return out
     try:
         f = ac.figures(p.folder)
         out.update(swing_pct=f["swing_pct"], linearity_pct=f["linearity_pct"], ripple_db=f["ripple_db"],
@@ -208,6 +219,8 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
         judged = not part.endswith("untrimmed")
         check.write(f"{tag}_{part}", figures_for_check(res, ROWS if judged else AC_ROWS),
                     folder="results" if judged else "untrimmed")
+    # the chirp figures are in each part's json above (reported, not judged); the ideal H(s)'s beside them
+    (folder / "chirp_ideal.json").write_text(json.dumps({"form": form, **chirp.ideal_figures(form)}, indent=1))
     timing_path = folder / "timing.json"
     timing = json.loads(timing_path.read_text()) if timing_path.exists() else {}
     timing[f"{tag}, {form} form, {' + '.join(parts)}, {os.cpu_count()} cores"] = time.monotonic() - t0
