@@ -271,6 +271,21 @@ def time_bandwidth(swing_s: float, band_hz: float, order: int | None = None) -> 
     return {"swing_ns": swing_s * 1e9, "band_mhz": band_hz / 1e6, "tb": tb, "tb_per_pole": tb / order, "order": order}
 
 
+def extracted_tb(build: Path) -> dict | None:
+    """The time-bandwidth product from the extracted netlist's measured delay swing over the band (the
+    post-layout AC bench at typical, trimmed: build/pex/trim/<typical>/ac.dat), or None."""
+    from ..signoff.corners import typical as typ
+
+    p = build / "pex" / "trim" / typ().tag / "ac.dat"
+    if not p.exists():
+        return None
+    t = specification.target()
+    f, h = ngspice.read_complex(p)
+    m = measure.summary(f, h, t["band_lo_hz"], t["band_hi_hz"])
+    return {**time_bandwidth(m["delay_swing_s"], t["band_hi_hz"] - t["band_lo_hz"]),
+            "from": str(p.relative_to(build))}
+
+
 # ------------------------------------------------------------------------------------------------
 # The four views at typical (make chirp)
 
@@ -355,12 +370,9 @@ def typical(form: str = "full", build: Path | None = None, progress=print) -> di
         out = {"form": form, "stimulus": {**s.__dict__, "t_up": s.t_up, "t_down": s.t_down, "tstop": s.tstop},
                "views": views, "missing": missing,
                "tb_synthesized": time_bandwidth(measure.delay_swing(tau), s.band)}
-        pex_ac = _load_json(build / "pex" / "matrix.json")
-        if pex_ac:
-            tt = [r for r in pex_ac if r["key"] == c.name and r.get("swing_pct") is not None]
-            if tt:
-                sw = tt[0]["swing_pct"] / 100 * measure.delay_swing(tau)
-                out["tb_extracted"] = {**time_bandwidth(sw, s.band), "from": "build/pex/matrix.json, typical, trimmed"}
+        tbx = extracted_tb(build)
+        if tbx:
+            out["tb_extracted"] = tbx
         (folder / "typical.json").write_text(json.dumps(out, indent=1))
         return out
     finally:

@@ -202,6 +202,7 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
     L += _layout_section(build, out.parent / "datasheet")
     L += _postlayout_section(build, parts)
     L += _model_section(build)
+    L += _chirp_section(build, out.parent / "datasheet", parts)
     L += ["## How to instantiate", "",
           "- Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice (the block), and obtau_est.spice (the same with the layout's back-annotated routing capacitance as bench-side estimates; the corners run on it) and obtau_mc.spice (the same again with every multiplied device written as its drawn copies, one mismatch draw each; the Monte Carlo runs on it), subcircuit `obtau` with the pins in "
           "the order of the table above; include it after the kit library (`.lib .../sky130.lib.spice tt`).",
@@ -309,3 +310,125 @@ def _model_section(build: Path) -> list[str]:
             f"{m['gain_ref']:.4f}, enable-to-settled {m['settle_model_us']:.2f} us against "
             f"{m['settle_ref_us']:.2f} us. The same enable transient takes {m['tran_model_s']:.2f} s on the model "
             f"and {m['tran_ref_s']:.2f} s on the netlist ({m['speedup']:.0f}x).", ""]
+
+
+# ------------------------------------------------------------------------------------------------
+# Chirp compression (benches/chirp.py): the block's purpose, reported beside the specification
+
+
+def _chirp_plot(build: Path, img_dir: Path) -> str | None:
+    """Input chirp and output of each view at typical (make chirp's records), up and down sweeps."""
+    from ..benches import chirp
+
+    folders = {"ideal H(s) (behavioural, bench-side)": build / "chirp" / "ideal" / "chirp",
+               "schematic": build / "chirp" / "schematic" / "chirp",
+               "extracted": build / "chirp" / "extracted" / "chirp",
+               "Verilog-A": build / "chirp" / "va" / "chirp"}
+    recs = {k: chirp.record(f) for k, f in folders.items() if (f / "chirp.dat").exists()}
+    if not recs:
+        return None
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    s = chirp.stimulus()
+    fig, ax = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    style = {"ideal H(s) (behavioural, bench-side)": dict(color="k", ls="--", lw=1.0),
+             "schematic": dict(color="C0", lw=1.0), "extracted": dict(color="C3", lw=1.0),
+             "Verilog-A": dict(color="C2", lw=0.7, ls=":")}
+    for a, sweep, what in zip(ax, chirp.SWEEPS, ("up-chirp: compressed", "down-chirp: dispersed")):
+        t0 = s.start(sweep)
+        first = True
+        for name, (t, vin, vout) in recs.items():
+            sel = (t >= t0) & (t < t0 + s.window)
+            tt = (t[sel] - t0) * 1e9
+            if first:
+                a.plot(tt, vin[sel] * 1e3, color="grey", lw=0.8, label="input chirp")
+                first = False
+            pre = (t >= 0.5 * s.lead) & (t < s.lead)
+            y = vout - vout[pre].mean()
+            a.plot(tt, y[sel] * 1e3, label=name, **style[name])
+            a.plot(tt, chirp.envelope(y[sel]) * 1e3, alpha=0.35, **{**style[name], "lw": 0.6})
+        a.set(ylabel="mV, differential", title=what)
+        a.title.set_fontsize(9)
+        a.legend(fontsize=7, ncol=2)
+    ax[1].set(xlabel="ns after the chirp's start (thin: the analytic-signal envelope)")
+    return _save(plt, fig, img_dir, "chirp")
+
+
+def _chirp_section(build: Path, img_dir: Path, parts: dict) -> list[str]:
+    from ..benches import chirp
+
+    s = chirp.stimulus()
+    L = ["## Chirp compression", "",
+         f"The block's purpose (benches/chirp.py, templates/chirp.spice): a linear chirp whose frequency sweeps "
+         f"DC to {s.band / 1e6:g} MHz in {s.duration * 1e9:.1f} ns (the synthesized delay swing over the band), "
+         f"{s.amplitude * 1e3:.0f} mV differential peak, cosine-tapered over {chirp.TAPER:.0%} of its length at each "
+         "end. The up-chirp (DC first) is compressed by the falling delay, the down-chirp dispersed. Figures from "
+         "the envelope of the differential output (the magnitude of its analytic signal, by FFT): compression gain "
+         "(output envelope peak over the input's), -3 dB width, peak sidelobe level (highest envelope outside the "
+         "main lobe) and the peak's time after the chirp's start. These are characterisation figures, reported and "
+         "not judged by the specification.", ""]
+    typ = _load(build / "chirp" / "typical.json")
+    names = {"ideal_fft": "ideal H(s), FFT (bench-side estimate)", "ideal": "ideal, behavioural Gm-C (bench-side)",
+             "schematic": "schematic", "extracted": "extracted", "verilog_a": "Verilog-A"}
+    figs = [("gain_db", "compression gain, dB"), ("width_ns", "-3 dB width, ns"),
+            ("psl_db", "peak sidelobe, dB"), ("tpeak_ns", "peak time, ns")]
+    if typ:
+        views = [v for v in names if v in typ["views"] and not typ["views"][v].get("failed")]
+        L += [f"At typical ({typ['form']} form, `make chirp`), each netlist trimmed by the production test:", "",
+              "| sweep | figure | " + " | ".join(names[v] for v in views) + " |",
+              "|---|---|" + "---|" * len(views),
+              "| | trim code | " + " | ".join(str(typ["views"][v].get("code") or "-") for v in views) + " |"]
+        for sweep in chirp.SWEEPS:
+            for k, name in figs + [("input_width_ns", "input's -3 dB width, ns")]:
+                L.append(f"| {sweep} | {name} | "
+                         + " | ".join(_g(typ["views"][v].get(f"chirp_{sweep}_{k}")) for v in views) + " |")
+        for m in typ.get("missing", []):
+            L.append(f"\nNot measured: {m}.")
+        L.append("")
+    else:
+        L += ["The four views at typical: not measured when this was generated (`make chirp`).", ""]
+    png = _chirp_plot(build, img_dir)
+    if png:
+        cap = "Input chirp and output at typical, ideal against schematic against extracted (and Verilog-A)"
+        L += [f"![{cap}](datasheet/{png})", "", f"*{cap}.*", ""]
+    # min / typ / max over the matrix and the draws (whatever has been measured)
+    ideal = _load(build / "signoff" / "chirp_ideal.json") or chirp.ideal_figures("full")
+    sources = [("sign-off matrix", parts.get("matrix")), ("Monte Carlo", parts.get("mc")),
+               ("CI subset: corners", _load(build / "ci" / "matrix.json")),
+               ("CI subset: draws", _load(build / "ci" / "mc.json")),
+               ("post-layout (typical and CI corners)", _load(build / "pex" / "matrix.json"))]
+    typv = (typ or {}).get("views", {}).get("schematic", {})
+    rows, unmeasured = [], []
+    for name, res in sources:
+        have = [r for r in (res or []) if any(r.get(k) is not None for k in chirp.KEYS)]
+        if not have:
+            unmeasured.append(name)
+            continue
+        for sweep in chirp.SWEEPS:
+            for k, fname in figs:
+                key = f"chirp_{sweep}_{k}"
+                v = [r[key] for r in have if r.get(key) is not None]
+                if not v:
+                    continue
+                rows.append(f"| {name} ({len(have)}) | {sweep} | {fname} | {_g(min(v))} | {_g(typv.get(key))} | "
+                            f"{_g(max(v))} | {_g(ideal.get(key))} |")
+    L += ["Over the conditions and draws measured, each part trimmed (typ: the schematic at typical; ideal: "
+          "H(s) on the same stimulus, bench-side estimate):", ""]
+    if rows:
+        L += ["| measured over (points) | sweep | figure | min | typ | max | ideal |", "|---|---|---|---|---|---|---|"]
+        L += rows
+    L += ["", "Not measured when this was generated: " + ("; ".join(unmeasured) if unmeasured else "nothing") + ".", ""]
+    tb = chirp.extracted_tb(build)
+    if tb:
+        L += [f"Time-bandwidth product: the extracted netlist's measured delay swing {tb['swing_ns']:.1f} ns over "
+              f"DC to {tb['band_mhz']:g} MHz ({tb['from']}) gives {tb['tb']:.2f}, {tb['tb_per_pole']:.3f} per pole "
+              f"({tb['order']} poles). A chirp compresses by about the square root of its time-bandwidth product, "
+              "so one block barely compresses (the gain above); a larger product takes more poles or cascaded "
+              "blocks.", ""]
+    else:
+        L += ["Time-bandwidth product per pole: not measured when this was generated (needs the extracted "
+              "netlist's AC bench at typical, `make postlayout`).", ""]
+    return L
