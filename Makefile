@@ -125,3 +125,12 @@ block3: venv
 	$(PY) -m obtau.synthesis.ladder_hand --out docs/block3_hand_analysis.md
 	$(PY) -m obtau.benches.ladder --form full
 	@$(OBTAU) check --spec specification/block3.toml --results build/block3/results --partial || echo "make: block 3's specification check FAILED at the rows above"
+
+# The chirp bench (issue 14): a linear chirp over the band, as long as the synthesized delay swing, up
+# (compressed) and down (dispersed), on the ideal H(s), the schematic, the extracted netlist and the
+# Verilog-A model at typical, each trimmed by the production test (full form; uses the netlists that
+# make sim-tt, make layout and make views left, and names the ones missing): build/chirp/typical.json.
+# The sign-off runs the same bench at every trimmed point (reported beside the table, not judged).
+.PHONY: chirp
+chirp: venv
+	$(PY) -m obtau.benches.chirp --form full

@@ -48,6 +48,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make postlayout` | every bench on the extracted netlist at typical and the CI corners, trimmed by the same production test, held by the check |
 | `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
 | `make datasheet` | `docs/datasheet.md` and `docs/datasheet/*.png` from whatever has been measured |
+| `make chirp` | the chirp bench at typical on the ideal H(s), schematic, extracted netlist and Verilog-A model, each trimmed (`build/chirp/typical.json`; see *Chirp compression*) |
 | `make check` | the specification table from `build/results/*.json`; exits non-zero on any failing row |
 | `make ledger` | the one list of figures not met (the ledger) with the figures the last test run measured |
 | `make release VERSION=x.y.z` | tags vx.y.z; refused while the ledger holds any row |
@@ -147,6 +148,35 @@ vlsirtools; where the bench or layout needs plain text (pre-layout estimates, th
 Python edits that SPICE. Magic, Netgen, KLayout (the `klayout` binary in batch), OpenVAF and xschem
 are used as installed on PATH. ngspice is run directly in batch
 (vlsirtools cannot read ngspice 45 raw files); tables come back through `wrdata`.
+
+## Chirp compression (issue 14)
+
+The block's purpose, shown by a transient bench (`src/obtau/benches/chirp.py`, one template
+`templates/chirp.spice` with a short form for CI, 0.5 ns steps, and a full form, 0.1 ns). The stimulus is
+derived from the synthesis: a linear chirp from DC to 10 MHz whose length is the synthesized delay swing
+over the band (118.8 ns), 0.2 V peak-to-peak differential about the block's `vcm`, cosine-tapered over
+10 % of its length at each end (a rectangular chirp's end steps make the envelope singular). The
+up-chirp (DC first) is compressed by the falling delay; the down-chirp, in the same transient after it,
+is dispersed. From the envelope of the differential output (the magnitude of the analytic signal,
+numpy FFT, the output's offset before the chirp subtracted) it measures, per sweep, the compression gain
+(output envelope peak over the input's, dB), the -3 dB width, the peak sidelobe level (highest envelope
+outside the main lobe) and the peak's time after the chirp's start.
+
+    make chirp        # python -m obtau.benches.chirp --form full: build/chirp/typical.json
+
+runs it at typical on the ideal H(s) (bench-side: the behavioural Gm-C filter in ngspice, and H(s)
+applied by FFT to the recorded stimulus), the schematic (`obtau_est.spice`), the extracted netlist
+(`obtau.pex.spice`) and the Verilog-A model (`views/obtau.va` through OpenVAF), each trimmed by the
+production test, and prints the figures and the time-bandwidth product (a view not built is named, not
+measured). The sign-off (`make signoff`, `make signoff-ci`, `make postlayout`) runs the bench at every
+trimmed matrix condition and Monte Carlo draw; the figures are reported, not judged: they are stored in
+`build/<tag>/<part>.json` beside the specification's figures (keys `chirp_up_gain_db` ...) with the
+ideal's in `build/<tag>/chirp_ideal.json`, and the specification table and `obtau check` do not read them.
+The datasheet's *Chirp compression* section plots the chirp and the pulses and tabulates min/typ/max of
+whatever was measured. `tests/test_chirp.py` holds the schematic's compressed pulse to the ideal's at
+typical and shows that a halved gm device (section 2's g12 pair, half its units) moves the pulse's peak
+time and gain beyond the spread of the CI Monte Carlo draws. One block's time-bandwidth product is about
+1.2 (0.3 per pole): it barely compresses a chirp on its own.
 
 ## Block 3 (next release, issue 15): the equiripple group-delay ladder
 
