@@ -16,6 +16,7 @@ within [min, max] of the draws and the faulty part's outside it.
 import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -74,17 +75,20 @@ def measured(typical_build):
         lib = f".include {corners.library(c)}"
         folder = build / "chirp_test"
         good = build / "sim" / "tt" / "obtau_est.spice"
-        bad = folder / "fault" / "obtau_est.spice"
+        bad = folder / "fault" / "obtau_fault.spice"  # its own stem: trim.choose files its probes by it
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(faulty(good.read_text()))
         process = (c.fet, c.res, c.cap)
-        code_good = trim.choose([c], progress=lambda s: None, src=good)[process]
-        code_bad = trim.choose([c], progress=lambda s: None, src=bad)[process]
         n = corners.ci_runs()
         mc = specification.load()["montecarlo"]
         seeds = [mc["seed0"] + k for k in range(n)]
         src_mc = run.netlist(mismatch=True)
-        codes = trim.choose([], progress=lambda s: None, seeds=seeds, src=src_mc)
+        quiet = lambda s: None  # noqa: E731
+        with ThreadPoolExecutor(3) as pool:  # the three production trims side by side
+            tg = pool.submit(trim.choose, [c], quiet, src=good)
+            tb = pool.submit(trim.choose, [c], quiet, src=bad)
+            tm = pool.submit(trim.choose, [], quiet, seeds=seeds, src=src_mc)
+            code_good, code_bad, codes = tg.result()[process], tb.result()[process], tm.result()
         draws = run.mc_points(n, codes, benches="chirp", tag="chirp_test")
         runs = {"ideal": _ideal_run(folder / "ideal", c),
                 "good": chirp.run(folder / "good", suite.Condition("typical", lib, c.vdd, c.temp, trim=code_good),
