@@ -224,3 +224,36 @@ def test_the_fault_moves_the_pulse_beyond_the_draws(measured, key):
     assert max(vals) > min(vals)
     assert not outside(measured["good"][key], vals), f"{key}: healthy part {measured['good'][key]:.3f} outside {vals}"
     assert outside(measured["bad"][key], vals), f"{key}: fault {measured['bad'][key]:.3f} within {vals}"
+
+
+# ---- the sign-off's chirp deck
+
+SEED = ".options seed=424242"
+
+
+def _point(folder, benches="all"):
+    return run.Point(corners.Corner("tt", "nom", "nom", 1.2, 27.0, mismatch=True), 11, "probe", "probe", folder,
+                     options=SEED, benches=benches)
+
+
+def test_a_signoff_point_runs_the_chirp_with_its_seed_and_code(build_tmp):
+    """Every point that runs every bench runs the chirp too, with the draw's seed and the point's trim code."""
+    p = _point(build_tmp / "p")
+    (r,) = run.prepare_chirp(p, "short", build_tmp / "obtau.spice")
+    assert SEED in r.deck and top.trim_sources(11, 1.2) in r.deck and "bchp inp cm" in r.deck
+    assert run.prepare_chirp(_point(build_tmp / "q", "ac"), "short", build_tmp / "obtau.spice") == []
+    assert [x.name for x in run.prepare(_point(build_tmp / "c", "chirp"), "short", build_tmp / "obtau.spice")] == [
+        "probe/chirp"]
+
+
+def test_a_chirp_template_without_options_is_caught(build_tmp, monkeypatch):
+    """Planted: the chirp template loses its $options line (a draw would be simulated with another seed)."""
+    real = ngspice.render
+
+    def render(template, **values):
+        text = real(template, **values)
+        return text.replace(SEED, "") if template == "chirp.spice" else text
+
+    monkeypatch.setattr(ngspice, "render", render)
+    (r,) = run.prepare_chirp(_point(build_tmp / "p"), "short", build_tmp / "obtau.spice")
+    assert SEED not in r.deck

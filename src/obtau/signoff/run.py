@@ -36,7 +36,7 @@ class Point:
     key: str  # the condition without its trim: the corner name, or "mc seed N"
     folder: Path
     options: str = ""
-    benches: str = "all"  # "all", "ac" or "chirp" (the chirp bench alone)
+    benches: str = "all"  # "all" (with the chirp bench), "ac" or "chirp" (the chirp bench alone)
     runs: dict = field(default_factory=dict)
 
     def cond(self) -> suite.Condition:
@@ -57,14 +57,12 @@ def prepare(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[
     """The runs of one point on netlist `src`; `nodeset` defaults to the schematic's."""
     from ..cells import top
 
+    if p.benches == "chirp":
+        return prepare_chirp(p, form, src, nodeset)
     c, dut, ns = p.cond(), str(src), top.nodeset() if nodeset is None else nodeset
     p.folder.mkdir(parents=True, exist_ok=True)
-    if p.benches != "chirp":
-        p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
-                                                                   options=p.options, nodeset=ns, trim=p.code))
-    if p.benches in ("all", "chirp"):
-        # the chirp bench (benches/chirp.py): reported beside the specification's figures, not judged
-        p.runs["chirp"] = chirp.run(p.folder, c, dut, top.TOP, ns, form)
+    p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
+                                                               options=p.options, nodeset=ns, trim=p.code))
     if p.benches == "all":
         p.runs["on"] = suite.supply(p.folder, c, dut, top.TOP, ns, True)
         p.runs["off"] = suite.supply(p.folder, c, dut, top.TOP, ns, False)
@@ -73,6 +71,19 @@ def prepare(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[
         p.runs["hd3"] = suite.hd3(p.folder, c, dut, top.TOP, ns, form)
         p.runs["enable"] = suite.enable(p.folder, c, dut, top.TOP, form)
     return [x for v in p.runs.values() for x in (v if isinstance(v, list) else [v])]
+
+
+def prepare_chirp(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[ngspice.Run]:
+    """The chirp bench (benches/chirp.py) of a point that runs every bench, or of a "chirp" point: its
+    figures are reported beside the specification's, not judged."""
+    from ..cells import top
+
+    if p.benches not in ("all", "chirp"):
+        return []
+    p.folder.mkdir(parents=True, exist_ok=True)
+    p.runs["chirp"] = chirp.run(p.folder, p.cond(), str(src), top.TOP, top.nodeset() if nodeset is None else nodeset,
+                                form)
+    return [p.runs["chirp"]]
 
 
 def _read(p: Point) -> dict:
@@ -112,7 +123,8 @@ def run(points: list[Point], form: str, progress=print, src: Path | None = None,
         nodeset: str | None = None) -> list[dict]:
     """Run every bench of every point over all cores; returns one dict of figures per point."""
     src = src or netlist()
-    runs = [r for p in points for r in prepare(p, form, src, nodeset)]
+    runs = [r for p in points for r in prepare(p, form, src, nodeset)
+            + (prepare_chirp(p, form, src, nodeset) if p.benches == "all" else [])]
     progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form) on {os.cpu_count()} cores")
     failed = ngspice.run_many(runs, progress=progress, tolerant=True)
     if failed:
