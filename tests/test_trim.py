@@ -35,3 +35,19 @@ def test_a_sweep_without_the_tones_is_refused():
     f, h = _h()
     with pytest.raises(ValueError):
         trim.shape(f[:-1], h[:-1])
+
+
+def test_the_successive_approximation_finds_the_exhaustive_code(typical_build):
+    """The production test searches the code (about 5 probes) instead of probing all 16: at the CI corner
+    whose code is near the top of the range it must choose what probing every code chooses."""
+    from obtau.benches import ngspice
+    from obtau.signoff import corners, trim
+
+    saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
+    try:
+        part = [corners.ci_corners()[0]]
+        sar = trim.choose(part, progress=lambda s: None)
+        every = trim.choose(part, progress=lambda s: None, exhaustive=True)
+    finally:
+        ngspice.BUILD = saved
+    assert sar == every

@@ -112,15 +112,29 @@ def _suite_check(tmp_path) -> list[str]:
     return [r for r, v in fig.items() if r in rows and not rows[r].passes(v)]
 
 
+def _halve_units(text: str, subckt: str, inst: str) -> str:
+    """The input device `inst` of `subckt` drawn with half its units (m = 2 n halves -> n): half its Gm, every
+    device still the kit's unit (a narrower device would fall below the kit's smallest model and only
+    break the simulation)."""
+    start = text.index(f".SUBCKT {subckt}\n")
+    end = text.index(".ENDS", start)
+    body, n = re.subn(rf"(\n{inst}\n(?:\+ .*\n){{2}}\+ w='[0-9.]+' l='[0-9.]+' nf='1' m=')(\d+)'",
+                      lambda m: f"{m.group(1)}{int(m.group(2)) // 2}'", text[start:end])
+    assert n == 1, f"{inst} not in {subckt}"
+    return text[:start] + body + text[end:]
+
+
 def test_planted_halved_gm_device_is_caught(typical, tmp_path):
-    """One biquad's gm device halved (section 1, the g12 pair of cell A): the check must fail."""
+    """One biquad's gm device halved (section 1, the g12 pair of cell A, two units: one left): the check
+    must fail, by its figures (the netlist still simulates)."""
     text = typical["netlist"]
     sec = _subckt_of(text, "obtau", "xxs1")
     cell = _subckt_of(text, sec, "xxa")
-    bad = _scale_width(_scale_width(text, cell, "xmin2a", 0.5), cell, "xmin2b", 0.5)
+    bad = _halve_units(_halve_units(text, cell, "xmin2a"), cell, "xmin2b")
     assert bad != text
     assert _ac_check(tmp_path, text) == []  # the unplanted netlist passes these rows
-    assert _ac_check(tmp_path, bad) != []
+    got = _ac_check(tmp_path, bad)
+    assert got and got != ["sim"], got
 
 
 def test_planted_open_cmfb_net_is_caught(typical, tmp_path):

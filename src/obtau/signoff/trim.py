@@ -98,42 +98,76 @@ def ideal_phase() -> float:
     return phase(*_ideal())
 
 
+def _parts(process: list[Corner], seeds: list[int] | None):
+    cond = specification.conditions()
+    if seeds is not None:
+        mm = Corner("tt", "nom", "nom", cond["vdd_nom"], cond["temp_nom"], mismatch=True)
+        return [(mm, s, f".options seed={s}") for s in seeds]
+    return [(Corner(c.fet, c.res, c.cap, cond["vdd_nom"], cond["temp_nom"]), (c.fet, c.res, c.cap), "")
+            for c in process]
+
+
 def choose(process: list[Corner], progress=print, seeds: list[int] | None = None, src=None,
-           nodeset: str | None = None) -> dict[tuple, int]:
+           nodeset: str | None = None, exhaustive: bool = False) -> dict[tuple, int]:
     """The production code for each process corner (fet, res, cap), tested at the nominal condition;
     with `seeds`, for each mismatch draw of the typical part instead (keys are the seeds).
-    `src`: the part's netlist (default: the calibrated schematic); `nodeset` its starting point."""
-    cond = specification.conditions()
+    `src`: the part's netlist (default: the calibrated schematic); `nodeset` its starting point.
+
+    The tester searches as a successive-approximation register: the phase at the test tone rises with
+    the code (a higher code, a faster filter), so the first code whose phase reaches the golden phase is
+    found in trim_bits probes, and the closer of it and the code below is taken (about 5 probes a part
+    instead of 2^trim_bits).  `exhaustive` probes every code instead (the reference the test compares)."""
     src = src or ngspice.BUILD / "sim" / "tt" / "obtau_est.spice"
     if not src.exists():
         raise ngspice.SimError(f"no netlist {src}: run `obtau sim` (make sim-tt) first")
-    runs, keys = [], []
-    parts = [(Corner(c.fet, c.res, c.cap, cond["vdd_nom"], cond["temp_nom"]), (c.fet, c.res, c.cap), "")
-             for c in process]
-    if seeds is not None:
-        mm = Corner("tt", "nom", "nom", cond["vdd_nom"], cond["temp_nom"], mismatch=True)
-        parts = [(mm, s, f".options seed={s}") for s in seeds]
-    for test, key, opts in parts:
-        for code in range(2**top.TRIM_BITS):
+    parts = _parts(process, seeds)
+    want = golden()
+    n = 2**top.TRIM_BITS
+    err: dict[tuple, dict[int, float | None]] = {k: {} for _, k, _ in parts}
+
+    def measure(todo: list[tuple]) -> None:
+        runs = []
+        for test, key, opts, code in todo:
             folder = ngspice.BUILD / "trim" / src.stem / f"{test.tag}{'_s' + str(key) if opts else ''}_c{code}"
             folder.mkdir(parents=True, exist_ok=True)
             runs.append(ngspice.Run(f"trim {test.name} {key} code {code}", folder,
                                     _deck(str(src.resolve()), test, code, opts, nodeset)))
-            keys.append((key, code))
-    progress(f"production trim: {len(runs)} probes ({len(parts)} parts x {2**top.TRIM_BITS} codes)")
-    failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
-    want = golden()
-    best: dict[tuple, tuple[float, int]] = {}
-    for (key, code), r in zip(keys, runs):
-        if r.name in failed:
-            continue  # a probe that did not converge cannot be chosen
-        err = abs(phase(*ngspice.read_complex(r.folder / "ac.dat")) - want)
-        if key not in best or err < best[key][0]:
-            best[key] = (err, code)
+        failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
+        for (_, key, _, code), r in zip(todo, runs):  # a probe that did not converge cannot be chosen
+            err[key][code] = None if r.name in failed else phase(*ngspice.read_complex(r.folder / "ac.dat")) - want
+
+    if exhaustive:
+        progress(f"production trim: {len(parts) * n} probes ({len(parts)} parts x {n} codes)")
+        measure([(t, k, o, c) for t, k, o in parts for c in range(n)])
+    else:
+        progress(f"production trim: successive approximation, {len(parts)} parts, at most {top.TRIM_BITS + 2} rounds")
+        lo = {k: 0 for _, k, _ in parts}  # the answer lies in [lo, hi]: the first code with phase >= golden
+        hi = {k: n for _, k, _ in parts}  # (n: none reaches it)
+        for _ in range(top.TRIM_BITS + 1):  # n + 1 possible answers: at most trim_bits + 1 halvings
+            todo = [(t, k, o, (lo[k] + hi[k]) // 2) for t, k, o in parts if 0 <= lo[k] < hi[k]]
+            measure([x for x in todo if x[3] not in err[x[1]]])
+            for _, k, _, c in todo:
+                e = err[k][c]
+                if e is None:  # a probe that did not converge: fall back to every code of this part
+                    lo[k] = hi[k] = -1
+                elif e >= 0:
+                    hi[k] = c
+                else:
+                    lo[k] = c + 1
+        todo = []
+        for t, k, o in parts:
+            cands = range(n) if lo[k] < 0 else [c for c in (hi[k] - 1, hi[k]) if 0 <= c < n]
+            todo += [(t, k, o, c) for c in cands if c not in err[k]]
+        measure(todo)
+    best = {}
+    for key, e in err.items():
+        ok = {c: abs(v) for c, v in e.items() if v is not None}
+        if ok:
+            best[key] = min(ok, key=lambda c: (ok[c], c))
     missing = [k for _, k, _ in parts if k not in best]
     if missing:
-        raise ngspice.SimError(f"production trim: no code converged for {missing} (see {runs[0].folder.parent})")
-    return {k: v[1] for k, v in best.items()}
+        raise ngspice.SimError(f"production trim: no code converged for {missing}")
+    return best
 
 
 def probe(src, folder, code: int | None = None, nodeset: str | None = None) -> tuple[np.ndarray, np.ndarray]:
