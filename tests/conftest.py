@@ -9,6 +9,17 @@ CASES = REPO / "tests" / "cases"
 
 
 @pytest.fixture(scope="session")
+def layout_tools():
+    """Magic, Netgen and KLayout, as on the chip machines: a missing tool fails the layout tests (never a skip)."""
+    import shutil
+
+    missing = [t for t in ("magic", "netgen", "klayout") if not shutil.which(t)]
+    if missing:
+        pytest.fail(f"the layout flow needs {', '.join(missing)} on PATH; a missing tool is a failure, not a skip",
+                    pytrace=False)
+
+
+@pytest.fixture(scope="session")
 def spec():
     from obtau import specification
 

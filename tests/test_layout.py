@@ -2,7 +2,6 @@
 Netgen LVS -- on the common-centroid differential pair, plus planted faults that
 must be caught."""
 
-import shutil
 from dataclasses import replace
 
 import pytest
@@ -11,15 +10,7 @@ from obtau.layout import diffpair, flow, kit, klayout_drc, lvs, magic, rows
 from obtau.layout.cell import CellLayout, Placement, Shape
 from obtau.layout.geometry import Rect
 
-TOOLS = ("magic", "netgen", "klayout")
-
-
-@pytest.fixture(scope="module", autouse=True)
-def _tools():
-    missing = [t for t in TOOLS if not shutil.which(t)]
-    if missing:
-        pytest.fail(f"the layout flow needs {', '.join(missing)} on PATH (Magic, Netgen and KLayout as on "
-                    f"the chip machines); a missing tool is a failure, not a skip", pytrace=False)
+pytestmark = pytest.mark.usefixtures("layout_tools")
 
 P = diffpair.DiffPairParams()
 

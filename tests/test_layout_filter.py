@@ -10,7 +10,6 @@ generator faults (a delay-node short, an opened CMFB net, a MIM spacing cut, a s
 are drawn and then signed off from their GDS like the clean layout."""
 
 import json
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -22,15 +21,7 @@ from obtau.layout import gdscheck, lef, lvs, magic
 from obtau.layout.cell import Shape
 from obtau.layout.geometry import Rect
 
-TOOLS = ("magic", "netgen", "klayout")
-
-
-@pytest.fixture(scope="module", autouse=True)
-def _tools():
-    missing = [t for t in TOOLS if not shutil.which(t)]
-    if missing:
-        pytest.fail(f"the layout sign-off needs {', '.join(missing)} on PATH (Magic, Netgen and KLayout as on "
-                    f"the chip machines); a missing tool is a failure, not a skip", pytrace=False)
+pytestmark = pytest.mark.usefixtures("layout_tools")
 
 
 @pytest.fixture(scope="module")

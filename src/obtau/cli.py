@@ -69,14 +69,9 @@ def cmd_synth(args: argparse.Namespace) -> int:
 
 
 def _write(text: str, out: str | None) -> None:
-    if out:
-        from pathlib import Path
+    from .textout import emit
 
-        Path(out).parent.mkdir(parents=True, exist_ok=True)
-        Path(out).write_text(text)
-        print(f"wrote {out}")
-    else:
-        print(text)
+    emit(text, out)
 
 
 def cmd_report(args: argparse.Namespace) -> int:

@@ -149,13 +149,20 @@ def enable_and_core(m: h.Module, p, resistor) -> tuple[h.Signal, h.Signal]:
     return enb, vpg
 
 
+PINS = ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg")  # and trim0..trim<bits-1>
+
+
+def bias_module(trim_bits: int) -> h.Module:
+    """An empty bias module with the pins every bias scheme has (the cells' lines and the trim bits)."""
+    m = h.Module()
+    for name in PINS + tuple(f"trim{i}" for i in range(trim_bits)):
+        m.add(h.Inout(name=name))
+    return m
+
+
 @h.generator
 def Bias(p: BiasParams) -> h.Module:
-    m = h.Module()
-    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg"):
-        m.add(h.Inout(name=name))
-    for i in range(p.trim_bits):
-        m.add(h.Inout(name=f"trim{i}"))
+    m = bias_module(p.trim_bits)
     vdd, vss, en = m.vdd, m.vss, m.en
     enb, vpg = enable_and_core(m, p, lambda top, bottom: _resistor(m, p, top, bottom, "", 1))
     # replica stacks: vcm (gate tied to the cascode drain) and vbp (into the static-load diode)

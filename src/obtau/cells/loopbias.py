@@ -23,7 +23,7 @@ import hdl21 as h
 
 from .devices import RXHIGH, ResParams, nlvt, nnat, nsvt, plvt, psvt
 from .gmloop import GmLoop, GmLoopParams
-from .bias import _mirror, enable_and_core
+from .bias import _mirror, bias_module, enable_and_core
 from .resistor import composite
 
 
@@ -82,11 +82,7 @@ def loop_params(p: LoopBiasParams) -> GmLoopParams:
 
 @h.generator
 def LoopBias(p: LoopBiasParams) -> h.Module:
-    m = h.Module()
-    for name in ("vdd", "vss", "en", "vcm", "vbp", "vcas", "vbn", "vbs", "vdeg"):
-        m.add(h.Inout(name=name))
-    for i in range(p.trim_bits):
-        m.add(h.Inout(name=f"trim{i}"))
+    m = bias_module(p.trim_bits)
     vdd, vss, en = m.vdd, m.vss, m.en
     enb, vpg = enable_and_core(m, p, lambda top, bottom: composite(m, top, bottom, "", p.rx_w, p.rx_l, p.rn_w, p.rn_l))
     # vdeg: the enable level, buffered, for every source switch (and degeneration) gate

@@ -15,6 +15,7 @@ from numpy.polynomial import polynomial as P
 
 from . import egd, ladder, zeros
 from .gmc import IN, Gm, Network, response
+from ..textout import emit
 
 # The report's printed figures (chapters 4 and 5).  Its ripple for chapter 5 is not stated; 0.05 s
 # is its running example (figures 2.6, 2.7, 4.1) and reproduces the first figure below.
@@ -233,13 +234,7 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m obtau.synthesis.egd_report")
     p.add_argument("--out", type=Path, default=None)
     a = p.parse_args(argv)
-    text = markdown()
-    if a.out:
-        a.out.parent.mkdir(parents=True, exist_ok=True)
-        a.out.write_text(text)
-        print(f"wrote {a.out}")
-    else:
-        print(text)
+    emit(markdown(), a.out)
     return 0
 
 

@@ -20,6 +20,7 @@ from .. import measure
 from ..benches import ladder as bench
 from . import egd, ladder, zeros
 from .gmc import IN, Network, injection_gains, response
+from ..textout import emit
 
 K_B = 1.380649e-23
 T_K = 300.0
@@ -401,13 +402,7 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m obtau.synthesis.ladder_hand")
     p.add_argument("--out", type=Path, default=None)
     a = p.parse_args(argv)
-    text = render()
-    if a.out:
-        a.out.parent.mkdir(parents=True, exist_ok=True)
-        a.out.write_text(text)
-        print(f"wrote {a.out}")
-    else:
-        print(text)
+    emit(render(), a.out)
     return 0
 
 
