@@ -77,7 +77,7 @@ Codes it chose per process corner (FET/resistor/MIM): -.
 
 | run | wall time |
 |---|---|
-| ci, short form, matrix + mc, 8 cores | 156 s |
+| ci, short form, matrix + mc, 8 cores | 164 s |
 
 ## Layout
 
@@ -141,9 +141,66 @@ The same benches on the schematic and on the extracted netlist (parasitic capaci
 
 views/obtau.va, fitted to the extracted netlist at typical: group delay within 2.55 % over DC to 10 MHz, DC gain 0.8857 against 0.8857, enable-to-settled 1.63 us against 1.44 us. The same enable transient takes 0.28 s on the model and 39.54 s on the netlist (143x).
 
+## Chirp compression
+
+The block's purpose (benches/chirp.py, templates/chirp.spice): a linear chirp whose frequency sweeps DC to 10 MHz in 118.8 ns (the synthesized delay swing over the band), 100 mV differential peak, cosine-tapered over 10% of its length at each end. The up-chirp (DC first) is compressed by the falling delay, the down-chirp dispersed. Figures from the envelope of the differential output (the magnitude of its analytic signal, by FFT): compression gain (output envelope peak over the input's), -3 dB width, peak sidelobe level (highest envelope outside the main lobe) and the peak's time after the chirp's start. These are characterisation figures, reported and not judged by the specification.
+
+At typical (full form, `make chirp`), each netlist trimmed by the production test:
+
+| sweep | figure | ideal H(s), FFT (bench-side estimate) | ideal, behavioural Gm-C (bench-side) | schematic | extracted | Verilog-A |
+|---|---|---|---|---|---|---|
+| | trim code | - | - | 8 | 8 | 8 |
+| up | compression gain, dB | -1.614 | -1.614 | -2.606 | -2.321 | -2.735 |
+| up | -3 dB width, ns | 96.71 | 96.71 | 94.66 | 93.91 | 97.21 |
+| up | peak sidelobe, dB | -17.02 | -17.02 | -17.32 | -17.53 | -9.654 |
+| up | peak time, ns | 183.4 | 183.4 | 194.2 | 194.7 | 193.9 |
+| up | input's -3 dB width, ns | 65.78 | 65.78 | 65.78 | 65.78 | 65.78 |
+| down | compression gain, dB | -0.5178 | -0.5178 | -1.614 | -1.285 | -1.801 |
+| down | -3 dB width, ns | 67.61 | 67.61 | 68.77 | 68.33 | 75.7 |
+| down | peak sidelobe, dB | -4.74 | -4.74 | -5.843 | -5.799 | -6.136 |
+| down | peak time, ns | 148.8 | 148.8 | 159.8 | 160.6 | 156.5 |
+| down | input's -3 dB width, ns | 69.7 | 69.7 | 69.7 | 69.7 | 69.7 |
+
+![Input chirp and output at typical, ideal against schematic against extracted (and Verilog-A)](datasheet/chirp.png)
+
+*Input chirp and output at typical, ideal against schematic against extracted (and Verilog-A).*
+
+Over the conditions and draws measured, each part trimmed (typ: the schematic at typical; ideal: H(s) on the same stimulus, bench-side estimate):
+
+| measured over (points) | sweep | figure | min | typ | max | ideal |
+|---|---|---|---|---|---|---|
+| CI subset: corners (2) | up | compression gain, dB | -13.72 | -2.606 | -1.47 | -1.614 |
+| CI subset: corners (2) | up | -3 dB width, ns | 84.23 | 94.66 | 122.2 | 96.71 |
+| CI subset: corners (2) | up | peak sidelobe, dB | -18.58 | -17.32 | -1.808 | -17.02 |
+| CI subset: corners (2) | up | peak time, ns | 186.2 | 194.2 | 213.1 | 183.4 |
+| CI subset: corners (2) | down | compression gain, dB | -13.12 | -1.614 | -0.348 | -0.5178 |
+| CI subset: corners (2) | down | -3 dB width, ns | 58.97 | 68.77 | 76.18 | 67.61 |
+| CI subset: corners (2) | down | peak sidelobe, dB | -4.423 | -5.843 | -3.807 | -4.74 |
+| CI subset: corners (2) | down | peak time, ns | 156.8 | 159.8 | 163.4 | 148.8 |
+| CI subset: draws (4) | up | compression gain, dB | -3.009 | -2.606 | -2.31 | -1.614 |
+| CI subset: draws (4) | up | -3 dB width, ns | 89.59 | 94.66 | 96.85 | 96.71 |
+| CI subset: draws (4) | up | peak sidelobe, dB | -16.59 | -17.32 | -13.44 | -17.02 |
+| CI subset: draws (4) | up | peak time, ns | 192.2 | 194.2 | 198.6 | 183.4 |
+| CI subset: draws (4) | down | compression gain, dB | -2.046 | -1.614 | -1.282 | -0.5178 |
+| CI subset: draws (4) | down | -3 dB width, ns | 66.09 | 68.77 | 69.81 | 67.61 |
+| CI subset: draws (4) | down | peak sidelobe, dB | -6.493 | -5.843 | -5.502 | -4.74 |
+| CI subset: draws (4) | down | peak time, ns | 157.8 | 159.8 | 163.6 | 148.8 |
+| post-layout (typical and CI corners) (3) | up | compression gain, dB | -13.46 | -2.606 | -1.155 | -1.614 |
+| post-layout (typical and CI corners) (3) | up | -3 dB width, ns | 83.18 | 94.66 | 121 | 96.71 |
+| post-layout (typical and CI corners) (3) | up | peak sidelobe, dB | -18.79 | -17.32 | -2.007 | -17.02 |
+| post-layout (typical and CI corners) (3) | up | peak time, ns | 187 | 194.2 | 213.2 | 183.4 |
+| post-layout (typical and CI corners) (3) | down | compression gain, dB | -12.8 | -1.614 | 0.02019 | -0.5178 |
+| post-layout (typical and CI corners) (3) | down | -3 dB width, ns | 59.35 | 68.77 | 76.72 | 67.61 |
+| post-layout (typical and CI corners) (3) | down | peak sidelobe, dB | -5.802 | -5.843 | -3.904 | -4.74 |
+| post-layout (typical and CI corners) (3) | down | peak time, ns | 158 | 159.8 | 163.8 | 148.8 |
+
+Not measured when this was generated: sign-off matrix; Monte Carlo.
+
+Time-bandwidth product: the extracted netlist's measured delay swing 116.2 ns over DC to 10 MHz (pex/trim/tt_nom_nom_1p2V_27C/ac.dat) gives 1.16, 0.291 per pole (4 poles). A chirp compresses by about the square root of its time-bandwidth product, so one block barely compresses (the gain above); a larger product takes more poles or cascaded blocks.
+
 ## How to instantiate
 
-- Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice (the block), and obtau_est.spice (the same with the layout's back-annotated routing capacitance as bench-side estimates), subcircuit `obtau` with the pins in the order of the table above; include it after the kit library (`.lib .../sky130.lib.spice tt`).
+- Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice (the block), and obtau_est.spice (the same with the layout's back-annotated routing capacitance as bench-side estimates; the corners run on it) and obtau_mc.spice (the same again with every multiplied device written as its drawn copies, one mismatch draw each; the Monte Carlo runs on it), subcircuit `obtau` with the pins in the order of the table above; include it after the kit library (`.lib .../sky130.lib.spice tt`).
 - Extracted netlist: `make layout` writes build/layout/obtau/obtau.pex.spice, same subcircuit and pins.
 - xschem: place views/obtau.sym; it netlists as `x1 <pins> obtau`, so include either netlist above.
 - Verilog-A: `openvaf views/obtau.va` gives obtau.osdi; in ngspice `pre_osdi obtau.osdi` in a `.control` block, then `N1 <pins> obtau_va_model` with `.model obtau_va_model obtau_va` (the wrapper `obtau.views.verilog_a.wrapper` writes this as a subcircuit `obtau`).
