@@ -53,6 +53,21 @@ def typical_build(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def ci_signoff(typical_build):
+    """The CI subset of the sign-off (the specification's CI corners and first draws, short form, trimmed),
+    once per session on the typical build: held by test_signoff_ci, its draws' chirps read by test_chirp."""
+    from obtau.benches import ngspice
+    from obtau.signoff import corners, run
+
+    saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
+    try:
+        return run.signoff("short", ("matrix", "mc"), corners=corners.ci_corners(), mc_runs=corners.ci_runs(),
+                           tag="ci", progress=lambda s: None)
+    finally:
+        ngspice.BUILD = saved
+
+
+@pytest.fixture(scope="session")
 def pex_netlist(typical_build, tmp_path_factory):
     """This session's netlist laid out on the back-annotated floorplan and extracted (no DRC)."""
     from obtau.layout import filter as F

@@ -65,9 +65,9 @@ def _ideal_run(folder, c) -> ngspice.Run:
 
 
 @pytest.fixture(scope="module")
-def measured(typical_build):
-    """The ideal, the healthy and the faulty schematic at typical, and the first CI draws, each trimmed by
-    the production test; every chirp in one parallel pool."""
+def measured(typical_build, ci_signoff):
+    """The ideal, the healthy and the faulty schematic at typical, each trimmed by the production test, every
+    chirp in one parallel pool; and the first CI draws' chirps as the CI sign-off measured them (trimmed)."""
     build = typical_build["build"]
     saved, ngspice.BUILD = ngspice.BUILD, build
     try:
@@ -79,29 +79,23 @@ def measured(typical_build):
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(faulty(good.read_text()))
         process = (c.fet, c.res, c.cap)
-        n = corners.ci_runs()
-        mc = specification.load()["montecarlo"]
-        seeds = [mc["seed0"] + k for k in range(n)]
-        src_mc = run.netlist(mismatch=True)
         quiet = lambda s: None  # noqa: E731
-        with ThreadPoolExecutor(3) as pool:  # the three production trims side by side
+        with ThreadPoolExecutor(2) as pool:  # the two production trims side by side
             tg = pool.submit(trim.choose, [c], quiet, src=good)
             tb = pool.submit(trim.choose, [c], quiet, src=bad)
-            tm = pool.submit(trim.choose, [], quiet, seeds=seeds, src=src_mc)
-            code_good, code_bad, codes = tg.result()[process], tb.result()[process], tm.result()
-        draws = run.mc_points(n, codes, benches="chirp", tag="chirp_test")
+            code_good, code_bad = tg.result()[process], tb.result()[process]
         runs = {"ideal": _ideal_run(folder / "ideal", c),
                 "good": chirp.run(folder / "good", suite.Condition("typical", lib, c.vdd, c.temp, trim=code_good),
                                   str(good.resolve()), top.TOP, top.nodeset(), "short"),
                 "bad": chirp.run(folder / "fault", suite.Condition("typical, fault", lib, c.vdd, c.temp,
                                                                     trim=code_bad),
                                  str(bad.resolve()), top.TOP, top.nodeset(), "short")}
-        mc_runs = [r for p in draws for r in run.prepare(p, "short", src_mc)]
-        ngspice.run_many([*runs.values(), *mc_runs], progress=lambda s: None)
+        ngspice.run_many(list(runs.values()), progress=lambda s: None)
         figs = {k: chirp.result(r) for k, r in runs.items()}
         t, vin, _ = chirp.record(runs["ideal"].folder)
         figs["ideal_fft"] = chirp.figures(t, vin, chirp.ideal_response(t, vin))
-        figs["draws"] = [{"label": p.label, **run._read(p)} for p in draws]
+        figs["draws"] = ci_signoff["mc"]
+        codes = {r["key"]: r["code"] for r in ci_signoff["mc"]}
         g = json.loads(trim.golden_path().read_text())
     finally:
         ngspice.BUILD = saved

@@ -11,22 +11,16 @@ printed list (python -m obtau.signoff.ledger).
 import pytest
 
 from obtau import specification
-from obtau.benches import ngspice
 from obtau.signoff import check, corners, ledger, run
 
 
 @pytest.fixture(scope="module")
-def ci(typical_build):
-    saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
-    try:
-        res = run.signoff("short", ("matrix", "mc"), corners=corners.ci_corners(), mc_runs=corners.ci_runs(),
-                          tag="ci", progress=lambda s: None)
-        # the check over this module's results only (the typical run and the CI subset)
-        figs = [f for f in check.gather(typical_build["build"] / "results")
-                if f["bench"] == "ac_tt_schematic" or f["bench"].startswith("ci_")]
-        verdicts, unknown = check.judge(figs, specification.rows())
-    finally:
-        ngspice.BUILD = saved
+def ci(typical_build, ci_signoff):
+    res = ci_signoff
+    # the check over this module's results only (the typical run and the CI subset)
+    figs = [f for f in check.gather(typical_build["build"] / "results")
+            if f["bench"] == "ac_tt_schematic" or f["bench"].startswith("ci_")]
+    verdicts, unknown = check.judge(figs, specification.rows())
     ledger.record("fail", ledger.from_signoff(run.figures_for_check(res["matrix"] + res["mc"])))
     return {"res": res, "verdicts": verdicts, "unknown": unknown}
 
