@@ -109,8 +109,6 @@ def calibrate(d: FilterDesign, tp: TopParams, cell: GmCellParams, bias: BiasPara
               progress=print, cm: list[dict] | None = None, start: list[dict] | None = None) -> list[dict]:
     """Characterise every cell as sized, correct the requested Gm toward the targets and measure the
     node parasitics; repeat.  Returns the calibration that section_params takes."""
-    import dataclasses
-
     from ..benches import ngspice
     from .calibrate import prepare, read
 
