@@ -24,7 +24,7 @@ def post(typical_build, pex):
     saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
     try:
         res = run.signoff("short", ("matrix",), corners=[corners.typical()] + corners.ci_corners(), tag="pex",
-                          src=pex, nodeset=F.pex_nodeset(), progress=lambda s: None)
+                          src=pex, nodeset=F.pex_nodeset(), progress=lambda s: None, chirp_bench=False)
     finally:
         ngspice.BUILD = saved
     ledger.record("postlayout", ledger.from_signoff(run.figures_for_check(res["matrix"])))

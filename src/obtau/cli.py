@@ -197,7 +197,8 @@ def cmd_postlayout(args: argparse.Namespace) -> int:
         return EXIT_BAD_INPUT
     ns = lf.pex_nodeset()
     cs = [corners.typical()] + corners.ci_corners()
-    res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns)
+    res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns,
+                      chirp_bench=args.form == "full")
     print(run.table(res["matrix"]))
     print("written to build/results/pex_matrix.json (held by obtau check) and build/pex/")
     return 0

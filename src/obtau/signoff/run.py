@@ -120,11 +120,12 @@ def _read(p: Point) -> dict:
 
 
 def run(points: list[Point], form: str, progress=print, src: Path | None = None,
-        nodeset: str | None = None) -> list[dict]:
-    """Run every bench of every point over all cores; returns one dict of figures per point."""
+        nodeset: str | None = None, chirp_bench: bool = True) -> list[dict]:
+    """Run every bench of every point over all cores; returns one dict of figures per point.
+    `chirp_bench`: every-bench points run the chirp too (reported, not judged)."""
     src = src or netlist()
     runs = [r for p in points for r in prepare(p, form, src, nodeset)
-            + (prepare_chirp(p, form, src, nodeset) if p.benches == "all" else [])]
+            + (prepare_chirp(p, form, src, nodeset) if p.benches == "all" and chirp_bench else [])]
     progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form) on {os.cpu_count()} cores")
     failed = ngspice.run_many(runs, progress=progress, tolerant=True)
     if failed:
@@ -188,13 +189,15 @@ def _summary(results: list[dict]) -> list[dict]:
 
 def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corners: list[Corner] | None = None,
             mc_runs: int | None = None, tag: str = "signoff", progress=print, src: Path | None = None,
-            nodeset: str | None = None) -> dict[str, list[dict]]:
+            nodeset: str | None = None, chirp_bench: bool = True) -> dict[str, list[dict]]:
     """The sign-off: every bench over the corner matrix and the Monte Carlo, each with the code the
     production test chooses (held against the specification), and the AC bench untrimmed beside it
     (reported, not judged: the specification's swing and linearity rows are for the trimmed part).
 
     Writes build/results/<tag>_<part>.json for the check and build/<tag>/<part>.json for the datasheet.
-    `src` and `nodeset` name another netlist of the part (the extracted one) and its starting point."""
+    `src` and `nodeset` name another netlist of the part (the extracted one) and its starting point;
+    `chirp_bench` False leaves the chirp out (the post-layout short form: `make chirp` runs the extracted
+    netlist's chirp at typical)."""
     import json
     import time
 
@@ -215,7 +218,7 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
                             nodeset=nodeset)
         progress(f"[{tag}] corner matrix: {len(cs)} conditions, every bench, trimmed; AC untrimmed beside it")
         res = run(matrix_points(codes, "all", cs, tag) + matrix_points(None, "ac", cs, tag), form, progress, src,
-                  nodeset)
+                  nodeset, chirp_bench)
         out["matrix"], out["matrix_untrimmed"] = res[:len(cs)], res[len(cs):]
     if "mc" in parts:
         n = mc_runs if mc_runs is not None else spec["montecarlo"]["runs"]
@@ -224,7 +227,8 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
         src_mc = src or netlist(mismatch=True)
         codes = trim.choose([], progress=progress, seeds=seeds, src=src_mc, nodeset=nodeset)
         progress(f"[{tag}] Monte Carlo: {n} fixed seeds, every bench, trimmed; AC untrimmed beside it")
-        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src_mc, nodeset)
+        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src_mc, nodeset,
+                  chirp_bench)
         out["mc"], out["mc_untrimmed"] = res[:n], res[n:]
     for part, res in out.items():
         (folder / f"{part}.json").write_text(json.dumps(_summary(res), indent=1))
