@@ -314,7 +314,10 @@ def decision(data: dict, chosen: str) -> list[str]:
          (f" against {m3['ripple']} and {m3['band_edge']}." if m3 else "."),
          "- Half the g12 feedforward replica (its mirror doubled) gives back its current; the static loads' "
          "bias replica at three times the current brings the enable time under the limit at the cold corners "
-         "(the loads' gates, tens of pF, slewed from the single replica's current).", "",
+         "(the loads' gates, tens of pF, slewed from the single replica's current).",
+         "- A judgment, not the lowest count: units fails fewer stress pairs; what lean2 adds is ripple and band "
+         "edge at two draws just over the limit and one more HD3 and linearity draw, against the enable row at "
+         "every corner and less current. units with only the faster static-load bias was not run.", "",
          f"What {chosen} still fails on the stress set, worst figure over the corners (and over the draws), and the "
          "measured cause:", ""]
     body = []

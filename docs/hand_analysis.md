@@ -438,6 +438,7 @@ Reasons, from the tables above:
 - The replica Gm-setting loops (gmloop, mi) hold the delay swing over the corners (no swing failure) but set every pair's overdrive through the common mode: at the cold corners it fell and HD3 with it (gmloop -25.3 dBc, mi -4.82 dBc worst), and the undegenerated moderate-inversion pairs of mi failed ripple at every corner and enable at most.
 - Building every pair from one unit device removed the corner dependence of the bandpass gain (cell A table above), which was the ripple and band-edge failure of the milestone-3 cell: ripple and band edge now fail at 4 and 4 stress conditions against 12 and 12.
 - Half the g12 feedforward replica (its mirror doubled) gives back its current; the static loads' bias replica at three times the current brings the enable time under the limit at the cold corners (the loads' gates, tens of pF, slewed from the single replica's current).
+- A judgment, not the lowest count: units fails fewer stress pairs; what lean2 adds is ripple and band edge at two draws just over the limit and one more HD3 and linearity draw, against the enable row at every corner and less current. units with only the faster static-load bias was not run.
 
 What lean2 still fails on the stress set, worst figure over the corners (and over the draws), and the measured cause:
 
