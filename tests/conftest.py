@@ -8,6 +8,19 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 
 
+def plant_in_template(monkeypatch, template: str, text: str) -> None:
+    """Planted fault: every bench rendered from `template` loses `text` (e.g. its $options line's seed)."""
+    from obtau.benches import ngspice
+
+    real = ngspice.render
+
+    def render(name, **values):
+        out = real(name, **values)
+        return out.replace(text, "") if name == template else out
+
+    monkeypatch.setattr(ngspice, "render", render)
+
+
 @pytest.fixture(scope="session")
 def layout_tools():
     """Magic, Netgen and KLayout, as on the chip machines: a missing tool fails the layout tests (never a skip)."""

@@ -1,6 +1,7 @@
 """Every bench deck carries the condition's options: a mismatch draw's `.options seed` that a
 template dropped would make that bench draw another (unrepeatable) sample of the part."""
 
+from conftest import plant_in_template
 from obtau.signoff import run
 from obtau.signoff.corners import Corner
 
@@ -18,15 +19,7 @@ def test_every_bench_of_a_point_carries_the_seed(build_tmp):
 
 def test_a_template_without_options_is_caught(build_tmp, monkeypatch):
     """Plant the fault: the noise template loses its $options line."""
-    from obtau.benches import ngspice
-
-    real = ngspice.render
-
-    def render(template, **values):
-        text = real(template, **values)
-        return text.replace(SEED, "") if template == "noise.spice" else text
-
-    monkeypatch.setattr(ngspice, "render", render)
+    plant_in_template(monkeypatch, "noise.spice", SEED)
     p = run.Point(Corner("tt", "nom", "nom", 1.2, 27.0, mismatch=True), 8, "probe", "probe", build_tmp / "p",
                   options=SEED)
     bad = [r.name for r in run.prepare(p, "short", build_tmp / "obtau.spice") if SEED not in r.deck]

@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
+from conftest import plant_in_template
 
 from obtau import specification
 from obtau.benches import chirp, ideal_filter, ngspice, suite
@@ -242,12 +243,6 @@ def test_a_signoff_point_runs_the_chirp_with_its_seed_and_code(build_tmp):
 
 def test_a_chirp_template_without_options_is_caught(build_tmp, monkeypatch):
     """Planted: the chirp template loses its $options line (a draw would be simulated with another seed)."""
-    real = ngspice.render
-
-    def render(template, **values):
-        text = real(template, **values)
-        return text.replace(SEED, "") if template == "chirp.spice" else text
-
-    monkeypatch.setattr(ngspice, "render", render)
+    plant_in_template(monkeypatch, "chirp.spice", SEED)
     (r,) = run.prepare_chirp(_point(build_tmp / "p"), "short", build_tmp / "obtau.spice")
     assert SEED not in r.deck
