@@ -2,13 +2,12 @@
 
 ngspice is run directly (vlsirtools cannot read ngspice 45 raw files); each deck
 lives in its own folder under build/ with the kit's `combined/spinit` copied
-beside it as `.spiceinit`.
+beside it as `.spiceinit` (plus one line: one OpenMP thread per process, `write_spiceinit`).
 """
 
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -38,6 +37,17 @@ def spinit() -> Path:
     return pdk_lib().parent / "spinit"
 
 
+# The kit's spinit leaves ngspice's OpenMP device evaluation at its default of two threads. The benches
+# run one ngspice per core, and there the second thread only spins: eight hd3 transients (full form) in
+# parallel on 8 cores took 72 s with it and 18 s with one thread each, with bit-identical results.
+ONE_THREAD = "\n* obtau: one thread per ngspice; the benches run one process per core\nset num_threads=1\n"
+
+
+def write_spiceinit(folder: Path) -> None:
+    """The kit's combined/spinit beside a deck as `.spiceinit`, with ngspice held to one thread."""
+    (folder / ".spiceinit").write_text(spinit().read_text() + ONE_THREAD)
+
+
 def render(template: str, **values) -> str:
     """Fill a bench template; a missing value is an error, not a silent blank."""
     text = (TEMPLATES / template).read_text()
@@ -54,7 +64,7 @@ class Run:
 def run(r: Run, timeout: float = 3600.0) -> Path:
     """Write the deck, run ngspice -b, raise with the log tail on failure."""
     r.folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit(), r.folder / ".spiceinit")
+    write_spiceinit(r.folder)
     deck = r.folder / "deck.spice"
     deck.write_text(r.deck)
     log = r.folder / "ngspice.log"
