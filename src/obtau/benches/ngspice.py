@@ -43,9 +43,10 @@ def spinit() -> Path:
 ONE_THREAD = "\n* obtau: one thread per ngspice; the benches run one process per core\nset num_threads=1\n"
 
 
-def write_spiceinit(folder: Path) -> None:
-    """The kit's combined/spinit beside a deck as `.spiceinit`, with ngspice held to one thread."""
-    (folder / ".spiceinit").write_text(spinit().read_text() + ONE_THREAD)
+def write_spiceinit(folder: Path, one_thread: bool = True) -> None:
+    """The kit's combined/spinit beside a deck as `.spiceinit`, with ngspice held to one thread
+    (`one_thread` False: the kit's file unchanged, as the benches ran before; the speed comparison)."""
+    (folder / ".spiceinit").write_text(spinit().read_text() + (ONE_THREAD if one_thread else ""))
 
 
 def render(template: str, **values) -> str:
@@ -59,12 +60,13 @@ class Run:
     name: str
     folder: Path
     deck: str
+    one_thread: bool = True
 
 
 def run(r: Run, timeout: float = 3600.0) -> Path:
     """Write the deck, run ngspice -b, raise with the log tail on failure."""
     r.folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(r.folder)
+    write_spiceinit(r.folder, r.one_thread)
     deck = r.folder / "deck.spice"
     deck.write_text(r.deck)
     log = r.folder / "ngspice.log"

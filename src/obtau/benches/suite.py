@@ -42,10 +42,12 @@ def _up(dut: str) -> str:
     return dut if Path(dut).is_absolute() else "../" + dut
 
 
-def _printed(log: Path, name: str) -> float:
-    m = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log.read_text(), flags=re.M)
+def _printed(folder: Path, name: str) -> float:
+    """A scalar a bench printed to <name>.txt in its folder (`print <name> > <name>.txt`, 12 digits)."""
+    path = folder / f"{name}.txt"
+    m = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", path.read_text() if path.exists() else "", flags=re.M)
     if not m:
-        raise ngspice.SimError(f"{name} not printed in {log}")
+        raise ngspice.SimError(f"{name} not printed in {path}")
     return float(m[-1])
 
 
@@ -58,7 +60,7 @@ def supply(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str,
 
 
 def supply_result(run: ngspice.Run) -> float:
-    return _printed(run.folder / "ngspice.log", "isup")
+    return _printed(run.folder, "isup")
 
 
 def noise(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str, form: str) -> ngspice.Run:
@@ -71,7 +73,7 @@ def noise(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str, 
 
 
 def noise_result(run: ngspice.Run) -> float:
-    return _printed(run.folder / "ngspice.log", "vn")
+    return _printed(run.folder, "vn")
 
 
 def psrr(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str) -> list[ngspice.Run]:

@@ -53,12 +53,20 @@ def netlist(mismatch: bool = False) -> Path:
     return src.resolve()
 
 
-def prepare(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[ngspice.Run]:
-    """The runs of one point on netlist `src`; `nodeset` defaults to the schematic's."""
+# How the benches of a point are run (issue 13): "batched", the benches that start from the operating
+# point in one ngspice process and those that start the block from off in another (benches/batch.py);
+# "single", one process per bench; "legacy", one process per bench with the kit's spinit unchanged
+# (two OpenMP threads a process: the sign-off as it ran before, kept for the speed comparison).
+ENGINES = ("batched", "single", "legacy")
+
+
+def prepare(p: Point, form: str, src: Path, nodeset: str | None = None, engine: str = "batched") -> list[ngspice.Run]:
+    """The runs of one point on netlist `src`; `nodeset` defaults to the schematic's. The readers find
+    each bench's outputs in its folder (p.runs) whatever the engine."""
     from ..cells import top
 
     if p.benches == "chirp":
-        return prepare_chirp(p, form, src, nodeset)
+        return prepare_chirp(p, form, src, nodeset, engine)
     c, dut, ns = p.cond(), str(src), top.nodeset() if nodeset is None else nodeset
     p.folder.mkdir(parents=True, exist_ok=True)
     p.runs["ac"] = ngspice.Run(f"{p.label} ac", p.folder, ac.deck(form, dut, top.TOP, c.models, c.vdd, c.temp,
@@ -70,10 +78,21 @@ def prepare(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[
         p.runs["psrr"] = suite.psrr(p.folder, c, dut, top.TOP, ns)
         p.runs["hd3"] = suite.hd3(p.folder, c, dut, top.TOP, ns, form)
         p.runs["enable"] = suite.enable(p.folder, c, dut, top.TOP, form)
-    return [x for v in p.runs.values() for x in (v if isinstance(v, list) else [v])]
+    runs = [x for v in p.runs.values() for x in (v if isinstance(v, list) else [v])]
+    if engine == "legacy":
+        for r in runs:
+            r.one_thread = False
+    if engine != "batched" or p.benches != "all":
+        return runs
+    from ..benches import batch
+
+    lit = [p.runs["on"], p.runs["ac"], p.runs["noise"], *p.runs["psrr"], p.runs["hd3"]]
+    dark = [p.runs["off"], p.runs["enable"]]
+    return [batch.combine(f"{p.label} benches from the operating point", p.folder / "batch_op", lit, form),
+            batch.combine(f"{p.label} benches from off", p.folder / "batch_off", dark, form)]
 
 
-def prepare_chirp(p: Point, form: str, src: Path, nodeset: str | None = None) -> list[ngspice.Run]:
+def prepare_chirp(p: Point, form: str, src: Path, nodeset: str | None = None, engine: str = "batched") -> list[ngspice.Run]:
     """The chirp bench (benches/chirp.py) of a point that runs every bench, or of a "chirp" point: its
     figures are reported beside the specification's, not judged."""
     from ..cells import top
@@ -83,6 +102,7 @@ def prepare_chirp(p: Point, form: str, src: Path, nodeset: str | None = None) ->
     p.folder.mkdir(parents=True, exist_ok=True)
     p.runs["chirp"] = chirp.run(p.folder, p.cond(), str(src), top.TOP, top.nodeset() if nodeset is None else nodeset,
                                 form)
+    p.runs["chirp"].one_thread = engine != "legacy"
     return [p.runs["chirp"]]
 
 
@@ -120,13 +140,13 @@ def _read(p: Point) -> dict:
 
 
 def run(points: list[Point], form: str, progress=print, src: Path | None = None,
-        nodeset: str | None = None, chirp_bench: bool = True) -> list[dict]:
+        nodeset: str | None = None, chirp_bench: bool = True, engine: str = "batched") -> list[dict]:
     """Run every bench of every point over all cores; returns one dict of figures per point.
     `chirp_bench`: every-bench points run the chirp too (reported, not judged)."""
     src = src or netlist()
-    runs = [r for p in points for r in prepare(p, form, src, nodeset)
-            + (prepare_chirp(p, form, src, nodeset) if p.benches == "all" and chirp_bench else [])]
-    progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form) on {os.cpu_count()} cores")
+    runs = [r for p in points for r in prepare(p, form, src, nodeset, engine)
+            + (prepare_chirp(p, form, src, nodeset, engine) if p.benches == "all" and chirp_bench else [])]
+    progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form, {engine}) on {os.cpu_count()} cores")
     failed = ngspice.run_many(runs, progress=progress, tolerant=True)
     if failed:
         progress(f"  {len(failed)} runs failed (held as failing figures): " + ", ".join(sorted(failed)[:6])

@@ -17,7 +17,8 @@ $nodeset
 noise v(outp,outn) vinp dec $ppd $flo $fhi
 setplot noise2
 let vn = onoise_total
-print vn
+option numdgt=12
+print vn > vn.txt
 setplot noise1
 wrdata noise.dat onoise_spectrum
 echo done > done

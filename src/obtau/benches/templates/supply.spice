@@ -16,7 +16,8 @@ $nodeset
 .control
 op
 let isup = -i(vdd)
-print isup
+option numdgt=12
+print isup > isup.txt
 echo done > done
 .endc
 .end
