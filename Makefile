@@ -9,11 +9,12 @@ JOBS       ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv synth hand ideal sim sim-tt centre corners mc signoff signoff-ci layout backannotate postlayout views datasheet check report test clean
+.PHONY: all venv synth hand ideal sim sim-tt centre corners mc signoff signoff-ci layout backannotate postlayout views datasheet check report test clean speed
 
-# The main job: synthesis, hand analysis, the transistor-level filter at typical, the sign-off
-# (every bench over the corner matrix and the Monte Carlo), the datasheet and the check's table.
-all: synth hand ideal sim-tt signoff layout postlayout views datasheet report
+# The main job: synthesis, hand analysis, the transistor-level filter at typical, the layout and its
+# extraction, the sign-off (every bench over typical, the corner matrix and the Monte Carlo on the
+# extracted netlist, judged, and on the schematic beside it), the views, the datasheet and the check's table.
+all: synth hand ideal sim-tt layout signoff views datasheet report
 
 $(VENV)/.installed: pyproject.toml
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 needed, got " + sys.version' 
@@ -45,17 +46,24 @@ sim: ideal sim-tt
 sim-tt: venv
 	$(OBTAU) sim --form short
 
-# Sign-off (full form): production trim per process corner and per draw, then every bench over the
-# FET x resistor x MIM x supply x temperature matrix and the 30 fixed-seed Monte Carlo draws
-signoff: sim-tt
+# Sign-off (full form) of the extracted netlist (judged) and of the schematic (beside it): production trim
+# per process corner and per draw, then every bench at typical, over the FET x resistor x MIM x supply x
+# temperature matrix and the 30 fixed-seed Monte Carlo draws; each condition's benches in two ngspice processes
+signoff: sim-tt layout
 	$(OBTAU) signoff --form full
 
 # Its parts alone
-corners: sim-tt
+corners: sim-tt layout
 	$(OBTAU) signoff --form full --part matrix
 
-mc: sim-tt
+mc: sim-tt layout
 	$(OBTAU) signoff --form full --part mc
+
+# Where the sign-off's time goes, and the old engine (schematic only, one process a bench, the kit's two
+# OpenMP threads) against the new (schematic and extracted, batched) in one run: build/speed.json.
+# SUBSET=stress runs the specification's stress set instead of the whole matrix and draws.
+speed: sim-tt layout
+	$(PY) -m obtau.signoff.speed --form full --subset $(or $(SUBSET),all)
 
 # The CI subset (short form): the specification's extreme corners and first seeds
 signoff-ci: sim-tt
@@ -75,7 +83,8 @@ centre: venv
 backannotate: venv
 	$(OBTAU) backannotate
 
-# Post-layout: every bench on the extracted netlist at typical and the CI corners, trimmed
+# Post-layout, the CI subset (short form): every bench on the extracted netlist at typical and the CI
+# corners, trimmed (make signoff runs the extracted netlist everywhere)
 postlayout: layout
 	$(OBTAU) postlayout --form short
 

@@ -70,12 +70,12 @@ def ci_signoff(typical_build):
     """The CI subset of the sign-off (the specification's CI corners and first draws, short form, trimmed),
     once per session on the typical build: held by test_signoff_ci, its draws' chirps read by test_chirp."""
     from obtau.benches import ngspice
-    from obtau.signoff import corners, run
+    from obtau.signoff import check, corners, run
 
     saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
     try:
         return run.signoff("short", ("matrix", "mc"), corners=corners.ci_corners(), mc_runs=corners.ci_runs(),
-                           tag="ci", progress=lambda s: None)
+                           tag="ci", progress=lambda s: None, results=check.SCHEMATIC)
     finally:
         ngspice.BUILD = saved
 

@@ -18,7 +18,7 @@ from obtau.signoff import check, corners, ledger, run
 def ci(typical_build, ci_signoff):
     res = ci_signoff
     # the check over this module's results only (the typical run and the CI subset)
-    figs = [f for f in check.gather(typical_build["build"] / "results")
+    figs = [f for f in check.gather(typical_build["build"] / check.SCHEMATIC)
             if f["bench"] == "ac_tt_schematic" or f["bench"].startswith("ci_")]
     verdicts, unknown = check.judge(figs, specification.rows())
     ledger.record("fail", ledger.from_signoff(run.figures_for_check(res["matrix"] + res["mc"])))

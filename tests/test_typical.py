@@ -24,9 +24,9 @@ def typical(typical_build):
 
 @pytest.fixture(scope="module")
 def measured(typical):
-    """The typical figures as the check reads them (build/results/ac_tt_schematic.json), recorded
+    """The typical figures as the check reads them (build/schematic/ac_tt_schematic.json), recorded
     for the ledger's printed list."""
-    figs = [f for f in check.gather(typical["build"] / "results") if f["bench"] == "ac_tt_schematic"]
+    figs = [f for f in check.gather(typical["build"] / check.SCHEMATIC) if f["bench"] == "ac_tt_schematic"]
     out = ledger.from_results(figs)
     ledger.record("typical", out)
     return out

@@ -116,7 +116,8 @@ def cmd_sim(args: argparse.Namespace) -> int:
           f"ripple {fig['ripple_db']:.3f} dB, band edge {fig['band_edge_hz']/1e6:.1f} MHz")
     print(f"  current {fig['active_current']:.1f} uA on, {fig['off_current']:.2f} nA off; noise {fig['noise']:.0f} uVrms; "
           f"PSRR {fig['psrr']:.1f} dB; HD3 {fig['hd3']:.1f} dBc; enable to settled {fig['enable_time']:.2f} us")
-    print("  written to build/results/ac_tt_schematic.json (obtau check holds it against the specification)")
+    print("  written to build/schematic/ac_tt_schematic.json (the schematic's figures; obtau check judges the extracted "
+          "netlist's, make signoff)")
     return 0
 
 
@@ -130,7 +131,10 @@ def cmd_centre(args: argparse.Namespace) -> int:
 
 
 def cmd_signoff(args: argparse.Namespace) -> int:
-    from .signoff import corners, run
+    """The sign-off of the extracted netlist (judged: typical and the matrix, and the draws) with the schematic's
+    beside it; --ci, --stress and --corner are studies (the schematic unless --view says otherwise)."""
+    from .benches import ngspice
+    from .signoff import check, corners, run
 
     parts = ("matrix", "mc") if args.part == "all" else (args.part,)
     cs, n, tag = None, args.runs or None, "signoff"
@@ -140,11 +144,30 @@ def cmd_signoff(args: argparse.Namespace) -> int:
         cs, n, tag = corners.stress_corners(), args.runs or corners.stress_runs(), "stress"
     if args.corner:  # named conditions only (a study: e.g. the noise-current Pareto of hand analysis section 15)
         cs, tag = [corners.parse(c) for c in args.corner], "study"
-    res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag)
-    for part, r in res.items():
-        print(f"\n{part}:")
-        print(run.table(r))
-    print("\nwritten under build/results (trimmed: held by obtau check) and build/untrimmed (reported)")
+    study = tag != "signoff"
+    views = {"both": ("extracted", "schematic"), "extracted": ("extracted",), "schematic": ("schematic",)}[
+        args.view or ("schematic" if study else "both")]
+    for view in views:
+        if view == "extracted":
+            from .layout import filter as lf
+
+            try:
+                src = run.extracted()
+            except ngspice.SimError as exc:
+                sys.stderr.write(f"obtau: error: {exc}\n")
+                return EXIT_BAD_INPUT
+            res = run.signoff(args.form, parts, corners=cs if study else [corners.typical()] + corners.matrix(),
+                              mc_runs=n, tag=f"{tag}_extracted" if study else "extracted", src=src,
+                              nodeset=lf.pex_nodeset(), engine=args.engine,
+                              results="postlayout" if study else "results")
+        else:
+            res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag, engine=args.engine,
+                              results=check.SCHEMATIC)
+        for part, r in res.items():
+            print(f"\n{view}, {part}:")
+            print(run.table(r))
+    print("\nwritten under build/results (the extracted netlist's, trimmed: held by obtau check), build/schematic "
+          "(the schematic's, beside them) and build/untrimmed (reported)")
     return 0
 
 
@@ -198,9 +221,10 @@ def cmd_postlayout(args: argparse.Namespace) -> int:
     ns = lf.pex_nodeset()
     cs = [corners.typical()] + corners.ci_corners()
     res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns,
-                      chirp_bench=args.form == "full")
+                      chirp_bench=args.form == "full", results="postlayout")
     print(run.table(res["matrix"]))
-    print("written to build/results/pex_matrix.json (held by obtau check) and build/pex/")
+    print("written to build/postlayout/pex_matrix.json and build/pex/ (the CI subset of the extracted view: "
+          "make signoff judges the whole matrix)")
     return 0
 
 
@@ -335,6 +359,11 @@ def build_parser() -> argparse.ArgumentParser:
     so.add_argument("--stress", action="store_true", help="the candidate-selection stress set (specification [stress])")
     so.add_argument("--corner", action="append", default=[], help="a condition fet/res/cap/<vdd>V/<temp>C (repeatable; "
                     "with --part matrix: only these)")
+    so.add_argument("--view", choices=("both", "extracted", "schematic"), default=None,
+                    help="the netlists signed off (default: both for the sign-off, the schematic for a study)")
+    so.add_argument("--engine", choices=("batched", "single", "legacy"), default="batched",
+                    help="batched: a condition's benches in two ngspice processes; single: one a bench; legacy: "
+                    "one a bench with the kit's two OpenMP threads (the speed comparison)")
     so.set_defaults(func=cmd_signoff)
     ba = sub.add_parser("backannotate", help="routing capacitance of the integrating nodes from the layout, "
                         "iterated to a fixed point (writes src/obtau/cells/route_caps.toml)")

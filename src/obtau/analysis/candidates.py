@@ -182,7 +182,7 @@ def noise_breakdown(build: Path) -> dict[str, float]:
 def pareto_point(build: Path) -> dict:
     """One point of the noise-current Pareto: a candidate built at a transconductance scale (name@k), its
     typical figures (build/results) and the named conditions of `obtau signoff --corner` (build/study)."""
-    typ = {f["row"]: f["value"] for f in json.loads((Path(build) / "results" / "ac_tt_schematic.json").read_text())["figures"]}
+    typ = {f["row"]: f["value"] for f in json.loads((Path(build) / "schematic" / "ac_tt_schematic.json").read_text())["figures"]}
     out = {"typical": {"active_current": typ["active_current"], "noise": typ["noise"], "hd3": typ["hd3"]}}
     study = Path(build) / "study" / "matrix.json"
     if study.exists():

@@ -178,5 +178,6 @@ def run_typical(form: str = "short", progress=print, recentre: bool = False) -> 
             ("band_edge", fig["band_edge_hz"] / 1e6)] + [(k, v) for k, v in other.items()]
     from ..signoff import check
 
-    check.write("ac_tt_schematic", [{"row": r, "value": float(v), "condition": cond, "typical": True} for r, v in rows])
+    check.write("ac_tt_schematic", [{"row": r, "value": float(v), "condition": cond, "typical": True} for r, v in rows],
+                folder=check.SCHEMATIC)
     return {k: v for k, v in fig.items() if k not in ("f", "h")}

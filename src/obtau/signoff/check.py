@@ -24,7 +24,8 @@ from pathlib import Path
 from .. import specification
 from ..benches.ngspice import BUILD
 
-RESULTS = BUILD / "results"
+RESULTS = BUILD / "results"  # the judged view's figures: the extracted netlist's (and the layout's area)
+SCHEMATIC = "schematic"  # build/schematic: the schematic's figures, reported beside the judged ones
 # units whose measured figure cannot be negative, and rows of other units that cannot either
 NONNEGATIVE_UNITS = ("uA", "nA", "uVrms", "us", "mm2", "MHz", "%")
 NONNEGATIVE_ROWS = ("ripple",)  # a max - min of |H| in dB

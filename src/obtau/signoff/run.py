@@ -60,6 +60,18 @@ def netlist(mismatch: bool = False) -> Path:
 ENGINES = ("batched", "single", "legacy")
 
 
+# The judged view (issue 13): the extracted netlist of the delivered GDS (make layout), with parasitic R and C
+EXTRACTED = "obtau.pex.spice"
+
+
+def extracted() -> Path:
+    """The extracted netlist the sign-off judges (build/layout/obtau)."""
+    p = ngspice.BUILD / "layout" / "obtau" / EXTRACTED
+    if not p.exists():
+        raise ngspice.SimError(f"no extracted netlist {p}: run `make layout` first")
+    return p.resolve()
+
+
 def prepare(p: Point, form: str, src: Path, nodeset: str | None = None, engine: str = "batched") -> list[ngspice.Run]:
     """The runs of one point on netlist `src`; `nodeset` defaults to the schematic's. The readers find
     each bench's outputs in its folder (p.runs) whatever the engine."""
@@ -156,7 +168,10 @@ def run(points: list[Point], form: str, progress=print, src: Path | None = None,
 
 def figures_for_check(results: list[dict], rows=ROWS) -> list[dict]:
     """The rows each result measures, as the check reads them; a broken figure is a failing one."""
+    from .corners import typical
+
     spec = specification.rows()
+    typ = typical().name
     out = []
     for r in results:
         for row, key in rows:
@@ -164,7 +179,8 @@ def figures_for_check(results: list[dict], rows=ROWS) -> list[dict]:
                 continue
             v = r[key]
             out.append({"row": row, "value": float(BROKEN[spec[row].kind] if v is None else v),
-                        "condition": r["label"] + (" (simulation failed)" if v is None else ""), "key": r["key"]})
+                        "condition": r["label"] + (" (simulation failed)" if v is None else ""), "key": r["key"],
+                        "typical": r["key"] == typ})
     return out
 
 
@@ -209,12 +225,15 @@ def _summary(results: list[dict]) -> list[dict]:
 
 def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corners: list[Corner] | None = None,
             mc_runs: int | None = None, tag: str = "signoff", progress=print, src: Path | None = None,
-            nodeset: str | None = None, chirp_bench: bool = True) -> dict[str, list[dict]]:
+            nodeset: str | None = None, chirp_bench: bool = True, engine: str = "batched",
+            results: str = "results") -> dict[str, list[dict]]:
     """The sign-off: every bench over the corner matrix and the Monte Carlo, each with the code the
     production test chooses (held against the specification), and the AC bench untrimmed beside it
     (reported, not judged: the specification's swing and linearity rows are for the trimmed part).
 
-    Writes build/results/<tag>_<part>.json for the check and build/<tag>/<part>.json for the datasheet.
+    Writes build/<results>/<tag>_<part>.json (build/results: what the check judges, the extracted view; the
+    schematic's go beside it, `results` "schematic") and build/<tag>/<part>.json for the datasheet.
+    `engine`: how the benches are run (ENGINES).
     `src` and `nodeset` name another netlist of the part (the extracted one) and its starting point;
     `chirp_bench` False leaves the chirp out (the post-layout short form: `make chirp` runs the extracted
     netlist's chirp at typical)."""
@@ -235,31 +254,31 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
         process = sorted({(c.fet, c.res, c.cap) for c in cs})
         progress(f"[{tag}] production trim of {len(process)} process corners")
         codes = trim.choose([Corner(f, r, k, 0, 0) for f, r, k in process], progress=progress, src=src,
-                            nodeset=nodeset)
+                            nodeset=nodeset, one_thread=engine != "legacy")
         progress(f"[{tag}] corner matrix: {len(cs)} conditions, every bench, trimmed; AC untrimmed beside it")
         res = run(matrix_points(codes, "all", cs, tag) + matrix_points(None, "ac", cs, tag), form, progress, src,
-                  nodeset, chirp_bench)
+                  nodeset, chirp_bench, engine)
         out["matrix"], out["matrix_untrimmed"] = res[:len(cs)], res[len(cs):]
     if "mc" in parts:
         n = mc_runs if mc_runs is not None else spec["montecarlo"]["runs"]
         seeds = [spec["montecarlo"]["seed0"] + k for k in range(n)]
         progress(f"[{tag}] production trim of {n} Monte Carlo draws")
         src_mc = src or netlist(mismatch=True)
-        codes = trim.choose([], progress=progress, seeds=seeds, src=src_mc, nodeset=nodeset)
+        codes = trim.choose([], progress=progress, seeds=seeds, src=src_mc, nodeset=nodeset, one_thread=engine != "legacy")
         progress(f"[{tag}] Monte Carlo: {n} fixed seeds, every bench, trimmed; AC untrimmed beside it")
         res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src_mc, nodeset,
-                  chirp_bench)
+                  chirp_bench, engine)
         out["mc"], out["mc_untrimmed"] = res[:n], res[n:]
     for part, res in out.items():
         (folder / f"{part}.json").write_text(json.dumps(_summary(res), indent=1))
         judged = not part.endswith("untrimmed")
         check.write(f"{tag}_{part}", figures_for_check(res, ROWS if judged else AC_ROWS),
-                    folder="results" if judged else "untrimmed")
+                    folder=results if judged else "untrimmed")
     # the chirp figures are in each part's json above (reported, not judged); the ideal H(s)'s beside them
     (folder / "chirp_ideal.json").write_text(json.dumps({"form": form, **chirp.ideal_figures(form)}, indent=1))
     timing_path = folder / "timing.json"
     timing = json.loads(timing_path.read_text()) if timing_path.exists() else {}
-    timing[f"{tag}, {form} form, {' + '.join(parts)}, {os.cpu_count()} cores"] = time.monotonic() - t0
+    timing[f"{tag}, {form} form, {' + '.join(parts)}, {engine}, {os.cpu_count()} cores"] = time.monotonic() - t0
     timing_path.write_text(json.dumps(timing, indent=1))
     return out
 

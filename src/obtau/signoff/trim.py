@@ -108,7 +108,7 @@ def _parts(process: list[Corner], seeds: list[int] | None):
 
 
 def choose(process: list[Corner], progress=print, seeds: list[int] | None = None, src=None,
-           nodeset: str | None = None, exhaustive: bool = False) -> dict[tuple, int]:
+           nodeset: str | None = None, exhaustive: bool = False, one_thread: bool = True) -> dict[tuple, int]:
     """The production code for each process corner (fet, res, cap), tested at the nominal condition;
     with `seeds`, for each mismatch draw of the typical part instead (keys are the seeds).
     `src`: the part's netlist (default: the calibrated schematic); `nodeset` its starting point.
@@ -116,7 +116,8 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
     The tester searches as a successive-approximation register: the phase at the test tone rises with
     the code (a higher code, a faster filter), so the first code whose phase reaches the golden phase is
     found in trim_bits probes, and the closer of it and the code below is taken (about 5 probes a part
-    instead of 2^trim_bits).  `exhaustive` probes every code instead (the reference the test compares)."""
+    instead of 2^trim_bits).  `exhaustive` probes every code instead (the reference the test compares).
+    `one_thread` False runs ngspice with the kit's spinit unchanged (the legacy engine of run.ENGINES)."""
     src = src or ngspice.BUILD / "sim" / "tt" / "obtau_est.spice"
     if not src.exists():
         raise ngspice.SimError(f"no netlist {src}: run `obtau sim` (make sim-tt) first")
@@ -131,7 +132,7 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
             folder = ngspice.BUILD / "trim" / src.stem / f"{test.tag}{'_s' + str(key) if opts else ''}_c{code}"
             folder.mkdir(parents=True, exist_ok=True)
             runs.append(ngspice.Run(f"trim {test.name} {key} code {code}", folder,
-                                    _deck(str(src.resolve()), test, code, opts, nodeset)))
+                                    _deck(str(src.resolve()), test, code, opts, nodeset), one_thread))
         failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
         for (_, key, _, code), r in zip(todo, runs):  # a probe that did not converge cannot be chosen
             err[key][code] = None if r.name in failed else phase(*ngspice.read_complex(r.folder / "ac.dat")) - want
