@@ -39,23 +39,24 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make synth` | `build/synth.json`, `docs/synthesis_report.md` |
 | `make hand` | `docs/hand_analysis.md` (runs small ngspice device decks) |
 | `make ideal` (`make sim`) | the ideal behavioural AC bench, full form, against H(s) |
-| `make sim-tt` | calibrates the cells, netlists the top at the committed time scale (`src/obtau/cells/centring.toml`, held: the typical part must still meet the production test's reading at code 8 there), runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/results/ac_tt_schematic.json` |
-| `make signoff` | the sign-off, full form: the production trim code per process corner and per Monte Carlo draw (two-tone delay-shape test at 27 C, 1.2 V: phi(5 MHz) - 5 phi(1 MHz), blind to a constant delay; `signoff/trim.py`), then every bench over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported); `make corners` and `make mc` run its two parts |
+| `make sim-tt` | calibrates the cells, netlists the top at the committed time scale (`src/obtau/cells/centring.toml`, held: the typical part must still meet the production test's reading at code 8 there), runs every transistor-level bench at typical (AC, supply current on/off, noise, PSRR, HD3, enable) and writes `build/schematic/ac_tt_schematic.json` (the schematic's figures: reported beside the extracted netlist's, which the check judges) |
+| `make signoff` | the sign-off, full form, of the extracted netlist (judged: `build/extracted`, figures in `build/results`) and of the schematic (beside it: `build/signoff`, figures in `build/schematic`): the production trim code per process corner and per Monte Carlo draw (one tone at 5 MHz against the golden phase, at 27 C, 1.2 V; `signoff/trim.py`), then every bench at typical (extracted), over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported). Each condition's benches run in two ngspice processes, one thread each (`benches/batch.py`; the numbers are those of one process per bench, `tests/test_batch.py`); `--engine single|legacy` runs one process per bench. `make corners` and `make mc` run its two parts |
 | `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
 | `make layout` | the whole filter laid out on the back-annotated floorplan and signed off from the GDS file it writes (see *Layout sign-off*): Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), extraction with coupling capacitance (`obtau.pex.spice`), Netgen LVS read from its log, layer census, layout check; LEF (also copied to `views/obtau.lef`), picture; summary in `build/layout/obtau/summary.json` |
 | `make centre` | design step, not part of `make`: centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the section outputs) and writes `src/obtau/cells/centring.toml` (committed: C scale and the production test's golden phase) |
 | `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the routing capacitance of the integrating nodes and the section outputs until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
-| `make postlayout` | every bench on the extracted netlist at typical and the CI corners, trimmed by the same production test, held by the check |
+| `make postlayout` | the CI subset of the extracted view: every bench (short form) on the extracted netlist at typical and the CI corners, trimmed by the same production test (`build/pex`; `make signoff` runs the extracted netlist everywhere) |
+| `make speed` | where the sign-off's time goes (ngspice's own accounting of each bench at typical) and the old engine (schematic only, one process per bench, the kit's two OpenMP threads a process) against the new (schematic and extracted, batched, one thread) in one run on this commit: wall and CPU times, the ratio, and whether the old and new schematic figures are identical (`build/speed.json`; `SUBSET=stress` for the stress set) |
 | `make views` | `views/obtau.sym` (checked by netlisting with xschem) and `views/obtau.va` fitted to the extracted netlist, compiled by OpenVAF and held within 5 % of its group delay |
 | `make datasheet` | `docs/datasheet.md` and `docs/datasheet/*.png` from whatever has been measured |
 | `make chirp` | the chirp bench at typical on the ideal H(s), schematic, extracted netlist and Verilog-A model, each trimmed (`build/chirp/typical.json`; see *Chirp compression*) |
-| `make check` | the specification table from `build/results/*.json`; exits non-zero on any failing row |
+| `make check` | the specification table from `build/results/*.json` (the extracted netlist's figures and the layout's area); exits non-zero on any failing row |
 | `make ledger` | the one list of figures not met (the ledger) with the figures the last test run measured |
 | `make release VERSION=x.y.z` | tags vx.y.z; refused while the ledger holds any row |
 
 The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau report`, `obtau hand`,
 `obtau ideal [--form short|full]`, `obtau sim [--form short|full]`,
-`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci | --stress | --corner C ...]`, `obtau centre`, `obtau backannotate`,
+`obtau signoff [--part all|matrix|mc] [--form short|full] [--runs N] [--ci | --stress | --corner C ...] [--view both|extracted|schematic] [--engine batched|single|legacy]`, `obtau centre`, `obtau backannotate`,
 `obtau postlayout`, `obtau views`, `obtau datasheet`, `python -m obtau.layout.filter`,
 `obtau check [--require-all] [--json F]`.
 
