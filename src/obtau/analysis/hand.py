@@ -658,5 +658,8 @@ def render(d: FilterDesign = FilterDesign()) -> str:
     from .candidates import section
 
     L += [""] + section()
+    from .pelgrom import section as pelgrom_section
+
+    L += [""] + pelgrom_section(d, pr)
     L.append("")
     return "\n".join(L)
