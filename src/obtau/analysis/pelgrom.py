@@ -590,6 +590,7 @@ def analysis(d: FilterDesign = FilterDesign(), pr: dict | None = None, meas: dic
     sig_req = element_sigmas(s, sig_u, counts, net, req["k"])
     full_req = full_mc(net, s, sig_req, z[:N_FULL])
     lin_req = linear_mc(s, sig_req, z)
+    lin_req_sub = linear_mc(s, sig_req, z[:N_FULL])
     u = meas["units"]
     n_kind = {kind: sum(v for nm, v in counts.items() if unit_kind(nm) == kind) for kind in ("AB", "C")}
     mix = least_area_mix(s, sig_u, counts, net, {kind: n_kind[kind] * u[kind].gate_area for kind in n_kind})
@@ -599,7 +600,7 @@ def analysis(d: FilterDesign = FilterDesign(), pr: dict | None = None, meas: dic
     return {"mix": mix, "req_mix": req_mix, "full_mix": full_mc(net, s, sig_mix, z[:N_FULL]), "n_kind": n_kind,
             "cost": cost(d, net, counts, c_in, req["factors"]), "cost_mix": cost(d, net, counts, c_in, req_mix["factors"]),
             "c_in": c_in,"net": net, "s": s, "counts": counts, "meas": meas, "sig": sig, "lin": lin, "full": full,
-            "lin_sub": lin_sub, "rss": rss_3sigma(s, sig), "req": req, "full_req": full_req, "lin_req": lin_req,
+            "lin_sub": lin_sub, "rss": rss_3sigma(s, sig), "req": req, "full_req": full_req, "lin_req": lin_req, "lin_req_sub": lin_req_sub,
             "sig_req": sig_req}
 
 
@@ -649,7 +650,7 @@ def section(d: FilterDesign = FilterDesign(), pr: dict | None = None, a: dict | 
           "and only move its pole pair (swing and linearity); gL scales the output (no ripple, no delay). The linearity is "
           f"most sensitive to {s.names[worst_lin][1]} of section {s.names[worst_lin][2]} "
           f"({s.linearity_per_pct[worst_lin]:+.2f} points per 1 %): an error of the all-pass ratio puts a zero pair off "
-          "the mirror image of the poles, and that changes the delay as much as the magnitude. "
+          "the mirror image of the poles, which moves the delay as well as the magnitude. "
           f"Ideal network: linearity {s.nominal['linearity_pct']:.2f} %, ripple {s.nominal['ripple_db']:.1e} dB "
           f"(the batched solver agrees with `gmc.response` to {s.check:.0e}).", ""]
 
@@ -754,8 +755,13 @@ def section(d: FilterDesign = FilterDesign(), pr: dict | None = None, a: dict | 
           f"meets the ripple target from k = {req['k_ripple']:.1f} and the linearity target from k = "
           f"{req['k_linearity']:.1f}: **k = {k:.1f}**. Checked on the full nonlinear network at that k ({N_FULL} draws): "
           f"ripple {full_req['ripple_3s']:.2f} dB, linearity {full_req['linearity_3s']:.2f} % at 3 sigma "
-          f"(linearised, {N_LINEAR} draws: {lin_req['ripple_3s']:.2f} dB, {lin_req['linearity_3s']:.2f} %; the "
-          f"ideal's {s.nominal['linearity_pct']:.2f} % is inside these). The unit sigma would be "
+          f"(linearised on the same draws: {a['lin_req_sub']['ripple_3s']:.2f} dB, "
+          f"{a['lin_req_sub']['linearity_3s']:.2f} %; on all {N_LINEAR}: {lin_req['ripple_3s']:.2f} dB, "
+          f"{lin_req['linearity_3s']:.2f} %"
+          + (": the difference is the quantile's sampling more than the linearisation; the "
+             if abs(full_req["linearity_3s"] - a["lin_req_sub"]["linearity_3s"])
+             < abs(a["lin_req_sub"]["linearity_3s"] - lin_req["linearity_3s"]) else "; the ")
+          + f"ideal's {s.nominal['linearity_pct']:.2f} % is inside these). The unit sigma would be "
           f"{100*m['AB']['sigma']/math.sqrt(k):.2f} % (A/B) and {100*m['C']['sigma']/math.sqrt(k):.2f} % (C). "
           "k goes as sigma_unit^2, so the measured sigma's 95 % interval alone makes it uncertain by "
           f"{100*(_interval(1, n)[0]**2 - 1):+.0f} % to {100*(_interval(1, n)[1]**2 - 1):+.0f} %.", "",

@@ -480,7 +480,7 @@ Each Gm and capacitor of each section moved by +-0.1 % (central differences on t
 | C1 | - | 0.000 | +0.322 | +0.04 | 0.000 | +0.118 | -0.05 |
 | C2 | - | 0.000 | -0.632 | +1.20 | 0.000 | +0.122 | +0.71 |
 
-The ripple comes from gi, gq, gx and gy alone (the all-pass condition gi gy / gx = 2 gq: about 0.174 dB per 1 % of their ratio); g12, g21, C1 and C2 keep the section an all-pass and only move its pole pair (swing and linearity); gL scales the output (no ripple, no delay). The linearity is most sensitive to gi of section 1 (-0.95 points per 1 %): an error of the all-pass ratio puts a zero pair off the mirror image of the poles, and that changes the delay as much as the magnitude. Ideal network: linearity 6.03 %, ripple 1.5e-14 dB (the batched solver agrees with `gmc.response` to 7e-09).
+The ripple comes from gi, gq, gx and gy alone (the all-pass condition gi gy / gx = 2 gq: about 0.174 dB per 1 % of their ratio); g12, g21, C1 and C2 keep the section an all-pass and only move its pole pair (swing and linearity); gL scales the output (no ripple, no delay). The linearity is most sensitive to gi of section 1 (-0.95 points per 1 %): an error of the all-pass ratio puts a zero pair off the mirror image of the poles, which moves the delay as well as the magnitude. Ideal network: linearity 6.03 %, ripple 1.5e-14 dB (the batched solver agrees with `gmc.response` to 7e-09).
 
 ### 16.2 The unit pair's Gm mismatch, measured (ngspice)
 
@@ -511,7 +511,7 @@ Against the transistor level: section 15's 8 stress draws of lean2 (trimmed) gav
 
 ### 16.4 Pelgrom: the unit area the targets need, and its cost
 
-With every unit's area scaled by k (sigma_unit / sqrt(k); the capacitors unchanged), the linearised Monte Carlo meets the ripple target from k = 7.2 and the linearity target from k = 26.3: **k = 26.3**. Checked on the full nonlinear network at that k (1000 draws): ripple 0.41 dB, linearity 7.57 % at 3 sigma (linearised, 10000 draws: 0.42 dB, 7.50 %; the ideal's 6.03 % is inside these). The unit sigma would be 0.28 % (A/B) and 0.31 % (C). k goes as sigma_unit^2, so the measured sigma's 95 % interval alone makes it uncertain by -21 % to +31 %.
+With every unit's area scaled by k (sigma_unit / sqrt(k); the capacitors unchanged), the linearised Monte Carlo meets the ripple target from k = 7.2 and the linearity target from k = 26.3: **k = 26.3**. Checked on the full nonlinear network at that k (1000 draws): ripple 0.41 dB, linearity 7.57 % at 3 sigma (linearised on the same draws: 0.41 dB, 7.59 %; on all 10000: 0.42 dB, 7.50 %: the difference is the quantile's sampling more than the linearisation; the ideal's 6.03 % is inside these). The unit sigma would be 0.28 % (A/B) and 0.31 % (C). k goes as sigma_unit^2, so the measured sigma's 95 % interval alone makes it uncertain by -21 % to +31 %.
 
 The variance is not spread evenly over the units (16.3): per um2 of today's gate, the C units carry 3.6 times the linearity variance of the A/B units. Sized for the least total gate area instead (each kind's area factor in proportion to sqrt(its linearity variance / its area), Lagrange on the first-order variance), the same solve gives A/B x 18.3 and C x 34.9, checked on the full network: ripple 0.40 dB, linearity 7.58 % at 3 sigma.
 
