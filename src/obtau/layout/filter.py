@@ -1,14 +1,15 @@
 """The whole filter `obtau`: layout from the schematic netlist, sign-off of the written GDS, summary.
 
-    python -m obtau.layout.filter [--netlist PATH] [--out DIR] [--no-klayout] [--no-lvs]
+    python -m obtau.layout.filter [--netlist PATH] [--out DIR] [--no-klayout] [--no-lvs] [--no-rc]
 
 Steps (each timed): kit cell geometry (one Magic run) -> floorplan (row width searched
 over ROW_WIDTHS for the smallest bounding box, blocks split in two stacks of equal
 height) + routing + shield (Python) -> Magic session 1: draw, save, write the GDS and the LEF
 (nothing else: after `drc check` Magic dropped URPM and HVNTM from `gds write`) -> Magic
 session 2 on the GDS file read back from disk: extraction (LVS netlist, netlist with coupling
-caps) and drc(full) -> PNG (KLayout) -> KLayout sky130A_mr.drc (feol, beol, offgrid) on the
-file -> Netgen LVS of the file's extraction against the schematic netlist (+ the layout's
+caps) and drc(full), and a session of its own for the netlist with R and C (extresist ->
+obtau.rc.spice, see extract_rc; --no-rc leaves it out) -> PNG (KLayout) -> KLayout
+sky130A_mr.drc (feol, beol, offgrid) on the file -> Netgen LVS of the file's extraction against the schematic netlist (+ the layout's
 dummies, see below) -> layer census and layout check of the file (gdscheck.py, KLayout's
 database) -> summary.json, which names the checked file (path, size, SHA-256). Without --out
 (`make layout`) the area goes to the specification check and the LEF to views/obtau.lef.
@@ -39,7 +40,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import floorplan, gdscheck, klayout_drc, lef, lvs, magic, parasitics, rows, shield
+from . import flow, floorplan, gdscheck, klayout_drc, lef, lvs, magic, parasitics, rcx, rows, shield
 from .cell import Shape
 from .geometry import snap
 
@@ -81,16 +82,18 @@ class Design:
 
     def labels_tcl(self) -> str:
         """Net-name labels (not ports) on a metal3 track of every internal net the
-        nodeset names, so the extracted netlist calls them `net_label(...)`."""
+        nodeset names, so the extracted netlist calls them `net_label(...)`, and of the bias
+        lines (rcx.BIAS_LINES), so that the netlist with resistance names them."""
         out = []
         tracks = {}
         for s in self.chip.shapes:
             if s.tag.startswith("track:") and s.layer == "metal3":
                 tracks.setdefault(s.tag.split(":")[1], s.rect)
-        for net in NODESET_NETS(self.plan):
+        nets = {n for dv in self.plan.devices for n in dv.nets}
+        for net in NODESET_NETS(self.plan) + [n for n in rcx.BIAS_LINES if n in nets]:
             r = tracks.get(net)
             if r is None:
-                raise rows.RouteError(f"nodeset net {net} has no track to label")
+                raise rows.RouteError(f"net {net} has no track to label")
             x = snap(r.x1 + 0.2)
             out.append(f"box {x:.3f}um {r.y1:.3f}um {x + 0.1:.3f}um {r.y2:.3f}um")
             out.append(f"label {net_label(net)} FreeSans 0.1um 0 0 0 c metal3")
@@ -310,6 +313,49 @@ def signoff_gds(gds: Path, work: Path, drc: bool = True, pex: bool = True) -> di
     return out
 
 
+def nodeset_nodes(inst: str = "xdut") -> list[str]:
+    """The extracted netlist's nodes pex_nodeset() sets (inside the instance)."""
+    return re.findall(rf"v\({re.escape(inst)}\.([^)]+)\)", pex_nodeset(inst))
+
+
+def extract_rc(gds: Path, work: Path, all_nets: bool = False) -> dict:
+    """The netlist with parasitic R and C (with coupling C) of the GDS file as it is on disk, a
+    drop-in for obtau.pex.spice: Magic's extresist in a session of its own (flow.extract_rc), the
+    xhigh_po named as in the simulation copy, then rcx.reduce (the parasitic nodes no device, pin
+    or nodeset touches eliminated; exact at DC). Resistance is kept on rcx.kept_nets (delay nodes,
+    section outputs, bias lines, vdd, vss, the kit resistors' nets); every other net is one node
+    again as in obtau.pex.spice (`all_nets`: kept everywhere, about twice the simulation time).
+    Written as work/obtau.rc.spice; the subcircuit's name and port order, every port and every
+    nodeset node are checked."""
+    work = Path(work)
+    t = time.time()
+    raw = flow.extract_rc(TOP, work, gds=gds)
+    out: dict = {"magic_extresist_s": round(time.time() - t, 1)}
+    if raw is None:
+        log = (work / "rc" / "extresist.magic.txt")
+        tail = log.read_text()[-3000:] if log.exists() else ""
+        raise magic.MagicError(f"extresist wrote no netlist from {gds}; log tail:\n{tail}")
+    text = xhigh_by_width(raw.read_text())
+    ports = magic.subckt_ports(text, TOP)
+    if ports != PORTS:
+        raise magic.MagicError(f"extresist netlist ports {ports} != {PORTS}")
+    t = time.time()
+    keep = set(nodeset_nodes())
+    kept = rcx.kept_nets(text)
+    red = rcx.reduce(text, keep=keep, lump=None if all_nets else (lambda n: n not in kept))
+    out["resistance_on"] = "every net" if all_nets else sorted(kept)
+    out["reduce_s"] = round(time.time() - t, 1)
+    missing = rcx.unconnected(red, PORTS + sorted(keep))
+    if missing:
+        raise magic.MagicError(f"the netlist with resistance leaves {missing} unconnected")
+    path = work / f"{TOP}.rc.spice"
+    path.write_text(red)
+    out["extresist"] = rcx.counts(text).__dict__
+    out["reduced"] = rcx.counts(red).__dict__
+    out["path"] = str(path)
+    return out
+
+
 def run_lvs(d: Design, netlist: Path, work: Path) -> tuple[lvs.LvsResult, list[str]]:
     """LVS against the schematic netlist as is; the layout's dummies are removed from the
     layout netlist (adding them to the schematic instead made Netgen 1.5.321 report
@@ -324,6 +370,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--no-klayout", action="store_true")
     ap.add_argument("--no-lvs", action="store_true")
+    ap.add_argument("--no-rc", action="store_true", help="leave out the netlist with resistance (obtau.rc.spice)")
+    ap.add_argument("--rc-all-nets", action="store_true",
+                    help="resistance on every net in obtau.rc.spice (default: rcx.kept_nets)")
     ap.add_argument("--free-floorplan", action="store_true",
                     help="search the floorplan instead of the one the back-annotation was made with")
     a = ap.parse_args(argv)
@@ -357,8 +406,15 @@ def main(argv: list[str] | None = None) -> int:
         except (RuntimeError, OSError, subprocess.SubprocessError) as e:
             return f"failed: {e}"
 
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    def rc() -> dict:
+        try:
+            return extract_rc(gds, work, all_nets=a.rc_all_nets)
+        except magic.MagicError as e:
+            return {"error": str(e)}
+
+    with ThreadPoolExecutor(max_workers=5) as ex:
         f_magic = ex.submit(timed, "magic_from_gds_extract_drc_s", lambda: signoff_gds(gds, work))
+        f_rc = None if a.no_rc else ex.submit(timed, "magic_from_gds_extresist_s", rc)
         f_kl = None if a.no_klayout else ex.submit(
             timed, "klayout_s", lambda: klayout_drc.run(gds, work / "klayout", top=TOP, threads=2, timeout=3600))
         f_chk = ex.submit(timed, "gds_check_s", lambda: gdscheck.check_file(gds, d.plan, work / "gdscheck"))
@@ -367,6 +423,7 @@ def main(argv: list[str] | None = None) -> int:
         k = f_kl.result() if f_kl else None
         cen, c, _m = f_chk.result()
         png = f_png.result()
+        rc_out = f_rc.result() if f_rc else None
     checked["unchanged_by_the_checks"] = checked_file(gds)["sha256"] == checked["sha256"]
     summary: dict = {"cell": TOP, "netlist": str(netlist), "gds": str(gds), "checked_file": checked,
                      "floorplan": {"row_w": d.row_w, "sides": list(d.sides)}}
@@ -394,6 +451,8 @@ def main(argv: list[str] | None = None) -> int:
                              "delay_nodes_fF": {n: round(c * 1e15, 2) for n, c in delay.items()},
                              "extracted_from": checked["path"]}
     summary["pex_netlist"] = str(work / f"{TOP}.pex.spice")
+    if rc_out is not None:
+        summary["rc"] = {**rc_out, "extracted_from": checked["path"]}
     if k is not None:
         summary["klayout_drc"] = {"count": k.count, "rules": k.rules, "sections": k.sections, "on": checked["path"]}
     if not a.no_lvs:
@@ -422,6 +481,11 @@ def main(argv: list[str] | None = None) -> int:
     print(f"area         {summary['area_mm2']} mm^2  ({bb.width:.1f} x {bb.height:.1f} um)")
     print(f"parasitics   {par.caps} non-zero C ({summary['parasitics']['cap_total_fF']} fF; {par.zero} zero-valued "
           f"not counted); delay nodes {summary['parasitics']['delay_nodes_fF']} fF")
+    if rc_out is not None:
+        print("R+C          " + (f"{rc_out['reduced']['resistors']} R, {rc_out['reduced']['caps']} C, "
+                                 f"{rc_out['reduced']['nodes']} nodes ({rc_out['path']}; extresist wrote "
+                                 f"{rc_out['extresist']['resistors']} R)" if "error" not in rc_out
+                                 else f"FAILED: {rc_out['error'][:300]}"))
     print(f"census       ok={census_ok} " + "; ".join(f"{row.what}: {row.measured} != {row.expected}"
                                                    for row in cen if not row.ok))
     print(f"check        ok={c.ok} {c.problems or ''}")
@@ -429,7 +493,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"summary      {work / 'summary.json'}")
     ok = (checked["unchanged_by_the_checks"] and summary["magic_drc"]["count"] == 0
           and summary.get("klayout_drc", {"count": 0})["count"] == 0
-          and summary.get("lvs", {"clean": True})["clean"] and c.ok and census_ok and par.caps > 0)
+          and summary.get("lvs", {"clean": True})["clean"] and c.ok and census_ok and par.caps > 0
+          and (rc_out is None or "error" not in rc_out))
     return 0 if ok else 1
 
 

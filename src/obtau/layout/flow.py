@@ -51,14 +51,23 @@ def realize(cell: CellLayout, workdir: Path, *, fresh: bool = True) -> tuple[Pat
     return gds, magic.parse_drc(res.log), workdir / f"{name}.lvs.spice", workdir / f"{name}.pex.spice"
 
 
-def extract_rc(cell_name: str, workdir: Path) -> Path | None:
-    """extresist on the GDS file read back (a session of its own: it needs its own extraction)."""
+def extract_rc(cell_name: str, workdir: Path, gds: Path | None = None, timeout: float = 1800,
+               **kw) -> Path | None:
+    """extresist on the GDS file read back (a session of its own, in workdir/rc: it needs its own
+    extraction, with resistance): workdir/rc/<cell>.rc.spice, its subcircuit named <cell> (Magic
+    extracts the flattened copy <cell>_flat). None if Magic failed; its log is rc/extresist.magic.txt."""
     workdir = Path(workdir)
-    gds = (workdir / f"{cell_name}.gds").resolve()
-    res = magic.run(magic.script(magic.read_gds(str(gds), cell_name), magic.extract_rc(cell_name)),
-                    workdir / "rc", name="extresist")
-    out = workdir / "rc" / f"{cell_name}.rc.spice"
-    return out if out.exists() and res.returncode == 0 else None
+    gds = Path(gds or workdir / f"{cell_name}.gds").resolve()
+    rc = workdir / "rc"
+    if rc.exists():
+        shutil.rmtree(rc)
+    res = magic.run(magic.script(magic.read_gds(str(gds), cell_name), magic.extract_rc(cell_name, **kw)),
+                    rc, name="extresist", timeout=timeout)
+    out = rc / f"{cell_name}.rc.spice"
+    if not out.exists() or res.returncode != 0:
+        return None
+    out.write_text(magic.rc_netlist(out.read_text(), cell_name))
+    return out
 
 
 def run(cell: CellLayout, schematic: Netlist, workdir: Path, *, klayout: bool = True,

@@ -280,10 +280,19 @@ def extract_pex(cell: str, out: str | None = None) -> str:
     )
 
 
-def extract_rc(cell: str, out: str | None = None) -> str:
-    """Tcl: parasitic R and C through `extresist` on a flattened copy `<cell>_flat`
-    (labels kept), written as <cell>.rc.spice. Needs `extract do resistance` and the
-    ext2sim pass that extresist reads."""
+def extract_rc(cell: str, out: str | None = None, *, tolerance: float = 1.0,
+               skip: tuple[str, ...] = ("pwell", "nwell"), include: tuple[str, ...] = ()) -> str:
+    """Tcl: parasitic R and C through `extresist` on a flattened copy `<cell>_flat` (labels and
+    ports kept), written as <cell>.rc.spice; rc_netlist names the subcircuit <cell> again.
+
+    extresist reads the .sim/.nodes files that `ext2sim` writes beside the .ext. `extresist all`
+    writes every net (without it an internal net whose wire resistance stays below its devices'
+    is left lumped: the delay nodes were). `tolerance` is the RC-delay ratio extresist simplifies
+    by; `extresist threshold` (merge resistors below it) is left at 0: at 2 and 10 ohm Magic
+    8.3.629 merged the pin node of vss and of vcm away and left the pins unconnected. The wells
+    (`skip`) are not wires: extracted, the p-well made a 4.4 kohm/sq mesh over all of vss joining
+    every nfet's bulk; skipped, each device's bulk is the net's pin node (Magic says "Missing
+    substrate connection" for each). `include` limits the extraction to the nets named."""
     out = out or f"{cell}.rc.spice"
     flat = f"{cell}_flat"
     return script(
@@ -297,13 +306,32 @@ def extract_rc(cell: str, out: str | None = None) -> str:
         "extract all",
         "ext2sim labels on",
         "ext2sim",
-        "extresist tolerance 1",
+        f"extresist tolerance {tolerance:g}",
+        *(f"extresist skip {s}" for s in skip),
+        *(f"extresist include {n}" for n in include),
         "extresist all",
         "ext2spice lvs",
+        "ext2spice subcircuit top on",
         "ext2spice cthresh 0",
         "ext2spice extresist on",
         f"ext2spice -o {out}",
     )
+
+
+def rc_netlist(text: str, cell: str) -> str:
+    """The extresist netlist of `<cell>_flat` named `<cell>` again (the subcircuit the benches call)."""
+    flat = f"{cell}_flat"
+    if not re.search(rf"^\.subckt\s+{re.escape(flat)}\b", text, re.M | re.I):
+        raise MagicError(f"no .subckt {flat} in the extresist netlist")
+    return re.sub(rf"^(\.(?:subckt|ends)\s+){re.escape(flat)}\b", rf"\g<1>{cell}", text, flags=re.M | re.I)
+
+
+def subckt_ports(text: str, cell: str) -> list[str]:
+    """The port order of `.subckt <cell>` in a SPICE netlist (continuation lines joined)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise MagicError(f"no .subckt {cell}")
+    return [t for t in re.sub(r"\n\+", " ", m.group(1)).split() if "=" not in t]
 
 
 @dataclass
