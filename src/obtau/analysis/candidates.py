@@ -151,7 +151,8 @@ def noise_breakdown(build: Path) -> dict[str, float]:
     src = Path(build) / "sim" / "tt" / "noise"
     deck = (src / "deck.spice").read_text().replace(".include ../", f".include {src.parent}/")
     deck = re.sub(r"(noise v\(outp,outn\) vinp dec \S+ \S+ \S+)", r"\1 1", deck)
-    deck = re.sub(r"setplot noise2.*?echo done", "setplot noise2\nprint all > contrib.txt\necho done", deck, flags=re.S)
+    # after the noise analysis its integrated plot (every device's contribution) is the current one
+    deck = re.sub(r"let vn = onoise_total.*?echo done", "print all > contrib.txt\necho done", deck, flags=re.S)
     folder = Path(build) / "study" / "noise"
     ngspice.run(ngspice.Run("noise breakdown", folder, deck))
     role = {"xxa": "A", "xxb": "B", "xxc": "C", "xxbias": "bias"}

@@ -33,6 +33,8 @@ def deck(form: str, dut: str, dut_name: str, corner_lib: str, vdd: float, temp: 
 
 
 def figures(folder: Path) -> dict:
+    """The AC bench's figures; a non-physical operating point is a failed run (ngspice.physical_op)."""
+    ngspice.physical_op(folder)
     t = specification.target()
     f, h = ngspice.read_complex(folder / "ac.dat")
     fig = measure.summary(f, h, t["band_lo_hz"], t["band_hi_hz"])

@@ -8,6 +8,7 @@ beside it as `.spiceinit` (plus one line: one OpenMP thread per process, `write_
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -104,6 +105,23 @@ def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[s
                 failed.append(runs[i].name)
                 progress(f"  [{done}/{len(runs)}] {runs[i].name}: FAILED")
     return failed if tolerant else [r.folder for r in runs]
+
+
+OP_MARGIN = 0.3  # V: a node of a converged operating point may lie this far outside the supply, no further
+
+
+def physical_op(folder: Path, margin: float = OP_MARGIN) -> None:
+    """Refuse an operating point that converged to a non-physical state: op.txt (`print all` after `op`)
+    with a node voltage more than `margin` below ground or above the supply node vdd (seen at ff with low
+    resistors before the bias core was in the nodeset: bias-resistor nodes at 16 V, the filter's gain 0.06)."""
+    text = (folder / "op.txt").read_text() if (folder / "op.txt").exists() else ""
+    v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+    v = {k: x for k, x in v.items() if "#" not in k and not k.startswith("i(")}
+    if "vdd" not in v:
+        raise SimError(f"no operating point (node vdd) in {folder / 'op.txt'}")
+    bad = sorted(((x, k) for k, x in v.items() if x < -margin or x > v["vdd"] + margin), key=lambda t: -abs(t[0]))
+    if bad:
+        raise SimError(f"non-physical operating point in {folder}: " + ", ".join(f"{k} = {x:.3g} V" for x, k in bad[:4]))
 
 
 def read_table(path: Path) -> np.ndarray:

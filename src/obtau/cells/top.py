@@ -265,12 +265,15 @@ def loop_nodes(loop: str, vcm: float) -> list[str]:
             f"v({loop}.db)=0.5"]
 
 
-def nodeset(d: FilterDesign | None = None, inst: str = "xdut", vgate: float = 0.6) -> str:
+def nodeset(d: FilterDesign | None = None, inst: str = "xdut", vgate: float = 0.6, vpg: float = 0.45) -> str:
     """A .nodeset line that starts the DC solution at the intended common-mode state.
 
     The pseudo-differential integrator loop also has a latched DC state (hand analysis,
     section 7); small-signal benches start from the intended one, and the enable
-    transient bench checks that a real power-up reaches it."""
+    transient bench checks that a real power-up reaches it.  The constant-gm core's pmos gate
+    (vpg, about VDD - |Vgs|) is started on the conducting side too: without it, at ff with low
+    resistors at 27 C, the operating point converged to a non-physical state (nodes of the bias
+    resistors at 16 V, the filter's gain 0.06) and the production trim read garbage."""
     d = d or current()
     vcm = d.vcm
     vals = []
@@ -285,6 +288,8 @@ def nodeset(d: FilterDesign | None = None, inst: str = "xdut", vgate: float = 0.
     vals += [f"v(outp)={vcm}", f"v(outn)={vcm}"]
     if d.bias == "gmloop":
         vals += loop_nodes(f"{inst}.xxbias.xxloop", vcm)
+    else:
+        vals.append(f"v({inst}.xxbias.vpg)={vpg}")
     return ".nodeset " + " ".join(vals)
 
 

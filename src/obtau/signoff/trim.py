@@ -135,7 +135,13 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
                                     _deck(str(src.resolve()), test, code, opts, nodeset), one_thread))
         failed = set(ngspice.run_many(runs, progress=progress, tolerant=True))
         for (_, key, _, code), r in zip(todo, runs):  # a probe that did not converge cannot be chosen
-            err[key][code] = None if r.name in failed else phase(*ngspice.read_complex(r.folder / "ac.dat")) - want
+            try:
+                if r.name in failed:
+                    raise ngspice.SimError(r.name)
+                ngspice.physical_op(r.folder)
+                err[key][code] = phase(*ngspice.read_complex(r.folder / "ac.dat")) - want
+            except ngspice.SimError:
+                err[key][code] = None
 
     if exhaustive:
         progress(f"production trim: {len(parts) * n} probes ({len(parts)} parts x {n} codes)")

@@ -21,6 +21,9 @@ $nodeset
 set wr_singlescale
 set wr_vecnames=false
 option numdgt=12
+* the operating point the sweep linearises about, written for the reader's plausibility check
+op
+print all > op.txt
 ac lin $points $fstart $fstop
 let vout = v(outp) - v(outn)
 wrdata ac.dat vout

@@ -15,11 +15,12 @@ $nodeset
 .temp $temp
 .control
 noise v(outp,outn) vinp dec $ppd $flo $fhi
-setplot noise2
+* the noise analysis leaves its integrated plot current and its spectrum the one before it (plot names
+* are numbered across the session: not named here, so that the bench runs alike alone or in a batch)
 let vn = onoise_total
 option numdgt=12
 print vn > vn.txt
-setplot noise1
+setplot previous
 wrdata noise.dat onoise_spectrum
 echo done > done
 .endc
