@@ -81,6 +81,14 @@ def run(r: Run, timeout: float = 3600.0) -> Path:
     return r.folder
 
 
+def cores() -> int:
+    """The cores this process may run on (what `nproc` says: a `taskset` is honoured, unlike os.cpu_count)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # not on Linux
+        return os.cpu_count() or 1
+
+
 def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[str], None] = print,
              tolerant: bool = False):
     """Run decks in parallel over all cores, printing `k/n name` as each finishes.
@@ -88,7 +96,7 @@ def run_many(runs: Iterable[Run], jobs: int | None = None, progress: Callable[[s
     A failed run raises, unless `tolerant`: then every run is tried and the names of the
     failed ones are returned (their readers will find no result)."""
     runs = list(runs)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     failed: list[str] = []
     done = 0
     with ThreadPoolExecutor(max_workers=jobs) as pool:

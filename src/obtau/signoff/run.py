@@ -9,7 +9,6 @@ condition, not as a missing one.
 
 from __future__ import annotations
 
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -158,7 +157,7 @@ def run(points: list[Point], form: str, progress=print, src: Path | None = None,
     src = src or netlist()
     runs = [r for p in points for r in prepare(p, form, src, nodeset, engine)
             + (prepare_chirp(p, form, src, nodeset, engine) if p.benches == "all" and chirp_bench else [])]
-    progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form, {engine}) on {os.cpu_count()} cores")
+    progress(f"{len(points)} conditions, {len(runs)} ngspice runs ({form} form, {engine}) on {ngspice.cores()} cores")
     failed = ngspice.run_many(runs, progress=progress, tolerant=True)
     if failed:
         progress(f"  {len(failed)} runs failed (held as failing figures): " + ", ".join(sorted(failed)[:6])
@@ -278,7 +277,7 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
     (folder / "chirp_ideal.json").write_text(json.dumps({"form": form, **chirp.ideal_figures(form)}, indent=1))
     timing_path = folder / "timing.json"
     timing = json.loads(timing_path.read_text()) if timing_path.exists() else {}
-    timing[f"{tag}, {form} form, {' + '.join(parts)}, {engine}, {os.cpu_count()} cores"] = time.monotonic() - t0
+    timing[f"{tag}, {form} form, {' + '.join(parts)}, {engine}, {ngspice.cores()} cores"] = time.monotonic() - t0
     timing_path.write_text(json.dumps(timing, indent=1))
     return out
 

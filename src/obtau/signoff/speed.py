@@ -18,7 +18,6 @@ benches run, not what they compute). Written to build/speed.json; the ratio is o
 from __future__ import annotations
 
 import json
-import os
 import re
 import resource
 import time
@@ -82,7 +81,7 @@ def compare(form: str = "full", subset: str = "all", progress=print) -> dict:
     else:
         cs, n = corners.matrix(), None
     ext = run.extracted()
-    rec: dict = {"form": form, "subset": subset, "cores": os.cpu_count(), "conditions": len(cs),
+    rec: dict = {"form": form, "subset": subset, "cores": ngspice.cores(), "conditions": len(cs),
                  "profile": profile(form, progress)}
     rec["old"] = timed("old: schematic, one process a bench, kit spinit", lambda: run.signoff(
         form, corners=cs, mc_runs=n, tag="speed_legacy", progress=progress, engine="legacy", results="speed"),
