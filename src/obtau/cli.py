@@ -214,9 +214,10 @@ def cmd_postlayout(args: argparse.Namespace) -> int:
     from .layout import filter as lf
     from .signoff import corners, run
 
-    pex = ngspice.BUILD / "layout" / "obtau" / "obtau.pex.spice"
-    if not pex.exists():
-        sys.stderr.write("obtau: error: no extracted netlist: run `make layout` first\n")
+    try:
+        pex = run.extracted()
+    except ngspice.SimError as exc:
+        sys.stderr.write(f"obtau: error: {exc}\n")
         return EXIT_BAD_INPUT
     ns = lf.pex_nodeset()
     cs = [corners.typical()] + corners.ci_corners()

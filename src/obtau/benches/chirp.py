@@ -21,7 +21,7 @@ after the output's differential offset (its mean before the first chirp) is subt
 
 Views, on the same stimulus: the ideal H(s) (a bench-side estimate: the behavioural Gm-C filter with
 ideal transconductors in ngspice, `ideal_filter`, and the exact response of H(s) to the recorded
-stimulus by FFT), the schematic (obtau_est.spice), the extracted netlist (obtau.pex.spice) and the
+stimulus by FFT), the schematic (obtau_est.spice), the extracted netlist (obtau.rc.spice, with resistance) and the
 Verilog-A model (views/obtau.va compiled by OpenVAF). `python -m obtau.benches.chirp --form full`
 (`make chirp`) runs the four at typical, each trimmed by the production test, and writes
 build/chirp/typical.json.
@@ -292,7 +292,13 @@ def extracted_tb(build: Path) -> dict | None:
 
 def _views(build: Path) -> dict[str, Path]:
     return {"schematic": build / "sim" / "tt" / "obtau_est.spice",
-            "extracted": build / "layout" / "obtau" / "obtau.pex.spice"}
+            "extracted": build / "layout" / "obtau" / _extracted()}
+
+
+def _extracted() -> str:
+    from ..signoff.run import EXTRACTED  # the judged view's netlist (parasitic R and C)
+
+    return EXTRACTED
 
 
 def typical(form: str = "full", build: Path | None = None, progress=print) -> dict:

@@ -60,7 +60,8 @@ ENGINES = ("batched", "single", "legacy")
 
 
 # The judged view (issue 13): the extracted netlist of the delivered GDS (make layout), with parasitic R and C
-EXTRACTED = "obtau.pex.spice"
+# (Magic's extresist, reduced: layout/rcx.py)
+EXTRACTED = "obtau.rc.spice"
 
 
 def extracted() -> Path:

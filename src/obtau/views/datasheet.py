@@ -222,7 +222,8 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
     L += ["## How to instantiate", "",
           "- Schematic netlist: `make sim-tt` writes build/sim/tt/obtau.spice (the block), and obtau_est.spice (the same with the layout's back-annotated routing capacitance as bench-side estimates; the corners run on it) and obtau_mc.spice (the same again with every multiplied device written as its drawn copies, one mismatch draw each; the Monte Carlo runs on it), subcircuit `obtau` with the pins in "
           "the order of the table above; include it after the kit library (`.lib .../sky130.lib.spice tt`).",
-          "- Extracted netlist: `make layout` writes build/layout/obtau/obtau.pex.spice, same subcircuit and pins.",
+          f"- Extracted netlist: `make layout` writes build/layout/obtau/{run.EXTRACTED} (parasitic R and C with "
+          "coupling; the judged view) and obtau.pex.spice (capacitance only), same subcircuit and pins.",
           "- xschem: place views/obtau.sym; it netlists as `x1 <pins> obtau`, so include either netlist above.",
           "- Verilog-A: `openvaf views/obtau.va` gives obtau.osdi; in ngspice `pre_osdi obtau.osdi` in a "
           "`.control` block, then `N1 <pins> obtau_va_model` with `.model obtau_va_model obtau_va` (the wrapper "

@@ -213,9 +213,11 @@ def bench(folder: Path, osdi: Path, reference: Path, nodeset: str | None = None,
 
 
 def reference_netlist(build: Path) -> tuple[Path, str]:
-    """The netlist the model is fitted to and held against: the extracted layout when it exists,
-    else the schematic of the typical run."""
-    pex = build / "layout" / "obtau" / "obtau.pex.spice"
+    """The netlist the model is fitted to and held against: the extracted layout when it exists (the judged
+    view, with resistance: signoff.run.EXTRACTED), else the schematic of the typical run."""
+    from ..signoff.run import EXTRACTED
+
+    pex = build / "layout" / "obtau" / EXTRACTED
     if pex.exists():
         return pex, "extracted"
     return build / "sim" / "tt" / "obtau_est.spice", "schematic"
