@@ -4,9 +4,9 @@
 
 Magic's extresist (magic.extract_rc, on the GDS file read back) splits every net into sub-nodes
 `<net>.t<k>` (a device terminal) and `<net>.n<k>` (inside the wire), with one resistor per tile
-boundary: on the whole filter about 64k resistors and 38k nodes, most of them on vss (the p-tap
-rings, the metal5 shield, the dummies' gates) and vdd, and a simulation of it some 15x slower
-than the C-only netlist.
+boundary: on the whole filter about 57k resistors on 39k nodes (most of them on vss: the p-tap
+rings, the metal5 shield, the dummies' gates; then vdd), and ngspice's LU fill-in of that grows
+to some 300k entries: an op took 15x the C-only netlist's time.
 
 `reduce` makes it smaller without changing what a simulation sees at the devices: every node that
 no device, port or nodeset touches is eliminated in order of fewest neighbours (the star-mesh
@@ -14,7 +14,8 @@ transform: its resistors to neighbours j, k become g_ij g_ik / sum g between the
 and its capacitances are handed to its neighbours in proportion to the conductances (TICER's
 rule; exact where the net's own RC time constant is far below the signal's). Device terminals and
 the net's pin node stay, so the series resistance from the pin to every device, the IR drop and
-every coupling capacitance (moved, not dropped) remain.
+every coupling capacitance (moved, not dropped) remain. The nets outside `kept_nets` can be
+lumped back to one node each (as in the C-only netlist): the filter's default (layout.filter).
 
 `report` reads a netlist and gives, per net asked for, the largest series (two-point) resistance
 from the net's pin node to any of its sub-nodes (a gate's far end included) and to any MOS
