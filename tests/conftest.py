@@ -82,10 +82,20 @@ def ci_signoff(typical_build):
 
 @pytest.fixture(scope="session")
 def pex_netlist(typical_build, tmp_path_factory):
-    """This session's netlist laid out on the back-annotated floorplan and extracted (no DRC)."""
+    """This session's netlist laid out on the back-annotated floorplan and extracted (no DRC): the
+    netlist with parasitic C (returned) and, beside it from the same GDS file, the netlist with R
+    and C (obtau.rc.spice; the extraction's figures in rc.json); the two Magic sessions run side by side."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+
     from obtau.layout import filter as F
 
     work = tmp_path_factory.mktemp("pexlayout")
     d = F.design_pinned(typical_build["build"] / "sim" / "tt" / "obtau.spice", work / "plan")
-    F.realize(d, work, drc=False)
+    F.realize(d, work, drc=False, signoff=False)
+    gds = work / "obtau.gds"
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_rc = ex.submit(F.extract_rc, gds, work)
+        F.signoff_gds(gds, work, drc=False)
+        (work / "rc.json").write_text(json.dumps(f_rc.result(), indent=1))
     return work / "obtau.pex.spice"

@@ -1,11 +1,13 @@
 """The netlist with parasitic R and C of the whole filter (extresist on the session's GDS file).
 
-The extraction rides on the session's layout (conftest.pex_netlist: laid out and written once);
-it adds one Magic session (extresist, about a minute on one core) and the reduction. Each check
-is shown to fail on a planted fault: the same netlist text with the resistors of one net, or
-every resistor, or every capacitor taken out, or a pin left unconnected.
+The extraction rides on the session's layout (conftest.pex_netlist: laid out and written once,
+then the C-only extraction and extresist side by side on the GDS file; extresist takes about 50 s
+on one core, the reduction 2 s). Each check is shown to fail on a planted fault: the same netlist
+text with the resistors of one net, or every resistor, or every capacitor taken out, or a pin left
+unconnected.
 """
 
+import json
 import re
 
 import pytest
@@ -16,9 +18,8 @@ from obtau.layout import magic, rcx
 
 @pytest.fixture(scope="module")
 def rc(layout_tools, pex_netlist):
-    work = pex_netlist.parent
-    info = F.extract_rc(work / "obtau.gds", work)
-    return {"info": info, "text": (work / "obtau.rc.spice").read_text()}
+    work = pex_netlist.parent  # the fixture extracted obtau.rc.spice beside obtau.pex.spice
+    return {"info": json.loads((work / "rc.json").read_text()), "text": (work / "obtau.rc.spice").read_text()}
 
 
 def drop_resistors(text: str, net: str | None = None) -> str:
