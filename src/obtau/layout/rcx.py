@@ -1,6 +1,6 @@
 """Resistance extraction of the whole filter: the extresist netlist made fit to simulate, and read.
 
-    python -m obtau.layout.rcx [--netlist build/layout/obtau/obtau.rc.spice] [--no-op]
+    python -m obtau.layout.rcx [--netlist build/layout/obtau/obtau.rc.spice] [--no-op] [--trim CODE]
 
 Magic's extresist (magic.extract_rc, on the GDS file read back) splits every net into sub-nodes
 `<net>.t<k>` (a device terminal) and `<net>.n<k>` (inside the wire), with one resistor per tile
@@ -261,16 +261,16 @@ def carries_resistance(text: str, net: str, top: str = TOP) -> bool:
 
 # ---------------------------------------------------------------- IR drop
 
-def op_voltages(netlist: Path, folder: Path) -> dict[str, float]:
+def op_voltages(netlist: Path, folder: Path, trim: int | None = None) -> dict[str, float]:
     """Every node voltage of an ngspice `op` at typical with the supply bench's bias (the block
-    enabled, inputs at its common mode, the trim at its mid code), on `netlist`."""
+    enabled, inputs at its common mode, the trim at `trim`, default its mid code), on `netlist`."""
     from ..benches import ngspice, suite
     from ..cells import top
     from ..signoff import corners
     from . import filter as F
 
     c = corners.typical()
-    cond = suite.Condition("tt", f".include {corners.library(c)}", c.vdd, c.temp)
+    cond = suite.Condition("tt", f".include {corners.library(c)}", c.vdd, c.temp, trim=trim)
     run = suite.supply(folder, cond, str(Path(netlist).resolve()), top.TOP, F.pex_nodeset(), True)
     deck = run.deck.replace("\nop\n", "\nop\nset filetype=ascii\nwrite op.raw\n", 1)
     if deck == run.deck:
@@ -344,7 +344,7 @@ def check(text: str, top: str = TOP) -> list[str]:
     return out
 
 
-def report(netlist: Path, folder: Path | None = None, op: bool = True) -> dict:
+def report(netlist: Path, folder: Path | None = None, op: bool = True, trim: int | None = None) -> dict:
     text = Path(netlist).read_text()
     nl = parse(text)
     by_net: dict[str, list] = defaultdict(list)
@@ -363,8 +363,10 @@ def report(netlist: Path, folder: Path | None = None, op: bool = True) -> dict:
     if op:
         folder = Path(folder or Path(netlist).parent / "rcx_op")
         t = time.time()
-        volts = op_voltages(netlist, folder)
+        volts = op_voltages(netlist, folder, trim)
         out["op_s"] = round(time.time() - t, 1)
+        from ..cells import top
+        out["op_trim_code"] = top.TRIM_MID if trim is None else trim
         out["ir_drop_mV"] = {}
         for net in RAILS:
             d, node = ir_drop(volts, net)
@@ -380,9 +382,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m obtau.layout.rcx")
     ap.add_argument("--netlist", type=Path, default=None)
     ap.add_argument("--no-op", action="store_true")
+    ap.add_argument("--trim", type=int, default=None, help="trim code of the op (default: the mid code)")
     a = ap.parse_args(argv)
     netlist = a.netlist or F.default_out() / f"{TOP}.rc.spice"
-    rep = report(netlist, op=not a.no_op)
+    rep = report(netlist, op=not a.no_op, trim=a.trim)
     out = Path(netlist).parent / "rcx.json"
     out.write_text(json.dumps(rep, indent=1))
     print(json.dumps(rep, indent=1))
