@@ -94,8 +94,14 @@ def pex_netlist(typical_build, tmp_path_factory):
     d = F.design_pinned(typical_build["build"] / "sim" / "tt" / "obtau.spice", work / "plan")
     F.realize(d, work, drc=False, signoff=False)
     gds = work / "obtau.gds"
+    def rc() -> dict:  # a failure here is test_rcx's to report, not every user's of this fixture
+        try:
+            return F.extract_rc(gds, work)
+        except Exception as e:  # noqa: BLE001
+            return {"error": f"{type(e).__name__}: {e}"}
+
     with ThreadPoolExecutor(max_workers=2) as ex:
-        f_rc = ex.submit(F.extract_rc, gds, work)
+        f_rc = ex.submit(rc)
         F.signoff_gds(gds, work, drc=False)
         (work / "rc.json").write_text(json.dumps(f_rc.result(), indent=1))
     return work / "obtau.pex.spice"

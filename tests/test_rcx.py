@@ -19,7 +19,9 @@ from obtau.layout import magic, rcx
 @pytest.fixture(scope="module")
 def rc(layout_tools, pex_netlist):
     work = pex_netlist.parent  # the fixture extracted obtau.rc.spice beside obtau.pex.spice
-    return {"info": json.loads((work / "rc.json").read_text()), "text": (work / "obtau.rc.spice").read_text()}
+    info = json.loads((work / "rc.json").read_text())
+    assert "error" not in info, info["error"]
+    return {"info": info, "text": (work / "obtau.rc.spice").read_text()}
 
 
 def drop_resistors(text: str, net: str | None = None) -> str:

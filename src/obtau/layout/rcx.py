@@ -83,7 +83,7 @@ def parse(text: str, top: str = TOP) -> Netlist:
     end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
     nl = Netlist(lines[: start + 1], [], lines[end:], magic.subckt_ports(text, top))
     for line in lines[start + 1: end]:
-        tok = line.split()
+        tok = line.split("$", 1)[0].split()  # ext2spice appends "$ **FLOATING" to some capacitors
         if len(tok) == 4 and tok[0][0] in "Rr":
             nl.res.append((tok[1], tok[2], magic.spice_number(tok[3])))
         elif len(tok) == 4 and tok[0][0] in "Cc":
