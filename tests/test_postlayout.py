@@ -1,4 +1,4 @@
-"""Post-layout: the layout of this session's calibrated netlist, extracted, simulated with the
+"""Post-layout: the layout of this session's calibrated netlist, extracted with parasitic R and C, simulated with the
 sign-off benches (short form) at typical and at the specification's CI corners, each part
 trimmed by the production test, and held against the specification.  Where the extracted
 filter does not meet a row, the (condition, row) pair is in tests/cases/known_failures.toml
@@ -20,11 +20,18 @@ def pex(pex_netlist):
 
 
 @pytest.fixture(scope="module")
-def post(typical_build, pex):
+def rc(pex_netlist):
+    """The judged extracted view: the same layout's netlist with parasitic R and C (conftest.pex_netlist)."""
+    return pex_netlist.parent / run.EXTRACTED
+
+
+@pytest.fixture(scope="module")
+def post(typical_build, rc):
     saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
     try:
         res = run.signoff("short", ("matrix",), corners=[corners.typical()] + corners.ci_corners(), tag="pex",
-                          src=pex, nodeset=F.pex_nodeset(), progress=lambda s: None, chirp_bench=False)
+                          src=rc, nodeset=F.pex_nodeset(), progress=lambda s: None, chirp_bench=False,
+                          results="postlayout", solver=run.EXTRACTED_SOLVER)
     finally:
         ngspice.BUILD = saved
     ledger.record("postlayout", ledger.from_signoff(run.figures_for_check(res["matrix"])))

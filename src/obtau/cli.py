@@ -158,7 +158,7 @@ def cmd_signoff(args: argparse.Namespace) -> int:
                 return EXIT_BAD_INPUT
             res = run.signoff(args.form, parts, corners=cs if study else [corners.typical()] + corners.matrix(),
                               mc_runs=n, tag=f"{tag}_extracted" if study else "extracted", src=src,
-                              nodeset=lf.pex_nodeset(), engine=args.engine,
+                              nodeset=lf.pex_nodeset(), engine=args.engine, solver=run.EXTRACTED_SOLVER,
                               results="postlayout" if study else "results")
         else:
             res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag, engine=args.engine,
@@ -222,7 +222,7 @@ def cmd_postlayout(args: argparse.Namespace) -> int:
     ns = lf.pex_nodeset()
     cs = [corners.typical()] + corners.ci_corners()
     res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns,
-                      chirp_bench=args.form == "full", results="postlayout")
+                      chirp_bench=args.form == "full", results="postlayout", solver=run.EXTRACTED_SOLVER)
     print(run.table(res["matrix"]))
     print("written to build/postlayout/pex_matrix.json and build/pex/ (the CI subset of the extracted view: "
           "make signoff judges the whole matrix)")

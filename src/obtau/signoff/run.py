@@ -62,6 +62,11 @@ ENGINES = ("batched", "single", "legacy")
 # The judged view (issue 13): the extracted netlist of the delivered GDS (make layout), with parasitic R and C
 # (Magic's extresist, reduced: layout/rcx.py)
 EXTRACTED = "obtau.rc.spice"
+# Its solver: KLU. On the extracted netlist ngspice's default (Sparse 1.3) spends most of a transient factoring
+# the resistor and coupling network: a short hd3 took 59.8 s with Sparse and 28.6 s with KLU, HD3 alike to
+# 1e-8 dB and the waveform to 1e-9 V; on the schematic the two take the same time (and the schematic keeps
+# Sparse, so that its figures stay those of the engines before).
+EXTRACTED_SOLVER = ".options klu"
 
 
 def extracted() -> Path:
@@ -98,7 +103,8 @@ def prepare(p: Point, form: str, src: Path, nodeset: str | None = None, engine: 
         return runs
     from ..benches import batch
 
-    lit = [p.runs["on"], p.runs["ac"], p.runs["noise"], *p.runs["psrr"], p.runs["hd3"]]
+    # noise last: it switches the solver to Sparse (templates/noise.spice), the others keep the deck's
+    lit = [p.runs["on"], p.runs["ac"], *p.runs["psrr"], p.runs["hd3"], p.runs["noise"]]
     dark = [p.runs["off"], p.runs["enable"]]
     return [batch.combine(f"{p.label} benches from the operating point", p.folder / "batch_op", lit, form),
             batch.combine(f"{p.label} benches from off", p.folder / "batch_off", dark, form)]
@@ -185,7 +191,7 @@ def figures_for_check(results: list[dict], rows=ROWS) -> list[dict]:
 
 
 def matrix_points(codes: dict | None, benches: str = "all", corners: list[Corner] | None = None,
-                  tag: str = "signoff") -> list[Point]:
+                  tag: str = "signoff", options: str = "") -> list[Point]:
     """The sign-off matrix (or the given corners) with each process corner's trim code (None: untrimmed)."""
     from ..cells import top
     from . import corners as cn
@@ -196,11 +202,11 @@ def matrix_points(codes: dict | None, benches: str = "all", corners: list[Corner
         code = codes[(c.fet, c.res, c.cap)] if trimmed else top.TRIM_MID
         how = f"trimmed, code {code}" if trimmed else "untrimmed"
         out.append(Point(c, code, f"{c.name} ({how})", c.name, ngspice.BUILD / tag / ("trim" if trimmed else "untrim") / c.tag,
-                         benches=benches))
+                         options=options, benches=benches))
     return out
 
 
-def mc_points(runs: int, codes: dict | None, benches: str = "all", tag: str = "signoff") -> list[Point]:
+def mc_points(runs: int, codes: dict | None, benches: str = "all", tag: str = "signoff", options: str = "") -> list[Point]:
     """Fixed-seed mismatch draws of the typical part at the nominal condition."""
     from ..cells import top
     from . import corners as cn
@@ -215,7 +221,7 @@ def mc_points(runs: int, codes: dict | None, benches: str = "all", tag: str = "s
         how = f"trimmed, code {code}" if trimmed else "untrimmed"
         out.append(Point(corner, code, f"tt mismatch seed {seed} ({how})", f"mc seed {seed}",
                          ngspice.BUILD / tag / ("mc_trim" if trimmed else "mc_untrim") / f"seed{seed}",
-                         options=f".options seed={seed}", benches=benches))
+                         options=f".options seed={seed}" + (f"\n{options}" if options else ""), benches=benches))
     return out
 
 
@@ -226,14 +232,15 @@ def _summary(results: list[dict]) -> list[dict]:
 def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corners: list[Corner] | None = None,
             mc_runs: int | None = None, tag: str = "signoff", progress=print, src: Path | None = None,
             nodeset: str | None = None, chirp_bench: bool = True, engine: str = "batched",
-            results: str = "results") -> dict[str, list[dict]]:
+            results: str = "results", solver: str = "") -> dict[str, list[dict]]:
     """The sign-off: every bench over the corner matrix and the Monte Carlo, each with the code the
     production test chooses (held against the specification), and the AC bench untrimmed beside it
     (reported, not judged: the specification's swing and linearity rows are for the trimmed part).
 
     Writes build/<results>/<tag>_<part>.json (build/results: what the check judges, the extracted view; the
     schematic's go beside it, `results` "schematic") and build/<tag>/<part>.json for the datasheet.
-    `engine`: how the benches are run (ENGINES).
+    `engine`: how the benches are run (ENGINES); `solver`: an options line every deck carries (the extracted
+    netlist's EXTRACTED_SOLVER).
     `src` and `nodeset` name another netlist of the part (the extracted one) and its starting point;
     `chirp_bench` False leaves the chirp out (the post-layout short form: `make chirp` runs the extracted
     netlist's chirp at typical)."""
@@ -254,20 +261,21 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
         process = sorted({(c.fet, c.res, c.cap) for c in cs})
         progress(f"[{tag}] production trim of {len(process)} process corners")
         codes = trim.choose([Corner(f, r, k, 0, 0) for f, r, k in process], progress=progress, src=src,
-                            nodeset=nodeset, one_thread=engine != "legacy")
+                            nodeset=nodeset, one_thread=engine != "legacy", options=solver)
         progress(f"[{tag}] corner matrix: {len(cs)} conditions, every bench, trimmed; AC untrimmed beside it")
-        res = run(matrix_points(codes, "all", cs, tag) + matrix_points(None, "ac", cs, tag), form, progress, src,
-                  nodeset, chirp_bench, engine)
+        res = run(matrix_points(codes, "all", cs, tag, solver) + matrix_points(None, "ac", cs, tag, solver), form,
+                  progress, src, nodeset, chirp_bench, engine)
         out["matrix"], out["matrix_untrimmed"] = res[:len(cs)], res[len(cs):]
     if "mc" in parts:
         n = mc_runs if mc_runs is not None else spec["montecarlo"]["runs"]
         seeds = [spec["montecarlo"]["seed0"] + k for k in range(n)]
         progress(f"[{tag}] production trim of {n} Monte Carlo draws")
         src_mc = src or netlist(mismatch=True)
-        codes = trim.choose([], progress=progress, seeds=seeds, src=src_mc, nodeset=nodeset, one_thread=engine != "legacy")
+        codes = trim.choose([], progress=progress, seeds=seeds, src=src_mc, nodeset=nodeset, one_thread=engine != "legacy",
+                            options=solver)
         progress(f"[{tag}] Monte Carlo: {n} fixed seeds, every bench, trimmed; AC untrimmed beside it")
-        res = run(mc_points(n, codes, "all", tag) + mc_points(n, None, "ac", tag), form, progress, src_mc, nodeset,
-                  chirp_bench, engine)
+        res = run(mc_points(n, codes, "all", tag, solver) + mc_points(n, None, "ac", tag, solver), form, progress,
+                  src_mc, nodeset, chirp_bench, engine)
         out["mc"], out["mc_untrimmed"] = res[:n], res[n:]
     for part, res in out.items():
         (folder / f"{part}.json").write_text(json.dumps(_summary(res), indent=1))

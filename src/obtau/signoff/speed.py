@@ -91,7 +91,7 @@ def compare(form: str = "full", subset: str = "all", progress=print) -> dict:
         ["speed_schematic"], progress)
     rec["new_extracted"] = timed("new: extracted, batched", lambda: run.signoff(
         form, corners=cs, mc_runs=n, tag="speed_extracted", progress=progress, src=ext, nodeset=lf.pex_nodeset(),
-        results="speed"), ["speed_extracted"], progress)
+        results="speed", solver=run.EXTRACTED_SOLVER), ["speed_extracted"], progress)
     old, new = rec["old"]["results"], rec["new_schematic"]["results"]
     rec["identical"] = {part: run._summary(old[part]) == run._summary(new[part]) for part in old}
     for k in ("old", "new_schematic", "new_extracted"):

@@ -108,7 +108,8 @@ def _parts(process: list[Corner], seeds: list[int] | None):
 
 
 def choose(process: list[Corner], progress=print, seeds: list[int] | None = None, src=None,
-           nodeset: str | None = None, exhaustive: bool = False, one_thread: bool = True) -> dict[tuple, int]:
+           nodeset: str | None = None, exhaustive: bool = False, one_thread: bool = True,
+           options: str = "") -> dict[tuple, int]:
     """The production code for each process corner (fet, res, cap), tested at the nominal condition;
     with `seeds`, for each mismatch draw of the typical part instead (keys are the seeds).
     `src`: the part's netlist (default: the calibrated schematic); `nodeset` its starting point.
@@ -117,7 +118,8 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
     the code (a higher code, a faster filter), so the first code whose phase reaches the golden phase is
     found in trim_bits probes, and the closer of it and the code below is taken (about 5 probes a part
     instead of 2^trim_bits).  `exhaustive` probes every code instead (the reference the test compares).
-    `one_thread` False runs ngspice with the kit's spinit unchanged (the legacy engine of run.ENGINES)."""
+    `one_thread` False runs ngspice with the kit's spinit unchanged (the legacy engine of run.ENGINES);
+    `options`: a line every probe carries besides a draw's seed (run.EXTRACTED_SOLVER)."""
     src = src or ngspice.BUILD / "sim" / "tt" / "obtau_est.spice"
     if not src.exists():
         raise ngspice.SimError(f"no netlist {src}: run `obtau sim` (make sim-tt) first")
@@ -130,6 +132,7 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
         runs = []
         for test, key, opts, code in todo:
             folder = ngspice.BUILD / "trim" / src.stem / f"{test.tag}{'_s' + str(key) if opts else ''}_c{code}"
+            opts = "\n".join(o for o in (opts, options) if o)
             folder.mkdir(parents=True, exist_ok=True)
             runs.append(ngspice.Run(f"trim {test.name} {key} code {code}", folder,
                                     _deck(str(src.resolve()), test, code, opts, nodeset), one_thread))

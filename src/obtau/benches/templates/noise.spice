@@ -14,6 +14,8 @@ $options
 $nodeset
 .temp $temp
 .control
+* ngspice runs a noise analysis on its Sparse solver only (a deck on KLU, the extracted netlist's, switches here)
+option sparse
 noise v(outp,outn) vinp dec $ppd $flo $fhi
 * the noise analysis leaves its integrated plot current and its spectrum the one before it (plot names
 * are numbered across the session: not named here, so that the bench runs alike alone or in a batch)
