@@ -184,7 +184,7 @@ def cmd_backannotate(args: argparse.Namespace) -> int:
     for it in range(1, args.iterations + 1):
         print(f"back-annotation {it}/{args.iterations}: calibrate and netlist (routing C {_caps_ff(prev)} fF), lay out, extract")
         ac.run_typical("short", progress=lambda s: None, recentre=True)
-        lf.main(["--no-klayout", "--no-lvs"] + (["--free-floorplan"] if it == 1 and args.free else []))
+        lf.main(["--no-klayout", "--no-lvs", "--no-rc"] + (["--free-floorplan"] if it == 1 and args.free else []))
         caps = parasitics.read(pex)
         plan = json.loads((pex.parent / "summary.json").read_text())["floorplan"]
         new = tuple(tuple(caps[k].get(n, 0.0) for n in top.ROUTE_NODES) for k in sorted(caps))
