@@ -127,6 +127,15 @@ What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
   D (A B B A)... D with its dummies on vss and common-centroid pairs, and that the MIM unit count
   of each top-plate net matches the schematic. The extraction guard counts non-zero capacitors
   only, and the summary gives the total capacitance on each delay node.
+- A third Magic session reads the same file for the **netlist with resistance**, `obtau.rc.spice`
+  (`extresist` on a flattened copy, `layout/rcx.py` to make it fit to simulate: parasitic nodes no
+  device, pin or nodeset touches are eliminated by the star-mesh transform, and the nets outside the
+  delay nodes, section outputs, bias lines, vcm, the rails and the kit resistors' nets are one node
+  again). It is the judged view of the sign-off (`signoff.run.EXTRACTED`, simulated on KLU);
+  `python -m obtau.layout.rcx` writes `rcx.json` beside it: the largest series resistance from each
+  delay node's, bias line's and rail's pin to its sub-nodes and the IR drop at full current.
+  `--no-rc` leaves it out, `--rc-all-nets` keeps the resistance of every net; `tests/test_rcx.py`
+  holds its R and C counts, the resistance on every delay node, bias line and rail, with planted faults.
 - The summary (`checked_file`: path, size, SHA-256) and the datasheet's layout section name the
   checked file.
 - Kit resistors: `kit.res` draws an xhigh_po only at a width the kit offers (0.35, 0.69, 1.41,
