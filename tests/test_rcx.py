@@ -21,7 +21,10 @@ def rc(layout_tools, pex_netlist):
     work = pex_netlist.parent  # the fixture extracted obtau.rc.spice beside obtau.pex.spice
     info = json.loads((work / "rc.json").read_text())
     assert "error" not in info, info["error"]
-    return {"info": info, "text": (work / "obtau.rc.spice").read_text()}
+    return {"info": info, "text": (work / "obtau.rc.spice").read_text(),
+            "raw": (work / "rc" / "obtau.rc.spice").read_text(),  # as extresist wrote it
+            "c_only": (work / "rc" / "obtau.c.spice").read_text(),  # the same extraction, C only
+            "pex": pex_netlist.read_text()}
 
 
 def drop_resistors(text: str, net: str | None = None) -> str:
@@ -63,3 +66,73 @@ def test_net_without_resistance_is_caught(rc, net):
     assert rcx.carries_resistance(rc["text"], net)
     problems = rcx.check(drop_resistors(rc["text"], net))
     assert len(problems) == 1 and problems[0].endswith(f" {net} carries no resistance"), problems
+
+
+# Capacitance: the resistance only spreads it. Against the C-only netlist of the same (flat)
+# extraction the RC netlist's capacitance between every two nets, and each net's total, agree
+# to rounding (SAME_TOL). Against obtau.pex.spice (the hierarchical extraction of the same GDS
+# file) Magic's flat extraction has a little more capacitance to the substrate: 1-3 % on the
+# delay nodes and section outputs (PEX_TOL_SIGNAL), up to 12 % on a few small nets (inn, vbs;
+# PEX_TOL), 3 % in all. Extresist's own capacitors doubled the coupling (+50 % on the delay
+# nodes' totals, +65 % on xxs1_v1p): the planted faults.
+SAME_TOL = 1e-3
+PEX_TOL_SIGNAL = 0.05
+PEX_TOL = 0.15
+SIGNAL_NETS = rcx.delay_nets() + rcx.OUTPUT_NETS
+
+
+def signal_only(text: str) -> str:
+    """The capacitors touching a delay node or section output (the rest dropped, for the
+    signal-path tolerance)."""
+    keep = set(SIGNAL_NETS)
+    return "\n".join(l for l in text.splitlines()
+                     if not (re.match(r"C\d+ ", l) and not {rcx.base(x) for x in l.split()[1:3]} & keep)) + "\n"
+
+
+def double_caps(text: str, net: str) -> str:
+    """Planted fault: every capacitor on `net` (or its sub-nodes) twice its value."""
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if re.match(r"C\d+ ", line) and net in (rcx.base(tok[1]), rcx.base(tok[2])):
+            line = f"{tok[0]} {tok[1]} {tok[2]} {2 * magic.spice_number(tok[3]):.6g}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_caps_are_the_c_only_ones_of_the_same_extraction(rc):
+    assert rcx.cap_mismatches(rc["text"], rc["c_only"], SAME_TOL, floor=0.0) == []
+
+
+def signal_off(text: str, reference: str) -> dict[str, float]:
+    """The delay nodes and section outputs whose total capacitance in `text` is off that in
+    `reference` by more than PEX_TOL_SIGNAL: net -> relative difference."""
+    mine, ref = rcx.net_totals(rcx.net_caps(text)), rcx.net_totals(rcx.net_caps(reference))
+    rel = {n: mine.get(n, 0.0) / ref[n] - 1 for n in SIGNAL_NETS}
+    return {n: round(r, 4) for n, r in rel.items() if abs(r) > PEX_TOL_SIGNAL}
+
+
+def test_caps_match_the_pex_netlist(rc):
+    assert rcx.cap_mismatches(rc["text"], rc["pex"], PEX_TOL) == []
+    assert signal_off(rc["text"], rc["pex"]) == {}
+    assert rcx.cap_mismatches(signal_only(rc["text"]), signal_only(rc["pex"]), PEX_TOL_SIGNAL, floor=0.0) == []
+
+
+def test_extresist_caps_are_caught(rc):
+    # the netlist as extresist wrote it: the coupling again as capacitance to vss on every sub-node
+    same = rcx.cap_mismatches(rc["raw"], rc["c_only"], SAME_TOL, floor=0.0)
+    assert same and same[0].startswith("all capacitors"), same[:3]
+    assert {f"{n}: total" for n in SIGNAL_NETS} <= {p.split(" fF")[0].rsplit(" ", 1)[0] for p in same}
+    pex = rcx.cap_mismatches(rc["raw"], rc["pex"], PEX_TOL)
+    assert pex and pex[0].startswith("all capacitors"), pex[:3]
+    assert set(signal_off(rc["raw"], rc["pex"])) == set(SIGNAL_NETS)
+
+
+@pytest.mark.parametrize("net", ["xxs1_v1p", "xxs2_v2n", "outp"])
+def test_one_net_doubled_is_caught(rc, net):
+    bad = double_caps(rc["text"], net)
+    for ref, tol in ((rc["c_only"], SAME_TOL), (rc["pex"], PEX_TOL)):
+        problems = rcx.cap_mismatches(bad, ref, tol)
+        assert any(p.startswith(f"{net}: total") for p in problems), problems
+    assert net in signal_off(bad, rc["pex"])
+    assert rcx.cap_mismatches(rc["text"], rc["c_only"], SAME_TOL, floor=0.0) == []  # unplanted

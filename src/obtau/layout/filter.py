@@ -326,7 +326,9 @@ def extract_rc(gds: Path, work: Path, all_nets: bool = False) -> dict:
     section outputs, bias lines, vdd, vss, the kit resistors' nets); every other net is one node
     again as in obtau.pex.spice (`all_nets`: kept everywhere, about twice the simulation time).
     Written as work/obtau.rc.spice; the subcircuit's name and port order, every port and every
-    nodeset node are checked."""
+    nodeset node are checked. The capacitors are those of the C-only netlist of the same
+    extraction (rcx.restore_caps: extresist's own count the coupling twice), so every net's
+    capacitance to each other net and to vss is the C-only one, only spread over its sub-nodes."""
     work = Path(work)
     t = time.time()
     raw = flow.extract_rc(TOP, work, gds=gds)
@@ -340,6 +342,16 @@ def extract_rc(gds: Path, work: Path, all_nets: bool = False) -> dict:
     if ports != PORTS:
         raise magic.MagicError(f"extresist netlist ports {ports} != {PORTS}")
     t = time.time()
+    # extresist counts the coupling twice (once spread over the sub-nodes as capacitance to vss):
+    # the capacitors are those of the same session's netlist with C only, the ground ones spread
+    # over each net's sub-nodes by extresist's weights (rcx.restore_caps, magic.extract_rc)
+    c_only = (raw.parent / f"{TOP}.c.spice").read_text()
+    raw_total = sum(c for _, _, c in rcx.parse(text).caps)
+    out["extresist"] = rcx.counts(text).__dict__  # as Magic wrote it
+    text = rcx.restore_caps(text, c_only)
+    out["cap_total_fF"] = {"extresist": round(raw_total * 1e15, 1),
+                           "c_only": round(sum(c for _, _, c in rcx.parse(c_only).caps) * 1e15, 1),
+                           "restored": round(sum(c for _, _, c in rcx.parse(text).caps) * 1e15, 1)}
     keep = set(nodeset_nodes())
     kept = rcx.kept_nets(text)
     red = rcx.reduce(text, keep=keep, lump=None if all_nets else (lambda n: n not in kept))
@@ -350,7 +362,6 @@ def extract_rc(gds: Path, work: Path, all_nets: bool = False) -> dict:
         raise magic.MagicError(f"the netlist with resistance leaves {missing} unconnected")
     path = work / f"{TOP}.rc.spice"
     path.write_text(red)
-    out["extresist"] = rcx.counts(text).__dict__
     out["reduced"] = rcx.counts(red).__dict__
     out["path"] = str(path)
     return out

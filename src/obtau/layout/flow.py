@@ -55,7 +55,9 @@ def extract_rc(cell_name: str, workdir: Path, gds: Path | None = None, timeout: 
                **kw) -> Path | None:
     """extresist on the GDS file read back (a session of its own, in workdir/rc: it needs its own
     extraction, with resistance): workdir/rc/<cell>.rc.spice, its subcircuit named <cell> (Magic
-    extracts the flattened copy <cell>_flat). None if Magic failed; its log is rc/extresist.magic.txt."""
+    extracts the flattened copy <cell>_flat), and beside it the same session's netlist with C only,
+    <cell>.c.spice (the capacitances rcx.restore_caps puts back on it). None if Magic failed; its
+    log is rc/extresist.magic.txt."""
     workdir = Path(workdir)
     gds = Path(gds or workdir / f"{cell_name}.gds").resolve()
     rc = workdir / "rc"
@@ -67,6 +69,10 @@ def extract_rc(cell_name: str, workdir: Path, gds: Path | None = None, timeout: 
     if not out.exists() or res.returncode != 0:
         return None
     out.write_text(magic.rc_netlist(out.read_text(), cell_name))
+    c_only = rc / f"{cell_name}.c.spice"
+    if not c_only.exists():
+        return None
+    c_only.write_text(magic.rc_netlist(c_only.read_text(), cell_name))
     return out
 
 

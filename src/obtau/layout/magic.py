@@ -281,9 +281,22 @@ def extract_pex(cell: str, out: str | None = None) -> str:
 
 
 def extract_rc(cell: str, out: str | None = None, *, tolerance: float = 1.0,
-               skip: tuple[str, ...] = ("pwell", "nwell"), include: tuple[str, ...] = ()) -> str:
+               skip: tuple[str, ...] = ("pwell", "nwell"), include: tuple[str, ...] = (),
+               c_out: str | None = None) -> str:
     """Tcl: parasitic R and C through `extresist` on a flattened copy `<cell>_flat` (labels and
     ports kept), written as <cell>.rc.spice; rc_netlist names the subcircuit <cell> again.
+    Then, from the same .ext file, the netlist with C only (`ext2spice extresist off`) as
+    <cell>.c.spice (`c_out`): the capacitances rcx.restore_caps puts back on the RC netlist.
+
+    The capacitances of the extresist netlist are wrong (Magic 8.3.629, seen on the filter):
+    extresist gives each sub-node a capacitance to the substrate, the net's capacitance spread
+    by tile area, but the total it spreads is the sum of the net's *coupling* capacitances
+    (to 0.1 % on every net: ext2sim writes the ground capacitances as `C <node>0 <value>`, which
+    extresist does not read; it adds each coupling capacitance to both nodes), and ext2spice
+    keeps the coupling capacitors and the lumped substrate capacitance of every net that keeps
+    its name besides (one sub-node is the pin node: no `killnode`). A killed net (unlabelled,
+    `a_..#`) loses its substrate and coupling capacitors and keeps only the spread copy. So the
+    coupling was counted twice, once as capacitance to vss.
 
     extresist reads the .sim/.nodes files that `ext2sim` writes beside the .ext. `extresist all`
     writes every net (without it an internal net whose wire resistance stays below its devices'
@@ -315,6 +328,8 @@ def extract_rc(cell: str, out: str | None = None, *, tolerance: float = 1.0,
         "ext2spice cthresh 0",
         "ext2spice extresist on",
         f"ext2spice -o {out}",
+        "ext2spice extresist off",
+        f"ext2spice -o {c_out or f'{cell}.c.spice'}",
     )
 
 

@@ -168,6 +168,128 @@ def reduce(text: str, keep: set[str] = frozenset(), max_degree: int = 8, lump=No
     return nl.text()
 
 
+def restore_caps(text: str, c_text: str, ground: str = "vss", top: str = TOP) -> str:
+    """The extresist netlist `text` with its capacitors replaced by those of the netlist with C
+    only of the same extraction (`c_text`: every net's capacitance to the substrate `ground` and
+    to each other net, counted once), the resistors and devices as they are.
+
+    Magic 8.3.629's extresist netlist counts the coupling twice: each sub-node carries a
+    capacitance to `ground` that is the net's share (by tile area) of the sum of the net's
+    coupling capacitances, while the coupling capacitors and the net's lumped substrate
+    capacitance are written besides; a killed (unlabelled) net keeps only the spread copy
+    (magic.extract_rc). Those spread capacitances serve here only as weights: each net's
+    capacitance to `ground` is handed out over its sub-nodes in proportion to them (the pin node's
+    weight is what its lumped capacitance exceeds the C-only one by; a net whose weights are all
+    zero keeps it on its pin node). A coupling capacitor stays between the two nets' pin nodes, as
+    ext2spice writes it (a killed net has none: its heaviest sub-node). A net of `c_text`
+    named `a_..#` is the sub-nodes `a_...<k>` of the extresist netlist (the `#` dropped)."""
+    nl = parse(text, top)
+    conly = parse(c_text, top)
+    nodes = nl.device_nodes() | set(nl.ports)
+    for a, b, _ in nl.res + nl.caps:
+        nodes.update((a, b))
+    subs: dict[str, set[str]] = defaultdict(set)
+    for n in nodes:
+        if SUB.match(n):
+            subs[base(n)].add(n)
+    spread: dict[str, float] = defaultdict(float)  # extresist's capacitance of a node to ground
+    for a, b, c in nl.caps:
+        if b == ground and a != ground:
+            spread[a] += c
+        elif a == ground and b != ground:
+            spread[b] += c
+    lumped: dict[str, float] = defaultdict(float)  # the C-only netlist's capacitance to ground
+    for a, b, c in conly.caps:
+        if ground in (a, b) and a != b:
+            lumped[b if a == ground else a] += c
+
+    def key(net: str) -> str:
+        """The extresist netlist's name of a net of the C-only netlist."""
+        if net in subs or net in nodes:
+            return net
+        return net[:-1] if net.endswith("#") and net[:-1] in subs else net
+
+    def weights(net: str) -> dict[str, float]:
+        k = key(net)
+        w = {s: spread.get(s, 0.0) for s in subs.get(k, ())}
+        if k in nodes:  # the pin node: its lumped capacitance holds its own spread share
+            w[k] = max(0.0, spread.get(k, 0.0) - lumped.get(net, 0.0))
+        return w
+
+    def anchor(net: str) -> str:
+        k = key(net)
+        if k in nodes or k not in subs:
+            return k
+        w = weights(net)
+        return max(sorted(w), key=lambda s: w[s])
+
+    caps: list[tuple[str, str, float]] = []
+    for a, b, c in conly.caps:
+        if a == b:
+            continue
+        if ground in (a, b):
+            net = b if a == ground else a
+            w = weights(net)
+            total = sum(w.values())
+            if total > 0.0:
+                caps += [(s, ground, c * x / total) for s, x in sorted(w.items()) if x > 0.0]
+            else:
+                caps.append((anchor(net), ground, c))
+        else:
+            caps.append((anchor(a), anchor(b), c))
+    nl.caps = caps
+    return nl.text()
+
+
+def net_caps(text: str, top: str = TOP) -> dict[tuple[str, str], float]:
+    """Capacitance between each two nets (sub-nodes counted as their net, a `#` dropped from a
+    name), the pair in name order; capacitors within one net left out."""
+    out: dict[tuple[str, str], float] = defaultdict(float)
+    for a, b, c in parse(text, top).caps:
+        a, b = base(a).rstrip("#"), base(b).rstrip("#")
+        if a != b:
+            out[(a, b) if a < b else (b, a)] += c
+    return dict(out)
+
+
+def net_totals(pairs: dict[tuple[str, str], float]) -> dict[str, float]:
+    """Each net's total capacitance (to every other net and to the substrate) from net_caps."""
+    out: dict[str, float] = defaultdict(float)
+    for (a, b), c in pairs.items():
+        out[a] += c
+        out[b] += c
+    return dict(out)
+
+
+def cap_mismatches(text: str, reference: str, tol: float = 0.05, floor: float = 1e-15,
+                   top: str = TOP) -> list[str]:
+    """Where the capacitances of `text` differ from those of `reference` (another extraction of
+    the same layout, e.g. obtau.pex.spice), one line each: a net named in both whose total
+    capacitance, or whose capacitance to another net named in both (vss included), differs by
+    more than `tol` of its total in `reference` (nets below `floor` in total left out); and the
+    sum of all capacitors, by more than `tol`. Unlabelled nets are named by their geometry, which a
+    flat and a hierarchical extraction name differently: they count in the sum and in the
+    totals of the nets they couple to."""
+    mine, ref = net_caps(text, top), net_caps(reference, top)
+    t_mine, t_ref = net_totals(mine), net_totals(ref)
+    out = []
+    s_mine, s_ref = sum(mine.values()), sum(ref.values())
+    if abs(s_mine - s_ref) > tol * s_ref:
+        out.append(f"all capacitors: {s_mine * 1e15:.1f} fF against {s_ref * 1e15:.1f} fF")
+    common = sorted(n for n in set(t_mine) & set(t_ref) if t_ref[n] >= floor)
+    for n in common:
+        if abs(t_mine[n] - t_ref[n]) > tol * t_ref[n]:
+            out.append(f"{n}: total {t_mine[n] * 1e15:.2f} fF against {t_ref[n] * 1e15:.2f} fF")
+    names = set(t_mine) & set(t_ref)
+    for n in common:
+        for m in sorted(names - {n}):
+            k = (n, m) if n < m else (m, n)
+            a, b = mine.get(k, 0.0), ref.get(k, 0.0)
+            if abs(a - b) > tol * t_ref[n]:
+                out.append(f"{n} to {m}: {a * 1e15:.2f} fF against {b * 1e15:.2f} fF")
+    return out
+
+
 # ---------------------------------------------------------------- reading
 
 @dataclass
