@@ -35,28 +35,31 @@ condition = "mc seed 1004"
 rows = ["noise"]
 reason = """Noise as at typical (393 uVrms); every other row passes for this draw."""
 
-# ---- post-layout (tests/test_postlayout.py): the extracted netlist at typical and the CI corners ----
+# ---- post-layout (tests/test_postlayout.py): the extracted netlist with resistance at typical and the CI corners ----
 
 [[postlayout]]
 condition = "tt/nom/nom/1.2V/27C"
 rows = ["noise"]
-reason = """Noise 393 uVrms as in the schematic (390 uVrms): the cells' white floor, input pairs about half
+reason = """Noise 388 uVrms, as in the schematic (390 uVrms): the cells' white floor, input pairs about half
 of the noise power and their loads and mirrors about a quarter (hand analysis section 15, noise
-breakdown); the limit in force is 340 uVrms.  Everything else passes at the mid code 8."""
+breakdown); the limit in force is 340 uVrms.  Everything else passes.  With resistance the typical
+part trims at code 11, not 8: the contacts of the bias resistor's n-diffusion segments (one per end,
+about 300 ohm each with its local interconnect, which the kit's resistor model leaves out) slow it;
+at the mid code its delay swing is 121 %."""
 
 [[postlayout]]
 condition = "fs/high/high/1.26V/-40C"
 rows = ["ripple", "band_edge", "hd3"]
 reason = """The extracted part is worse than the schematic here (which passes every row at this corner):
-ripple 1.25 dB, band edge 4.7 MHz, HD3 -37.8 dBc at code 14; at typical its ripple is also higher (0.62
-against 0.22 dB).  The layout adds something the schematic's estimates (routing C on the integrating
-nodes and section outputs) do not carry; not yet found."""
+ripple 1.40 dB, band edge 4.0 MHz, HD3 -37.8 dBc at code 15, the top of the trim (the capacitance-only
+extraction gave 1.25 dB and -37.8 dBc at code 14).  The layout adds something the schematic's estimates
+(routing C on the integrating nodes and section outputs) do not carry; not yet found."""
 
 [[postlayout]]
 condition = "ss/nom/high/1.14V/85C"
 rows = ["ripple", "band_edge", "active_current"]
-reason = """As in the schematic at this corner (PMOS load headroom at 1.14 V and 85 C, code 12): ripple
-7.5 dB, band edge 0.96 MHz, current 659 uA."""
+reason = """As in the schematic at this corner (PMOS load headroom at 1.14 V and 85 C): ripple 8.5 dB,
+band edge 0.86 MHz, current 647 uA at code 14."""
 
 # ---- typical (tests/test_typical.py): the schematic at the typical condition ----
 
