@@ -8,7 +8,10 @@ design and this machine:
    parsing, and analysis;
 2. the old sign-off: the schematic alone, one ngspice process per bench with the kit's spinit unchanged
    (two OpenMP threads a process: the engine `legacy` of run.ENGINES, as `make signoff` ran before);
-3. the new sign-off: the schematic and the extracted netlist, batched, one thread a process.
+3. the new sign-off: the schematic and the extracted netlist, batched, one thread a process. The extracted
+   part is the judged view's sign-off over the subset: it writes build/extracted and build/results as
+   `make signoff` does (the datasheet says over how many conditions and draws); the schematic's and the
+   old engine's go to build/speed_* only.
 
 Each phase's wall time, the CPU time of its ngspice processes and of Python, and the bytes the benches
 wrote are recorded; the old and new schematic figures must be identical (the engines change how the
@@ -89,9 +92,10 @@ def compare(form: str = "full", subset: str = "all", progress=print) -> dict:
     rec["new_schematic"] = timed("new: schematic, batched", lambda: run.signoff(
         form, corners=cs, mc_runs=n, tag="speed_schematic", progress=progress, results="speed"),
         ["speed_schematic"], progress)
+    ecs = cs if subset == "stress" else [corners.typical()] + cs  # the stress set holds typical already
     rec["new_extracted"] = timed("new: extracted, batched", lambda: run.signoff(
-        form, corners=cs, mc_runs=n, tag="speed_extracted", progress=progress, src=ext, nodeset=lf.pex_nodeset(),
-        results="speed", solver=run.EXTRACTED_SOLVER), ["speed_extracted"], progress)
+        form, corners=ecs, mc_runs=n, tag="extracted", progress=progress, src=ext, nodeset=lf.pex_nodeset(),
+        results="results", solver=run.EXTRACTED_SOLVER), ["extracted"], progress)
     old, new = rec["old"]["results"], rec["new_schematic"]["results"]
     rec["identical"] = {part: run._summary(old[part]) == run._summary(new[part]) for part in old}
     for k in ("old", "new_schematic", "new_extracted"):

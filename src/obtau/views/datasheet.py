@@ -152,7 +152,13 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
         role = PIN_ROLE.get(p) or (f"trim bit {p[4:]} (CMOS level; trim0 is the LSB), static" if p.startswith("trim")
                                    else "")
         L.append(f"| {p} | {role} |")
-    L += ["", "## Specification", "",
+    from ..signoff import corners as cn
+
+    cover = (f"The extracted netlist's sign-off covers {len(ext.get('matrix', []))} conditions (typical and "
+             f"{len(cn.matrix())} matrix conditions in full) and {len(ext.get('mc', []))} draws (of "
+             f"{spec['montecarlo']['runs']}); the schematic's {len(parts.get('matrix', []))} matrix conditions and "
+             f"{len(parts.get('mc', []))} draws.")
+    L += ["", "## Specification", "", cover, "",
           "Limits from specification/obtau.toml. Min and max are over typical, the sign-off matrix "
           "(FET x resistor x MIM corners at the supply and temperature extremes) and the fixed-seed Monte Carlo, "
           "each part trimmed by the production test; typical is tt, 1.2 V, 27 C. The verdict and margin are the "
