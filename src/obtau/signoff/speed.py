@@ -60,14 +60,15 @@ def profile(form: str, progress=print) -> dict:
     runs = run.prepare(p, form, run.netlist(), engine="single") + run.prepare_chirp(p, form, run.netlist())
     out = {}
     for k, r in enumerate(runs, 1):
-        r.deck = r.deck.replace("\n.control", "\n.options acct\n.control", 1)
+        r.deck = r.deck.replace("\n.control", "\n.options acct\n.control", 1).replace(
+            "echo done > done", "rusage all\necho done > done")
         t0 = time.monotonic()
         ngspice.run(r)
         wall = time.monotonic() - t0
         log = (r.folder / "ngspice.log").read_text(errors="replace")
         acct = {}
         for key in ACCT:
-            vals = [float(v) for v in re.findall(rf"{re.escape(key)}\s*=\s*([-+0-9.eE]+)", log)]
+            vals = [float(v) for v in re.findall(rf"{re.escape(key)}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)", log)]
             acct[key] = sum(vals) if key != "Total elapsed time" else (vals[-1] if vals else None)
         out[r.name.rsplit("/", 1)[-1]] = {"process_wall_s": wall, **acct}
         progress(f"  [{k}/{len(runs)}] {r.name}: {wall:.2f} s")
@@ -117,7 +118,14 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m obtau.signoff.speed")
     p.add_argument("--form", choices=("short", "full"), default="full")
     p.add_argument("--subset", choices=("all", "stress", "ci"), default="all")
+    p.add_argument("--profile-only", action="store_true", help="redo the one-condition profile in build/speed.json")
     a = p.parse_args(argv)
+    if a.profile_only:
+        path = ngspice.BUILD / "speed.json"
+        rec = json.loads(path.read_text()) if path.exists() else {}
+        rec["profile"] = profile(a.form)
+        path.write_text(json.dumps(rec, indent=1))
+        return 0
     rec = compare(a.form, a.subset)
     return 0 if all(rec["identical"].values()) else 1
 
