@@ -187,6 +187,9 @@ def figures_for_check(results: list[dict], rows=ROWS) -> list[dict]:
             out.append({"row": row, "value": float(BROKEN[spec[row].kind] if v is None else v),
                         "condition": r["label"] + (" (simulation failed)" if v is None else ""), "key": r["key"],
                         "typical": r["key"] == typ})
+        if r["key"] == typ and rows is ROWS:  # the supply row: the nominal condition's supply, where it was run
+            out.append({"row": "supply", "value": typical().vdd, "condition": r["label"], "key": r["key"],
+                        "typical": True})
     return out
 
 
@@ -286,7 +289,8 @@ def signoff(form: str = "full", parts: tuple[str, ...] = ("matrix", "mc"), corne
     (folder / "chirp_ideal.json").write_text(json.dumps({"form": form, **chirp.ideal_figures(form)}, indent=1))
     timing_path = folder / "timing.json"
     timing = json.loads(timing_path.read_text()) if timing_path.exists() else {}
-    timing[f"{tag}, {form} form, {' + '.join(parts)}, {engine}, {ngspice.cores()} cores"] = time.monotonic() - t0
+    size = " + ".join(f"{len(out[p])} {'draws' if p == 'mc' else 'conditions'}" for p in ("matrix", "mc") if p in out)
+    timing[f"{tag}, {form} form, {size}, {engine}, {ngspice.cores()} cores"] = time.monotonic() - t0
     timing_path.write_text(json.dumps(timing, indent=1))
     return out
 

@@ -154,10 +154,10 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
         L.append(f"| {p} | {role} |")
     from ..signoff import corners as cn
 
-    cover = (f"The extracted netlist's sign-off covers {len(ext.get('matrix', []))} conditions (typical and "
-             f"{len(cn.matrix())} matrix conditions in full) and {len(ext.get('mc', []))} draws (of "
-             f"{spec['montecarlo']['runs']}); the schematic's {len(parts.get('matrix', []))} matrix conditions and "
-             f"{len(parts.get('mc', []))} draws.")
+    cover = (f"The extracted netlist's sign-off covers {len(ext.get('matrix', []))} of the {len(cn.matrix()) + 1} "
+             f"conditions (typical and the matrix) and {len(ext.get('mc', []))} of the {spec['montecarlo']['runs']} "
+             f"draws; the schematic's, {len(parts.get('matrix', []))} matrix conditions and "
+             f"{len(parts.get('mc', []))} draws (and typical, make sim-tt).")
     L += ["", "## Specification", "", cover, "",
           "Limits from specification/obtau.toml. Min and max are over typical, the sign-off matrix "
           "(FET x resistor x MIM corners at the supply and temperature extremes) and the fixed-seed Monte Carlo, "
@@ -221,6 +221,7 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
         L += ["## Run times on this machine", "", "| run | wall time |", "|---|---|"]
         L += [f"| {k} | {v:.0f} s |" for k, v in timing.items()]
         L.append("")
+    L += _speed_section(build)
     L += _layout_section(build, out.parent / "datasheet")
     L += _postlayout_section(build, parts)
     L += _model_section(build)
@@ -239,6 +240,37 @@ def render(build: Path | None = None, out: Path | None = None) -> str:
     text = "\n".join(L)
     out.write_text(text)
     return text
+
+
+def _speed_section(build: Path) -> list[str]:
+    """The old engine against the new, in one run (make speed, build/speed.json), and one condition's profile."""
+    sp = _load(build / "speed.json")
+    if not sp or "old" not in sp:
+        return []
+    L = ["## Sign-off speed (make speed)", "",
+         f"The same command on this commit's design, {sp['form']} form, over the {sp['subset']} set "
+         f"({sp['conditions']} conditions and their draws), {sp['cores']} cores. Old: the schematic alone, one "
+         "ngspice process per bench with the kit's spinit (two OpenMP threads a process); new: the schematic and "
+         "the extracted netlist with resistance, each condition's benches in two processes of one thread "
+         "(the extracted netlist on KLU).", "",
+         "| run | wall | ngspice CPU | Python CPU |", "|---|---|---|---|"]
+    for k, name in (("old", "old: schematic"), ("new_schematic", "new: schematic"), ("new_extracted", "new: extracted")):
+        r = sp[k]
+        L.append(f"| {name} | {r['wall_s']:.0f} s | {r['ngspice_cpu_s']:.0f} s | {r['python_cpu_s']:.0f} s |")
+    L += ["", f"Old over new: {sp['ratio_schematic']:.2f} for the schematic alone, {sp['ratio_both']:.2f} for the "
+          f"schematic and the extracted netlist together. The old and new schematic figures are identical: "
+          f"{all(sp['identical'].values())}.", ""]
+    prof = sp.get("profile") or {}
+    if prof:
+        tot = sum(v["process_wall_s"] for v in prof.values())
+        part = {k: sum((v.get(k) or 0) for v in prof.values()) for k in
+                ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time", "Total analysis time")}
+        L += [f"Where one condition's time goes (typical, each bench alone, ngspice's accounting): {tot:.1f} s in all; "
+              + ", ".join(f"{k.lower().replace(' time', '')} {v:.1f} s ({100 * v / tot:.0f} %)" for k, v in part.items())
+              + ". The transients (HD3, enable, chirp) are "
+              + f"{100 * sum(prof[k]['process_wall_s'] for k in prof if k in ('hd3', 'enable', 'chirp')) / tot:.0f} % of it.",
+              ""]
+    return L
 
 
 def _layout_section(build: Path, img_dir: Path) -> list[str]:
