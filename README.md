@@ -62,7 +62,14 @@ The command line: `obtau synth --slope A --tau0 T --order N [--json]`, `obtau re
 
 `make` runs synthesis, hand analysis, the ideal bench, the typical run, the sign-off and the datasheet,
 and ends with the specification table (`make report`); it prints plainly which rows fail where, and
-`make check` is the gate that exits non-zero. The sign-off takes the longest (see the datasheet's run times).
+`make check` is the gate that exits non-zero. The sign-off takes the longest (see the datasheet's run times):
+on 8 cores the schematic's full sign-off (180 conditions, 30 draws) took 35 minutes; the extracted netlist
+with resistance costs about 3.7 times the schematic's CPU time per condition (`make speed` on the stress set),
+so its full sign-off is about two hours. Where the time goes: 81 % of one condition is analysis, 86 % the
+three transients (HD3, enable, chirp); reading the kit's library is about 2 % (the corners include the
+kit's `continuous/` files, loaded lazily), subcircuit expansion 15 %. What was cut: the kit's spinit leaves
+ngspice two OpenMP threads, which only spin when one process runs per core (eight parallel HD3 transients:
+72 s with two threads, 18 s with one, results bit-identical); a condition's benches share two processes.
 
 `make test` runs the transistor-level flow at typical, the CI subset of the sign-off, the layout with
 both DRC decks, LVS and extraction, the post-layout benches, the views and the planted faults (halved
