@@ -241,10 +241,10 @@ def make(build: Path | None = None, progress=print) -> dict:
     from ..layout import filter as lf
 
     ns = lf.pex_nodeset() if kind == "extracted" else None
-    p = so.Point(typical(), top.TRIM_MID, f"typical ({kind})", "typical", folder)
-    runs = so.prepare(p, "short", ref.resolve(), ns)
-    keep = [p.runs["ac"], p.runs["on"], p.runs["off"], p.runs["enable"]]
-    ngspice.run_many([r for r in runs if r in keep], progress=progress)
+    p = so.Point(typical(), top.TRIM_MID, f"typical ({kind})", "typical", folder,
+                 options=so.EXTRACTED_SOLVER if kind == "extracted" else "")
+    so.prepare(p, "short", ref.resolve(), ns, engine="single")
+    ngspice.run_many([p.runs[k] for k in ("ac", "on", "off", "enable")], progress=progress)
     a = acb.figures(folder)
     mp = fit(a["f"], a["h"], suite.supply_result(p.runs["on"]), suite.supply_result(p.runs["off"]),
              suite.enable_result(p.runs["enable"])["settle_s"])
