@@ -9,7 +9,8 @@ import pytest
 from obtau.benches import batch, ngspice
 from obtau.signoff import corners, run
 
-OUTPUTS = ("ac.dat", "op.txt", "supply_on/isup.txt", "supply_off/isup.txt", "noise/vn.txt", "noise/noise.dat",
+OUTPUTS = ("ac.dat", "op.txt", "supply_on/isup.txt", "supply_off/isup.txt", "supply_on/op.txt", "supply_off/op.txt",
+           "noise/vn.txt", "noise/noise.dat",
            "psrr_sup/psrr.dat", "psrr_sig/psrr.dat", "hd3/tran.dat", "enable/tran.dat")
 
 

@@ -51,3 +51,17 @@ def test_without_the_bias_core_in_the_nodeset_the_guard_catches_it(typical_build
     folder = _probe(typical_build, "no_vpg", ns)
     with pytest.raises(ngspice.SimError, match="non-physical"):
         ngspice.physical_op(folder)
+
+
+def test_the_supply_reader_refuses_a_non_physical_point(tmp_path):
+    """Seen on the netlist with resistance, block off, one draw: the bias chain's nodes at 10 to 18 V and
+    670 uA read as the off current. The reader now fails the run (the sign-off holds it as failing)."""
+    from obtau.benches import suite
+
+    ok = _op(tmp_path / "ok", [("vdd", 1.2), ("xdut.vbn", 0.0)])
+    (ok / "isup.txt").write_text("isup = 2.6e-10\n")
+    assert suite.supply_result(ngspice.Run("ok", ok, "")) == pytest.approx(2.6e-10)
+    bad = _op(tmp_path / "bad", [("vdd", 1.2), ("xdut.x418.t1", 18.27)])
+    (bad / "isup.txt").write_text("isup = 6.7e-04\n")
+    with pytest.raises(ngspice.SimError, match="non-physical"):
+        suite.supply_result(ngspice.Run("bad", bad, ""))

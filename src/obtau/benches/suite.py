@@ -60,6 +60,9 @@ def supply(folder: Path, cond: Condition, dut: str, dut_name: str, nodeset: str,
 
 
 def supply_result(run: ngspice.Run) -> float:
+    """The supply current; a non-physical operating point is a failed run (seen on the extracted netlist with
+    resistance, block off, one draw: nodes of the bias resistor chain at 10 to 18 V and 670 uA drawn)."""
+    ngspice.physical_op(run.folder)
     return _printed(run.folder, "isup")
 
 

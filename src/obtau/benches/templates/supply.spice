@@ -15,6 +15,8 @@ $nodeset
 .temp $temp
 .control
 op
+* the operating point, for the reader's plausibility check (ngspice.physical_op)
+print all > op.txt
 let isup = -i(vdd)
 option numdgt=12
 print isup > isup.txt
