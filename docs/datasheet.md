@@ -25,7 +25,7 @@ A fourth-order all-pass whose group delay falls linearly with frequency from DC 
 
 ## Specification
 
-The extracted netlist's sign-off covers 9 of the 181 conditions (typical and the matrix) and 8 of the 30 draws; the schematic's, 180 matrix conditions and 30 draws (and typical, make sim-tt).
+The extracted netlist's sign-off covers 9 of the 181 conditions (typical and the matrix) and 30 of the 30 draws; the schematic's, 180 matrix conditions and 30 draws (and typical, make sim-tt).
 
 Limits from specification/obtau.toml. Min and max are over typical, the sign-off matrix (FET x resistor x MIM corners at the supply and temperature extremes) and the fixed-seed Monte Carlo, each part trimmed by the production test; typical is tt, 1.2 V, 27 C. The verdict and margin are the extracted netlist's (`obtau check`); the schematic's min, typ and max are beside them.
 
@@ -33,15 +33,15 @@ Limits from specification/obtau.toml. Min and max are over typical, the sign-off
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Supply voltage | V | = 1.2 | = 1.2 | 1.2 | 1.2 | 1.2 | tt/nom/nom/1.2V/27C (trimmed, code 11) | 0 | pass | 1.2 | 1.2 | 1.2 |
 | Active supply current | uA | <= 500 | <= 500 | 305.9 | 492.1 | 748.3 | ss/nom/high/1.26V/85C (trimmed, code 14) | -248.3 | **FAIL** | 281.1 | 467.5 | 800.6 |
-| Band (DC to) | MHz | >= 10 | >= 10 | 0.9024 | 19.29 | 19.29 | ss/nom/high/1.14V/85C (trimmed, code 14) | -9.098 | **FAIL** | 0.8424 | 17.75 | 20 |
+| Band (DC to) | MHz | >= 10 | >= 10 | 0.9024 | 19.29 | 20 | ss/nom/high/1.14V/85C (trimmed, code 14) | -9.098 | **FAIL** | 0.8424 | 17.75 | 20 |
 | Group-delay swing over the band, % of the synthesized ideal | % | >= 80 | >= 80 | 83.44 | 93.22 | 132.3 | ff/nom/low/1.26V/-40C (trimmed, code 8) | 3.442 | pass | 82.81 | 99.61 | 140.6 |
-| Group-delay deviation from least-squares line, % of swing | % | <= 8 | <= 8 | 3.192 | 6.863 | 12.02 | tt mismatch seed 1006 (trimmed, code 13) | -4.022 | **FAIL** | 3.078 | 5.857 | 17.36 |
-| Magnitude ripple over the band | dB | <= 1 | <= 1 | 0.3466 | 0.6181 | 8.518 | ss/nom/high/1.14V/85C (trimmed, code 14) | -7.518 | **FAIL** | 0.04674 | 0.2231 | 10.18 |
+| Group-delay deviation from least-squares line, % of swing | % | <= 8 | <= 8 | 2.891 | 6.863 | 15.11 | tt mismatch seed 1023 (trimmed, code 8) | -7.115 | **FAIL** | 3.078 | 5.857 | 17.36 |
+| Magnitude ripple over the band | dB | <= 1 | <= 1 | 0.1342 | 0.6181 | 8.518 | ss/nom/high/1.14V/85C (trimmed, code 14) | -7.518 | **FAIL** | 0.04674 | 0.2231 | 10.18 |
 | In-band output noise (differential) | uVrms | <= 250 | <= 340 * | 284.2 | 388.9 | 473.9 | fs/nom/low/1.26V/85C (trimmed, code 9) | -133.9 | **FAIL** | 274.8 | 389.9 | 474.1 |
 | HD3 at 200 mVppd, 2 MHz | dBc | <= -40 | <= -40 | -61.56 | -46.96 | -30.84 | tt mismatch seed 1005 (trimmed, code 11) | -9.156 | **FAIL** | -67.03 | -47.77 | -31.54 |
-| PSRR at 1 MHz, supply to differential output | dB | >= 30 | >= 30 | 38.06 | 54.15 | 56.85 | tt mismatch seed 1001 (trimmed, code 14) | 8.062 | pass | 29.59 | 279.8 | 279.8 |
-| Enable to delay within 2 % of final | us | <= 2 | <= 2 | 1.188 | 1.375 | 1.688 | ss/nom/low/1.14V/-40C (trimmed, code 10) | 0.3125 | pass | 0.9375 | 1.313 | 1.5 |
-| Off-state supply current | nA | <= 100 | <= 100 | 0.0962 | 0.2645 | 31.39 | fs/nom/low/1.26V/85C (trimmed, code 9) | 68.61 | pass | 0.09166 | 0.2552 | 30.79 |
+| PSRR at 1 MHz, supply to differential output | dB | >= 30 | >= 30 | 35.3 | 54.15 | 56.85 | tt mismatch seed 1030 (trimmed, code 10) | 5.3 | pass | 29.59 | 279.8 | 279.8 |
+| Enable to delay within 2 % of final | us | <= 2 | <= 2 | 0.75 | 1.375 | 1.688 | ss/nom/low/1.14V/-40C (trimmed, code 10) | 0.3125 | pass | 0.9375 | 1.313 | 1.5 |
+| Off-state supply current | nA | <= 100 | <= 100 | 0.0962 | 0.2645 | 31.39 | tt mismatch seed 1029 (trimmed, code 10) (simulation failed) | -1e+09 | **FAIL** | 0.09166 | 0.2552 | 30.79 |
 | Layout area | mm2 | <= 0.12 | <= 0.12 | 0.1182 | 0.1182 | 0.1182 | layout bounding box 256.4 x 461.2 um | 0.00176 | pass | - | - | - |
 
 \* In-band output noise (differential): limit revised from 250 to 340 uVrms. Hand analysis sections 4, 6, 7, 8 and 14: at 1.14 V the PMOS loads must run at gm/Id >= 6.3 to stay saturated, HD3 is held below -43 dBc over every in-band tone, and the pseudo-differential cells need a CMFB amplifier and a common-mode feedforward whose current counts against the budget; with that, the lowest thermal output noise of the Gm-C cascade within the 500 uA current limit is about 309 uVrms at 456 uA (kT/C floor about 142 uVrms). 250 uVrms would need about 1.53x the capacitance and pair current (about 680 uA). The sensor node's current is kept and the noise is relaxed: 340 uVrms leaves 21 % of noise power for flicker, CMFB and bias noise; dynamic range at 200 mVppd falls from 49.0 to 46.4 dB.
@@ -53,9 +53,9 @@ Limits from specification/obtau.toml. Min and max are over typical, the sign-off
 | delay swing, % of ideal | extracted | corner matrix | 83.44 .. 132.3 | 83.44 .. 175.5 |
 | linearity, % of swing | extracted | corner matrix | 4.198 .. 9.28 | 4.482 .. 9.28 |
 | ripple, dB | extracted | corner matrix | 0.4905 .. 8.518 | 0.1654 .. 1.272 |
-| delay swing, % of ideal | extracted | Monte Carlo | 89.64 .. 105.7 | 104.4 .. 170.3 |
-| linearity, % of swing | extracted | Monte Carlo | 3.192 .. 12.02 | 3.985 .. 10.98 |
-| ripple, dB | extracted | Monte Carlo | 0.3466 .. 1.5 | 0.463 .. 1.823 |
+| delay swing, % of ideal | extracted | Monte Carlo | 89.64 .. 105.7 | 91.81 .. 170.3 |
+| linearity, % of swing | extracted | Monte Carlo | 2.891 .. 15.11 | 2.605 .. 15.11 |
+| ripple, dB | extracted | Monte Carlo | 0.1342 .. 1.921 | 0.3183 .. 2.34 |
 | delay swing, % of ideal | schematic | corner matrix | 82.81 .. 140.6 | 50.62 .. 198.4 |
 | linearity, % of swing | schematic | corner matrix | 3.31 .. 9.79 | 3.099 .. 12.07 |
 | ripple, dB | schematic | corner matrix | 0.04674 .. 10.18 | 0.06923 .. 6.083 |
@@ -95,6 +95,7 @@ Codes it chose per process corner (FET/resistor/MIM) on the extracted netlist: f
 |---|---|
 | signoff, full form, 180 conditions + 30 draws, batched, 8 cores | 2091 s |
 | extracted, full form, 9 conditions + 8 draws, batched, 8 cores | 774 s |
+| extracted, full form, 30 draws, batched, 8 cores | 1139 s |
 
 ## Sign-off speed (make speed)
 
@@ -160,7 +161,7 @@ The same benches on the schematic and on the extracted netlist (obtau.rc.spice),
 
 ## Verilog-A model
 
-Not checked when this was generated (`make views`).
+views/obtau.va, fitted to the extracted netlist at typical: group delay within 4.42 % over DC to 10 MHz, DC gain 0.9000 against 0.9000, enable-to-settled 1.94 us against 1.75 us. The same enable transient takes 0.04 s on the model and 47.83 s on the netlist (1293x).
 
 ## Chirp compression
 
@@ -180,14 +181,14 @@ Over the conditions and draws measured, each part trimmed (typ: the schematic at
 | extracted: typical and matrix (9) | down | -3 dB width, ns | 1.03 | - | 77.61 | 67.61 |
 | extracted: typical and matrix (9) | down | peak sidelobe, dB | -6.864 | - | -1.555 | -4.74 |
 | extracted: typical and matrix (9) | down | peak time, ns | 0 | - | 166.1 | 148.8 |
-| extracted: Monte Carlo (8) | up | compression gain, dB | -3.564 | - | -1.633 | -1.614 |
-| extracted: Monte Carlo (8) | up | -3 dB width, ns | 90.84 | - | 97.39 | 96.71 |
-| extracted: Monte Carlo (8) | up | peak sidelobe, dB | -19.56 | - | -13.3 | -17.02 |
-| extracted: Monte Carlo (8) | up | peak time, ns | 187.5 | - | 201.2 | 183.4 |
-| extracted: Monte Carlo (8) | down | compression gain, dB | -2.618 | - | -0.5982 | -0.5178 |
-| extracted: Monte Carlo (8) | down | -3 dB width, ns | 64.91 | - | 72.16 | 67.61 |
-| extracted: Monte Carlo (8) | down | peak sidelobe, dB | -6.697 | - | -4.831 | -4.74 |
-| extracted: Monte Carlo (8) | down | peak time, ns | 157.1 | - | 166 | 148.8 |
+| extracted: Monte Carlo (30) | up | compression gain, dB | -23.67 | - | -1.297 | -1.614 |
+| extracted: Monte Carlo (30) | up | -3 dB width, ns | 69.4 | - | 102.4 | 96.71 |
+| extracted: Monte Carlo (30) | up | peak sidelobe, dB | -19.56 | - | -3.013e-05 | -17.02 |
+| extracted: Monte Carlo (30) | up | peak time, ns | 80.3 | - | 202.7 | 183.4 |
+| extracted: Monte Carlo (30) | down | compression gain, dB | -21.19 | - | -0.03902 | -0.5178 |
+| extracted: Monte Carlo (30) | down | -3 dB width, ns | 17.38 | - | 72.34 | 67.61 |
+| extracted: Monte Carlo (30) | down | peak sidelobe, dB | -7.183 | - | -4.759 | -4.74 |
+| extracted: Monte Carlo (30) | down | peak time, ns | 12.72 | - | 167.3 | 148.8 |
 | schematic: matrix (180) | up | compression gain, dB | -15.66 | - | -1.224 | -1.614 |
 | schematic: matrix (180) | up | -3 dB width, ns | 82.79 | - | 124.5 | 96.71 |
 | schematic: matrix (180) | up | peak sidelobe, dB | -21.95 | - | -0.4531 | -17.02 |
