@@ -362,7 +362,9 @@ def build_parser() -> argparse.ArgumentParser:
                     "with --part matrix: only these)")
     so.add_argument("--view", choices=("both", "extracted", "schematic"), default=None,
                     help="the netlists signed off (default: both for the sign-off, the schematic for a study)")
-    so.add_argument("--engine", choices=("batched", "single", "legacy"), default="batched",
+    from .signoff.run import ENGINES
+
+    so.add_argument("--engine", choices=ENGINES, default=ENGINES[0],
                     help="batched: a condition's benches in two ngspice processes; single: one a bench; legacy: "
                     "one a bench with the kit's two OpenMP threads (the speed comparison)")
     so.set_defaults(func=cmd_signoff)

@@ -82,6 +82,8 @@ def prepare(p: Point, form: str, src: Path, nodeset: str | None = None, engine: 
     each bench's outputs in its folder (p.runs) whatever the engine."""
     from ..cells import top
 
+    if engine not in ENGINES:
+        raise ValueError(f"no engine {engine!r}; there are {', '.join(ENGINES)}")
     if p.benches == "chirp":
         return prepare_chirp(p, form, src, nodeset, engine)
     c, dut, ns = p.cond(), str(src), top.nodeset() if nodeset is None else nodeset
