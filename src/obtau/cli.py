@@ -149,17 +149,14 @@ def cmd_signoff(args: argparse.Namespace) -> int:
         args.view or ("schematic" if study else "both")]
     for view in views:
         if view == "extracted":
-            from .layout import filter as lf
-
             try:
-                src = run.extracted()
+                ev = run.extracted_view()
             except ngspice.SimError as exc:
                 sys.stderr.write(f"obtau: error: {exc}\n")
                 return EXIT_BAD_INPUT
             res = run.signoff(args.form, parts, corners=cs if study else [corners.typical()] + corners.matrix(),
-                              mc_runs=n, tag=f"{tag}_extracted" if study else "extracted", src=src,
-                              nodeset=lf.pex_nodeset(), engine=args.engine, solver=run.EXTRACTED_SOLVER,
-                              results="postlayout" if study else "results")
+                              mc_runs=n, tag=f"{tag}_extracted" if study else "extracted", engine=args.engine,
+                              results="postlayout" if study else "results", **ev)
         else:
             res = run.signoff(args.form, parts, corners=cs, mc_runs=n, tag=tag, engine=args.engine,
                               results=check.SCHEMATIC)
@@ -211,18 +208,16 @@ def _caps_ff(caps) -> str:
 def cmd_postlayout(args: argparse.Namespace) -> int:
     """The benches on the extracted netlist at typical and the CI corners, trimmed by the same test."""
     from .benches import ngspice
-    from .layout import filter as lf
     from .signoff import corners, run
 
     try:
-        pex = run.extracted()
+        ev = run.extracted_view()
     except ngspice.SimError as exc:
         sys.stderr.write(f"obtau: error: {exc}\n")
         return EXIT_BAD_INPUT
-    ns = lf.pex_nodeset()
     cs = [corners.typical()] + corners.ci_corners()
-    res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", src=pex, nodeset=ns,
-                      chirp_bench=args.form == "full", results="postlayout", solver=run.EXTRACTED_SOLVER)
+    res = run.signoff(args.form, ("matrix",), corners=cs, tag="pex", chirp_bench=args.form == "full",
+                      results="postlayout", **ev)
     print(run.table(res["matrix"]))
     print("written to build/postlayout/pex_matrix.json and build/pex/ (the CI subset of the extracted view: "
           "make signoff judges the whole matrix)")

@@ -77,6 +77,14 @@ def extracted() -> Path:
     return p.resolve()
 
 
+def extracted_view() -> dict:
+    """signoff()'s arguments for the extracted view: its netlist, the schematic's nodeset on its net names,
+    its solver."""
+    from ..layout import filter as lf
+
+    return {"src": extracted(), "nodeset": lf.pex_nodeset(), "solver": EXTRACTED_SOLVER}
+
+
 def prepare(p: Point, form: str, src: Path, nodeset: str | None = None, engine: str = "batched") -> list[ngspice.Run]:
     """The runs of one point on netlist `src`; `nodeset` defaults to the schematic's. The readers find
     each bench's outputs in its folder (p.runs) whatever the engine."""

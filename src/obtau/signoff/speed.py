@@ -76,15 +76,13 @@ def profile(form: str, progress=print) -> dict:
 
 
 def compare(form: str = "full", subset: str = "all", progress=print) -> dict:
-    from ..layout import filter as lf
-
     if subset == "stress":
         cs, n = corners.stress_corners(), corners.stress_runs()
     elif subset == "ci":
         cs, n = corners.ci_corners(), corners.ci_runs()
     else:
         cs, n = corners.matrix(), None
-    ext = run.extracted()
+    ev = run.extracted_view()
     rec: dict = {"form": form, "subset": subset, "cores": ngspice.cores(), "conditions": len(cs),
                  "profile": profile(form, progress)}
     rec["old"] = timed("old: schematic, one process a bench, kit spinit", lambda: run.signoff(
@@ -95,8 +93,8 @@ def compare(form: str = "full", subset: str = "all", progress=print) -> dict:
         ["speed_schematic"], progress)
     ecs = cs if subset == "stress" else [corners.typical()] + cs  # the stress set holds typical already
     rec["new_extracted"] = timed("new: extracted, batched", lambda: run.signoff(
-        form, corners=ecs, mc_runs=n, tag="extracted", progress=progress, src=ext, nodeset=lf.pex_nodeset(),
-        results="results", solver=run.EXTRACTED_SOLVER), ["extracted"], progress)
+        form, corners=ecs, mc_runs=n, tag="extracted", progress=progress, results="results", **ev),
+        ["extracted"], progress)
     old, new = rec["old"]["results"], rec["new_schematic"]["results"]
     rec["identical"] = {part: run._summary(old[part]) == run._summary(new[part]) for part in old}
     for k in ("old", "new_schematic", "new_extracted"):
