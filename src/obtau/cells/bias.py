@@ -51,8 +51,13 @@ class BiasParams:
     l1 = h.Param(dtype=float, desc="um, core device length", default=1.0)
     rx_w = h.Param(dtype=float, desc="um, xhigh_po width", default=0.69)
     rx_l = h.Param(dtype=float, desc="um, xhigh_po length", default=2.5)
-    rn_w = h.Param(dtype=float, desc="um, n-diffusion width", default=0.5)
-    rn_l = h.Param(dtype=float, desc="um, n-diffusion length", default=50.0)
+    # 1 um wide, not 0.5: the kit's generator then draws three diffusion contacts a head, not one.  At 0.5 um
+    # each head's single contact (185 ohm in Magic's extraction, beside its local interconnect) put about
+    # 300 ohm in series with every trim segment, which the kit's model leaves out: on the extracted netlist
+    # with resistance the LSB segment read 1.8 times its value and the trim was not monotonic (code 8
+    # slower than code 7).  98.36 um at 1 um is the same resistance as 50 um at 0.5 um (tt, 27 C, the kit's dw).
+    rn_w = h.Param(dtype=float, desc="um, n-diffusion width", default=1.0)
+    rn_l = h.Param(dtype=float, desc="um, n-diffusion length", default=98.36)
     trim_bits = h.Param(dtype=int, desc="bits of the resistor trim", default=4)
     trim_step = h.Param(dtype=float, desc="trim LSB as a fraction of the nominal resistor", default=0.04)
     trim_mid = h.Param(dtype=int, desc="the code at which the resistor is nominal", default=8)
@@ -82,9 +87,11 @@ class BiasParams:
     r_deg_ratio = h.Param(dtype=float, desc="R_deg of the reference pair's degeneration (at vcm) / nominal bias "
                           "resistor R (both at tt, 27 C: 1369 ohm / about 20.1 kohm; the loop lands about 5 % below it, "
                           "the calibration absorbs that)", default=0.0681)
-    deg_copy = h.Param(dtype=int, desc="parallel copies in the loop's resistor copy (it shows R/deg_copy)", default=8)
+    # four copies at one i_ref a branch (was eight at two): the same sense-device Vds, half the resistor area
+    # (the 1 um wide diffusion is twice as long) and 10 uA less
+    deg_copy = h.Param(dtype=int, desc="parallel copies in the loop's resistor copy (it shows R/deg_copy)", default=4)
     deg_i = h.Param(dtype=float, desc="current of each loop branch / i_ref: with deg_copy it sets the sense "
-                    "device's Vds (deg_i i_ref R/deg_copy) to the cells' (about 21 mV)", default=2.0)
+                    "device's Vds (deg_i i_ref R/deg_copy) to the cells' (about 21 mV)", default=1.0)
     w_dcg = h.Param(dtype=float, desc="um, the loop's common-gate nfets", default=8.0)
     l_dcg = h.Param(dtype=float, desc="um, the loop's common-gate nfets (long: low DIBL, so that their unequal "
                     "drain voltages leave little offset)", default=8.0)

@@ -45,6 +45,8 @@ def _wrapper(cell: GmCellParams, bias) -> h.Module:
 def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: float | None = None, cm: tuple = ()):
     """Netlist the cell with its bias and write the bench (not thread-safe: Hdl21 elaboration).
     `cm`: each input's DC level relative to vcm, as the cell sees it in the filter (in-situ)."""
+    from .top import bias_nodes
+
     c = load()["conditions"]
     temp = c["temp_nom"] if temp is None else temp
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,7 +76,8 @@ def prepare(cell: GmCellParams, bias, folder: Path, corner: str = "tt", temp: fl
         ]
     inputs.append("ecmx vcmx 0 vcmo 0 1")
     deck = ngspice.render("cell.spice", form="cal", models=f".lib {ngspice.pdk_lib()} {corner}", dut="cell.spice",
-                          vdd=c["vdd_nom"], pins=pins, inputs="\n".join(inputs), cbig=f"{C_BIG:g}", nodeset="",
+                          vdd=c["vdd_nom"], pins=pins, inputs="\n".join(inputs), cbig=f"{C_BIG:g}",
+                          nodeset=".nodeset " + " ".join(bias_nodes("xw.xxb")),
                           temp=temp, runs="\n".join(runs))
     return ngspice.Run(f"cal/{folder.name}", folder, deck), n
 

@@ -286,11 +286,19 @@ def nodeset(d: FilterDesign | None = None, inst: str = "xdut", vgate: float = 0.
         if k < n:
             vals += [f"v({inst}.o{k}p)={vcm}", f"v({inst}.o{k}n)={vcm}"]
     vals += [f"v(outp)={vcm}", f"v(outn)={vcm}"]
-    if d.bias == "gmloop":
-        vals += loop_nodes(f"{inst}.xxbias.xxloop", vcm)
-    else:
-        vals.append(f"v({inst}.xxbias.vpg)={vpg}")
+    vals += bias_nodes(f"{inst}.xxbias", d, vpg)
     return ".nodeset " + " ".join(vals)
+
+
+def bias_nodes(bias: str, d: FilterDesign | None = None, vpg: float = 0.45) -> list[str]:
+    """Nodeset terms that start the bias (instance path `bias`) on its conducting side: the Gm loop's nodes,
+    or the constant-gm core's pmos gate.  The core has a second, low-current DC solution; the cell
+    characterisation bench found it (vpg 0.66 V against 0.44 V, every Gm a quarter) after a change of the
+    bias resistor's geometry only moved the solver's path."""
+    d = d or current()
+    if d.bias == "gmloop":
+        return loop_nodes(f"{bias}.xxloop", d.vcm)
+    return [f"v({bias}.vpg)={vpg}"]
 
 
 def node_levels(folder, d: FilterDesign | None = None, corner_lib: str = "", vdd: float = 1.2, temp: float = 27.0,
