@@ -29,12 +29,17 @@ def test_the_guard_passes_a_physical_point_and_refuses_a_node_beyond_the_supply(
         ngspice.physical_op(tmp_path)
 
 
+# The corner and code where a start without the core's gate finds the non-physical point: ff/low at 27 C,
+# code 0 before the bias resistor's diffusion was widened (a6e1801), code 15 since (the solver's path moved).
+CODE = 15
+
+
 def _probe(typical_build, tag, nodeset):
     c = corners.Corner("ff", "low", "low", 1.2, 27.0)
     folder = typical_build["build"] / "op_guard" / tag
     folder.mkdir(parents=True, exist_ok=True)
     src = typical_build["build"] / "sim" / "tt" / "obtau_est.spice"
-    ngspice.run(ngspice.Run(f"op guard {tag}", folder, trim._deck(str(src), c, 0, "", nodeset)))
+    ngspice.run(ngspice.Run(f"op guard {tag}", folder, trim._deck(str(src), c, CODE, "", nodeset)))
     return folder
 
 

@@ -136,3 +136,43 @@ def test_one_net_doubled_is_caught(rc, net):
         assert any(p.startswith(f"{net}: total") for p in problems), problems
     assert net in signal_off(bad, rc["pex"])
     assert rcx.cap_mismatches(rc["text"], rc["c_only"], SAME_TOL, floor=0.0) == []  # unplanted
+
+
+# The trim DAC as the production test sees it on the judged view: the one-tone reading at every code.
+# The successive-approximation search assumes it rises with the code; the bias resistor's n-diffusion
+# heads are what the kit's model leaves out (Magic extracts 185 ohm a contact). Planted fault: the
+# extraction of 0.5 um wide heads (one contact each, about 300 ohm with its local interconnect) put
+# back as 300 ohm at each n-diffusion terminal: code 8 then reads slower than code 7.
+HEAD_OHM = 300.0
+
+
+def with_head_resistance(text: str, ohm: float = HEAD_OHM) -> str:
+    """Planted fault: `ohm` in series with both terminals of every n-diffusion resistor."""
+    out, extra = [], []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][:1] in "Xx" and "sky130_fd_pr__res_generic_nd" in tok:
+            for k in (1, 2):
+                node = f"{tok[k]}_head{tok[0]}"
+                extra.append(f"Rhead{len(extra)} {tok[k]} {node} {ohm:g}")
+                tok[k] = node
+            line = " ".join(tok)
+        out.append(line)
+    ends = next(i for i in range(len(out) - 1, -1, -1) if out[i].lower().startswith(".ends"))
+    return "\n".join(out[:ends] + extra + out[ends:]) + "\n"
+
+
+def scan(text: str, folder) -> dict:
+    from obtau.signoff import run, trim
+
+    folder.mkdir(parents=True, exist_ok=True)
+    src = folder / "obtau.rc.spice"
+    src.write_text(text)
+    return trim.dac_steps(trim.code_scan(src, folder, F.pex_nodeset(), run.EXTRACTED_SOLVER, progress=lambda s: None))
+
+
+def test_trim_is_monotonic_on_the_netlist_with_resistance(rc, tmp_path):
+    got = scan(rc["text"], tmp_path / "as_drawn")
+    assert got["ok"], got
+    bad = scan(with_head_resistance(rc["text"]), tmp_path / "heads")
+    assert not bad["ok"] and not bad["monotonic"], bad

@@ -7,59 +7,62 @@
 [[fail]]
 condition = "ss/nom/high/1.14V/85C"
 rows = ["ripple", "band_edge", "active_current"]
-reason = """Hot, low supply, slow devices, high MIM (trim code 12): the PMOS loads sit near their saturation
+reason = """Hot, low supply, slow devices, high MIM (trim code 13): the PMOS loads sit near their saturation
 voltage (|Vds| 0.38 V against 0.27 V), cell A's output conductance triples (hand analysis section 15,
-cell A table: bandpass gain 0.91) and the magnitude dips about 8 dB; the constant-gm bias sets the pairs'
-overdrive as 1/mobility, so the current at this corner and code is about 660 uA.  HD3 -40.3 dBc passes
-just; the fs/high/high cold corner now passes every row (unit pairs)."""
+cell A table: bandpass gain 0.91) and the magnitude dips by 9.6 dB (band edge 0.81 MHz); the constant-gm
+bias sets the pairs' overdrive as 1/mobility, so the current at this corner and code is 657 uA.  HD3
+-40.0 dBc passes just; the fs/high/high cold corner passes every row (unit pairs)."""
 
 [[fail]]
 condition = "mc seed 1001"
-rows = ["linearity", "active_current", "noise", "hd3"]
-reason = """Mismatch of the unit pairs' Gm (unit halves 0.545 x 0.5 um) detunes the two sections against
-each other: linearity 9.0 %; trim code 7 with this draw's bias gives 524 uA; the offsets' even-order
-products give HD3 -38.6 dBc; noise as at typical (hand analysis section 15)."""
+rows = ["noise", "hd3"]
+reason = """Mismatch of the unit pairs' Gm (unit halves 0.545 x 0.5 um) and their offsets: the offsets'
+even-order products give HD3 -36.9 dBc; noise as at typical (411 uVrms).  Since the bias resistor's
+geometry changed (a6e1801) the netlist's devices are drawn in another order, so each seed's draw is
+another one: this draw now passes linearity (7.8 %) and current (475 uA at code 4)."""
 
 [[fail]]
 condition = "mc seed 1002"
 rows = ["noise", "hd3"]
-reason = """Mismatch: HD3 -34.6 dBc (offset-driven); noise as at typical."""
+reason = """Mismatch: HD3 -37.1 dBc (offset-driven); noise as at typical (376 uVrms)."""
 
 [[fail]]
 condition = "mc seed 1003"
-rows = ["linearity", "noise", "hd3"]
-reason = """Mismatch as seed 1001: linearity 8.6 %, HD3 -39.5 dBc; noise as at typical."""
+rows = ["noise", "hd3"]
+reason = """Mismatch as seed 1001: HD3 -35.4 dBc; noise as at typical (404 uVrms); linearity 7.5 % passes."""
 
 [[fail]]
 condition = "mc seed 1004"
-rows = ["noise"]
-reason = """Noise as at typical (393 uVrms); every other row passes for this draw."""
+rows = ["active_current", "noise", "hd3"]
+reason = """Mismatch: the draw's bias and trim code 12 give 520 uA; HD3 -39.1 dBc (offset-driven); noise as
+at typical (389 uVrms)."""
 
 # ---- post-layout (tests/test_postlayout.py): the extracted netlist with resistance at typical and the CI corners ----
 
 [[postlayout]]
 condition = "tt/nom/nom/1.2V/27C"
 rows = ["noise"]
-reason = """Noise 388 uVrms, as in the schematic (390 uVrms): the cells' white floor, input pairs about half
-of the noise power and their loads and mirrors about a quarter (hand analysis section 15, noise
-breakdown); the limit in force is 340 uVrms.  Everything else passes.  With resistance the typical
-part trims at code 11, not 8: the contacts of the bias resistor's n-diffusion segments (one per end,
-about 300 ohm each with its local interconnect, which the kit's resistor model leaves out) slow it;
-at the mid code its delay swing is 121 %."""
+reason = """Noise 404 uVrms (the schematic 392 uVrms at code 8): the cells' white floor, input pairs about
+half of the noise power and their loads and mirrors about a quarter (hand analysis section 15, noise
+breakdown); the limit in force is 340 uVrms.  Everything else passes (ripple 0.86 dB, against 0.28 dB in
+the schematic).  With resistance the typical part trims at code 9, not 8: each connection of the bias
+resistor's n-diffusion heads (three contacts a head at 1 um, 185 ohm each in Magic's extraction, with
+their local interconnect about 150 ohm a connection), which the kit's model leaves out, slows it; at
+0.5 um (one contact a head) it trimmed at code 11 and the trim was not monotonic."""
 
 [[postlayout]]
 condition = "fs/high/high/1.26V/-40C"
 rows = ["ripple", "band_edge", "hd3"]
 reason = """The extracted part is worse than the schematic here (which passes every row at this corner):
-ripple 1.40 dB, band edge 4.0 MHz, HD3 -37.8 dBc at code 15, the top of the trim (the capacitance-only
-extraction gave 1.25 dB and -37.8 dBc at code 14).  The layout adds something the schematic's estimates
+ripple 1.50 dB, band edge 4.1 MHz, HD3 -38.1 dBc, swing 82.9 % at code 15, the top of the trim (the
+capacitance-only extraction gave 1.25 dB and -37.8 dBc at code 14).  The layout adds something the schematic's estimates
 (routing C on the integrating nodes and section outputs) do not carry; not yet found."""
 
 [[postlayout]]
 condition = "ss/nom/high/1.14V/85C"
 rows = ["ripple", "band_edge", "active_current"]
-reason = """As in the schematic at this corner (PMOS load headroom at 1.14 V and 85 C): ripple 8.5 dB,
-band edge 0.86 MHz, current 647 uA at code 14."""
+reason = """As in the schematic at this corner (PMOS load headroom at 1.14 V and 85 C): ripple 10.2 dB,
+band edge 0.81 MHz, current 645 uA at code 14."""
 
 # ---- typical (tests/test_typical.py): the schematic at the typical condition ----
 

@@ -180,6 +180,43 @@ def choose(process: list[Corner], progress=print, seeds: list[int] | None = None
     return best
 
 
+# The successive-approximation search (choose) assumes the reading rises with the code.  The trim DAC
+# counts as monotonic when every step is at least MIN_STEP of the mean step (a differential
+# nonlinearity above -0.8 LSB).  On the netlist with resistance the bias resistor's n-diffusion heads,
+# one contact each at 0.5 um, made the code-7-to-8 step negative; at 1 um it is about 0.3 of the mean.
+MIN_STEP = 0.2
+
+
+def code_scan(src, folder, nodeset: str | None = None, options: str = "", progress=print) -> list[float]:
+    """The one-tone reading (rad) of the typical part (netlist `src`) at every trim code, all probes in
+    parallel: the DAC as the production test sees it."""
+    from .corners import typical
+
+    runs = []
+    for code in range(2**top.TRIM_BITS):
+        sub = folder / f"c{code}"
+        sub.mkdir(parents=True, exist_ok=True)
+        runs.append(ngspice.Run(f"trim scan code {code}", sub, _deck(str(src.resolve()), typical(), code, options,
+                                                                     nodeset)))
+    ngspice.run_many(runs, progress=progress)
+    out = []
+    for r in runs:
+        ngspice.physical_op(r.folder)
+        out.append(phase(*ngspice.read_complex(r.folder / "ac.dat")))
+    return out
+
+
+def dac_steps(readings: list[float]) -> dict:
+    """The steps of a code scan in units of its mean step: the smallest (monotonic when > 0) and whether
+    it meets MIN_STEP."""
+    steps = np.diff(np.asarray(readings))
+    mean = float(np.mean(steps))
+    rel = steps / mean
+    return {"mean_step_deg": float(np.degrees(mean)), "min_step": float(rel.min()), "at_code": int(np.argmin(rel)) + 1,
+            "max_step": float(rel.max()), "monotonic": bool(mean > 0 and rel.min() > 0),
+            "ok": bool(mean > 0 and rel.min() >= MIN_STEP)}
+
+
 def probe(src, folder, code: int | None = None, nodeset: str | None = None) -> tuple[np.ndarray, np.ndarray]:
     """The test sweep of the typical part (netlist `src`) at `code` (default: the mid code): (f, H)."""
     from .corners import typical
