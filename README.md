@@ -145,6 +145,12 @@ What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
   holds its R and C counts, the resistance on every delay node, bias line and rail, with planted faults.
 - The summary (`checked_file`: path, size, SHA-256) and the datasheet's layout section name the
   checked file.
+- The trim DAC on the judged view: the production test's successive-approximation search assumes
+  the one-tone reading rises with the code. `trim.code_scan` reads it at all 16 codes of the netlist
+  with resistance and `tests/test_rcx.py` holds every step to at least 0.2 of the mean step. The bias
+  resistor's n-diffusion segments are 1 um wide (three contacts a head): at 0.5 um each head's single
+  contact put about 300 ohm in series with every trim segment, which the kit's resistor model leaves
+  out, and code 8 read slower than code 7 (the planted fault puts that resistance back).
 - Kit resistors: `kit.res` draws an xhigh_po only at a width the kit offers (0.35, 0.69, 1.41,
   2.85, 5.73 um) with that width's generator, and refuses any other.
   `tests/test_gds_resistor_widths.py` holds every xhigh_po of the schematic to those widths.
