@@ -54,24 +54,43 @@ RND = h.ExternalModule(name="sky130_fd_pr__res_generic_nd", port_list=[h.Inout(n
 MIM_DENSITY_FF_UM2 = 2.0  # kit nominal area capacitance of cap_mim_m3_1 (sw_cap_mim_ca)
 
 
+# The kit's MOS generator centres a finger on its origin, so its two diffusion edges land on the 5 nm
+# manufacturing grid only when the width is a multiple of 10 nm: asked 0.545 um, Magic drew 0.54 or
+# 0.55 um (the unit input halves, 0.9 % of their Gm either way, where the design holds Gm ratios by
+# counting identical units), and Netgen's 1 % width tolerance passed it.  Every MOS is therefore sized
+# on WIDTH_GRID, and a device the layout splits into fingers (layout.floorplan) on WIDTH_GRID per finger.
+WIDTH_GRID = 0.01  # um
+
+
+def drawn_width(w: float) -> float:
+    """The nearest width the layout draws exactly: a multiple of WIDTH_GRID per finger (for a device
+    wider than SPLIT_W, ceil(w / FINGER_W) equal fingers)."""
+    k = math.ceil(w / FINGER_W) if w > SPLIT_W else 1
+    return round(k * max(1, round(w / k / WIDTH_GRID)) * WIDTH_GRID, 2)
+
+
+def _sized(model: h.ExternalModule, w: float, l: float, m: int, nf: int):
+    return model(MosParams(w=drawn_width(w), l=l, nf=nf, m=m))
+
+
 def nlvt(w: float, l: float, m: int = 1, nf: int = 1):
-    return NLVT(MosParams(w=w, l=l, nf=nf, m=m))
+    return _sized(NLVT, w, l, m, nf)
 
 
 def plvt(w: float, l: float, m: int = 1, nf: int = 1):
-    return PLVT(MosParams(w=w, l=l, nf=nf, m=m))
+    return _sized(PLVT, w, l, m, nf)
 
 
 def nsvt(w: float, l: float, m: int = 1, nf: int = 1):
-    return NSVT(MosParams(w=w, l=l, nf=nf, m=m))
+    return _sized(NSVT, w, l, m, nf)
 
 
 def psvt(w: float, l: float, m: int = 1, nf: int = 1):
-    return PSVT(MosParams(w=w, l=l, nf=nf, m=m))
+    return _sized(PSVT, w, l, m, nf)
 
 
 def nnat(w: float, l: float, m: int = 1, nf: int = 1):
-    return NNAT(MosParams(w=w, l=l, nf=nf, m=m))
+    return _sized(NNAT, w, l, m, nf)
 
 
 # Source/drain junctions.  The kit's single-finger generator draws each diffusion SD_EXT

@@ -31,7 +31,7 @@ import math
 
 import hdl21 as h
 
-from .devices import MIM, MimParams, nlvt, nnat, plvt
+from .devices import MIM, MimParams, drawn_width, nlvt, nnat, plvt
 from .resistor import composite
 
 
@@ -124,8 +124,8 @@ def units(p: GmCellParams, g: float) -> int:
 
 
 def pair_half(w: float) -> float:
-    """Width of one half of an input device of total width w, on the 5 nm grid."""
-    return round(round(w / 2 / 0.005) * 0.005, 3)
+    """Width of one half of an input device of total width w, as the layout draws it (devices.drawn_width)."""
+    return drawn_width(w / 2)
 
 
 @h.generator
