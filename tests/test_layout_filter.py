@@ -10,6 +10,7 @@ generator faults (a delay-node short, an opened CMFB net, a MIM spacing cut, a s
 are drawn and then signed off from their GDS like the clean layout."""
 
 import json
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -101,6 +102,24 @@ def test_lvs_clean_with_pins_and_properties(clean, design):
                   "sky130_fd_pr__res_xhigh_po_5p73", "sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__cap_mim_m3_1"):
         assert model in text, model
     assert "res_generic_po" not in text
+
+
+def test_mos_widths_are_drawn_exactly(clean, netlist):
+    """Every MOS width of the schematic stands in the extraction of the file exactly (Netgen's kit setup
+    allows 1 %: 0.545 um input halves drawn 0.54 or 0.55 um passed it). Planted faults: one input
+    device's half 5 nm wider in the schematic (0.545 um: what the generator rounds), and a width the
+    extraction has that the schematic does not."""
+    w, _, s = clean
+    assert s["lvs"]["mos_widths"] == []
+    sch, ext = netlist.read_text(), (w / "obtau.lvs.spice").read_text()
+    assert lvs.mos_width_mismatches(sch, ext, F.TOP) == []
+    m = re.search(r"(\nxmin0a\n(?:\+ .*\n)*?\+ w=')([0-9.]+)'", sch)
+    wider = sch[:m.start(2)] + f"{float(m.group(2)) + 0.005:.3f}" + sch[m.end(2):]
+    bad = lvs.mos_width_mismatches(wider, ext, F.TOP)
+    assert any(f"w={float(m.group(2)) + 0.005:g}: " in b and "in the schematic" in b for b in bad), bad
+    x = re.search(r"^(X\S*\s.*?sky130_fd_pr__nfet_01v8_lvt\s.*?\bw=)([0-9.]+)", ext, re.M)
+    odd = ext[:x.start(2)] + "0.545" + ext[x.end(2):]
+    assert any("w=0.545: 1 drawn, none in the schematic" in b for b in lvs.mos_width_mismatches(sch, odd, F.TOP))
 
 
 def test_layer_census(clean):

@@ -471,7 +471,8 @@ def main(argv: list[str] | None = None) -> int:
         L, removed = run_lvs(d, netlist, work)
         times["lvs_s"] = round(time.time() - t, 1)
         dummies_ok = len(removed) == len(d.plan.dummies)
-        summary["lvs"] = {"clean": L.clean and dummies_ok, "match": L.match,
+        widths = lvs.mos_width_mismatches(netlist.read_text(), (work / f"{TOP}.lvs.spice").read_text(), TOP)
+        summary["lvs"] = {"clean": L.clean and dummies_ok and not widths, "match": L.match, "mos_widths": widths,
                           "property_errors": L.property_errors, "pin_mismatch": L.pin_mismatch,
                           "final": L.final, "log": str(L.log_path),
                           "dummies_removed": len(removed), "dummies_drawn": len(d.plan.dummies),
@@ -488,7 +489,8 @@ def main(argv: list[str] | None = None) -> int:
     if "klayout_drc" in summary:
         print(f"KLayout DRC  {summary['klayout_drc']['count']} {summary['klayout_drc']['rules'] or ''}")
     if "lvs" in summary:
-        print(f"LVS          clean={summary['lvs']['clean']} ({summary['lvs']['final'].strip()})")
+        print(f"LVS          clean={summary['lvs']['clean']} ({summary['lvs']['final'].strip()}; MOS widths exact: "
+              f"{'yes' if not summary['lvs']['mos_widths'] else summary['lvs']['mos_widths']})")
     print(f"area         {summary['area_mm2']} mm^2  ({bb.width:.1f} x {bb.height:.1f} um)")
     print(f"parasitics   {par.caps} non-zero C ({summary['parasitics']['cap_total_fF']} fF; {par.zero} zero-valued "
           f"not counted); delay nodes {summary['parasitics']['delay_nodes_fF']} fF")

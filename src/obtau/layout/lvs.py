@@ -13,8 +13,10 @@ errors were found; those are reported on a separate line.
 from __future__ import annotations
 
 import json
+import math
 import re
 import subprocess
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -82,3 +84,38 @@ def run(layout_netlist: Path, layout_cell: str, schematic_netlist: Path, schemat
         raise LvsError(f"netgen wrote no log; output tail:\n{(proc.stdout + proc.stderr)[-2000:]}")
     js = json.loads(json_path.read_text()) if json_path.exists() else None
     return parse(log_path.read_text(), js, log_path)
+
+
+# Netgen's kit setup compares MOS widths within 1 %: the unit input halves drawn 0.54 or 0.55 um for a
+# schematic's 0.545 um (0.9 % of a unit's Gm) passed it.  The design holds its Gm ratios by counting
+# identical units, so the widths are compared exactly here: every (model, L, finger width) of the
+# schematic's MOS, as the layout draws them (m copies, a device wider than SPLIT_W split into equal
+# fingers), must stand in the extraction at least as often; a width the schematic does not have is a
+# mismatch.  Extra copies of a schematic width are the input pairs' dummies (LVS removes them).
+_EXTRACTED_MOS = re.compile(r"^X\S*\s.*?(sky130_fd_pr__[np]fet\S*)\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", re.M)
+
+
+def _schematic_widths(netlist_text: str, top: str) -> Counter:
+    from ..cells.devices import FINGER_W, SPLIT_W
+    from . import netparse
+
+    out: Counter = Counter()
+    for d in netparse.flatten(netparse.parse(netlist_text), top):
+        if d.kind in ("res", "cap"):
+            continue
+        k = math.ceil(d.w / FINGER_W) if d.w > SPLIT_W else 1
+        out[(d.model, round(d.l, 3), round(d.w / k, 3))] += d.m * d.nf * k
+    return out
+
+
+def mos_width_mismatches(netlist_text: str, extracted_text: str, top: str) -> list[str]:
+    """The MOS widths of the schematic that the extraction does not have exactly (empty: every one drawn
+    as asked)."""
+    want = _schematic_widths(netlist_text, top)
+    got: Counter = Counter((m.group(1), round(float(m.group(3)), 3), round(float(m.group(2)), 3))
+                           for m in _EXTRACTED_MOS.finditer(extracted_text.replace("\n+", " ")))
+    out = [f"{model} l={l:g} w={w:g}: {n} in the schematic, {got[(model, l, w)]} drawn"
+           for (model, l, w), n in sorted(want.items()) if got[(model, l, w)] < n]
+    out += [f"{model} l={l:g} w={w:g}: {n} drawn, none in the schematic"
+            for (model, l, w), n in sorted(got.items()) if (model, l, w) not in want]
+    return out
