@@ -123,7 +123,12 @@ What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
   KLayout runs `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1` on the same file; these
   checks run side by side, and the file's SHA-256 is compared before and after them.
   Netgen compares the file's extraction with the schematic, with pins and properties; its verdict
-  is read from its log (it exits 0 on a mismatch).
+  is read from its log (it exits 0 on a mismatch). The kit's Netgen setup passes MOS widths within
+  1 %, so `lvs.mos_width_mismatches` holds every MOS width of the schematic to the extraction exactly
+  (`LVS ... MOS widths exact`): the kit's generator centres a finger, so a width off the 10 nm grid
+  (the 0.545 um input halves of before) was drawn 0.54 or 0.55 um, 0.9 % of a unit's Gm where the
+  design sets Gm ratios by counting identical units. Every MOS is now sized on a 10 nm grid per finger
+  (`cells.devices.drawn_width`).
 - `gdscheck.py` measures the file with KLayout's database (`gdsmeasure.py`, run by `klayout -b`)
   and judges it against what the schematic netlist implies. The **layer census** counts each device
   layer (LVTN, HVNTM, HVI, URPM, NPC, CAPM, poly/diffusion resistor bodies, and the MOS gates
