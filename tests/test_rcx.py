@@ -176,3 +176,24 @@ def test_trim_is_monotonic_on_the_netlist_with_resistance(rc, tmp_path):
     assert got["ok"], got
     bad = scan(with_head_resistance(rc["text"]), tmp_path / "heads")
     assert not bad["ok"] and not bad["monotonic"], bad
+
+
+# The pre-layout estimate of the bias resistor's head connections (cells.top.R_HEAD_EST, committed) is the
+# extraction's: the connections joining an n-diffusion segment to its neighbour read within HEAD_TOL of it.
+# Planted fault: every parasitic resistor doubled.
+HEAD_TOL = 0.3
+
+
+def head_error(text: str) -> float:
+    from obtau.cells import top
+
+    got = rcx.resistor_connections(text)
+    assert len(got) >= 3, got
+    return sum(got) / len(got) / top.R_HEAD_EST - 1
+
+
+def test_head_estimate_is_the_extracted_one(rc):
+    assert abs(head_error(rc["text"])) <= HEAD_TOL
+    doubled = "\n".join(f"{t[0]} {t[1]} {t[2]} {2 * float(t[3]):.6g}" if len(t := l.split()) == 4 and l[:1] == "R"
+                        else l for l in rc["text"].splitlines()) + "\n"
+    assert head_error(doubled) > HEAD_TOL

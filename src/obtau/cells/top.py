@@ -1,5 +1,6 @@
 """obtau top cell: bias and two cascaded all-pass sections, sized from obtau.design."""
 
+import re
 from pathlib import Path
 
 import hdl21 as h
@@ -234,11 +235,42 @@ def netlist(path, d: FilterDesign | None = None, tp: TopParams = TopParams(), pa
     path.with_name(path.stem + "_mc.spice").write_text(with_estimates(devices.as_drawn(text), tp.c_route))
 
 
+# Pre-layout estimate (bench only) of each connection of the bias resistor's n-diffusion segments: the
+# kit's resistor model has no head resistance, and on the netlist with resistance each connection between
+# an n-diffusion head and its neighbour (the xhigh_po head or a trim switch) reads 146 to 173 ohm, mean
+# 155 ohm over the core copy's nine (tests/test_rcx.py holds the extraction to this within 30 %).  Without
+# it the schematic was centred two codes away from the laid-out part, which then ran out of trim codes at
+# ss/nom/high (code 15).
+R_HEAD_EST = 155.0  # ohm
+_ND = re.compile(r"^(x\S+\n\+ )(\S+) (\S+)( vss \n\+ sky130_fd_pr__res_generic_nd\n\+ .*?m='(\d+)'.*\n)", re.M)
+
+
+def with_head_estimates(text: str, ohm: float = R_HEAD_EST) -> str:
+    """The bias subcircuit with `ohm` (over the device's m) in series with both ends of every n-diffusion
+    resistor: the estimate of its connections (bench only)."""
+    start = text.index(".SUBCKT Bias")
+    end = text.index(".ENDS", start)
+    body, extra = text[start:end], []
+
+    def head(mm: re.Match) -> str:
+        name = mm.group(1).split("\n")[0]
+        r = ohm / int(mm.group(5))
+        a, b = f"{mm.group(2)}_h{name}", f"{mm.group(3)}_h{name}"
+        extra.extend([f"rest{name}a {mm.group(2)} {a} {r:.6g}\n", f"rest{name}b {mm.group(3)} {b} {r:.6g}\n"])
+        return f"{mm.group(1)}{a} {b}{mm.group(4)}"
+
+    body = _ND.sub(head, body)
+    if not extra:
+        raise ValueError("no n-diffusion resistor in the bias subcircuit")
+    return text[:start] + body + "* pre-layout estimate of the n-diffusion heads' connections (bench only)\n" + \
+        "".join(extra) + text[end:]
+
+
 def with_estimates(text: str, c_route: tuple) -> str:
     """The netlist with ideal capacitors of c_route to vss: c1/c2 on each section's v1p/v1n/v2p/v2n,
-    co on each section's output pair (o<k>p/o<k>n, outp/outn for the last)."""
-    import re
-
+    co on each section's output pair (o<k>p/o<k>n, outp/outn for the last); and the bias resistor's
+    head connections (with_head_estimates)."""
+    text = with_head_estimates(text)
     outs = []
     for k, (c1, c2, co) in enumerate(c_route, 1):
         m = re.search(rf"\nxxs{k}\n(?:\+ .*\n)*?\+ (Section_\w+)\n", text)
