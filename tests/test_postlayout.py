@@ -62,20 +62,20 @@ def test_post_layout_failures_are_exactly_the_ledger(post):
     assert not want - got, f"post-layout rows that now pass: take them out of the ledger: {sorted(want - got)}"
 
 
-def test_the_typical_part_trims_at_the_mid_code(typical_build, pex):
-    """The time scale is centred (benches.ac.centre) with the layout's capacitance estimated on the delay nodes
-    and the section outputs: on the layout's capacitance (the C-only extraction of the same GDS) the production
-    test picks the mid code, give or take one. (The netlist with resistance trims at a higher code: the
-    contacts of the bias resistor's n-diffusion segments, which the kit's resistor model leaves out, slow the
-    part; that is the judged view's figure, reported in the ledger's printout and the datasheet's trim codes.)"""
+def test_the_typical_part_trims_at_the_mid_code(typical_build, rc):
+    """The time scale is centred (benches.ac.centre) on the schematic with the layout's estimates: routing
+    capacitance on the delay nodes and the section outputs, and the bias resistor's head connections
+    (cells.top.R_HEAD_EST, which the kit's resistor model leaves out). So the judged view, the netlist with
+    resistance of the same GDS, is picked at the mid code by the production test, give or take one.
+    (Before the head estimate it trimmed two codes high and ss/nom/high/1.14V/85C ran out of codes.)"""
     from obtau.cells import top
     from obtau.signoff import trim
 
     saved, ngspice.BUILD = ngspice.BUILD, typical_build["build"]
     try:
         t = corners.typical()
-        code = trim.choose([corners.Corner(t.fet, t.res, t.cap, 0, 0)], progress=lambda s: None, src=pex,
-                           nodeset=F.pex_nodeset())[(t.fet, t.res, t.cap)]
+        code = trim.choose([corners.Corner(t.fet, t.res, t.cap, 0, 0)], progress=lambda s: None, src=rc,
+                           nodeset=F.pex_nodeset(), options=run.EXTRACTED_SOLVER)[(t.fet, t.res, t.cap)]
     finally:
         ngspice.BUILD = saved
-    assert abs(code - top.TRIM_MID) <= 1, f"typical extracted part (capacitance only) trims at code {code}"
+    assert abs(code - top.TRIM_MID) <= 1, f"typical extracted part (with resistance) trims at code {code}"
