@@ -484,62 +484,62 @@ The ripple comes from gi, gq, gx and gy alone (the all-pass condition gi gy / gx
 
 ### 16.2 The unit pair's Gm mismatch, measured (ngspice)
 
-One deck per seed (1001, 1002; `.options seed`, the kit's mismatch switch on) holds 60 copies of each unit pseudo-differential pair as the cells draw it: each input device two halves (one mismatch draw per half), its triode degeneration at vdeg, its cascode at vcas, drains at the common mode, gates at vcm +- vd/2. The bias levels are the bias's own at typical and the mid trim code (a nominal deck with the bias netlist: vcm 0.714 V, vdeg 0.723 V, vcas 1.027 V, vbp 0.431 V), held by ideal sources in the mismatch decks so that only the copies draw. The same nominal deck sizes each unit to its Gm in situ, as the cell calibration does: at the design's widths the A/B unit gave 56.4 uS (target 65) and the C unit 70.3 uS (target 80), so the widths were scaled by the shortfall. Gm is the half-circuit d(ia - ib)/d(vd) over +-5 mV; S = (1/Gm) dGm/dVgs from a +-5 mV common-mode step; the Pelgrom prediction is S A_VT / sqrt(gate area of the unit pair), with the kit's A_VT = 5.456 mV um (nfet_01v8_lvt: the kit's only mismatch term is the threshold).
+One deck per seed (1001, 1002; `.options seed`, the kit's mismatch switch on) holds 60 copies of each unit pseudo-differential pair as the cells draw it: each input device two halves (one mismatch draw per half), its triode degeneration at vdeg, its cascode at vcas, drains at the common mode, gates at vcm +- vd/2. The bias levels are the bias's own at typical and the mid trim code (a nominal deck with the bias netlist: vcm 0.714 V, vdeg 0.722 V, vcas 1.027 V, vbp 0.431 V), held by ideal sources in the mismatch decks so that only the copies draw. The same nominal deck sizes each unit to its Gm in situ, as the cell calibration does: at the design's widths the A/B unit gave 56.0 uS (target 65) and the C unit 69.9 uS (target 80), so the widths were scaled by the shortfall. Gm is the half-circuit d(ia - ib)/d(vd) over +-5 mV; S = (1/Gm) dGm/dVgs from a +-5 mV common-mode step; the Pelgrom prediction is S A_VT / sqrt(gate area of the unit pair), with the kit's A_VT = 5.456 mV um (nfet_01v8_lvt: the kit's only mismatch term is the threshold).
 
 | unit | half W x L (um) | degeneration W x L (um) | gate area per pair (um2) | Gm (uS) | I per device (uA) | sigma(dGm/Gm) % (120 draws, 95 % interval) | S (1/V) | Pelgrom S A_VT/sqrt(A) (%) | C_in per side (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| cells A, B (today) | 0.545 x 0.5 | 6.561 x 1 | 1.09 | 65.3 | 8.60 | 1.43 (1.27-1.63) | 2.78 | 1.45 | 2.81 |
-| cell C (today) | 0.665 x 0.5 | 7.979 x 1 | 1.33 | 80.2 | 10.20 | 1.62 (1.43-1.85) | 2.97 | 1.40 | 3.47 |
-| A/B unit at 4x area (W, L x 2) | 1.09 x 1 | 13.122 x 2 | 4.36 | 76.3 | 10.62 | 0.74 (0.66-0.85) | 2.51 | 0.66 | 10.94 |
+| cells A, B (today) | 0.55 x 0.5 | 6.611 x 1 | 1.10 | 65.9 | 8.67 | 1.42 (1.26-1.63) | 2.79 | 1.45 | 2.84 |
+| cell C (today) | 0.67 x 0.5 | 8.026 x 1 | 1.34 | 80.8 | 10.27 | 1.61 (1.43-1.84) | 2.97 | 1.40 | 3.50 |
+| A/B unit at 4x area (W, L x 2) | 1.1 x 1 | 13.222 x 2 | 4.40 | 77.1 | 10.73 | 0.73 (0.65-0.84) | 2.51 | 0.65 | 11.05 |
 
-Predicted over measured sigma: AB 1.02, C 0.87 (outside the interval), AB4 0.89: the input devices' threshold mismatch through S accounts for most of the unit's Gm mismatch (the degeneration devices have 12 times the input devices' gate area). At four times the area (W and L doubled: the same W/L and bias) the sigma fell by 0.52 (roughly 0.40 to 0.67 with both estimates' spread; Pelgrom's 1/sqrt(W L): 0.5); S went from 2.78 to 2.51 /V and the Gm by +17 % (the longer device at the same gate voltage, which a calibration would trim back by width).
+Predicted over measured sigma: AB 1.02, C 0.87 (outside the interval), AB4 0.89: the input devices' threshold mismatch through S accounts for most of the unit's Gm mismatch (the degeneration devices have 12 times the input devices' gate area). At four times the area (W and L doubled: the same W/L and bias) the sigma fell by 0.52 (roughly 0.40 to 0.67 with both estimates' spread; Pelgrom's 1/sqrt(W L): 0.5); S went from 2.79 to 2.51 /V and the Gm by +17 % (the longer device at the same gate voltage, which a calibration would trim back by width).
 
 ### 16.3 Combined, at today's units
 
-Per element: a Gm of n units sigma_unit / sqrt(n) (independent per unit pair), with sigma_unit measured above (A/B 1.43 %, C 1.62 %); a capacitor the kit's MIM mismatch (sw_mm_cmim = 4.70e-03 um, per unit capacitor as `biquad.mim` draws it: 0.022 % at most, negligible). 3 sigma is the one-sided 99.865 % quantile (numpy seed 11).
+Per element: a Gm of n units sigma_unit / sqrt(n) (independent per unit pair), with sigma_unit measured above (A/B 1.42 %, C 1.61 %); a capacitor the kit's MIM mismatch (sw_mm_cmim = 4.70e-03 um, per unit capacitor as `biquad.mim` draws it: 0.022 % at most, negligible). 3 sigma is the one-sided 99.865 % quantile (numpy seed 11).
 
 | estimate | ripple 3 sigma (dB) | linearity 3 sigma (%) | ripple median (dB) | linearity median (%) |
 |---|---|---|---|---|
-| root-sum-square, first order | 2.12 | 13.93 | - | - |
-| linearised curves, 10000 draws | 2.17 | 14.29 | 0.54 | 6.05 |
-| linearised curves, the first 1000 of those draws | 2.14 | 15.06 | 0.53 | 5.85 |
-| full nonlinear network, the same 1000 draws | 2.12 | 14.20 | 0.52 | 5.78 |
+| root-sum-square, first order | 2.11 | 13.90 | - | - |
+| linearised curves, 10000 draws | 2.16 | 14.26 | 0.54 | 6.05 |
+| linearised curves, the first 1000 of those draws | 2.13 | 15.02 | 0.52 | 5.85 |
+| full nonlinear network, the same 1000 draws | 2.11 | 14.17 | 0.52 | 5.78 |
 
-Per draw, the linearised curves and the full network differ by at most 0.11 dB and 0.96 points at today's sigma (second-order terms at several % of Gm error); the linearised Monte Carlo is the one the required area is solved on, and the full network checks it there (16.4). The linearity's variance comes mostly from gy of section 1 (34 %), gx of section 1 (34 %), gi of section 1 (13 %), g21 of section 1 (12 %).
+Per draw, the linearised curves and the full network differ by at most 0.10 dB and 0.95 points at today's sigma (second-order terms at several % of Gm error); the linearised Monte Carlo is the one the required area is solved on, and the full network checks it there (16.4). The linearity's variance comes mostly from gy of section 1 (34 %), gx of section 1 (34 %), gi of section 1 (13 %), g21 of section 1 (12 %).
 
-Against the transistor level: section 15's 8 stress draws of lean2 (trimmed) gave linearity median 8.80 %, worst 17.22 %, and ripple median 0.79 dB, worst 1.05 dB; this estimate's median and its 89 % quantile (the expected worst of 8) are 6.05 % / 9.44 % and 0.54 dB / 1.08 dB. The transistor-level draws carry, besides the unit pairs, every other device's mismatch, the typical part's own linearity and ripple (section 15) and the trim code each draw chose; the estimate here is the unit pairs' share on the ideal network.
+Against the transistor level: section 15's 8 stress draws of lean2 (trimmed) gave linearity median 8.80 %, worst 17.22 %, and ripple median 0.79 dB, worst 1.05 dB; this estimate's median and its 89 % quantile (the expected worst of 8) are 6.05 % / 9.43 % and 0.54 dB / 1.08 dB. The transistor-level draws carry, besides the unit pairs, every other device's mismatch, the typical part's own linearity and ripple (section 15) and the trim code each draw chose; the estimate here is the unit pairs' share on the ideal network.
 
 ### 16.4 Pelgrom: the unit area the targets need, and its cost
 
-With every unit's area scaled by k (sigma_unit / sqrt(k); the capacitors unchanged), the linearised Monte Carlo meets the ripple target from k = 7.3 and the linearity target from k = 26.7: **k = 26.7**. Checked on the full nonlinear network at that k (1000 draws): ripple 0.41 dB, linearity 7.57 % at 3 sigma (linearised on the same draws: 0.41 dB, 7.59 %; on all 10000: 0.42 dB, 7.50 %: the difference is the quantile's sampling more than the linearisation; the ideal's 6.03 % is inside these). The unit sigma would be 0.28 % (A/B) and 0.31 % (C). k goes as sigma_unit^2, so the measured sigma's 95 % interval alone makes it uncertain by -21 % to +31 %.
+With every unit's area scaled by k (sigma_unit / sqrt(k); the capacitors unchanged), the linearised Monte Carlo meets the ripple target from k = 7.3 and the linearity target from k = 26.5: **k = 26.5**. Checked on the full nonlinear network at that k (1000 draws): ripple 0.41 dB, linearity 7.57 % at 3 sigma (linearised on the same draws: 0.41 dB, 7.59 %; on all 10000: 0.42 dB, 7.50 %: the difference is the quantile's sampling more than the linearisation; the ideal's 6.03 % is inside these). The unit sigma would be 0.28 % (A/B) and 0.31 % (C). k goes as sigma_unit^2, so the measured sigma's 95 % interval alone makes it uncertain by -21 % to +31 %.
 
-The variance is not spread evenly over the units (16.3): per um2 of today's gate, the C units carry 3.6 times the linearity variance of the A/B units. Sized for the least total gate area instead (each kind's area factor in proportion to sqrt(its linearity variance / its area), Lagrange on the first-order variance), the same solve gives A/B x 18.8 and C x 35.4, checked on the full network: ripple 0.40 dB, linearity 7.58 % at 3 sigma.
+The variance is not spread evenly over the units (16.3): per um2 of today's gate, the C units carry 3.6 times the linearity variance of the A/B units. Sized for the least total gate area instead (each kind's area factor in proportion to sqrt(its linearity variance / its area), Lagrange on the first-order variance), the same solve gives A/B x 18.6 and C x 35.1, checked on the full network: ripple 0.40 dB, linearity 7.58 % at 3 sigma.
 
 | sizing | A/B unit (12 in all): area factor, half W x L (um), gate area per pair | C unit (6 in all): the same | input + degeneration gate area in all (um2) |
 |---|---|---|---|
-| today | 0.545 x 0.5 (1.09 um2) | 0.665 x 0.5 (1.33 um2) | 274 |
-| every unit alike | x 26.7: 2.81 x 2.58 (29.1 um2) | x 26.7: 3.43 x 2.58 (35.5 um2) | 7317 |
-| least area | x 18.8: 2.36 x 2.17 (20.5 um2) | x 35.4: 3.95 x 2.97 (47.0 um2) | 6867 |
+| today | 0.55 x 0.5 (1.10 um2) | 0.67 x 0.5 (1.34 um2) | 276 |
+| every unit alike | x 26.5: 2.83 x 2.57 (29.1 um2) | x 26.5: 3.45 x 2.57 (35.5 um2) | 7313 |
+| least area | x 18.6: 2.37 x 2.16 (20.5 um2) | x 35.1: 3.97 x 2.96 (47.0 um2) | 6862 |
 
 Cost 1, gate capacitance (per side, from the measured C_in per unit: every pair a node drives, with the g12 feedforward replica; gate capacitance goes with W L at the same W/L):
 
 | node | today (fF) | added, every unit alike (fF) | added, least area (fF) | integrating C (fF) |
 |---|---|---|---|---|
-| v1_1 | 9.1 | 234 | 219 | 1076 |
-| v2_1 | 8.4 | 217 | 150 | 8577 |
-| vo_1 | 12.6 | 323 | 339 | none (1/gL node) |
-| v1_2 | 9.1 | 234 | 219 | 896 |
-| v2_2 | 8.4 | 217 | 150 | 3543 |
+| v1_1 | 9.2 | 234 | 219 | 1076 |
+| v2_1 | 8.5 | 217 | 150 | 8577 |
+| vo_1 | 12.7 | 323 | 339 | none (1/gL node) |
+| v1_2 | 9.2 | 234 | 219 | 896 |
+| v2_2 | 8.5 | 217 | 150 | 3543 |
 | vo_2 | 3.5 | 89 | 119 | none (1/gL node) |
 
-On the integrating nodes the design draws C1 and C2 smaller by the parasitic it expects (section 5's budget: 40 fF per node and side); the added gate capacitance, up to 234 fF at v1_1 with every unit alike, is 5.8 times that budget, and what remains after the subtraction is its uncertainty (30 %, section 5). The section outputs have no capacitor to take it from: there it is all extra, a pole at gL / C. Both on the node model (30 % of the added capacitance on v1, v2; all of it on the outputs): every unit alike: swing 102.5 %, linearity 8.85 %, ripple 0.29 dB; least area: swing 101.8 %, linearity 8.75 %, ripple 0.33 dB (ideal 6.03 %; the limit leaves 1.97 points over the ideal, section 3). The pairs' own parasitic poles fall with L^2 at the same W/L: L x 5.17 (every unit alike) divides the input devices' fT by about 27.
+On the integrating nodes the design draws C1 and C2 smaller by the parasitic it expects (section 5's budget: 40 fF per node and side); the added gate capacitance, up to 234 fF at v1_1 with every unit alike, is 5.8 times that budget, and what remains after the subtraction is its uncertainty (30 %, section 5). The section outputs have no capacitor to take it from: there it is all extra, a pole at gL / C. Both on the node model (30 % of the added capacitance on v1, v2; all of it on the outputs): every unit alike: swing 102.5 %, linearity 8.85 %, ripple 0.29 dB; least area: swing 101.8 %, linearity 8.75 %, ripple 0.34 dB (ideal 6.03 %; the limit leaves 1.97 points over the ideal, section 3). The pairs' own parasitic poles fall with L^2 at the same W/L: L x 5.15 (every unit alike) divides the input devices' fT by about 26.
 
-Cost 2, area: 274 um2 of input and degeneration gate today; 7317 um2 (0.0073 mm2) with every unit alike, 6867 um2 (0.0069 mm2) at least area: gate alone (drawn with diffusion, spacing and common-centroid dummies, several times that), against the 0.12 mm2 limit and section 12's 0.070 mm2 for the whole block.
+Cost 2, area: 276 um2 of input and degeneration gate today; 7313 um2 (0.0073 mm2) with every unit alike, 6862 um2 (0.0069 mm2) at least area: gate alone (drawn with diffusion, spacing and common-centroid dummies, several times that), against the 0.12 mm2 limit and section 12's 0.070 mm2 for the whole block.
 
 Loads (cell A of section 1, its static PMOS loads; the same deck, one copy per finger as drawn: 9 fingers of 7.12 x 8 um, gate at vbp, drain at the common mode): sigma(dI/I) = 0.79 % and sigma(dgds/gds) = 1.31 % per finger (1.75 uA, gds 52 nS). Two effects:
 
 - Offset: the sides' load currents (15.7 uA each) differ by 59 nA (1 sigma); the integrator loop absorbs it at V2 (g12 V2 = the offset current): 0.45 mV, 1.4 mV at 3 sigma, on the g12 pair's input. Its Gm moves by 12 k3 vos^2 (k3 = 0.171 /V^2 of section 8) = 0.0004 % at 3 sigma: negligible against the unit pairs' mismatch.
 - Gm error through the output conductance: the static loads' 464 nS per side varies as 1.4 nS (1 sigma, differential mode), 0.002 % of gq: 0.0012 dB of ripple at 3 sigma. The steered loads and cells B and C are of the same kind; the loads are not what sets the mismatch figures.
 
-In short: the measured unit pair (sigma 1.43 % of Gm) gives 14.3 % linearity and 2.17 dB ripple at 3 sigma on the ideal network; the targets need 27 times its area on every unit, or A/B x 19 and C x 35. Either way the gate capacitance this adds does not fit the parasitic budget: its uncertainty on the integrating nodes and the pole it puts on the section outputs take the linearity to 8.75 % or more on the node model, before mismatch and the trim. The Gm ratios of the all-pass condition (gi gy / gx = 2 gq) need another means as well: a trim of that ratio, or a larger g_unit (capacitance and current, section 14).
+In short: the measured unit pair (sigma 1.42 % of Gm) gives 14.3 % linearity and 2.16 dB ripple at 3 sigma on the ideal network; the targets need 26 times its area on every unit, or A/B x 19 and C x 35. Either way the gate capacitance this adds does not fit the parasitic budget: its uncertainty on the integrating nodes and the pole it puts on the section outputs take the linearity to 8.75 % or more on the node model, before mismatch and the trim. The Gm ratios of the all-pass condition (gi gy / gx = 2 gq) need another means as well: a trim of that ratio, or a larger g_unit (capacitance and current, section 14).
 
