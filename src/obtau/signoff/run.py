@@ -65,8 +65,13 @@ EXTRACTED = "obtau.rc.spice"
 # Its solver: KLU. On the extracted netlist ngspice's default (Sparse 1.3) spends most of a transient factoring
 # the resistor and coupling network: a short hd3 took 59.8 s with Sparse and 28.6 s with KLU, HD3 alike to
 # 1e-8 dB and the waveform to 1e-9 V; on the schematic the two take the same time (and the schematic keeps
-# Sparse, so that its figures stay those of the engines before).
-EXTRACTED_SOLVER = ".options klu"
+# Sparse, so that its figures stay those of the engines before).  And Gear integration: with the default
+# trapezoidal rule some transients on it rang on the network's picosecond nodes and never recovered their
+# step (the chirp of draw 1007: 0.14 ps steps, 0.2 ns simulated in ten minutes; the typical part's full-form
+# chirp 0.54 of 1.22 us in 21 CPU minutes), which held a whole sign-off.  With Gear the same deck ran in
+# 2.5 minutes; where both run, they agree (typical, ss/nom/nom/1.14V/-40C, fs/nom/low/1.26V/85C, short form:
+# HD3 within 0.05 dB, enable time and every AC figure identical, chirp gain within 0.001 dB).
+EXTRACTED_SOLVER = ".options klu\n.options method=gear"
 
 
 def extracted() -> Path:
