@@ -43,7 +43,7 @@ ngspice and the sky130A kit under `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`),
 | `make signoff` | the sign-off, full form, of the extracted netlist (judged: `build/extracted`, figures in `build/results`) and of the schematic (beside it: `build/signoff`, figures in `build/schematic`): the production trim code per process corner and per Monte Carlo draw (one tone at 5 MHz against the golden phase, at 27 C, 1.2 V; `signoff/trim.py`), then every bench at typical (extracted), over all 180 FET x resistor x MIM x supply x temperature conditions and the 30 fixed-seed mismatch draws, trimmed (judged) and untrimmed (AC, reported). Each condition's benches run in two ngspice processes, one thread each (`benches/batch.py`; the numbers are those of one process per bench, `tests/test_batch.py`); `--engine single|legacy` runs one process per bench. `make corners` and `make mc` run its two parts |
 | `make signoff-ci` | the same in short form at the specification's CI corners and first seeds (what `make test` runs) |
 | `make layout` | the whole filter laid out on the back-annotated floorplan and signed off from the GDS file it writes (see *Layout sign-off*): Magic `drc(full)` and KLayout `sky130A_mr.drc` (FEOL, BEOL, off-grid), extraction with coupling capacitance (`obtau.pex.spice`), Netgen LVS read from its log, layer census, layout check; LEF (also copied to `views/obtau.lef`), picture; summary in `build/layout/obtau/summary.json` |
-| `make centre` | design step, not part of `make`: centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the section outputs) and writes `src/obtau/cells/centring.toml` (committed: C scale and the production test's golden phase) |
+| `make centre` | design step, not part of `make`: centres the time scale on the trim's mid code (the integrating capacitors are scaled until the production test's reading is met at code 8, with the layout's routing estimated on the delay nodes and the section outputs, and the bias resistor's n-diffusion head connections, 155 ohm each as extracted, `cells.top.R_HEAD_EST`: bench-side estimates in `obtau_est.spice` only) and writes `src/obtau/cells/centring.toml` (committed: C scale and the production test's golden phase) |
 | `make backannotate` | design step, not part of `make`: calibrate, lay out, extract and read the routing capacitance of the integrating nodes and the section outputs until it settles; writes `src/obtau/cells/route_caps.toml` (committed) |
 | `make postlayout` | the CI subset of the extracted view: every bench (short form) on the extracted netlist at typical and the CI corners, trimmed by the same production test (`build/pex`; `make signoff` runs the extracted netlist everywhere) |
 | `make speed` | where the sign-off's time goes (ngspice's own accounting of each bench at typical) and the old engine (schematic only, one process per bench, the kit's two OpenMP threads a process) against the new (schematic and extracted, batched, one thread) in one run on this commit: wall and CPU times, the ratio, and whether the old and new schematic figures are identical (`build/speed.json`; `SUBSET=stress` for the stress set) |
@@ -143,7 +143,7 @@ What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
   (`extresist` on a flattened copy, `layout/rcx.py` to make it fit to simulate: parasitic nodes no
   device, pin or nodeset touches are eliminated by the star-mesh transform, and the nets outside the
   delay nodes, section outputs, bias lines, vcm, the rails and the kit resistors' nets are one node
-  again). It is the judged view of the sign-off (`signoff.run.EXTRACTED`, simulated on KLU);
+  again). It is the judged view of the sign-off (`signoff.run.EXTRACTED`, simulated on KLU with Gear integration: with the trapezoidal rule some transients rang on its picosecond nodes at 0.14 ps steps and held a sign-off for tens of minutes; where both run the figures agree, HD3 within 0.05 dB);
   `python -m obtau.layout.rcx` writes `rcx.json` beside it: the largest series resistance from each
   delay node's, bias line's and rail's pin to its sub-nodes and the IR drop at full current.
   `--no-rc` leaves it out, `--rc-all-nets` keeps the resistance of every net; `tests/test_rcx.py`
