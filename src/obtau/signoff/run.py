@@ -66,11 +66,12 @@ EXTRACTED = "obtau.rc.spice"
 # the resistor and coupling network: a short hd3 took 59.8 s with Sparse and 28.6 s with KLU, HD3 alike to
 # 1e-8 dB and the waveform to 1e-9 V; on the schematic the two take the same time (and the schematic keeps
 # Sparse, so that its figures stay those of the engines before).  And Gear integration: with the default
-# trapezoidal rule some transients on it rang on the network's picosecond nodes and never recovered their
-# step (the chirp of draw 1007: 0.14 ps steps, 0.2 ns simulated in ten minutes; the typical part's full-form
-# chirp 0.54 of 1.22 us in 21 CPU minutes), which held a whole sign-off.  With Gear the same deck ran in
-# 2.5 minutes; where both run, they agree (typical, ss/nom/nom/1.14V/-40C, fs/nom/low/1.26V/85C, short form:
-# HD3 within 0.05 dB, enable time and every AC figure identical, chirp gain within 0.001 dB).
+# trapezoidal rule some transients on it crawled at picosecond steps (the chirp of draw 1007: 0.14 ps
+# steps, 0.2 ns simulated in ten minutes), which held a whole sign-off; with Gear the same deck ran in
+# 2.5 minutes.  Where both run they agree (typical, ss/nom/nom/1.14V/-40C, fs/nom/low/1.26V/85C, short
+# form: HD3 within 0.05 dB, enable time and every AC figure identical, chirp gain within 0.001 dB).  Not
+# every stall is gone: with Gear the full-form chirps at ff/nom/low/1.26V/-40C and ss/nom/nom/1.14V/-40C
+# stood at about 42 ns of 1217 ns after 24 CPU minutes (make speed SUBSET=stress, this revision).
 EXTRACTED_SOLVER = ".options klu\n.options method=gear"
 
 

@@ -143,7 +143,7 @@ What is signed off is the file a user receives, `build/layout/obtau/obtau.gds`
   (`extresist` on a flattened copy, `layout/rcx.py` to make it fit to simulate: parasitic nodes no
   device, pin or nodeset touches are eliminated by the star-mesh transform, and the nets outside the
   delay nodes, section outputs, bias lines, vcm, the rails and the kit resistors' nets are one node
-  again). It is the judged view of the sign-off (`signoff.run.EXTRACTED`, simulated on KLU with Gear integration: with the trapezoidal rule some transients rang on its picosecond nodes at 0.14 ps steps and held a sign-off for tens of minutes; where both run the figures agree, HD3 within 0.05 dB);
+  again). It is the judged view of the sign-off (`signoff.run.EXTRACTED`, simulated on KLU with Gear integration: with the trapezoidal rule some transients crawled at 0.14 ps steps and held a sign-off for tens of minutes; where both run the figures agree, HD3 within 0.05 dB; two full-form chirps at cold corners still crawl with Gear, see `signoff/run.py`);
   `python -m obtau.layout.rcx` writes `rcx.json` beside it: the largest series resistance from each
   delay node's, bias line's and rail's pin to its sub-nodes and the IR drop at full current.
   `--no-rc` leaves it out, `--rc-all-nets` keeps the resistance of every net; `tests/test_rcx.py`
