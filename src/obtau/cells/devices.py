@@ -63,9 +63,8 @@ WIDTH_GRID = 0.01  # um
 
 
 def drawn_width(w: float) -> float:
-    """The nearest width the layout draws exactly: a multiple of WIDTH_GRID per finger (for a device
-    wider than SPLIT_W, ceil(w / FINGER_W) equal fingers)."""
-    k = math.ceil(w / FINGER_W) if w > SPLIT_W else 1
+    """The nearest width the layout draws exactly: a multiple of WIDTH_GRID per finger (`fingers`)."""
+    k = fingers(w)
     return round(k * max(1, round(w / k / WIDTH_GRID)) * WIDTH_GRID, 2)
 
 
@@ -104,9 +103,14 @@ SPLIT_W = 12.5
 FINGER_W = 10.0
 
 
+def fingers(w: float) -> int:
+    """The fingers the layout draws a MOS of width w as: ceil(w / FINGER_W) equal ones above SPLIT_W."""
+    return math.ceil(w / FINGER_W) if w > SPLIT_W else 1
+
+
 def junctions(w: float, nf: int = 1) -> dict[str, float]:
     """ad/as (um^2) and pd/ps (um) of one instance of width w per finger, nf fingers."""
-    k = math.ceil(w / FINGER_W) if w > SPLIT_W else 1
+    k = fingers(w)
     area = SD_EXT * w * nf
     perim = (2 * w + 2 * SD_EXT * k) * nf
     return {"ad": area, "as": area, "pd": perim, "ps": perim}

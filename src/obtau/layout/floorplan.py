@@ -20,11 +20,10 @@ instances. Every dummy is recorded: the LVS schematic is the netlist plus these
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..cells.devices import FINGER_W, SPLIT_W  # the split the schematic's junction estimate assumes
+from ..cells.devices import fingers  # the split the schematic's junction estimate and widths assume
 from . import kit, mim, netparse, rows
 from .geometry import snap
 from .rows import Block, Item
@@ -62,7 +61,7 @@ def _mos_cells(d: netparse.Device, halves: bool = False) -> list[tuple[kit.KitCe
             raise ValueError(f"{d.local}: an input device is drawn as units of two halves (m even), got m = {d.m}")
         k = 1
     else:
-        k = math.ceil(d.w / FINGER_W) if d.w > SPLIT_W else 1
+        k = fingers(d.w)
     w = snap(d.w / k)
     return [(kit.mos(d.model, w, d.l), w)] * (k * d.m)
 

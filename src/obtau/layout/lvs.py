@@ -13,7 +13,6 @@ errors were found; those are reported on a separate line.
 from __future__ import annotations
 
 import json
-import math
 import re
 import subprocess
 from collections import Counter
@@ -96,14 +95,14 @@ _EXTRACTED_MOS = re.compile(r"^X\S*\s.*?(sky130_fd_pr__[np]fet\S*)\s.*?\bw=([0-9
 
 
 def _schematic_widths(netlist_text: str, top: str) -> Counter:
-    from ..cells.devices import FINGER_W, SPLIT_W
+    from ..cells.devices import fingers
     from . import netparse
 
     out: Counter = Counter()
     for d in netparse.flatten(netparse.parse(netlist_text), top):
         if d.kind in ("res", "cap"):
             continue
-        k = math.ceil(d.w / FINGER_W) if d.w > SPLIT_W else 1
+        k = fingers(d.w)
         out[(d.model, round(d.l, 3), round(d.w / k, 3))] += d.m * d.nf * k
     return out
 

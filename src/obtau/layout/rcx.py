@@ -498,6 +498,31 @@ def report(netlist: Path, folder: Path | None = None, op: bool = True, trim: int
     return out
 
 
+def resistor_connections(text: str, top: str = TOP) -> list[float]:
+    """The resistance (ohm) of every net that joins exactly two kit resistor terminals, one of them an
+    n-diffusion resistor's (a connection of the bias resistor's segments), from the parasitic resistors on
+    that net (series_resistance between the two): the figure cells.top.R_HEAD_EST estimates before layout."""
+    nl = parse(text, top)
+    ends: dict[str, list[tuple[str, str]]] = defaultdict(list)
+    for line in nl.devices:
+        tok = line.split()
+        model = next((t for t in tok if t.startswith("sky130_fd_pr__")), "")
+        if "res_" in model or "fet" in model:
+            for n in (tok[1:3] if "res_" in model else [tok[1], tok[3]]):
+                ends[base(n)].append((n, model))
+    res: dict[str, list[tuple[str, str, float]]] = defaultdict(list)
+    for a, b, r in nl.res:
+        if base(a) == base(b):
+            res[base(a)].append((a, b, r))
+    out = []
+    for net, terms in ends.items():
+        if len(terms) == 2 and all("res_" in m for _, m in terms) and any("generic_nd" in m for _, m in terms):
+            (n1, _), (n2, _) = terms
+            if {n1, n2} <= {x for a, b, _ in res[net] for x in (a, b)}:
+                out.append(series_resistance(res[net], n1, among={n2})[0])
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     from . import filter as F
 
@@ -517,45 +542,3 @@ def main(argv: list[str] | None = None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
-
-
-def resistor_connections(text: str) -> list[float]:
-    """The resistance (ohm) of every net that joins exactly two kit resistor terminals, one of them an
-    n-diffusion resistor's (a connection of the bias resistor's segments), from the parasitic resistors on
-    that net: the figure cells.top.R_HEAD_EST estimates before layout."""
-    nl = parse(text)
-    ends: dict[str, list[tuple[str, str]]] = defaultdict(list)
-    for line in nl.devices:
-        tok = line.split()
-        model = next((t for t in tok if t.startswith("sky130_fd_pr__")), "")
-        if "res_" in model or "fet" in model:
-            nodes = tok[1:3] if "res_" in model else [tok[1], tok[3]]
-            for n in nodes:
-                ends[base(n)].append((n, model))
-    by_net: dict[str, list[tuple[str, str, float]]] = defaultdict(list)
-    for a, b, r in nl.res:
-        if base(a) == base(b):
-            by_net[base(a)].append((a, b, r))
-    out = []
-    for net, terms in ends.items():
-        if len(terms) != 2 or not all("res_" in m for _, m in terms) or \
-                not any("generic_nd" in m for _, m in terms) or net not in by_net:
-            continue
-        nodes = sorted({x for a, b, _ in by_net[net] for x in (a, b)})
-        idx = {n: k for k, n in enumerate(nodes)}
-        (n1, _), (n2, _) = terms
-        if n1 not in idx or n2 not in idx:
-            continue
-        lap = np.zeros((len(nodes), len(nodes)))
-        for a, b, r in by_net[net]:
-            g = 1.0 / r
-            i, j = idx[a], idx[b]
-            lap[i, i] += g
-            lap[j, j] += g
-            lap[i, j] -= g
-            lap[j, i] -= g
-        keep = [k for k in range(len(nodes)) if k != idx[n2]]
-        e = np.zeros(len(keep))
-        e[keep.index(idx[n1])] = 1.0
-        out.append(float(np.linalg.solve(lap[np.ix_(keep, keep)], e)[keep.index(idx[n1])]))
-    return out
